@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# kit.tcl  Corners and file paths of the ihp-sg13g2 kit
+# ---------------------------------------------------------------------------
+
+namespace eval strandpi::kit {
+    # corner              process vdd   iovdd temp res cap stdcell corner
+    variable corners {
+        typ_1p2V_3p3V_25C    {tt 1.20 3.3  25 typ typ typ_1p20V_25C}
+        typ_1p5V_3p3V_25C    {tt 1.50 3.3  25 typ typ typ_1p50V_25C}
+        slow_1p08V_3p0V_125C {ss 1.08 3.0 125 wcs wcs slow_1p08V_125C}
+        slow_1p35V_3p0V_125C {ss 1.35 3.0 125 wcs wcs slow_1p35V_125C}
+        fast_1p32V_3p6V_m40C {ff 1.32 3.6 -40 bcs bcs fast_1p32V_m40C}
+        fast_1p65V_3p6V_m40C {ff 1.65 3.6 -40 bcs bcs fast_1p65V_m40C}
+    }
+}
+
+proc strandpi::kit::root {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) ihp-sg13g2]]} {
+        error "PDK_ROOT does not hold ihp-sg13g2"
+    }
+    return [file join $env(PDK_ROOT) ihp-sg13g2]
+}
+
+proc strandpi::kit::corner_names {} {
+    variable corners
+    return [dict keys $corners]
+}
+
+proc strandpi::kit::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name' (known: [dict keys $corners])"
+    }
+    lassign [dict get $corners $name] process vdd iovdd temp res cap stdcell
+    return [dict create name $name process $process vdd $vdd iovdd $iovdd temp $temp \
+                res $res cap $cap stdcell $stdcell]
+}
+
+proc strandpi::kit::stdcell_lib {corner} {
+    set stdcell [dict get [corner $corner] stdcell]
+    return [file join [root] libs.ref sg13g2_stdcell lib sg13g2_stdcell_$stdcell.lib]
+}
+
+proc strandpi::kit::io_lib {corner} {
+    corner $corner
+    return [file join [root] libs.ref sg13g2_io lib sg13g2_io_$corner.lib]
+}
+
+proc strandpi::kit::tech_lef {} {
+    return [file join [root] libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+}
+
+proc strandpi::kit::stdcell_spice {} {
+    return [file join [root] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+}
+
+proc strandpi::kit::io_spice {} {
+    return [file join [root] libs.ref sg13g2_io spice sg13g2_io.spi]
+}
+
+proc strandpi::kit::spiceinit {} {
+    return [file join [root] libs.tech ngspice .spiceinit]
+}
+
+# Liberty that holds a cell: pads live in sg13g2_io, the rest in sg13g2_stdcell
+proc strandpi::kit::lib_of {cell corner} {
+    if {[string match sg13g2_IOPad* $cell]} {
+        return [io_lib $corner]
+    }
+    return [stdcell_lib $corner]
+}

@@ -1,0 +1,201 @@
+# ---------------------------------------------------------------------------
+# spef.tcl  Reduced and ladder D_NET views in SPEF
+# ---------------------------------------------------------------------------
+
+namespace eval strandpi::spef {}
+
+proc strandpi::spef::header {design} {
+    return [join [list \
+        {*SPEF "IEEE 1481-1998"} \
+        "*DESIGN \"$design\"" \
+        {*DATE "0"} \
+        {*VENDOR "strand-pi"} \
+        {*PROGRAM "strand-pi"} \
+        {*VERSION "1"} \
+        {*DESIGN_FLOW "PIN_CAP NONE"} \
+        {*DIVIDER /} \
+        {*DELIMITER :} \
+        {*BUS_DELIMITER [ ]} \
+        {*T_UNIT 1 PS} \
+        {*C_UNIT 1 FF} \
+        {*R_UNIT 1 OHM} \
+        {*L_UNIT 1 HENRY} \
+        ""] \n]
+}
+
+proc strandpi::spef::file_text {design dnets} {
+    return "[header $design]\n[join $dnets \n]"
+}
+
+proc strandpi::spef::fmt {value} {
+    return [format %.6g $value]
+}
+
+proc strandpi::spef::conn {tree prefix} {
+    set driver [dict get $tree driver]
+    set lines [list "*CONN" "*I $prefix[dict get $driver instance]:[dict get $driver output] O *D [dict get $driver cell]"]
+    foreach sink [dict get $tree sinks] {
+        lappend lines "*I $prefix[dict get $sink instance]:[dict get $sink pin] I *D [dict get $sink cell]"
+    }
+    return $lines
+}
+
+proc strandpi::spef::dnet {name total conn caps resistors} {
+    set lines [list "*D_NET $name [fmt $total]" "" {*}$conn "" "*CAP"]
+    set index 0
+    foreach {node value} $caps {
+        lappend lines "[incr index] $node [fmt $value]"
+    }
+    lappend lines "" "*RES"
+    set index 0
+    foreach {from to value} $resistors {
+        lappend lines "[incr index] $from $to [fmt $value]"
+    }
+    lappend lines "*END" ""
+    return [join $lines \n]
+}
+
+# ---------------------------------------------------------------------------
+# Ladder view: every node and resistor of the tree
+# ---------------------------------------------------------------------------
+
+proc strandpi::spef::ladder {tree prefix} {
+    set net "${prefix}net"
+    set names [dict create [dict get $tree root] \
+        "$prefix[dict get $tree driver instance]:[dict get $tree driver output]"]
+    foreach sink [dict get $tree sinks] {
+        dict set names [dict get $sink node] "$prefix[dict get $sink instance]:[dict get $sink pin]"
+    }
+    set index 0
+    foreach node [dict get $tree order] {
+        if {![dict exists $names $node]} {
+            dict set names $node "$net:[incr index]"
+        }
+    }
+
+    set caps {}
+    set total 0.0
+    foreach node [dict get $tree order] {
+        set value [dict get $tree cap $node]
+        if {$value > 0} {
+            lappend caps [dict get $names $node] $value
+            set total [expr {$total + $value}]
+        }
+    }
+    set resistors {}
+    foreach node [dict get $tree order] {
+        if {[dict exists $tree parent $node]} {
+            lassign [dict get $tree parent $node] up ohm
+            lappend resistors [dict get $names $up] [dict get $names $node] $ohm
+        }
+    }
+    return [dnet $net $total [conn $tree $prefix] $caps $resistors]
+}
+
+# ---------------------------------------------------------------------------
+# Reduced view
+# ---------------------------------------------------------------------------
+
+# The view is a driver-pin capacitance c2, R to one internal node with c1,
+# and one resistor a load. A load whose Elmore delay is at least R x (c1 plus
+# the far pins) hangs from the internal node, one below it (a sink near the
+# driver) from the driver pin. The load resistors shift the driving-point
+# moments, so c2, R and c1 are solved to keep y1, y2 and y3 of the record
+# exactly while every load keeps its Elmore delay. Returns {} when no such
+# view has non-negative elements, and the caller then writes the ladder view.
+proc strandpi::spef::reduced_plan {tree record} {
+    set y1 [dict get $record y1]
+    set y2 [dict get $record y2]
+    set y3 [dict get $record y3]
+    set delays {}
+    foreach sink [dict get $tree sinks] {
+        set name [dict get $sink name]
+        dict set delays $name [list [expr {1e3 * [dict get $record elmore $name]}] [dict get $record pin_cap $name]]
+    }
+
+    set split [expr {[dict get $record r_pi] * [dict get $record c_far]}]
+    set sides {}
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set farCap 0.0
+        set charge 0.0
+        set farSquare 0.0
+        set nearSquare 0.0
+        set previous $sides
+        set sides {}
+        dict for {name entry} $delays {
+            lassign $entry delay cap
+            set side [expr {$delay >= $split ? "far" : "near"}]
+            dict set sides $name $side
+            set charge [expr {$charge + $cap * $delay}]
+            if {$side eq "far"} {
+                set farCap [expr {$farCap + $cap}]
+                set farSquare [expr {$farSquare + $cap * $delay * $delay}]
+            } else {
+                set nearSquare [expr {$nearSquare + $cap * $delay * $delay}]
+            }
+        }
+        set inner [expr {-$y2 - $charge}]
+        if {$inner <= 0} {
+            return {}
+        }
+        set split [expr {($y3 - $farSquare - $nearSquare) / $inner}]
+        if {$split <= 0} {
+            return {}
+        }
+        if {$sides eq $previous} break
+    }
+    if {$sides ne $previous} {
+        return {}
+    }
+
+    set c1 [expr {$inner / $split}]
+    set nearCap [expr {$y1 - $c1 - $farCap}]
+    dict for {name side} $sides {
+        if {$side eq "near"} {
+            set nearCap [expr {$nearCap - [lindex [dict get $delays $name] 1]}]
+        }
+    }
+    set c2 $nearCap
+    set r [expr {$split / ($c1 + $farCap)}]
+    set loads {}
+    dict for {name side} $sides {
+        lassign [dict get $delays $name] delay cap
+        if {$side eq "far"} {
+            lappend loads $name far [expr {($delay - $split) / $cap}]
+        } else {
+            lappend loads $name near [expr {$delay / $cap}]
+        }
+    }
+    if {$c2 < 0 || $c1 < 0 || $r < 0} {
+        return {}
+    }
+    return [dict create c2 $c2 r_pi $r c1 $c1 loads $loads]
+}
+
+proc strandpi::spef::reduced {tree record prefix} {
+    set plan [reduced_plan $tree $record]
+    if {![llength $plan]} {
+        error "net [dict get $tree net] at [dict get $tree length] um has no reduced view"
+    }
+    set net "${prefix}net"
+    set driverPin "$prefix[dict get $tree driver instance]:[dict get $tree driver output]"
+    set pins {}
+    foreach sink [dict get $tree sinks] {
+        dict set pins [dict get $sink name] "$prefix[dict get $sink instance]:[dict get $sink pin]"
+    }
+
+    set caps {}
+    if {[dict get $plan c2] > 0} {
+        lappend caps $driverPin [dict get $plan c2]
+    }
+    if {[dict get $plan c1] > 0} {
+        lappend caps $net:1 [dict get $plan c1]
+    }
+    set resistors [list $driverPin $net:1 [dict get $plan r_pi]]
+    foreach {name side ohm} [dict get $plan loads] {
+        set from [expr {$side eq "far" ? "$net:1" : $driverPin}]
+        lappend resistors $from [dict get $pins $name] $ohm
+    }
+    set total [expr {[dict get $plan c2] + [dict get $plan c1]}]
+    return [dnet $net $total [conn $tree $prefix] $caps $resistors]
+}

@@ -1,0 +1,7 @@
+net      no_pieces
+pad      {cell sg13g2_IOPadOut4mA pin c2p load_pf 0.5}
+driver   {instance drv cell sg13g2_buf_4 input A output X}
+lengths  {20 5000}
+sinks {
+    {instance pad0 cell sg13g2_IOPadOut4mA pin c2p}
+}

@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# ladder.test  Net files and ladder sections
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+foreach stage {kit liberty tech ladder} {
+    source [file join $here .. lib strandpi $stage.tcl]
+}
+set nets [file join $here cases nets]
+set shipped [file join $here .. nets out4ma_c2p.tcl]
+set tech [strandpi::tech::read [strandpi::kit::tech_lef]]
+set corner typ_1p2V_3p3V_25C
+
+test ladder-1.1 {shipped net: sections, wire totals and pin loads at 1000 um} -body {
+    set tree [strandpi::ladder::build [strandpi::ladder::read_net $shipped] $tech $corner 1000]
+    lassign [strandpi::ladder::wire_totals $tree] ohm ff
+    # vias 4 x 10 ohm, Metal3 1050 um x 0.515 ohm/um and 0.092 fF/um
+    list [llength [dict get $tree order]] [format %.3f $ohm] [format %.3f $ff] \
+        [lmap sink [dict get $tree sinks] {dict get $sink name}]
+} -result {113 580.750 96.600 {pad0_c2p ff_D}}
+
+test ladder-1.2 {short pieces keep four sections} -body {
+    set tree [strandpi::ladder::build [strandpi::ladder::read_net [file join $nets c2p_only.tcl]] $tech $corner 20]
+    llength [dict get $tree order]
+} -result 5
+
+test ladder-1.3 {a coarse ladder stops at its section limit} -body {
+    set tree [strandpi::ladder::build [strandpi::ladder::read_net [file join $nets c2p_only.tcl]] $tech $corner 5000 -max_sections 20]
+    lassign [strandpi::ladder::wire_totals $tree] ohm ff
+    list [llength [dict get $tree order]] [format %.2f $ohm] [format %.2f $ff]
+} -result {21 2575.00 460.00}
+
+test ladder-1.4 {pieces that scale with L} -body {
+    strandpi::ladder::scaled [strandpi::ladder::read_net $shipped]
+} -result {tap-pad0:c2p}
+
+test ladder-1.5 {pin capacitance is the mean of rise and fall} -body {
+    set tree [strandpi::ladder::build [strandpi::ladder::read_net $shipped] $tech $corner 100]
+    set sink [lindex [dict get $tree sinks] 0]
+    # (0.0380628 + 0.0403686) / 2 pF
+    format %.4f [dict get $sink pin_cap_ff]
+} -result 39.2157
+
+test ladder-2.1 {length below the net's range fails} -body {
+    strandpi::ladder::build [strandpi::ladder::read_net $shipped] $tech $corner 19.9
+} -returnCodes error -match glob -result {*length 19.9 um is outside 20 5000}
+
+test ladder-2.2 {a node reached twice fails} -body {
+    strandpi::ladder::build [strandpi::ladder::read_net [file join $nets not_a_tree.tcl]] $tech $corner 100
+} -returnCodes error -match glob -result {*node a is reached twice*}
+
+test ladder-2.3 {missing pieces fail} -body {
+    strandpi::ladder::read_net [file join $nets no_pieces.tcl]
+} -returnCodes error -match glob -result {*no_pieces.tcl: no 'pieces'}
+
+test ladder-2.4 {garbled net file fails} -body {
+    strandpi::ladder::read_net [file join $nets garbled.tcl]
+} -returnCodes error -match glob -result {*garbled.tcl: not a Tcl dict*}
+
+test ladder-2.5 {garbled length fails} -body {
+    strandpi::ladder::read_net [file join $nets bad_length.tcl]
+} -returnCodes error -match glob -result {*piece 1 length '2L' is not a number, L or L-N}
+
+test ladder-2.6 {a pin the Liberty lacks fails} -body {
+    strandpi::ladder::build [strandpi::ladder::read_net [file join $nets unknown_pin.tcl]] $tech $corner 100
+} -returnCodes error -match glob -result {*cell sg13g2_IOPadOut4mA has no pin c2q}
+
+test ladder-2.7 {missing net file fails} -body {
+    strandpi::ladder::read_net [file join $nets absent.tcl]
+} -returnCodes error -match glob -result {*absent.tcl: net file not readable}
+
+test ladder-2.8 {unknown corner fails} -body {
+    strandpi::ladder::build [strandpi::ladder::read_net $shipped] $tech nokit_corner 100
+} -returnCodes error -match glob -result {unknown corner 'nokit_corner'*}
+
+cleanupTests
