@@ -1,0 +1,170 @@
+# ---------------------------------------------------------------------------
+# proof.test  model against reference figures of merit
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib strandpi proof.tcl]
+
+proc approxMatch {expected actual} {
+    if {[llength $expected] != [llength $actual]} { return 0 }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a]} { return 0 }
+        if {abs($e - $a) > 1e-9 * max(1.0, abs($e))} { return 0 }
+    }
+    return 1
+}
+customMatch approx approxMatch
+
+# ---------------------------------------------------------------------------
+# allowance and excess
+# ---------------------------------------------------------------------------
+
+test allowance-1 {5 % governs above 40 ps} -body {
+    strandpi::proof::allowance 1000
+} -match approx -result 50.0
+
+test allowance-2 {2 ps governs below 40 ps} -body {
+    strandpi::proof::allowance 20
+} -result 2.0
+
+test allowance-3 {both rules meet at 40 ps} -body {
+    strandpi::proof::allowance 40
+} -match approx -result 2.0
+
+test allowance-4 {negative reference} -body {
+    strandpi::proof::allowance -762
+} -match approx -result 38.1
+
+test allowance-5 {garbled reference fails} -body {
+    strandpi::proof::allowance 12ps
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test excess-1 {5.01 % of 1000 ps is just above 1} -body {
+    set figure [strandpi::proof::excess 1050.1 1000]
+    list [expr {$figure > 1}] $figure
+} -match approx -result {1 1.002}
+
+test excess-2 {4.99 % of 1000 ps is just below 1} -body {
+    set figure [strandpi::proof::excess 950.1 1000]
+    list [expr {$figure < 1}] $figure
+} -match approx -result {1 0.998}
+
+test excess-3 {2.01 ps on 20 ps is just above 1} -body {
+    set figure [strandpi::proof::excess 22.01 20]
+    list [expr {$figure > 1}] $figure
+} -match approx -result {1 1.005}
+
+test excess-4 {1.99 ps on 20 ps is just below 1} -body {
+    set figure [strandpi::proof::excess 18.01 20]
+    list [expr {$figure < 1}] $figure
+} -match approx -result {1 0.995}
+
+test excess-5 {negative reference, 38.2 ps off} -body {
+    set figure [strandpi::proof::excess -800.2 -762]
+    list [expr {$figure > 1}] $figure
+} -match approx -result [list 1 [expr {38.2 / 38.1}]]
+
+test excess-6 {negative reference, 38 ps off} -body {
+    set figure [strandpi::proof::excess -724 -762]
+    list [expr {$figure < 1}] $figure
+} -match approx -result [list 1 [expr {38.0 / 38.1}]]
+
+test excess-7 {garbled model fails} -body {
+    strandpi::proof::excess {} 100
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# ---------------------------------------------------------------------------
+# worst
+# ---------------------------------------------------------------------------
+
+set small {name a model 101 reference 100}
+set large {name b model 88 reference 100}
+
+test worst-1 {larger excess second} -body {
+    dict get [strandpi::proof::worst [list $small $large]] name
+} -result b
+
+test worst-2 {larger excess first} -body {
+    dict get [strandpi::proof::worst [list $large $small]] name
+} -result b
+
+test worst-3 {returned fields} -body {
+    set result [strandpi::proof::worst [list $small $large]]
+    list [lsort [dict keys $result]] \
+         [dict get $result figure] [dict get $result error_ps] [dict get $result error_pct]
+} -match glob -result {{error_pct error_ps figure model name reference} 2.4* -12.0 -12.0}
+
+# 30 % off 10 ps is 1.5 under the 2 ps floor, against 1.8 for 9 % off 1000 ps
+test worst-4 {2 ps floor ranks a small reference below a larger error} -body {
+    set short {name short model 13 reference 10}
+    set long  {name long model 1090 reference 1000}
+    list [dict get [strandpi::proof::worst [list $short $long]] name] \
+         [dict get [strandpi::proof::worst [list $long $short]] name]
+} -result {long long}
+
+test worst-5 {empty list fails} -body {
+    strandpi::proof::worst {}
+} -returnCodes error -match glob -result {*no items*}
+
+test worst-6 {garbled model fails} -body {
+    strandpi::proof::worst [list $small {name c model 1o1 reference 100}]
+} -returnCodes error -match glob -result {*model of c*not a finite number*}
+
+test worst-7 {missing reference fails} -body {
+    strandpi::proof::worst [list $small {name c model 101}]
+} -returnCodes error -match glob -result {*item 1 has no reference*}
+
+test worst-8 {item not a dict fails} -body {
+    strandpi::proof::worst [list $small {name c model}]
+} -returnCodes error -match glob -result {*item 1 is not a dict*}
+
+test worst-9 {zero reference leaves the percent empty} -body {
+    set result [strandpi::proof::worst [list {name z model 1.5 reference 0}]]
+    list [dict get $result figure] [dict get $result error_pct]
+} -result {0.75 {}}
+
+# ---------------------------------------------------------------------------
+# path_pct and worst_pct
+# ---------------------------------------------------------------------------
+
+test path-1 {just past 10 %} -body {
+    set percent [strandpi::proof::path_pct 220.02 200]
+    list [expr {$percent > 10}] $percent
+} -match approx -result {1 10.01}
+
+test path-2 {just under 10 %} -body {
+    set percent [strandpi::proof::path_pct 180.02 200]
+    list [expr {$percent < 10}] $percent
+} -match approx -result {1 9.99}
+
+test path-3 {negative reference} -body {
+    strandpi::proof::path_pct -838.2 -762
+} -match approx -result 10.0
+
+test path-4 {zero reference fails} -body {
+    strandpi::proof::path_pct 1 0
+} -returnCodes error -match glob -result {*reference is zero*}
+
+test worstpct-1 {larger percent second} -body {
+    set a {name a model 530 reference 500}
+    set b {name b model 45 reference 50}
+    dict get [strandpi::proof::worst_pct [list $a $b]] name
+} -result b
+
+test worstpct-2 {larger percent first} -body {
+    set a {name a model 530 reference 500}
+    set b {name b model 45 reference 50}
+    set result [strandpi::proof::worst_pct [list $b $a]]
+    list [dict get $result name] [format %.9f [dict get $result figure]]
+} -result {b 10.000000000}
+
+test worstpct-3 {empty list fails} -body {
+    strandpi::proof::worst_pct {}
+} -returnCodes error -match glob -result {*no items*}
+
+test worstpct-4 {garbled reference fails} -body {
+    strandpi::proof::worst_pct [list {name a model 530 reference five}]
+} -returnCodes error -match glob -result {*reference of a*}
+
+cleanupTests

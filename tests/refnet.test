@@ -1,0 +1,275 @@
+# ---------------------------------------------------------------------------
+# refnet.test  reference and proof point selection
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib strandpi refnet.tcl]
+
+proc approxMatch {expected actual} {
+    if {[llength $expected] != [llength $actual]} { return 0 }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a]} { return 0 }
+        if {abs($e - $a) > 1e-9 * max(1.0, abs($e))} { return 0 }
+    }
+    return 1
+}
+customMatch approx approxMatch
+
+# Curve whose second divided difference at point i is d2(i), built on the
+# log or linear axis coordinate
+proc integrate {xs d2 {logaxis 1}} {
+    set us [lmap x $xs { expr {$logaxis ? log($x) : double($x)} }]
+    set ys {0.0 1.0}
+    for {set i 1} {$i < [llength $xs] - 1} {incr i} {
+        set h0 [expr {[lindex $us $i] - [lindex $us $i-1]}]
+        set h1 [expr {[lindex $us $i+1] - [lindex $us $i]}]
+        set slope [expr {([lindex $ys $i] - [lindex $ys $i-1]) / $h0}]
+        lappend ys [expr {[lindex $ys $i] + $h1 * ($slope + [lindex $d2 $i] * ($h0 + $h1) / 2.0)}]
+    }
+    return $ys
+}
+
+# 17 lengths, a quarter decade apart
+set decade [strandpi::refnet::loglengths 1 1e4 17]
+
+# ---------------------------------------------------------------------------
+# loglengths
+# ---------------------------------------------------------------------------
+
+test loglengths-1 {decade grid with exact ends} -body {
+    strandpi::refnet::loglengths 1 1000 4
+} -result {1 10.0 100.0 1000}
+
+test loglengths-2 {constant ratio} -body {
+    set lengths [strandpi::refnet::loglengths 2 5000 9]
+    set ratios {}
+    foreach a [lrange $lengths 0 end-1] b [lrange $lengths 1 end] {
+        lappend ratios [format %.6f [expr {$b / $a}]]
+    }
+    list [lindex $lengths 0] [lindex $lengths end] [lsort -unique $ratios]
+} -result {2 5000 2.659148}
+
+test loglengths-3 {one point fails} -body {
+    strandpi::refnet::loglengths 1 10 1
+} -returnCodes error -match glob -result {*at least 2*}
+
+test loglengths-4 {zero minimum fails} -body {
+    strandpi::refnet::loglengths 0 10 3
+} -returnCodes error -match glob -result {*0 < min < max*}
+
+test loglengths-5 {reversed bounds fail} -body {
+    strandpi::refnet::loglengths 10 1 3
+} -returnCodes error -match glob -result {*0 < min < max*}
+
+# ---------------------------------------------------------------------------
+# pick_axis
+# ---------------------------------------------------------------------------
+
+test pick-1 {larger peak first in the axis} -body {
+    set y [integrate $decade {0 1 1 1 5 1 1 1 1 1 1 1 3 1 1 1 0}]
+    strandpi::refnet::pick_axis $decade [list $y] 3
+} -result {1 10.0 1e4}
+
+test pick-2 {larger peak last in the axis} -body {
+    set y [integrate $decade {0 1 1 1 3 1 1 1 1 1 1 1 5 1 1 1 0}]
+    strandpi::refnet::pick_axis $decade [list $y] 3
+} -result {1 1000.0 1e4}
+
+test pick-3 {both peaks in either order} -body {
+    set a [integrate $decade {0 1 1 1 5 1 1 1 1 1 1 1 3 1 1 1 0}]
+    set b [integrate $decade {0 1 1 1 3 1 1 1 1 1 1 1 5 1 1 1 0}]
+    list [strandpi::refnet::pick_axis $decade [list $a] 4] \
+         [strandpi::refnet::pick_axis $decade [list $b] 4]
+} -result {{1 10.0 1000.0 1e4} {1 10.0 1000.0 1e4}}
+
+# Max over curves: one curve peaking at 5 beats two peaking at 3.5, which
+# a sum (7 against 8) would reverse.
+test pick-4 {magnitude is the max over curves, in any curve order} -body {
+    set a [integrate $decade {0 1 1 1 5 1 1 1 1 1 1 1 1 1 1 1 0}]
+    set b [integrate $decade {0 1 1 1 1 1 1 1 1 1 1 1 3.5 1 1 1 0}]
+    list [strandpi::refnet::pick_axis $decade [list $a $b $b] 3] \
+         [strandpi::refnet::pick_axis $decade [list $b $b $a] 3]
+} -result {{1 10.0 1e4} {1 10.0 1e4}}
+
+test pick-5 {single inflection on a grid point} -body {
+    set centre [expr {log(100.0)}]
+    set y [lmap x $decade { expr {(log($x) - $centre) ** 3} }]
+    strandpi::refnet::pick_axis $decade [list $y] 3
+} -result {1 100.0 1e4}
+
+test pick-6 {single inflection between grid points takes the nearer} -body {
+    set centre [expr {log(100.0) + 0.3 * log(10 ** 0.25)}]
+    set y [lmap x $decade { expr {tanh(2.0 * (log($x) - $centre))} }]
+    strandpi::refnet::pick_axis $decade [list $y] 3
+} -result {1 100.0 1e4}
+
+test pick-7 {straight line keeps the ends only} -body {
+    set y [lmap x $decade { expr {3.0 + 2.0 * log($x)} }]
+    strandpi::refnet::pick_axis $decade [list $y] 10
+} -result {1 1e4}
+
+test pick-8 {ends stay against a peak next to them} -body {
+    set fine [strandpi::refnet::loglengths 1 1e4 41]
+    set d2 [lrepeat 41 1.0]
+    lset d2 1 50.0
+    lset d2 39 40.0
+    set y [integrate $fine $d2]
+    strandpi::refnet::pick_axis $fine [list $y] 10
+} -result {1 1e4}
+
+test pick-9 {limit 2 gives the ends} -body {
+    set y [integrate $decade {0 1 1 1 5 1 1 1 1 1 1 1 3 1 1 1 0}]
+    strandpi::refnet::pick_axis $decade [list $y] 2
+} -result {1 1e4}
+
+# Peaks at 10 and at the point after the dip, 1.49, 1.5 and 1.51 apart
+foreach {case next result} {
+    10 14.9 {1 10 200}
+    11 15   {1 10 15 200}
+    12 15.1 {1 10 15.1 200}
+} {
+    test pick-$case "log axis peaks a factor [expr {$next / 10.0}] apart" -body {
+        set xs [list 1 3 10 12 $next 50 200]
+        strandpi::refnet::pick_axis $xs [list [integrate $xs {0 1 9 1 5 1 0}]] 10
+    } -result $result
+}
+
+test pick-13 {conflict keeps the larger peak, here the later one} -body {
+    set xs {1 3 10 12 14.9 50 200}
+    strandpi::refnet::pick_axis $xs [list [integrate $xs {0 1 5 1 9 1 0}]] 10
+} -result {1 14.9 200}
+
+foreach {case next result} {
+    14 89   {10 60 400}
+    15 90   {10 60 90 400}
+    16 90.5 {10 60 90.5 400}
+} {
+    test pick-$case "slew axis peaks a factor [format %.4f [expr {$next / 60.0}]] apart" -body {
+        set xs [list 10 30 60 75 $next 200 400]
+        strandpi::refnet::pick_axis $xs [list [integrate $xs {0 1 9 1 5 1 0} 0]] 10 -log 0
+    } -result $result
+}
+
+test pick-17 {sign change beats a larger peak in conflict} -body {
+    set xs {1 3 10 12 14 50 200}
+    strandpi::refnet::pick_axis $xs [list [integrate $xs {0 -2 0 3 9 3 0}]] 10
+} -result {1 3 10 200}
+
+test pick-18 {limit respected, largest peaks kept} -body {
+    set d2 {0 1 4 1 6 1 5 1 8 1 7 1 3 1 2 1 0}
+    set y [integrate $decade $d2]
+    list [strandpi::refnet::pick_axis $decade [list $y] 4] \
+         [strandpi::refnet::pick_axis $decade [list $y] 5] \
+         [llength [strandpi::refnet::pick_axis $decade [list $y] 20]]
+} -result {{1 100.0 316.227766017 1e4} {1 10.0 100.0 316.227766017 1e4} 9}
+
+test pick-19 {ratio option widens the spacing} -body {
+    set d2 {0 1 4 1 6 1 5 1 8 1 7 1 3 1 2 1 0}
+    set y [integrate $decade $d2]
+    strandpi::refnet::pick_axis $decade [list $y] 20 -ratio 5
+} -result {1 10.0 100.0 1000.0 1e4}
+
+test pick-20 {non-numeric curve value fails} -body {
+    strandpi::refnet::pick_axis {1 2 3} {{1 x 3}} 3
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test pick-21 {curve length mismatch fails} -body {
+    strandpi::refnet::pick_axis {1 2 3} {{1 2 3} {1 2}} 3
+} -returnCodes error -match glob -result {*curve 1 has 2 values*}
+
+test pick-22 {non-numeric axis fails} -body {
+    strandpi::refnet::pick_axis {1 2a 3} {{1 2 3}} 3
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test pick-23 {axis not increasing fails} -body {
+    strandpi::refnet::pick_axis {1 3 2} {{1 2 3}} 3
+} -returnCodes error -match glob -result {*strictly increasing*}
+
+test pick-24 {limit below 2 fails} -body {
+    strandpi::refnet::pick_axis {1 2 3} {{1 2 3}} 1
+} -returnCodes error -match glob -result {*limit*}
+
+test pick-25 {no curves fails} -body {
+    strandpi::refnet::pick_axis {1 2 3} {} 3
+} -returnCodes error -match glob -result {*no curves*}
+
+test pick-26 {bad option fails} -body {
+    strandpi::refnet::pick_axis {1 2 3} {{1 2 3}} 3 -log 2
+} -returnCodes error -match glob -result {*-log takes 0 or 1*}
+
+test pick-27 {zero on the axis fails} -body {
+    strandpi::refnet::pick_axis {0 2 3} {{1 2 3}} 3 -log 0
+} -returnCodes error -match glob -result {*not positive*}
+
+# ---------------------------------------------------------------------------
+# unseen
+# ---------------------------------------------------------------------------
+
+set lrefs {10 100 1000 5000}
+set srefs {20 100 400}
+
+test unseen-1 {midpoints first, then the draws} -body {
+    set points [strandpi::refnet::unseen $lrefs $srefs 7 5 1 1e4 0 1000]
+    concat [llength $points] {*}[lrange $points 0 1]
+} -match approx -result {11 31.6227766017 60.0 31.6227766017 250.0}
+
+test unseen-2 {same seed, same points} -body {
+    expr {[strandpi::refnet::unseen $lrefs $srefs 7 20 1 1e4 0 1000]
+          eq [strandpi::refnet::unseen $lrefs $srefs 7 20 1 1e4 0 1000]}
+} -result 1
+
+test unseen-3 {another seed, other draws, same midpoints} -body {
+    set a [strandpi::refnet::unseen $lrefs $srefs 7 20 1 1e4 0 1000]
+    set b [strandpi::refnet::unseen $lrefs $srefs 8 20 1 1e4 0 1000]
+    list [expr {[lrange $a 0 5] eq [lrange $b 0 5]}] [expr {[lrange $a 6 end] ne [lrange $b 6 end]}]
+} -result {1 1}
+
+# First draw for seed 1, pinned so a change of generator shows up. The same
+# sums done in Python integers give 70.21313130275186 and 60.75259543069765.
+test unseen-4 {generator pinned} -body {
+    lindex [strandpi::refnet::unseen {10 1000} {20 100} 1 1 1 1e4 0 1000] end
+} -match approx -result {70.2131313028 60.7525954307}
+
+test unseen-5 {no point equals a reference, all inside the span} -body {
+    set bad 0
+    foreach point [strandpi::refnet::unseen $lrefs $srefs 3 400 1 1e4 0 1000] {
+        lassign $point l s
+        if {$l in $lrefs && $s in $srefs} { incr bad }
+        if {[lsearch -exact -real $lrefs $l] >= 0 && [lsearch -exact -real $srefs $s] >= 0} { incr bad }
+        if {$l < 10 || $l > 5000 || $s < 20 || $s > 400} { incr bad }
+    }
+    set bad
+} -result 0
+
+test unseen-6 {draws keep inside narrower bounds} -body {
+    set bad 0
+    foreach point [lrange [strandpi::refnet::unseen $lrefs $srefs 3 200 50 300 30 60] 6 end] {
+        lassign $point l s
+        if {$l < 50 || $l > 300 || $s < 30 || $s > 60} { incr bad }
+    }
+    set bad
+} -result 0
+
+test unseen-7 {single slew reference} -body {
+    set points [strandpi::refnet::unseen {10 100 1000} {50} 5 3 1 1e4 0 1000]
+    list [llength $points] [lsort -unique -real [lmap p $points { expr {double([lindex $p 1])} }]]
+} -result {5 50.0}
+
+test unseen-8 {every draw on a reference fails} -body {
+    strandpi::refnet::unseen {10 100} {50} 5 1 10 10 0 1000
+} -returnCodes error -match glob -result {*landed on reference points*}
+
+test unseen-9 {bounds off the grid fail} -body {
+    strandpi::refnet::unseen $lrefs $srefs 5 1 6000 9000 0 1000
+} -returnCodes error -match glob -result {*miss the reference grid*}
+
+test unseen-10 {garbled reference fails} -body {
+    strandpi::refnet::unseen {10 1oo} $srefs 5 1 1 1e4 0 1000
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test unseen-11 {garbled seed fails} -body {
+    strandpi::refnet::unseen $lrefs $srefs seven 1 1 1e4 0 1000
+} -returnCodes error -match glob -result {*seed*}
+
+cleanupTests
