@@ -1,0 +1,58 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "strandpi_stages"
+*DATE "0"
+*VENDOR "strand-pi"
+*PROGRAM "strand-pi"
+*VERSION "1"
+*DESIGN_FLOW "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET s0_net 40
+
+*CONN
+*I s0_drv:X O *D sg13g2_buf_4
+*I s0_ff:D I *D sg13g2_dfrbp_1
+*I s0_pad0:c2p I *D sg13g2_IOPadOut4mA
+
+*CAP
+1 s0_drv:X 5
+2 s0_net:1 10
+3 s0_net:2 10
+4 s0_net:3 10
+5 s0_net:4 5
+
+*RES
+1 s0_drv:X s0_net:1 100
+2 s0_net:1 s0_net:2 100
+3 s0_net:2 s0_net:3 100
+4 s0_net:3 s0_net:4 100
+5 s0_net:1 s0_ff:D 30
+6 s0_net:4 s0_pad0:c2p 5
+*END
+
+*D_NET s1_net 12
+
+*CONN
+*I s1_drv:X O *D sg13g2_buf_1
+*I s1_ff:D I *D sg13g2_dfrbp_1
+*I s1_buf:A I *D sg13g2_buf_8
+
+*CAP
+1 s1_drv:X 2
+2 s1_net:1 4
+3 s1_net:2 4
+4 s1_net:3 2
+
+*RES
+1 s1_drv:X s1_net:1 50
+2 s1_net:1 s1_net:2 50
+3 s1_net:2 s1_net:3 50
+4 s1_net:2 s1_ff:D 10
+5 s1_net:3 s1_buf:A 10
+*END
