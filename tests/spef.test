@@ -13,6 +13,8 @@ set tech [strandpi::tech::read [strandpi::kit::tech_lef]]
 set shipped [strandpi::ladder::read_net [file join $here .. nets out4ma_c2p.tcl]]
 set single [strandpi::ladder::read_net [file join $here cases nets c2p_only.tcl]]
 set corner typ_1p2V_3p3V_25C
+# sink pin capacitances in fF, as strandpi::pincap measures them at this corner
+set pins {sg13g2_IOPadOut4mA {c2p 39.471} sg13g2_dfrbp_1 {D 1.717}}
 
 # The reduced view rebuilt as a tree must give the record's Elmore delays
 proc view_tree {tree plan} {
@@ -44,7 +46,7 @@ proc same_elmore {a b} {
 }
 
 test spef-1.1 {reduced view at 1000 um: near flip-flop, far pad, Elmore kept} -body {
-    set tree [strandpi::ladder::build $shipped $tech $corner 1000]
+    set tree [strandpi::ladder::build $shipped $tech $corner 1000 -pin_caps $pins]
     set record [strandpi::reduce::record $tree]
     set plan [strandpi::spef::reduced_plan $tree $record]
     set view [strandpi::reduce::record [view_tree $tree $plan]]
@@ -53,7 +55,7 @@ test spef-1.1 {reduced view at 1000 um: near flip-flop, far pad, Elmore kept} -b
 } -result {{far near} ok 1}
 
 test spef-1.2 {reduced view of a single sink keeps the pi moments within 0.1%} -body {
-    set tree [strandpi::ladder::build $single $tech $corner 2000]
+    set tree [strandpi::ladder::build $single $tech $corner 2000 -pin_caps $pins]
     set record [strandpi::reduce::record $tree]
     set view [strandpi::reduce::record [view_tree $tree [strandpi::spef::reduced_plan $tree $record]]]
     list [same_elmore $record $view] \
@@ -64,7 +66,7 @@ test spef-1.2 {reduced view of a single sink keeps the pi moments within 0.1%} -
 test spef-1.3 {the near flip-flop hangs from the driver pin from 40 um on} -body {
     set sides {}
     foreach length {20 30 40 5000} {
-        set tree [strandpi::ladder::build $shipped $tech $corner $length]
+        set tree [strandpi::ladder::build $shipped $tech $corner $length -pin_caps $pins]
         set plan [strandpi::spef::reduced_plan $tree [strandpi::reduce::record $tree]]
         lappend sides [lindex [dict get $plan loads] 4]
     }
@@ -82,14 +84,14 @@ test spef-1.4 {no reduced view for a lumped RC, so the ladder is written} -body 
 } -result {{} 1 {net lumped at 0 um has no reduced view}}
 
 test spef-2.1 {ladder view names pins and numbers internal nodes} -body {
-    set tree [strandpi::ladder::build $single $tech $corner 20]
+    set tree [strandpi::ladder::build $single $tech $corner 20 -pin_caps $pins]
     set text [strandpi::spef::ladder $tree s0_]
     list [regexp -all -line {^\d+ \S+ \S+ \S+$} $text] [string match {*D_NET s0_net 1.84*} $text] \
         [regexp {\*I s0_drv:X O \*D sg13g2_buf_4} $text] [regexp {s0_net:3 s0_pad0:c2p} $text]
 } -result {4 1 1 1}
 
 test spef-2.2 {reduced view holds the pi and one resistor a load} -body {
-    set tree [strandpi::ladder::build $shipped $tech $corner 1000]
+    set tree [strandpi::ladder::build $shipped $tech $corner 1000 -pin_caps $pins]
     set text [strandpi::spef::reduced $tree [strandpi::reduce::record $tree] s1_]
     list [regexp -all -line {^\d+ s1_\S+ s1_\S+ \S+$} $text] [regexp {\d s1_drv:X s1_net:1 } $text] \
         [regexp {\d s1_drv:X s1_ff:D } $text] [regexp {\d s1_net:1 s1_pad0:c2p } $text]

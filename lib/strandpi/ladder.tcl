@@ -117,10 +117,11 @@ proc strandpi::ladder::scaled {net} {
 proc strandpi::ladder::build {net tech corner length args} {
     variable section_um
     variable min_sections
-    set options [dict merge [dict create -section $section_um -max_sections 0] $args]
+    set options [dict merge [dict create -section $section_um -max_sections 0 -pin_caps {}] $args]
     set section [dict get $options -section]
     set limit [dict get $options -max_sections]
     set file [dict get $net file]
+    strandpi::kit::corner $corner
 
     lassign [dict get $net lengths] least most
     if {$length < $least - 1e-9 || $length > $most + 1e-9} {
@@ -198,7 +199,10 @@ proc strandpi::ladder::build {net tech corner length args} {
         }
         dict set used $node 1
         set cell [dict get $sink cell]
-        set pinCap [strandpi::liberty::pin_cap_ff [strandpi::kit::lib_of $cell $corner] $cell [dict get $sink pin]]
+        if {![dict exists $options -pin_caps $cell [dict get $sink pin]]} {
+            error "$file: no measured capacitance for sink pin $cell/[dict get $sink pin]"
+        }
+        set pinCap [dict get $options -pin_caps $cell [dict get $sink pin]]
         lappend sinks [dict create name "[dict get $sink instance]_[dict get $sink pin]" \
             instance [dict get $sink instance] cell $cell pin [dict get $sink pin] node $node \
             pin_cap_ff $pinCap kind [expr {[string match sg13g2_IOPad* $cell] ? "pad" : "cell"}]]
