@@ -70,3 +70,26 @@ proc strandpi::kit::lib_of {cell corner} {
     }
     return [stdcell_lib $corner]
 }
+
+# Corner names of a sign-off configuration, in their order there
+proc strandpi::kit::signoff_corners {file} {
+    if {![file readable $file]} {
+        error "$file: not readable"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set corners {}
+    foreach part [lrange [split [regsub -all {\[\[corner\]\]} $text \x01] \x01] 1 end] {
+        regexp {^[^\[]*} $part block
+        if {![regexp {(?n)^\s*name\s*=\s*"([^"]+)"} $block -> name]} {
+            error "$file: a \[\[corner\]\] has no name"
+        }
+        corner $name
+        lappend corners $name
+    }
+    if {![llength $corners]} {
+        error "$file: no \[\[corner\]\]"
+    }
+    return $corners
+}

@@ -83,3 +83,196 @@ proc strandpi::proof::worst {items} {
 proc strandpi::proof::worst_pct {items} {
     return [Worst strandpi::proof::worst_pct path_pct $items]
 }
+
+# ---------------------------------------------------------------------------
+# Proof of one pad's nets at one corner
+# ---------------------------------------------------------------------------
+
+namespace eval strandpi::proof {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable sample_file nets/ci_sample.tcl
+    variable grid_file   nets/ci_grid.tcl
+    variable bins        {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
+}
+
+proc strandpi::proof::sample_nets {pad} {
+    variable root
+    variable sample_file
+    set sample [strandpi::refnet::read_grid [file join $root $sample_file]]
+    if {![dict exists $sample $pad]} {
+        error "$sample_file: no nets for pad $pad"
+    }
+    return [lmap file [dict get $sample $pad] {file join $root $file}]
+}
+
+proc strandpi::proof::cross {lengths slews} {
+    set points {}
+    foreach length $lengths {
+        foreach slew $slews {
+            lappend points [list $length $slew]
+        }
+    }
+    return $points
+}
+
+proc strandpi::proof::label {point} {
+    return "L=[format %.4g [lindex $point 0]] S=[format %.4g [lindex $point 1]]"
+}
+
+# Every figure of one net at one corner, with the items behind them
+proc strandpi::proof::net {netFile corner} {
+    variable root
+    variable grid_file
+    set ctx [strandpi::refnet::context $netFile $corner]
+    set name [dict get $ctx net net]
+    set entry [strandpi::refnet::grid_entry [file join $root $grid_file] $name $corner]
+    set lengths [dict get $entry lengths]
+    set slews [dict get $entry slews]
+    set unseen [dict get $entry unseen]
+    set low [dict get $entry low]
+    set reach [dict get $entry reach]
+    set references [cross $lengths $slews]
+    if {![llength $unseen]} {
+        error "$grid_file: no unseen points for $name at $corner"
+    }
+
+    # trend and written views from OpenSTA
+    set trend [dict get [strandpi::refnet::trend ctx [concat $references $unseen] {0 Inf} trend] values]
+    set written [strandpi::refnet::trend ctx $unseen [list $low $reach] views]
+
+    # ngspice on the full ladder and on the pi
+    set stageReferences [strandpi::refnet::simulate ctx $references stage references]
+    set stageUnseen [strandpi::refnet::simulate ctx $unseen stage unseen]
+    set piPoints {}
+    foreach point $unseen {
+        if {[lindex $point 0] >= $low && [lindex $point 0] <= $reach} {
+            lappend piPoints $point
+        }
+    }
+    if {![llength $piPoints]} {
+        error "no unseen point of $name at $corner lies in the pi's window of $low to $reach um"
+    }
+    set piValues [strandpi::refnet::simulate ctx $piPoints pi pi]
+
+    # interpolated stage delay and sink slew
+    set quantities [strandpi::refnet::quantities $ctx]
+    set tables [strandpi::refnet::interpolant $quantities $lengths $slews $trend $stageReferences]
+    set interpItems {}
+    foreach point $unseen {
+        foreach quantity $quantities {
+            set model [strandpi::refnet::predict $tables $quantity [dict get $trend $point $quantity] {*}$point]
+            lappend interpItems [dict create name "$name $quantity [label $point]" \
+                model $model reference [dict get $stageUnseen $point $quantity]]
+        }
+    }
+
+    set piItems [lmap item [strandpi::refnet::pi_items $stageUnseen $piValues $piPoints] {
+        dict set item name "$name [dict get $item name]"
+    }]
+
+    # OpenSTA on the written view against stage.sp
+    set pathItems {}
+    set slewItems {}
+    set views [dict get $written views]
+    foreach point $unseen {
+        set view [dict get $views [lindex $point 0]]
+        foreach edge {rise fall} {
+            lappend slewItems [dict create name "$name drv_slew_$edge [label $point] $view" \
+                model [dict get $written values $point drv_slew_$edge] \
+                reference [dict get $stageUnseen $point drv_slew_$edge]]
+            foreach sink [dict get $ctx net sinks] {
+                set pin [string tolower "[dict get $sink instance]_[dict get $sink pin]"]
+                lappend pathItems [dict create name "$name delay_${pin}_$edge [label $point] $view" \
+                    model [dict get $written values $point delay_${pin}_$edge] \
+                    reference [dict get $stageUnseen $point delay_${pin}_$edge]]
+                lappend slewItems [dict create name "$name slew_${pin}_$edge [label $point] $view" \
+                    model [dict get $written values $point slew_${pin}_$edge] \
+                    reference [dict get $stageUnseen $point slew_${pin}_$edge]]
+            }
+        }
+    }
+
+    set runs [expr {[llength $references] + [llength $unseen] + [llength $piPoints]}]
+    return [dict create net $name low $low reach $reach runs $runs dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
+        interp $interpItems pi $piItems path $pathItems slew $slewItems views $views]
+}
+
+proc strandpi::proof::histogram {title items {percent 0}} {
+    variable bins
+    set counts [lrepeat [expr {[llength $bins] + 1}] 0]
+    foreach item $items {
+        if {$percent} {
+            set value [expr {[path_pct [dict get $item model] [dict get $item reference]] / 10.0}]
+        } else {
+            set value [excess [dict get $item model] [dict get $item reference]]
+        }
+        set slot 0
+        while {$slot < [llength $bins] && $value >= [lindex $bins $slot]} {
+            incr slot
+        }
+        lset counts $slot [expr {[lindex $counts $slot] + 1}]
+    }
+    set unit [expr {$percent ? "error / 10%" : "error / allowance"}]
+    set lines [list "$title ([llength $items] points, $unit)"]
+    set low 0.0
+    foreach edge [list {*}$bins Inf] count $counts {
+        lappend lines [format "  %4.1f to %-4s %5d %s" $low $edge $count [string repeat # $count]]
+        set low $edge
+    }
+    return [join $lines \n]
+}
+
+proc strandpi::proof::run {pad corner} {
+    variable root
+    set interp {}
+    set pi {}
+    set path {}
+    set slew {}
+    set runs 0
+    set dense 0
+    set reaches {}
+    foreach netFile [sample_nets $pad] {
+        set result [net $netFile $corner]
+        lappend interp {*}[dict get $result interp]
+        lappend pi {*}[dict get $result pi]
+        lappend path {*}[dict get $result path]
+        lappend slew {*}[dict get $result slew]
+        incr runs [dict get $result runs]
+        incr dense [dict get $result dense]
+        lappend reaches [dict get $result reach]
+    }
+
+    set figures {}
+    foreach {figure items} [list interp $interp pi $pi slew $slew] {
+        set worst [worst $items]
+        dict set figures $figure $worst
+    }
+    set worstPath [worst_pct $path]
+
+    set report [file join $root build report]
+    file mkdir $report
+    set channel [open [file join $report $pad.$corner.hist.txt] w]
+    puts $channel "Error histograms of $pad at $corner, from strandpi proof."
+    foreach {title items percent} [list interp_excess $interp 0 pi_excess $pi 0 sta_slew_excess $slew 0 stage_path_pct $path 1] {
+        puts $channel ""
+        puts $channel [histogram $title $items $percent]
+    }
+    puts $channel ""
+    foreach {figure worst} $figures {
+        puts $channel "worst ${figure}: [dict get $worst name] model [format %.2f [dict get $worst model]] ps reference [format %.2f [dict get $worst reference]] ps"
+    }
+    puts $channel "worst stage_path: [dict get $worstPath name] model [format %.2f [dict get $worstPath model]] ps reference [format %.2f [dict get $worstPath reference]] ps"
+    close $channel
+
+    foreach {figure worst} $figures {
+        set base [dict get {interp interp pi pi slew sta_slew} $figure]
+        puts [format "%s_excess = %.4f" $base [dict get $worst figure]]
+        puts [format "%s_worst_pct = %.3f" $base [expr {abs([dict get $worst error_pct])}]]
+        puts [format "%s_worst_ps = %.3f" $base [expr {abs([dict get $worst error_ps])}]]
+    }
+    puts [format "stage_path_pct = %.3f" [dict get $worstPath figure]]
+    puts [format "stage_path_worst_ps = %.3f" [expr {abs([dict get $worstPath error_ps])}]]
+    puts [format "pi_reach_um = %.1f" [tcl::mathfunc::min {*}$reaches]]
+    puts "ngspice_runs = $runs"
+    puts "dense_grid_runs = $dense"
+}

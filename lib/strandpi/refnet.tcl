@@ -302,3 +302,446 @@ proc strandpi::refnet::unseen {lrefs srefs seed count lmin lmax smin smax} {
     }
     return $points
 }
+
+# ---------------------------------------------------------------------------
+# Net context
+# ---------------------------------------------------------------------------
+
+namespace eval strandpi::refnet {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable dense_count 48
+}
+
+# Header and netlist come from sign-off when it runs the bench, so every deck
+# simulates the circuit that sign-off supplies.
+proc strandpi::refnet::context {netFile corner args} {
+    variable root
+    set options [dict merge [dict create -header "" -netlist ""] $args]
+    set net [strandpi::ladder::read_net $netFile]
+    set pad [dict get $net pad cell]
+
+    set header [dict get $options -header]
+    if {$header eq "" && [info exists ::env(SIGNOFF_HEADER)]} {
+        set header $::env(SIGNOFF_HEADER)
+    }
+    if {$header eq ""} {
+        set header [file join $root build headers $corner.sp]
+        strandpi::deck::header $corner $header
+    }
+    set netlist [dict get $options -netlist]
+    if {$netlist eq "" && [info exists ::env(SIGNOFF_NETLIST)]} {
+        set netlist $::env(SIGNOFF_NETLIST)
+    }
+    if {$netlist eq ""} {
+        set netlist [file join $root build netlists $corner $pad.sp]
+        if {![file exists $netlist]} {
+            strandpi::netlist::write $pad $corner $netlist
+        }
+    }
+    foreach file [list $header $netlist] {
+        if {![file readable $file]} {
+            error "$file: not readable"
+        }
+    }
+    set pins [lsort -unique [lmap sink [dict get $net sinks] {list [dict get $sink cell] [dict get $sink pin]}]]
+    set pinCaps [strandpi::pincap::measure $pins $corner [file normalize $header] [file normalize $netlist]]
+    set index [strandpi::liberty::slew_index [strandpi::kit::stdcell_lib $corner] \
+        [dict get $net driver cell] [dict get $net driver output] [dict get $net driver input]]
+    return [dict create net $net corner $corner header [file normalize $header] \
+        netlist [file normalize $netlist] tech [strandpi::tech::read [strandpi::kit::tech_lef]] \
+        slew_index $index pin_caps $pinCaps trees {}]
+}
+
+proc strandpi::refnet::tree {ctxVar length {coarse 0}} {
+    upvar 1 $ctxVar ctx
+    set key [list $length $coarse]
+    if {![dict exists $ctx trees $key]} {
+        set options [list -pin_caps [dict get $ctx pin_caps]]
+        if {$coarse} {
+            lappend options -max_sections 20
+        }
+        dict set ctx trees $key [strandpi::ladder::build [dict get $ctx net] [dict get $ctx tech] \
+            [dict get $ctx corner] $length {*}$options]
+    }
+    return [dict get $ctx trees $key]
+}
+
+proc strandpi::refnet::quantities {ctx} {
+    set names {}
+    foreach sink [dict get $ctx net sinks] {
+        foreach edge {rise fall} {
+            lappend names [string tolower "delay_[dict get $sink instance]_[dict get $sink pin]_$edge"]
+            lappend names [string tolower "slew_[dict get $sink instance]_[dict get $sink pin]_$edge"]
+        }
+    }
+    return $names
+}
+
+proc strandpi::refnet::slew_key {slew} {
+    return [format %.6g $slew]
+}
+
+# ---------------------------------------------------------------------------
+# Trend from OpenSTA
+# ---------------------------------------------------------------------------
+
+# POINTS are {L S} pairs, L in um and S in ns. Returns {L S} -> quantity -> ps,
+# and view -> L -> reduced or ladder. WINDOW {low reach} bounds where the
+# reduced view may serve; the trend itself uses it wherever it exists.
+proc strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
+    variable root
+    upvar 1 $ctxVar ctx
+    set lengths [lsort -real -unique [lmap point $points {lindex $point 0}]]
+    set slews [lsort -real -unique [lmap point $points {lindex $point 1}]]
+    set net [dict get $ctx net]
+
+    set stages {}
+    set dnets {}
+    set views {}
+    set index 0
+    foreach length $lengths {
+        set id s[incr index]
+        set fine [tree ctx $length]
+        set record [strandpi::reduce::record $fine]
+        lassign [strandpi::spef::view $fine [tree ctx $length 1] $record ${id}_ $window] kind text
+        dict set views $length $kind
+        lappend dnets $text
+        set sinks [lmap sink [dict get $net sinks] {dict create instance [dict get $sink instance] \
+            cell [dict get $sink cell] pin [dict get $sink pin]}]
+        lappend stages [dict create id $id driver [dict get $net driver] sinks $sinks pad [dict get $net pad]]
+        dict set ids $length $id
+    }
+
+    set dir [file join $root build sta [dict get $net net]_[dict get $ctx corner]_$label]
+    file mkdir $dir
+    set spef [file join $dir views.spef]
+    set channel [open $spef w]
+    puts -nonewline $channel [strandpi::spef::file_text strandpi_stages $dnets]
+    close $channel
+    set result [strandpi::sta::run $stages $spef [dict get $ctx corner] \
+        [lmap slew $slews {slew_key $slew}] -dir $dir]
+
+    set driver "[dict get $net driver instance]/[dict get $net driver output]"
+    set values {}
+    foreach point $points {
+        lassign $point length slew
+        set id [dict get $ids $length]
+        set timing [dict get $result $id [slew_key $slew]]
+        foreach edge {rise fall} {
+            set at [dict get $timing $edge ${id}_$driver]
+            dict set values $point drv_delay_$edge [dict get $at arrival]
+            dict set values $point drv_slew_$edge [dict get $at slew]
+            foreach sink [dict get $net sinks] {
+                set name [string tolower "[dict get $sink instance]_[dict get $sink pin]"]
+                set at [dict get $timing $edge "${id}_[dict get $sink instance]/[dict get $sink pin]"]
+                dict set values $point delay_${name}_$edge [dict get $at arrival]
+                dict set values $point slew_${name}_$edge [dict get $at slew]
+            }
+        }
+    }
+    return [dict create values $values views $views]
+}
+
+# ---------------------------------------------------------------------------
+# ngspice runs
+# ---------------------------------------------------------------------------
+
+# KIND stage runs stage.sp on the full ladder, KIND pi runs pi.sp on the
+# reduction record of that ladder. Returns {L S} -> measure -> ps.
+proc strandpi::refnet::simulate {ctxVar points kind label} {
+    upvar 1 $ctxVar ctx
+    set jobs {}
+    foreach point $points {
+        lassign $point length slew
+        set fine [tree ctx $length]
+        set slewPs [expr {$slew * 1000.0}]
+        set options [list -header [dict get $ctx header] -netlist [dict get $ctx netlist]]
+        if {$kind eq "stage"} {
+            set text [strandpi::deck::stage $fine $slewPs {*}$options]
+        } elseif {$kind eq "pi"} {
+            set text [strandpi::deck::pi $fine [strandpi::reduce::record $fine] $slewPs {*}$options]
+        } else {
+            error "unknown deck kind '$kind'"
+        }
+        lappend jobs [list $point $text]
+    }
+    set measured [strandpi::pool::run $label $jobs]
+    set values {}
+    foreach point $points {
+        if {![dict exists $measured $point]} {
+            error "no measures for $kind deck at L = [lindex $point 0] um, S = [lindex $point 1] ns"
+        }
+        dict for {name value} [dict get $measured $point] {
+            dict set values $point $name [expr {$value * 1e12}]
+        }
+    }
+    return $values
+}
+
+# ---------------------------------------------------------------------------
+# Interpolant
+# ---------------------------------------------------------------------------
+
+# Ratio of ngspice to trend at every reference, for each quantity
+proc strandpi::refnet::interpolant {quantities lengths slews trendValues simValues} {
+    set tables {}
+    foreach name $quantities {
+        set rows {}
+        foreach length $lengths {
+            set row {}
+            foreach slew $slews {
+                set point [list $length $slew]
+                set trend [dict get $trendValues $point $name]
+                if {$trend == 0} {
+                    error "trend of $name is 0 at L = $length um, S = $slew ns"
+                }
+                lappend row [expr {[dict get $simValues $point $name] / double($trend)}]
+            }
+            lappend rows $row
+        }
+        dict set tables $name [strandpi::interp::table $lengths $slews $rows]
+    }
+    return $tables
+}
+
+proc strandpi::refnet::predict {tables name trend length slew} {
+    return [expr {$trend * [strandpi::interp::at [dict get $tables $name] $length $slew]}]
+}
+
+# ---------------------------------------------------------------------------
+# Reference grid and the pi's reach
+# ---------------------------------------------------------------------------
+
+proc strandpi::refnet::dense_lengths {ctx} {
+    variable dense_count
+    lassign [dict get $ctx net lengths] least most
+    return [strandpi::refnet::loglengths $least $most $dense_count]
+}
+
+# Lengths and slews at the trend's inflection points
+proc strandpi::refnet::pick_grid {ctxVar} {
+    upvar 1 $ctxVar ctx
+    set lengths [dense_lengths $ctx]
+    set slews [dict get $ctx slew_index]
+    set points {}
+    foreach length $lengths {
+        foreach slew $slews {
+            lappend points [list $length $slew]
+        }
+    }
+    set values [dict get [trend ctx $points {0 Inf} dense] values]
+    set names {}
+    foreach name [quantities $ctx] {
+        if {[string match delay_* $name]} {
+            lappend names $name
+        }
+    }
+
+    set alongLength {}
+    foreach slew $slews {
+        foreach name $names {
+            lappend alongLength [lmap length $lengths {dict get $values [list $length $slew] $name}]
+        }
+    }
+    set alongSlew {}
+    foreach length $lengths {
+        foreach name $names {
+            lappend alongSlew [lmap slew $slews {dict get $values [list $length $slew] $name}]
+        }
+    }
+    set lengthPicks [fill_axis $lengths [pick_axis $lengths $alongLength 7 -log 1] 7]
+    set slewPicks [fill_axis $slews [pick_axis $slews $alongSlew 4 -log 0] 4]
+    return [list $lengthPicks $slewPicks]
+}
+
+# Where the trend shows fewer bends than the limit allows, the widest gap in
+# log X takes the axis point nearest its middle, as long as both new
+# neighbours stay RATIO apart, until the limit is reached.
+proc strandpi::refnet::fill_axis {xs picked limit {ratio 1.5}} {
+    set picked [lsort -real $picked]
+    while {[llength $picked] < $limit} {
+        set gaps {}
+        foreach a [lrange $picked 0 end-1] b [lrange $picked 1 end] {
+            lappend gaps [list [expr {log($b / $a)}] $a $b]
+        }
+        set added 0
+        foreach gap [lsort -real -decreasing -index 0 $gaps] {
+            lassign $gap width a b
+            set middle [expr {sqrt($a * $b)}]
+            set best {}
+            foreach x $xs {
+                if {$x / $a >= $ratio - 1e-9 && $b / $x >= $ratio - 1e-9
+                    && (![llength $best] || abs(log($x / $middle)) < abs(log($best / $middle)))} {
+                    set best $x
+                }
+            }
+            if {[llength $best]} {
+                set picked [lsort -real [list {*}$picked $best]]
+                set added 1
+                break
+            }
+        }
+        if {!$added} break
+    }
+    return $picked
+}
+
+# Driver output delay and slew, both edges, pi.sp against stage.sp
+proc strandpi::refnet::pi_items {stageValues piValues points} {
+    set items {}
+    foreach point $points {
+        foreach edge {rise fall} {
+            foreach what {delay slew} {
+                set name drv_${what}_$edge
+                lappend items [dict create name "$name L=[lindex $point 0] S=[lindex $point 1]" \
+                    model [dict get $piValues $point $name] reference [dict get $stageValues $point $name]]
+            }
+        }
+    }
+    return $items
+}
+
+# The pi is run against the full ladder at every dense length and at both
+# end slews of the index. It misses at short lengths as well as long ones,
+# because the pad's c2p pin draws much of its charge after its own 50%
+# point, which no lumped capacitance holds for delay and slew at once. The
+# pi serves the longest run of passing lengths, from low to reach; the
+# lengths just outside it (last_fail below, first_fail above) bracket it.
+proc strandpi::refnet::scan_pi {ctxVar} {
+    upvar 1 $ctxVar ctx
+    set lengths [dense_lengths $ctx]
+    set index [dict get $ctx slew_index]
+    set slews [list [lindex $index 0] [lindex $index end]]
+    set points {}
+    foreach length $lengths {
+        foreach slew $slews {
+            lappend points [list $length $slew]
+        }
+    }
+    set stage [simulate ctx $points stage scan]
+    set pi [simulate ctx $points pi scan_pi]
+
+    set figures {}
+    foreach length $lengths {
+        set items [pi_items $stage $pi [lmap slew $slews {list $length $slew}]]
+        dict set figures $length [dict get [strandpi::proof::worst $items] figure]
+    }
+    return [dict create lengths $lengths figures $figures {*}[pi_window $lengths $figures]]
+}
+
+# Longest run of lengths whose figure is at most 1; the first such run wins a tie
+proc strandpi::refnet::pi_window {lengths figures} {
+    set best {}
+    set start -1
+    set count [llength $lengths]
+    for {set k 0} {$k <= $count} {incr k} {
+        set passes [expr {$k < $count && [dict get $figures [lindex $lengths $k]] <= 1.0}]
+        if {$passes && $start < 0} {
+            set start $k
+        } elseif {!$passes && $start >= 0} {
+            if {![llength $best] || $k - $start > [lindex $best 1] - [lindex $best 0]} {
+                set best [list $start $k]
+            }
+            set start -1
+        }
+    }
+    if {![llength $best]} {
+        return [dict create low {} reach {} last_fail {} first_fail {}]
+    }
+    lassign $best first end
+    return [dict create low [lindex $lengths $first] reach [lindex $lengths [expr {$end - 1}]] \
+        last_fail [expr {$first > 0 ? [lindex $lengths [expr {$first - 1}]] : {}}] \
+        first_fail [expr {$end < $count ? [lindex $lengths $end] : {}}]]
+}
+
+# ---------------------------------------------------------------------------
+# Frozen CI grid
+# ---------------------------------------------------------------------------
+
+proc strandpi::refnet::read_grid {file} {
+    if {![file readable $file]} {
+        error "$file: grid file not readable"
+    }
+    set channel [open $file]
+    set body [regsub -all -line {^\s*#.*$} [read $channel] ""]
+    close $channel
+    if {[catch {dict size $body}]} {
+        error "$file: not a Tcl dict"
+    }
+    return $body
+}
+
+proc strandpi::refnet::grid_entry {file net corner} {
+    set grid [read_grid $file]
+    if {![dict exists $grid $net $corner]} {
+        error "$file: no frozen grid for $net at $corner"
+    }
+    set entry [dict get $grid $net $corner]
+    foreach key {lengths slews unseen low reach seed} {
+        if {![dict exists $entry $key]} {
+            error "$file: grid of $net at $corner has no $key"
+        }
+    }
+    return $entry
+}
+
+# Picks the grid and the reach from the clean trend and ngspice, and writes
+# them into FILE under the net and corner, keeping the other entries.
+proc strandpi::refnet::freeze {file netFile corner command} {
+    set ctx [context $netFile $corner]
+    lassign [pick_grid ctx] lengths slews
+    set scan [scan_pi ctx]
+    if {[dict get $scan reach] eq ""} {
+        error "the pi meets the bound at no dense length of [dict get $ctx net net] at $corner"
+    }
+    set seed 1
+    lassign [dict get $ctx net lengths] least most
+    set index [dict get $ctx slew_index]
+    set unseen [unseen $lengths $slews $seed 6 $least $most [lindex $index 0] [lindex $index end]]
+
+    set grid {}
+    if {[file exists $file]} {
+        set grid [read_grid $file]
+    }
+    dict set grid [dict get $ctx net net] $corner [dict create lengths $lengths slews $slews \
+        unseen $unseen low [dict get $scan low] reach [dict get $scan reach] \
+        last_fail [dict get $scan last_fail] first_fail [dict get $scan first_fail] seed $seed]
+
+    set lines [list \
+        "# ---------------------------------------------------------------------------" \
+        "# ci_grid.tcl  Frozen reference grid, proof points and pi reach" \
+        "# ---------------------------------------------------------------------------" \
+        "# Generated file. Each entry was written by strandpi::refnet::freeze, the last by:" \
+        "#   $command" \
+        "# Lengths in um, slews in ns. The pi met max(5%, 2 ps) on driver delay and slew" \
+        "# at both end slews from low to reach; last_fail and first_fail bracket that" \
+        "# window, and an empty value means the end of the length range." \
+        ""]
+    dict for {net corners} $grid {
+        lappend lines "$net \{"
+        dict for {name entry} $corners {
+            lappend lines "    $name \{"
+            dict for {key value} $entry {
+                if {$key eq "unseen"} {
+                    lappend lines "        unseen \{"
+                    foreach point $value {
+                        lappend lines "            \{[format %.6g [lindex $point 0]] [format %.6g [lindex $point 1]]\}"
+                    }
+                    lappend lines "        \}"
+                } else {
+                    lappend lines [format "        %-10s %s" $key [list $value]]
+                }
+            }
+            lappend lines "    \}"
+        }
+        lappend lines "\}"
+    }
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "grid $netFile $corner: lengths $lengths slews $slews"
+    puts "pi window [dict get $scan low] to [dict get $scan reach] um, failing at [dict get $scan last_fail] and [dict get $scan first_fail] um"
+    dict for {length figure} [dict get $scan figures] {
+        puts [format "pi figure at %8.1f um: %.3f" $length $figure]
+    }
+}

@@ -199,3 +199,18 @@ proc strandpi::spef::reduced {tree record prefix} {
     set total [expr {[dict get $plan c2] + [dict get $plan c1]}]
     return [dnet $net $total [conn $tree $prefix] $caps $resistors]
 }
+
+# ---------------------------------------------------------------------------
+# View choice
+# ---------------------------------------------------------------------------
+
+# The reduced view serves inside the pi's window {low reach} where it
+# exists; elsewhere the coarse ladder is written.
+proc strandpi::spef::view {tree coarse record prefix window} {
+    lassign $window low reach
+    set length [dict get $tree length]
+    if {$length >= $low && $length <= $reach && [llength [reduced_plan $tree $record]]} {
+        return [list reduced [reduced $tree $record $prefix]]
+    }
+    return [list ladder [ladder $coarse $prefix]]
+}

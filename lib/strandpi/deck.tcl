@@ -1,0 +1,536 @@
+# ---------------------------------------------------------------------------
+# deck.tcl  ngspice decks for stages, pi loads and pads
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+
+namespace eval strandpi::deck {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable models ihp-sg13g2/libs.tech/ngspice/models
+    variable stdcell ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+    # stimulus timing, ps
+    # 10 ns after each ramp settles 5000 um of Metal3 (2.6 kohm, 0.46 pF) behind
+    # sg13g2_buf_4 at a 2.5 ns input slew, as deck.test runs it.
+    variable step_ps    50
+    variable start_ps   100
+    variable settle_ps  10000
+    variable tstep_ps   1
+
+    # driver cells, all with ports X A VDD VSS
+    variable drivers {sg13g2_buf_1 sg13g2_buf_4 sg13g2_buf_8}
+
+    # pad cells: ports in kit order, the arc's pins, supplies, slew thresholds and load.
+    # The IOPadIn p2c load of 0.02 pF stands for about ten flip-flop D pins.
+    variable pads {
+        sg13g2_IOPadOut4mA {
+            ports   {vss vdd iovss iovdd c2p pad}
+            input   c2p  input_supply  vdd    input_slew  {0.1 0.9}
+            output  pad  output_supply iovdd  output_slew {0.1 0.9}
+            load_pf 0.5
+        }
+        sg13g2_IOPadIn {
+            ports   {vss vdd iovss iovdd p2c pad}
+            input   pad  input_supply  iovdd  input_slew  {0.1 0.9}
+            output  p2c  output_supply vdd    output_slew {0.2 0.8}
+            load_pf 0.02
+        }
+    }
+
+    # slew thresholds of the Liberty that reads a node
+    variable stdcell_slew {0.2 0.8}
+    variable io_slew      {0.1 0.9}
+}
+
+# ---------------------------------------------------------------------------
+# Corners and header
+# ---------------------------------------------------------------------------
+
+proc strandpi::deck::pdk_root {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return $env(PDK_ROOT)
+}
+
+proc strandpi::deck::corner {name} {
+    return [strandpi::kit::corner $name]
+}
+
+# Model header in the form the sign-off tool writes for ihp-sg13g2
+proc strandpi::deck::header {corner outfile} {
+    variable models
+    set values [corner $corner]
+    set folder [file join [pdk_root] $models]
+    set process [dict get $values process]
+    set diode dio_[expr {$process in {ss ff} ? $process : "tt"}]
+
+    set lines {}
+    foreach {file section} [list \
+            MOSlv mos_$process MOShv mos_$process RES res_[dict get $values res] \
+            CAP cap_[dict get $values cap] HBT hbt_typ DIO $diode] {
+        set path $folder/corner$file.lib
+        if {![file readable $path]} {
+            error "$path: cannot be read"
+        }
+        lappend lines ".lib $path $section"
+    }
+    if {![file readable $folder/sg13g2_bondpad.lib]} {
+        error "$folder/sg13g2_bondpad.lib: cannot be read"
+    }
+    lappend lines ".include $folder/sg13g2_bondpad.lib" ".option seed=1" \
+        ".temp [format %g [dict get $values temp]]" \
+        ".param vdd=[format %g [dict get $values vdd]]" \
+        ".param iovdd=[format %g [dict get $values iovdd]]"
+
+    file mkdir [file dirname $outfile]
+    set channel [open $outfile w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $outfile
+}
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+proc strandpi::deck::Number {who value {least 0.0} {strict 0}} {
+    if {![string is double -strict $value] || $value != $value} {
+        error "$who is not a number: '$value'"
+    }
+    if {$strict ? $value <= $least : $value < $least} {
+        error "$who must be [expr {$strict ? "above" : "at least"}] $least: $value"
+    }
+    return $value
+}
+
+proc strandpi::deck::Options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "option [lindex $arguments end] has no value"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "unknown option $key (known: [dict keys $defaults])"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
+proc strandpi::deck::check_tree {tree} {
+    variable drivers
+    variable pads
+    foreach key {net corner driver root order parent cap sinks pad} {
+        if {![dict exists $tree $key]} {
+            error "tree has no $key"
+        }
+    }
+    if {[llength [dict get $tree pad]] % 2} {
+        error "tree [dict get $tree net]: pad is not a dict: [dict get $tree pad]"
+    }
+    set net [dict get $tree net]
+    corner [dict get $tree corner]
+
+    set driver [dict get $tree driver]
+    foreach key {instance cell input output kind} {
+        if {![dict exists $driver $key]} {
+            error "tree $net: driver has no $key"
+        }
+    }
+    if {[dict get $driver kind] ne "cell"} {
+        error "tree $net: driver kind [dict get $driver kind] is not supported by the stage deck"
+    }
+    if {[dict get $driver cell] ni $drivers} {
+        error "tree $net: driver cell [dict get $driver cell] is not one of $drivers"
+    }
+    if {[dict get $driver input] ne "A" || [dict get $driver output] ne "X"} {
+        error "tree $net: driver pins must be A and X"
+    }
+    if {![regexp {^[A-Za-z0-9_]+$} [dict get $driver instance]]} {
+        error "tree $net: driver instance '[dict get $driver instance]' is not SPICE-safe"
+    }
+
+    # nodes and wire
+    set order [dict get $tree order]
+    set root [dict get $tree root]
+    if {$root ne "w0" || [lindex $order 0] ne $root} {
+        error "tree $net: root must be w0 and first in order"
+    }
+    set seen {}
+    foreach node $order {
+        if {![regexp {^[a-z0-9_]+$} $node]} {
+            error "tree $net: node name '$node' is not SPICE-safe"
+        }
+        if {$node in {0 a vdd iovdd} || [regexp {^(q|qn|pad)_} $node]} {
+            error "tree $net: node name '$node' is one the deck uses itself"
+        }
+        if {[dict exists $seen $node]} {
+            error "tree $net: node $node appears twice in order"
+        }
+        if {![dict exists [dict get $tree cap] $node]} {
+            error "tree $net: node $node has no cap"
+        }
+        Number "tree $net: cap of $node" [dict get $tree cap $node]
+        if {$node eq $root} {
+            if {[dict exists [dict get $tree parent] $node]} {
+                error "tree $net: root $node has a parent"
+            }
+        } else {
+            if {![dict exists [dict get $tree parent] $node]} {
+                error "tree $net: node $node has no parent"
+            }
+            set link [dict get $tree parent $node]
+            if {[llength $link] != 2} {
+                error "tree $net: parent of $node is not {node resistance}: $link"
+            }
+            lassign $link up ohm
+            if {![dict exists $seen $up]} {
+                error "tree $net: parent $up of $node does not come before it in order"
+            }
+            Number "tree $net: resistance to $node" $ohm 0.0 1
+        }
+        dict set seen $node 1
+    }
+    foreach key {parent cap} {
+        foreach node [dict keys [dict get $tree $key]] {
+            if {![dict exists $seen $node]} {
+                error "tree $net: $key names node $node, which is not in order"
+            }
+        }
+    }
+
+    # sinks
+    set padCell ""
+    set names {}
+    set instances [dict create [string tolower [dict get $driver instance]] 1]
+    set used {}
+    foreach sink [dict get $tree sinks] {
+        foreach key {name instance cell pin node kind} {
+            if {![dict exists $sink $key]} {
+                error "tree $net: a sink has no $key"
+            }
+        }
+        set name [dict get $sink name]
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            error "tree $net: sink name '$name' is not safe for .meas"
+        }
+        if {[dict exists $names [string tolower $name]]} {
+            error "tree $net: two sinks are named $name (ngspice folds case)"
+        }
+        dict set names [string tolower $name] 1
+        set instance [dict get $sink instance]
+        if {![regexp {^[A-Za-z0-9_]+$} $instance] || [dict exists $instances [string tolower $instance]]} {
+            error "tree $net: sink instance '$instance' is unsafe or used twice"
+        }
+        dict set instances [string tolower $instance] 1
+        set node [dict get $sink node]
+        if {![dict exists $seen $node] || $node eq $root} {
+            error "tree $net: sink $name sits on [expr {$node eq $root ? "the root" : "unknown node $node"}]"
+        }
+        if {[dict exists $used $node]} {
+            error "tree $net: sinks [dict get $used $node] and $name share node $node"
+        }
+        dict set used $node $name
+        set cell [dict get $sink cell]
+        switch -- [dict get $sink kind] {
+            cell {
+                if {$cell ne "sg13g2_dfrbp_1" || [dict get $sink pin] ne "D"} {
+                    error "tree $net: sink $name ($cell/[dict get $sink pin]) is not sg13g2_dfrbp_1/D"
+                }
+            }
+            pad {
+                if {![dict exists $pads $cell] || [dict get $pads $cell input] ne [dict get $sink pin]} {
+                    error "tree $net: sink $name ($cell/[dict get $sink pin]) is not a pad input the deck knows"
+                }
+                if {$padCell ne "" && $padCell ne $cell} {
+                    error "tree $net: sinks on two pad cells, $padCell and $cell, need two netlists"
+                }
+                set padCell $cell
+                foreach key {cell load_pf} {
+                    if {![dict exists $tree pad $key]} {
+                        error "tree $net: pad has no $key"
+                    }
+                }
+                if {[dict get $tree pad cell] ne $cell} {
+                    error "tree $net: sink $name is a $cell but the tree's pad is [dict get $tree pad cell]"
+                }
+                Number "tree $net: pad load_pf" [dict get $tree pad load_pf]
+            }
+            default {
+                error "tree $net: sink $name has kind [dict get $sink kind], not cell or pad"
+            }
+        }
+    }
+    return $net
+}
+
+# ---------------------------------------------------------------------------
+# Rendering
+# ---------------------------------------------------------------------------
+
+proc strandpi::deck::ps {value} {
+    return [format %.10gp $value]
+}
+
+proc strandpi::deck::Template {name values} {
+    variable root
+    set file [file join $root decks $name]
+    if {[catch {open $file r} channel]} {
+        error "$file: cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    foreach {key value} $values {
+        if {[string first $key $text] < 0} {
+            error "$file: no placeholder $key"
+        }
+    }
+    set text [string map $values $text]
+    if {[regexp {@[A-Z_]+@} $text left]} {
+        error "$file: placeholder $left is not filled"
+    }
+    return $text
+}
+
+# Absolute paths of the header and pad netlist a deck includes
+proc strandpi::deck::Includes {options corner cell} {
+    variable root
+    set header [dict get $options -header]
+    if {$header eq ""} {
+        set header [file join $root build headers $corner.sp]
+    }
+    set netlist [dict get $options -netlist]
+    if {$netlist eq ""} {
+        if {$cell eq ""} {
+            error "no -netlist given and no pad cell to name the default"
+        }
+        set netlist [file join $root build netlists $corner $cell.sp]
+    }
+    foreach file [list $header $netlist] {
+        if {![file readable $file]} {
+            error "$file: cannot be read"
+        }
+    }
+    return [list [file normalize $header] [file normalize $netlist]]
+}
+
+proc strandpi::deck::PadCell {tree} {
+    if {[dict exists $tree pad cell]} {
+        return [dict get $tree pad cell]
+    }
+    return ""
+}
+
+proc strandpi::deck::Stdcell {} {
+    variable stdcell
+    set file [file join [pdk_root] $stdcell]
+    if {![file readable $file]} {
+        error "$file: cannot be read"
+    }
+    return [file normalize $file]
+}
+
+# Edge times in ps: a rising ramp, settling, a falling ramp, settling
+proc strandpi::deck::edges {ramp_ps} {
+    variable start_ps
+    variable settle_ps
+    set riseEnd [expr {$start_ps + $ramp_ps}]
+    set fallStart [expr {$riseEnd + $settle_ps}]
+    set fallEnd [expr {$fallStart + $ramp_ps}]
+    return [dict create rise_start $start_ps rise_end $riseEnd \
+        fall_start $fallStart fall_end $fallEnd stop [expr {$fallEnd + $settle_ps}]]
+}
+
+# One .meas from a crossing at one node to a crossing at another
+proc strandpi::deck::Measure {name from fromLevel to toLevel edge after} {
+    return [format {.meas tran %s trig v(%s) val={%s} td=%s %s=1 targ v(%s) val={%s} td=%s %s=1} \
+        $name $from $fromLevel [ps $after] $edge $to $toLevel [ps $after] $edge]
+}
+
+# Slew between two fractions of a supply, as read by a Liberty with derate 1
+proc strandpi::deck::SlewMeasure {name node supply thresholds edge after} {
+    lassign $thresholds low high
+    if {$edge eq "rise"} {
+        return [Measure $name $node $low*$supply $node $high*$supply rise $after]
+    }
+    return [Measure $name $node $high*$supply $node $low*$supply fall $after]
+}
+
+proc strandpi::deck::Driver {tree} {
+    set driver [dict get $tree driver]
+    return "x[dict get $driver instance] w0 a vdd 0 [dict get $driver cell]"
+}
+
+proc strandpi::deck::RampSource {ramp_ps} {
+    set times [edges $ramp_ps]
+    set points [list 0 0 [ps [dict get $times rise_start]] 0 [ps [dict get $times rise_end]] {{vdd}} \
+        [ps [dict get $times fall_start]] {{vdd}} [ps [dict get $times fall_end]] 0]
+    return "va a 0 pwl([join $points])"
+}
+
+proc strandpi::deck::DriverMeasures {times} {
+    variable stdcell_slew
+    set lines {}
+    foreach edge {rise fall} {
+        set after [dict get $times ${edge}_start]
+        lappend lines [Measure drv_delay_$edge a 0.5*vdd w0 0.5*vdd $edge $after] \
+            [SlewMeasure drv_slew_$edge w0 vdd $stdcell_slew $edge $after]
+    }
+    return $lines
+}
+
+proc strandpi::deck::stage {tree slew_ps args} {
+    variable step_ps
+    variable tstep_ps
+    variable pads
+    variable stdcell_slew
+    variable io_slew
+    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps] $args]
+    set net [check_tree $tree]
+    Number "input slew" $slew_ps 0.0 1
+    set step [Number "-step_ps" [dict get $options -step_ps] 0.0 1]
+    set corner [dict get $tree corner]
+    lassign [Includes $options $corner [PadCell $tree]] header netlist
+
+    set ramp [expr {$slew_ps / 0.6}]
+    set times [edges $ramp]
+
+    # driver and wire
+    set body [list [Driver $tree]]
+    set root [dict get $tree root]
+    foreach node [dict get $tree order] {
+        if {$node ne $root} {
+            lassign [dict get $tree parent $node] up ohm
+            lappend body "r$node $up $node [format %.12g $ohm]"
+        }
+        lappend body "c$node $node 0 [format %.12g [dict get $tree cap $node]]f"
+    }
+
+    # sinks
+    set measures [DriverMeasures $times]
+    foreach sink [dict get $tree sinks] {
+        set instance [dict get $sink instance]
+        set node [dict get $sink node]
+        set name [dict get $sink name]
+        if {[dict get $sink kind] eq "cell"} {
+            lappend body "x$instance q_$instance qn_$instance 0 $node vdd vdd 0 sg13g2_dfrbp_1"
+            set thresholds $stdcell_slew
+        } else {
+            set cell [dict get $sink cell]
+            set nodes [lmap port [dict get $pads $cell ports] {
+                switch -- $port {
+                    vss - iovss {string cat 0}
+                    vdd - iovdd {string cat $port}
+                    pad {string cat pad_$instance}
+                    default {string cat $node}
+                }
+            }]
+            lappend body "x$instance [join $nodes] $cell" \
+                "cload_$instance pad_$instance 0 [format %.12g [dict get $tree pad load_pf]]p"
+            set thresholds $io_slew
+        }
+        foreach edge {rise fall} {
+            set after [dict get $times ${edge}_start]
+            lappend measures [Measure delay_${name}_$edge a 0.5*vdd $node 0.5*vdd $edge $after] \
+                [SlewMeasure slew_${name}_$edge $node vdd $thresholds $edge $after]
+        }
+    }
+
+    return [Template stage.sp [list \
+        @NET@ $net @CORNER@ $corner @DRIVER@ [dict get $tree driver cell] \
+        @SLEW@ [format %g $slew_ps] @HEADER@ $header @STDCELL@ [Stdcell] @NETLIST@ $netlist \
+        @DELMIN@ [format %.3g [expr {1e-23 * $step}]] \
+        @STIMULUS@ [RampSource $ramp] @BODY@ [join $body \n] @MEAS@ [join $measures \n] \
+        @TSTEP@ [ps $tstep_ps] @TSTOP@ [ps [dict get $times stop]] @TMAX@ [ps $step]]]
+}
+
+proc strandpi::deck::pi {tree record slew_ps args} {
+    variable step_ps
+    variable tstep_ps
+    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps] $args]
+    set net [check_tree $tree]
+    Number "input slew" $slew_ps 0.0 1
+    set step [Number "-step_ps" [dict get $options -step_ps] 0.0 1]
+    foreach key {c_near r_pi c_far} {
+        if {![dict exists $record $key]} {
+            error "record of $net has no $key"
+        }
+    }
+    set cNear [Number "record of $net: c_near" [dict get $record c_near]]
+    set rPi [Number "record of $net: r_pi" [dict get $record r_pi] 0.0 1]
+    set cFar [Number "record of $net: c_far" [dict get $record c_far]]
+    set corner [dict get $tree corner]
+    foreach key {net corner} {
+        if {[dict exists $record $key] && [dict get $record $key] ne [dict get $tree $key]} {
+            error "record $key [dict get $record $key] differs from the tree's [dict get $tree $key]"
+        }
+    }
+    lassign [Includes $options $corner [PadCell $tree]] header netlist
+
+    set ramp [expr {$slew_ps / 0.6}]
+    set times [edges $ramp]
+    set body [list [Driver $tree] \
+        "cnear w0 0 [format %.12g $cNear]f" \
+        "rpi w0 w1 [format %.12g $rPi]" \
+        "cfar w1 0 [format %.12g $cFar]f"]
+
+    return [Template pi.sp [list \
+        @NET@ $net @CORNER@ $corner @DRIVER@ [dict get $tree driver cell] \
+        @SLEW@ [format %g $slew_ps] @HEADER@ $header @STDCELL@ [Stdcell] @NETLIST@ $netlist \
+        @DELMIN@ [format %.3g [expr {1e-23 * $step}]] \
+        @STIMULUS@ [RampSource $ramp] @BODY@ [join $body \n] \
+        @MEAS@ [join [DriverMeasures $times] \n] \
+        @TSTEP@ [ps $tstep_ps] @TSTOP@ [ps [dict get $times stop]] @TMAX@ [ps $step]]]
+}
+
+proc strandpi::deck::pad {cell edge slew_ps args} {
+    variable pads
+    variable step_ps
+    variable tstep_ps
+    variable start_ps
+    variable settle_ps
+    if {![dict exists $pads $cell]} {
+        error "pad cell $cell is not supported (known: [dict keys $pads])"
+    }
+    set info [dict get $pads $cell]
+    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps \
+        -corner typ_1p2V_3p3V_25C -load_pf [dict get $info load_pf]] $args]
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall: '$edge'"
+    }
+    Number "input slew" $slew_ps 0.0 1
+    set step [Number "-step_ps" [dict get $options -step_ps] 0.0 1]
+    set load [Number "-load_pf" [dict get $options -load_pf]]
+    set corner [dict get $options -corner]
+    corner $corner
+    lassign [Includes $options $corner $cell] header netlist
+
+    # the input pin's own Liberty slew sets the ramp
+    lassign [dict get $info input_slew] low high
+    set ramp [expr {$slew_ps / ($high - $low)}]
+    set start $start_ps
+    set end [expr {$start + $ramp}]
+    set input [dict get $info input]
+    set output [dict get $info output]
+    set inSupply [dict get $info input_supply]
+    set outSupply [dict get $info output_supply]
+    set levels [expr {$edge eq "rise" ? [list 0 "{$inSupply}"] : [list "{$inSupply}" 0]}]
+    set stimulus "vin $input 0 pwl(0 [lindex $levels 0] [ps $start] [lindex $levels 0]\
+        [ps $end] [lindex $levels 1])"
+
+    set nodes [lmap port [dict get $info ports] {
+        expr {$port in {vss iovss} ? 0 : $port}
+    }]
+    set body [list "xpad [join $nodes] $cell" "cload $output 0 [format %.12g $load]p"]
+    set measures [list \
+        [Measure pad_delay_$edge $input 0.5*$inSupply $output 0.5*$outSupply $edge $start] \
+        [SlewMeasure pad_slew_$edge $output $outSupply [dict get $info output_slew] $edge $start]]
+
+    return [Template pad.sp [list \
+        @CELL@ $cell @EDGE@ $edge @CORNER@ $corner @SLEW@ [format %g $slew_ps] \
+        @HEADER@ $header @STDCELL@ [Stdcell] @NETLIST@ $netlist \
+        @DELMIN@ [format %.3g [expr {1e-23 * $step}]] \
+        @STIMULUS@ $stimulus @BODY@ [join $body \n] @MEAS@ [join $measures \n] \
+        @TSTEP@ [ps $tstep_ps] @TSTOP@ [ps [expr {$end + $settle_ps}]] @TMAX@ [ps $step]]]
+}

@@ -1,0 +1,11 @@
+# ---------------------------------------------------------------------------
+# strandpi.tcl  Loads every stage of the kit
+# ---------------------------------------------------------------------------
+
+namespace eval strandpi {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach stage {kit liberty tech ladder reduce spef netlist deck pool pincap sta interp refnet proof} {
+    source [file join $strandpi::home $stage.tcl]
+}
