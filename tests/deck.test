@@ -166,8 +166,8 @@ test deck-2.2 {slew thresholds follow the Liberty that reads the node} -body {
     list [meas_line $stage slew_ff_D_rise] [meas_line $stage slew_pad0_c2p_fall] [meas_line $stage delay_ff_D_fall]
 } -result [list \
     {.meas tran slew_ff_D_rise trig v(w4) val={0.2*vdd} td=100p rise=1 targ v(w4) val={0.8*vdd} td=100p rise=1} \
-    {.meas tran slew_pad0_c2p_fall trig v(w6) val={0.9*vdd} td=10266.66667p fall=1 targ v(w6) val={0.1*vdd} td=10266.66667p fall=1} \
-    {.meas tran delay_ff_D_fall trig v(a) val={0.5*vdd} td=10266.66667p fall=1 targ v(w4) val={0.5*vdd} td=10266.66667p fall=1}]
+    {.meas tran slew_pad0_c2p_fall trig v(w6) val={0.9*vdd} td=3617.023333p fall=1 targ v(w6) val={0.1*vdd} td=3617.023333p fall=1} \
+    {.meas tran delay_ff_D_fall trig v(a) val={0.5*vdd} td=3617.023333p fall=1 targ v(w4) val={0.5*vdd} td=3617.023333p fall=1}]
 
 test deck-2.3 {stage ramp takes slew/0.6 and both edges settle within the window} -body {
     regexp -line {^va a 0 pwl\((.*)\)$} $stage -> points
@@ -175,7 +175,7 @@ test deck-2.3 {stage ramp takes slew/0.6 and both edges settle within the window
     set t [lmap value [list $t0 $t1 $t2 $t3] {string trimright $value p}]
     list [format %.4f [expr {[lindex $t 1] - [lindex $t 0]}]] [format %.4f [expr {[lindex $t 3] - [lindex $t 2]}]] \
         [regexp -inline -line {^\.tran .*$} $stage] $points
-} -result {166.6667 166.6667 {{.tran 1p 20433.33333p 0 50p}} {0 0 100p 0 266.6666667p {vdd} 10266.66667p {vdd} 10433.33333p 0}}
+} -result {166.6667 166.6667 {{.tran 1p 7134.046667p 0 5p}} {0 0 100p 0 266.6666667p {vdd} 3617.023333p {vdd} 3783.69p 0}}
 
 test deck-2.4 {stage deck includes files by absolute path and places the tree exactly} -body {
     set includes [regexp -all -inline -line {^\.include (.*)$} $stage]
@@ -186,7 +186,7 @@ test deck-2.4 {stage deck includes files by absolute path and places the tree ex
 } -result [list {1 1 1} [file normalize [file join $::env(PDK_ROOT) ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]] \
     {{cw0 w0 0 4.6f} {rw1 w0 w1 52} {cw1 w1 0 13.8f} {rw2 w1 w2 104} {cw2 w2 0 18.4f} {rw3 w2 w3 104} {cw3 w3 0 13.8f} {rw4 w3 w4 52} {cw4 w4 0 4.6f} {rw5 w3 w5 104} {cw5 w5 0 13.8f} {rw6 w5 w6 52} {cw6 w6 0 4.6f}} \
     {{xdrv w0 a vdd 0 sg13g2_buf_4} {xff q_ff qn_ff 0 w4 vdd vdd 0 sg13g2_dfrbp_1} {xpad0 0 vdd 0 iovdd w6 pad_pad0 sg13g2_IOPadOut4mA}} \
-    {{cload_pad0 pad_pad0 0 0.5p}} {{.options delmin=5e-22}}]
+    {{cload_pad0 pad_pad0 0 0.5p}} {{.options delmin=5e-23}}]
 
 test deck-2.5 {pi deck places exactly the record and includes the pad netlist} -body {
     set deck [strandpi::deck::pi $tree $record 100 -header $header -netlist $out4]
@@ -302,7 +302,7 @@ none.sp: cannot be read
 1
 option -netlist has no value
 1
-unknown option -head (known: -header -netlist -step_ps)
+unknown option -head (known: -header -netlist -step_ps -sinks)
 1
 record of two_sinks has no r_pi
 1
@@ -392,7 +392,7 @@ test deck-4.5 {the slowest stage settles within 1% of the rail before each windo
         {name ff_D instance ff cell sg13g2_dfrbp_1 pin D node w25 pin_cap_ff 1.9 kind cell} \
         {name pad0_c2p instance pad0 cell sg13g2_IOPadOut4mA pin c2p node w24 pin_cap_ff 3.0 kind pad}]]
     set deck [strandpi::deck::stage $long 2500 -header $header -netlist $out4]
-    set times [strandpi::deck::edges [expr {2500 / 0.6}]]
+    set times [strandpi::deck::edges [expr {2500 / 0.6}] [strandpi::deck::Settle $long [expr {2500 / 0.6}]]]
     set extra [format ".meas tran settle_rise find v(w25) at=%.3fp\n.meas tran settle_fall find v(w25) at=%.3fp\n" \
         [expr {[dict get $times fall_start] - 1}] [expr {[dict get $times stop] - 1}]]
     set run [run_deck stage_long_trunk [string map [list "\n.end" "\n$extra.end"] $deck]]

@@ -10,6 +10,9 @@ source [file join $here .. lib strandpi sta.tcl]
 set cases [file join $here cases sta]
 source [file join $cases stages.tcl]
 set corner typ_1p2V_3p3V_25C
+# the kit libraries only: these tests time the runner, not the project Liberty
+set kit [list [strandpi::kit::stdcell_lib $corner] [strandpi::kit::io_lib $corner]]
+testConstraint ownLiberty [file readable [strandpi::kit::own_lib $corner]]
 set scratch [file join $here .. build sta tests]
 file delete -force $scratch
 
@@ -216,7 +219,7 @@ test parse-12 {nan, inf and hex values fail} -body {
 
 test run-1 {two stages and two slews in one run give every value} -body {
     set dir [file join $scratch ladder]
-    set ladder [strandpi::sta::run $stages [case ladder.spef] $corner {0.0186 0.1} -dir $dir]
+    set ladder [strandpi::sta::run $stages [case ladder.spef] $corner {0.0186 0.1} -liberty $::kit -dir $dir]
     set count 0
     set behind 0
     foreach stage $stages {
@@ -238,13 +241,13 @@ test run-1 {two stages and two slews in one run give every value} -body {
 } -result {24 0 1}
 
 test run-2 {a slew timed second gives the values it gives alone} -body {
-    set alone [strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -dir [file join $scratch alone]]
+    set alone [strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -liberty $::kit -dir [file join $scratch alone]]
     expr {[dict get $alone s0 0.1] eq [dict get $ladder s0 0.1] && [dict get $alone s1 0.1] eq [dict get $ladder s1 0.1]}
 } -result 1
 
 test run-3 {driver delay with the reduced view exceeds that with no wire} -body {
-    set reduced [strandpi::sta::run $stages [case reduced.spef] $corner {0.0186 0.1} -dir [file join $scratch reduced]]
-    set bare [strandpi::sta::run $stages [case nowire.spef] $corner {0.0186 0.1} -dir [file join $scratch nowire]]
+    set reduced [strandpi::sta::run $stages [case reduced.spef] $corner {0.0186 0.1} -liberty $::kit -dir [file join $scratch reduced]]
+    set bare [strandpi::sta::run $stages [case nowire.spef] $corner {0.0186 0.1} -liberty $::kit -dir [file join $scratch nowire]]
     set larger {}
     foreach id {s0 s1} pin {s0_drv/X s1_drv/X} {
         foreach slew {0.0186 0.1} {
@@ -268,11 +271,11 @@ test run-4 {with no wire the c2p slew is the driver slew times 80/60} -body {
 } -result {1.3333 1.0000 1.3333 1.0000}
 
 test run-5 {a SPEF naming a missing pin fails on the warning} -body {
-    outcome {strandpi::sta::run $stages [case badpin.spef] $corner 0.1 -dir [file join $scratch badpin]}
+    outcome {strandpi::sta::run $stages [case badpin.spef] $corner 0.1 -liberty $::kit -dir [file join $scratch badpin]}
 } -match glob -result {1 *sta.log:*: Warning 1647: *badpin.spef line *, pin s0_ff:DX not found.*}
 
 test run-6 {a missing SPEF file fails} -body {
-    outcome {strandpi::sta::run $stages [case absent.spef] $corner 0.1 -dir [file join $scratch absent]}
+    outcome {strandpi::sta::run $stages [case absent.spef] $corner 0.1 -liberty $::kit -dir [file join $scratch absent]}
 } -match glob -result {1 *sta.log: sta exited with status 1 (*sta.log:*: Error: cannot read file *absent.spef.)*}
 
 test run-7 {a SPEF without one of the stage nets fails} -body {
@@ -284,16 +287,16 @@ test run-7 {a SPEF without one of the stage nets fails} -body {
     set channel [open [file join $dir s0_only.spef] w]
     puts -nonewline $channel [string range $text 0 [string first "*D_NET s1_net" $text]-1]
     close $channel
-    outcome {strandpi::sta::run $stages [file join $dir s0_only.spef] $corner 0.1 -dir $dir}
+    outcome {strandpi::sta::run $stages [file join $dir s0_only.spef] $corner 0.1 -liberty $::kit -dir $dir}
 } -match glob -result {1 *sta.log: sta exited with status 1 (*: Error: net of s1_drv/X is not fully annotated by the SPEF)*}
 
 test run-8 {unknown corner fails} -body {
-    outcome {strandpi::sta::run $stages [case ladder.spef] nokit 0.1 -dir [file join $scratch nokit]}
+    outcome {strandpi::sta::run $stages [case ladder.spef] nokit 0.1 -liberty $::kit -dir [file join $scratch nokit]}
 } -match glob -result {1 {unknown corner 'nokit'*}}
 
 test run-9 {stray arguments fail} -body {
-    outcome {strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -directory x}
-} -result {1 {usage: run STAGES SPEF_FILE CORNER SLEWS_NS ?-dir DIR?}}
+    outcome {strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -liberty $::kit -directory x}
+} -result {1 {usage: run STAGES SPEF_FILE CORNER SLEWS_NS ?-dir DIR? ?-liberty FILES?}}
 
 # A stand-in sta on PATH shows how an exit status, a crash and a missing
 # program are reported.
@@ -309,7 +312,7 @@ proc with_fake_sta {body} {
     }
     set saved $::env(PATH)
     set ::env(PATH) $bin
-    set result [outcome {strandpi::sta::run $::stages [case ladder.spef] $::corner 0.1 -dir [file join $::scratch fake]}]
+    set result [outcome {strandpi::sta::run $::stages [case ladder.spef] $::corner 0.1 -liberty $::kit -dir [file join $::scratch fake]}]
     set ::env(PATH) $saved
     return $result
 }
@@ -332,7 +335,7 @@ test run-13 {no sta on PATH fails} -body {
 
 test run-14 {without -dir a fresh folder under build/sta keeps the log} -body {
     set before [glob -nocomplain -directory $strandpi::sta::build run_*]
-    strandpi::sta::run $stages [case ladder.spef] $corner 0.1
+    strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -liberty $::kit
     set made [glob -nocomplain -directory $strandpi::sta::build run_*]
     set fresh [lmap dir $made {expr {$dir in $before ? [continue] : $dir}}]
     list [llength $fresh] [file exists [file join [lindex $fresh 0] sta.log]]
@@ -343,7 +346,37 @@ test run-14 {without -dir a fresh folder under build/sta keeps the log} -body {
 } -result {1 1}
 
 test run-15 {a SPEF net the stages lack fails on the warning} -body {
-    outcome {strandpi::sta::run [lrange $stages 1 1] [case ladder.spef] $corner 0.1 -dir [file join $scratch extra]}
+    outcome {strandpi::sta::run [lrange $stages 1 1] [case ladder.spef] $corner 0.1 -liberty $::kit -dir [file join $scratch extra]}
 } -match glob -result {1 *sta.log:*: Warning 1650: *ladder.spef line *, net s0_net not found.*}
+
+# The project's Liberty is read last; a copy of it with every table value
+# doubled must double the driver delay, which shows its tables are used.
+proc doubled_copy {from to} {
+    set channel [open $from]
+    set lines [split [read $channel] \n]
+    close $channel
+    set out {}
+    foreach line $lines {
+        if {[regexp {^(\s*)"([0-9., e+-]+)"(.*)$} $line -> lead values tail]
+                && ![string match *index* $line]} {
+            set scaled [lmap value [split $values ,] {format %.6g [expr {2 * [string trim $value]}]}]
+            set line "$lead\"[join $scaled {, }]\"$tail"
+        }
+        lappend out $line
+    }
+    set channel [open $to w]
+    puts $channel [join $out \n]
+    close $channel
+}
+
+test run-own-1 {the last library read times the driver} -constraints ownLiberty -body {
+    set own [strandpi::kit::own_lib $corner]
+    set copy [file join $scratch doubled.lib]
+    doubled_copy $own $copy
+    set one [strandpi::sta::run $stages [case nowire.spef] $corner 0.0186 -liberty [list {*}$::kit $own] -dir [file join $scratch own1]]
+    set two [strandpi::sta::run $stages [case nowire.spef] $corner 0.0186 -liberty [list {*}$::kit $copy] -dir [file join $scratch own2]]
+    set ratio [expr {[dict get $two s0 0.0186 rise s0_drv/X arrival] / [dict get $one s0 0.0186 rise s0_drv/X arrival]}]
+    expr {$ratio > 1.9 && $ratio < 2.1}
+} -result 1
 
 cleanupTests

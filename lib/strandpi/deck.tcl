@@ -12,9 +12,9 @@ namespace eval strandpi::deck {
     # stimulus timing, ps
     # 10 ns after each ramp settles 5000 um of Metal3 (2.6 kohm, 0.46 pF) behind
     # sg13g2_buf_4 at a 2.5 ns input slew, as deck.test runs it.
-    variable step_ps    50
+    variable step_ps    5
     variable start_ps   100
-    variable settle_ps  10000
+    variable settle_ps  3000
     variable tstep_ps   1
 
     # driver cells, all with ports X A VDD VSS
@@ -332,14 +332,38 @@ proc strandpi::deck::Stdcell {} {
 }
 
 # Edge times in ps: a rising ramp, settling, a falling ramp, settling
-proc strandpi::deck::edges {ramp_ps} {
+proc strandpi::deck::edges {ramp_ps {settle ""}} {
     variable start_ps
     variable settle_ps
+    if {$settle eq ""} {
+        set settle $settle_ps
+    }
     set riseEnd [expr {$start_ps + $ramp_ps}]
-    set fallStart [expr {$riseEnd + $settle_ps}]
+    set fallStart [expr {$riseEnd + $settle}]
     set fallEnd [expr {$fallStart + $ramp_ps}]
     return [dict create rise_start $start_ps rise_end $riseEnd \
-        fall_start $fallStart fall_end $fallEnd stop [expr {$fallEnd + $settle_ps}]]
+        fall_start $fallStart fall_end $fallEnd stop [expr {$fallEnd + $settle}]]
+}
+
+# Settling after each ramp: the pad's own switching, the ramp again, and
+# five times the tree's total R times its total C with the sink pins, which
+# bounds every node's time constant.
+proc strandpi::deck::Settle {tree ramp_ps} {
+    variable settle_ps
+    set ohm 0.0
+    dict for {node link} [dict get $tree parent] {
+        set ohm [expr {$ohm + [lindex $link 1]}]
+    }
+    set ff 0.0
+    dict for {node value} [dict get $tree cap] {
+        set ff [expr {$ff + $value}]
+    }
+    foreach sink [dict get $tree sinks] {
+        if {[dict exists $sink pin_cap_ff]} {
+            set ff [expr {$ff + [dict get $sink pin_cap_ff]}]
+        }
+    }
+    return [expr {$settle_ps + $ramp_ps + 5e-3 * $ohm * $ff}]
 }
 
 # One .meas from a crossing at one node to a crossing at another
@@ -362,8 +386,7 @@ proc strandpi::deck::Driver {tree} {
     return "x[dict get $driver instance] w0 a vdd 0 [dict get $driver cell]"
 }
 
-proc strandpi::deck::RampSource {ramp_ps} {
-    set times [edges $ramp_ps]
+proc strandpi::deck::RampSource {times} {
     set points [list 0 0 [ps [dict get $times rise_start]] 0 [ps [dict get $times rise_end]] {{vdd}} \
         [ps [dict get $times fall_start]] {{vdd}} [ps [dict get $times fall_end]] 0]
     return "va a 0 pwl([join $points])"
@@ -386,15 +409,19 @@ proc strandpi::deck::stage {tree slew_ps args} {
     variable pads
     variable stdcell_slew
     variable io_slew
-    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps] $args]
+    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps -sinks cells] $args]
     set net [check_tree $tree]
     Number "input slew" $slew_ps 0.0 1
     set step [Number "-step_ps" [dict get $options -step_ps] 0.0 1]
+    set sinkForm [dict get $options -sinks]
+    if {$sinkForm ni {cells caps}} {
+        error "-sinks is cells or caps, not '$sinkForm'"
+    }
     set corner [dict get $tree corner]
     lassign [Includes $options $corner [PadCell $tree]] header netlist
 
     set ramp [expr {$slew_ps / 0.6}]
-    set times [edges $ramp]
+    set times [edges $ramp [Settle $tree $ramp]]
 
     # driver and wire
     set body [list [Driver $tree]]
@@ -413,7 +440,15 @@ proc strandpi::deck::stage {tree slew_ps args} {
         set instance [dict get $sink instance]
         set node [dict get $sink node]
         set name [dict get $sink name]
-        if {[dict get $sink kind] eq "cell"} {
+        # With -sinks caps each pin is its measured capacitance, so the deck is
+        # the linear network that the reduction itself works on.
+        if {$sinkForm eq "caps"} {
+            if {![dict exists $sink pin_cap_ff]} {
+                error "tree $net: sink $name has no pin_cap_ff"
+            }
+            lappend body "cpin_$instance $node 0 [format %.12g [dict get $sink pin_cap_ff]]f"
+            set thresholds [expr {[dict get $sink kind] eq "cell" ? $stdcell_slew : $io_slew}]
+        } elseif {[dict get $sink kind] eq "cell"} {
             lappend body "x$instance q_$instance qn_$instance 0 $node vdd vdd 0 sg13g2_dfrbp_1"
             set thresholds $stdcell_slew
         } else {
@@ -441,7 +476,7 @@ proc strandpi::deck::stage {tree slew_ps args} {
         @NET@ $net @CORNER@ $corner @DRIVER@ [dict get $tree driver cell] \
         @SLEW@ [format %g $slew_ps] @HEADER@ $header @STDCELL@ [Stdcell] @NETLIST@ $netlist \
         @DELMIN@ [format %.3g [expr {1e-23 * $step}]] \
-        @STIMULUS@ [RampSource $ramp] @BODY@ [join $body \n] @MEAS@ [join $measures \n] \
+        @STIMULUS@ [RampSource $times] @BODY@ [join $body \n] @MEAS@ [join $measures \n] \
         @TSTEP@ [ps $tstep_ps] @TSTOP@ [ps [dict get $times stop]] @TMAX@ [ps $step]]]
 }
 
@@ -469,7 +504,7 @@ proc strandpi::deck::pi {tree record slew_ps args} {
     lassign [Includes $options $corner [PadCell $tree]] header netlist
 
     set ramp [expr {$slew_ps / 0.6}]
-    set times [edges $ramp]
+    set times [edges $ramp [Settle $tree $ramp]]
     set body [list [Driver $tree] \
         "cnear w0 0 [format %.12g $cNear]f" \
         "rpi w0 w1 [format %.12g $rPi]" \
@@ -479,7 +514,7 @@ proc strandpi::deck::pi {tree record slew_ps args} {
         @NET@ $net @CORNER@ $corner @DRIVER@ [dict get $tree driver cell] \
         @SLEW@ [format %g $slew_ps] @HEADER@ $header @STDCELL@ [Stdcell] @NETLIST@ $netlist \
         @DELMIN@ [format %.3g [expr {1e-23 * $step}]] \
-        @STIMULUS@ [RampSource $ramp] @BODY@ [join $body \n] \
+        @STIMULUS@ [RampSource $times] @BODY@ [join $body \n] \
         @MEAS@ [join [DriverMeasures $times] \n] \
         @TSTEP@ [ps $tstep_ps] @TSTOP@ [ps [dict get $times stop]] @TMAX@ [ps $step]]]
 }

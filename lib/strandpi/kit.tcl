@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval strandpi::kit {
+    variable project [file normalize [file join [file dirname [info script]] .. ..]]
     # corner              process vdd   iovdd temp res cap stdcell corner
     variable corners {
         typ_1p2V_3p3V_25C    {tt 1.20 3.3  25 typ typ typ_1p20V_25C}
@@ -61,6 +62,13 @@ proc strandpi::kit::io_spice {} {
 
 proc strandpi::kit::spiceinit {} {
     return [file join [root] libs.tech ngspice .spiceinit]
+}
+
+# The project's own Liberty of the driver cells, from strandpi::charlib
+proc strandpi::kit::own_lib {corner} {
+    variable project
+    corner $corner
+    return [file join $project build lib $corner strand_pi_sg13g2_stdcell_$corner.lib]
 }
 
 # Liberty that holds a cell: pads live in sg13g2_io, the rest in sg13g2_stdcell

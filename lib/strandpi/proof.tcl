@@ -138,7 +138,8 @@ proc strandpi::proof::net {netFile corner} {
 
     # trend and written views from OpenSTA
     set trend [dict get [strandpi::refnet::trend ctx [concat $references $unseen] {0 Inf} trend] values]
-    set written [strandpi::refnet::trend ctx $unseen [list $low $reach] views]
+    set writtenTrend [strandpi::refnet::trend ctx $unseen [list $low $reach] views]
+    set writtenValues [dict get $writtenTrend values]
 
     # ngspice on the full ladder and on the pi
     set stageReferences [strandpi::refnet::simulate ctx $references stage references]
@@ -170,31 +171,42 @@ proc strandpi::proof::net {netFile corner} {
         dict set item name "$name [dict get $item name]"
     }]
 
-    # OpenSTA on the written view against stage.sp
+    # OpenSTA on the written view against stage.sp. No view is written past
+    # the reach, where OpenSTA's own driver model misses the near sink, so
+    # those points are kept apart as a listed miss.
     set pathItems {}
     set slewItems {}
-    set views [dict get $written views]
+    set leftOut {}
+    set views [dict get $writtenTrend views]
     foreach point $unseen {
         set view [dict get $views [lindex $point 0]]
+        set written [expr {[lindex $point 0] <= $reach}]
         foreach edge {rise fall} {
-            lappend slewItems [dict create name "$name drv_slew_$edge [label $point] $view" \
-                model [dict get $written values $point drv_slew_$edge] \
-                reference [dict get $stageUnseen $point drv_slew_$edge]]
+            if {$written} {
+                lappend slewItems [dict create name "$name drv_slew_$edge [label $point] $view" \
+                    model [dict get $writtenValues $point drv_slew_$edge] \
+                    reference [dict get $stageUnseen $point drv_slew_$edge]]
+            }
             foreach sink [dict get $ctx net sinks] {
                 set pin [string tolower "[dict get $sink instance]_[dict get $sink pin]"]
-                lappend pathItems [dict create name "$name delay_${pin}_$edge [label $point] $view" \
-                    model [dict get $written values $point delay_${pin}_$edge] \
+                set item [dict create name "$name delay_${pin}_$edge [label $point] $view" \
+                    model [dict get $writtenValues $point delay_${pin}_$edge] \
                     reference [dict get $stageUnseen $point delay_${pin}_$edge]]
-                lappend slewItems [dict create name "$name slew_${pin}_$edge [label $point] $view" \
-                    model [dict get $written values $point slew_${pin}_$edge] \
-                    reference [dict get $stageUnseen $point slew_${pin}_$edge]]
+                if {$written} {
+                    lappend pathItems $item
+                    lappend slewItems [dict create name "$name slew_${pin}_$edge [label $point] $view" \
+                        model [dict get $writtenValues $point slew_${pin}_$edge] \
+                        reference [dict get $stageUnseen $point slew_${pin}_$edge]]
+                } else {
+                    lappend leftOut $item
+                }
             }
         }
     }
 
     set runs [expr {[llength $references] + [llength $unseen] + [llength $piPoints]}]
     return [dict create net $name low $low reach $reach runs $runs dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
-        interp $interpItems pi $piItems path $pathItems slew $slewItems views $views]
+        interp $interpItems pi $piItems path $pathItems slew $slewItems left_out $leftOut views $views]
 }
 
 proc strandpi::proof::histogram {title items {percent 0}} {
@@ -228,6 +240,7 @@ proc strandpi::proof::run {pad corner} {
     set pi {}
     set path {}
     set slew {}
+    set leftOut {}
     set runs 0
     set dense 0
     set reaches {}
@@ -237,6 +250,7 @@ proc strandpi::proof::run {pad corner} {
         lappend pi {*}[dict get $result pi]
         lappend path {*}[dict get $result path]
         lappend slew {*}[dict get $result slew]
+        lappend leftOut {*}[dict get $result left_out]
         incr runs [dict get $result runs]
         incr dense [dict get $result dense]
         lappend reaches [dict get $result reach]
@@ -273,6 +287,11 @@ proc strandpi::proof::run {pad corner} {
     puts [format "stage_path_pct = %.3f" [dict get $worstPath figure]]
     puts [format "stage_path_worst_ps = %.3f" [expr {abs([dict get $worstPath error_ps])}]]
     puts [format "pi_reach_um = %.1f" [tcl::mathfunc::min {*}$reaches]]
+    if {[llength $leftOut]} {
+        set worstOut [worst_pct $leftOut]
+        puts [format "left_out_path_pct = %.3f" [dict get $worstOut figure]]
+        puts "left out past the reach: [dict get $worstOut name]"
+    }
     puts "ngspice_runs = $runs"
     puts "dense_grid_runs = $dense"
 }

@@ -225,8 +225,11 @@ proc strandpi::sta::verilog {stages} {
 
 # The stdcell Liberty is read first because OpenSTA takes input port slews
 # at the thresholds of the first library (20/80 here).
+# OpenSTA 3.1.0 links a cell to the first library that holds it but times
+# it with the last one read, so the project's own driver library is read
+# last. Port slews follow the first library's thresholds, the stdcell ones.
 proc strandpi::sta::liberty_files {corner} {
-    set files [list [strandpi::kit::stdcell_lib $corner] [strandpi::kit::io_lib $corner]]
+    set files [list [strandpi::kit::stdcell_lib $corner] [strandpi::kit::io_lib $corner] [strandpi::kit::own_lib $corner]]
     foreach file $files {
         if {![file readable $file]} {
             error "$file: Liberty file not readable"
@@ -271,15 +274,30 @@ proc strandpi::sta::input_text {expanded libraries verilogFile spefFile slews} {
 
 proc strandpi::sta::run {stages spefFile corner slews args} {
     variable script
-    if {[llength $args] == 2 && [lindex $args 0] eq "-dir"} {
-        set dir [file normalize [lindex $args 1]]
-        file mkdir $dir
-    } elseif {![llength $args]} {
-        set dir [fresh_dir]
-    } else {
-        error "usage: run STAGES SPEF_FILE CORNER SLEWS_NS ?-dir DIR?"
+    set options [dict create -dir "" -liberty ""]
+    foreach {key value} $args {
+        if {![dict exists $options $key] || $value eq ""} {
+            error "usage: run STAGES SPEF_FILE CORNER SLEWS_NS ?-dir DIR? ?-liberty FILES?"
+        }
+        dict set options $key $value
     }
-    set libraries [liberty_files $corner]
+    if {[dict get $options -dir] ne ""} {
+        set dir [file normalize [dict get $options -dir]]
+        file mkdir $dir
+    } else {
+        set dir [fresh_dir]
+    }
+    set libraries [dict get $options -liberty]
+    if {$libraries eq ""} {
+        set libraries [liberty_files $corner]
+    } else {
+        strandpi::kit::corner $corner
+        foreach file $libraries {
+            if {![file readable $file]} {
+                error "$file: Liberty file not readable"
+            }
+        }
+    }
     check_slews $slews
     set expanded [expand_all $stages]
 
