@@ -25,12 +25,12 @@ proc view_tree {tree plan} {
     set index 1
     foreach sink [dict get $tree sinks] {
         set name [dict get $sink name]
-        set side [lindex [dict get $plan loads] [expr {[lsearch -exact [dict get $plan loads] $name] + 1}]]
-        set ohm [lindex [dict get $plan loads] [expr {[lsearch -exact [dict get $plan loads] $name] + 2}]]
+        set at [lsearch -exact [dict get $plan loads] $name]
+        lassign [lrange [dict get $plan loads] [expr {$at + 1}] [expr {$at + 3}]] side ohm added
         set node w[incr index]
         lappend order $node
         dict set parent $node [list [expr {$side eq "far" ? "w1" : "w0"}] $ohm]
-        dict set cap $node 0.0
+        dict set cap $node $added
         lappend sinks [dict create name $name node $node pin_cap_ff [dict get $sink pin_cap_ff]]
     }
     dict create net view corner x length 0 root w0 order $order parent $parent cap $cap sinks $sinks
@@ -50,7 +50,7 @@ test spef-1.1 {reduced view at 1000 um: near flip-flop, far pad, Elmore kept} -b
     set record [strandpi::reduce::record $tree]
     set plan [strandpi::spef::reduced_plan $tree $record]
     set view [strandpi::reduce::record [view_tree $tree $plan]]
-    list [lmap {name side ohm} [dict get $plan loads] {set side}] [same_elmore $record $view] \
+    list [lmap {name side ohm added} [dict get $plan loads] {set side}] [same_elmore $record $view] \
         [expr {abs([dict get $view y1] - [dict get $record y1]) < 1e-9 * [dict get $record y1]}]
 } -result {{far near} ok 1}
 
@@ -68,7 +68,7 @@ test spef-1.3 {the near flip-flop hangs from the driver pin from 40 um on} -body
     foreach length {20 30 40 5000} {
         set tree [strandpi::ladder::build $shipped $tech $corner $length -pin_caps $pins]
         set plan [strandpi::spef::reduced_plan $tree [strandpi::reduce::record $tree]]
-        lappend sides [lindex [dict get $plan loads] 4]
+        lappend sides [lindex [dict get $plan loads] 5]
     }
     set sides
 } -result {far far near near}

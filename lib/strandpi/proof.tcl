@@ -123,6 +123,10 @@ proc strandpi::proof::label {point} {
 proc strandpi::proof::net {netFile corner} {
     variable root
     variable grid_file
+    set judged [strandpi::kit::signoff_corners [file join $root signoff strand_pi.toml]]
+    if {$corner ni $judged} {
+        error "corner $corner is not judged by sign-off ($judged), so no view is written for it"
+    }
     set ctx [strandpi::refnet::context $netFile $corner]
     set name [dict get $ctx net net]
     set entry [strandpi::refnet::grid_entry [file join $root $grid_file] $name $corner]

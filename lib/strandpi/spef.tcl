@@ -103,6 +103,13 @@ proc strandpi::spef::ladder {tree prefix} {
 # moments, so c2, R and c1 are solved to keep y1, y2 and y3 of the record
 # exactly while every load keeps its Elmore delay. Returns {} when no such
 # view has non-negative elements, and the caller then writes the ladder view.
+#
+# OpenSTA adds each pin's Liberty capacitance, which differs from the
+# measured one (the flip-flop's D: 1.6 and 2.65 fF against 1.72 fF), so a
+# near resistor sized on the pin alone would scale the sink's delay by that
+# ratio. The capacitance that would sit on the driver pin therefore moves to
+# the near pins, shared by pin capacitance, and the near resistors are sized
+# on it.
 proc strandpi::spef::reduced_plan {tree record} {
     set y1 [dict get $record y1]
     set y2 [dict get $record y2]
@@ -113,57 +120,114 @@ proc strandpi::spef::reduced_plan {tree record} {
         dict set delays $name [list [expr {1e3 * [dict get $record elmore $name]}] [dict get $record pin_cap $name]]
     }
 
+    # near and far loads, with no capacitance moved
     set split [expr {[dict get $record r_pi] * [dict get $record c_far]}]
     set sides {}
     for {set pass 0} {$pass < 8} {incr pass} {
-        set farCap 0.0
-        set charge 0.0
-        set farSquare 0.0
-        set nearSquare 0.0
         set previous $sides
         set sides {}
+        set farCap 0.0
+        set nearPins 0.0
+        set charge 0.0
+        set square 0.0
+        set nearCharge 0.0
+        set nearSquare 0.0
         dict for {name entry} $delays {
             lassign $entry delay cap
             set side [expr {$delay >= $split ? "far" : "near"}]
             dict set sides $name $side
             set charge [expr {$charge + $cap * $delay}]
+            set square [expr {$square + $cap * $delay * $delay}]
             if {$side eq "far"} {
                 set farCap [expr {$farCap + $cap}]
-                set farSquare [expr {$farSquare + $cap * $delay * $delay}]
             } else {
+                set nearPins [expr {$nearPins + $cap}]
+                set nearCharge [expr {$nearCharge + $cap * $delay}]
                 set nearSquare [expr {$nearSquare + $cap * $delay * $delay}]
             }
         }
         set inner [expr {-$y2 - $charge}]
-        if {$inner <= 0} {
+        set rest [expr {$y3 - $square}]
+        if {$inner <= 0 || $rest <= 0} {
             return {}
         }
-        set split [expr {($y3 - $farSquare - $nearSquare) / $inner}]
-        if {$split <= 0} {
-            return {}
-        }
+        set split [expr {$rest / $inner}]
         if {$sides eq $previous} break
     }
     if {$sides ne $previous} {
         return {}
     }
 
-    set c1 [expr {$inner / $split}]
-    set nearCap [expr {$y1 - $c1 - $farCap}]
-    dict for {name side} $sides {
-        if {$side eq "near"} {
-            set nearCap [expr {$nearCap - [lindex [dict get $delays $name] 1]}]
+    # Capacitance moved to the near pins, E in all, shared by pin
+    # capacitance: E + c1(E) = y1 - all pins, with c1 = inner^2 / rest.
+    set moved 0.0
+    if {$nearPins > 0} {
+        set meanDelay [expr {$nearCharge / $nearPins}]
+        set meanSquare [expr {$nearSquare / $nearPins}]
+        set total [expr {$y1 - $farCap - $nearPins}]
+        set low 0.0
+        set high [expr {max($total, 0.0)}]
+        for {set step 0} {$step < 100} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            set movedInner [expr {$inner - $middle * $meanDelay}]
+            set movedRest [expr {$rest - $middle * $meanSquare}]
+            if {$movedInner <= 0 || $movedRest <= 0} {
+                set high $middle
+                continue
+            }
+            if {$middle + $movedInner * $movedInner / $movedRest > $total} {
+                set high $middle
+            } else {
+                set low $middle
+            }
         }
+        set moved $low
+
+        # far loads must stay behind R, so no more moves than keeps them there
+        set farDelay Inf
+        dict for {name side} $sides {
+            if {$side eq "far"} {
+                set farDelay [expr {min($farDelay, [lindex [dict get $delays $name] 0])}]
+            }
+        }
+        set splitAt [list apply {{inner rest delay square moved} {
+            expr {($rest - $moved * $square) / ($inner - $moved * $delay)}
+        }} $inner $rest $meanDelay $meanSquare]
+        if {[{*}$splitAt $moved] > $farDelay} {
+            set low 0.0
+            set high $moved
+            for {set step 0} {$step < 100} {incr step} {
+                set middle [expr {($low + $high) / 2.0}]
+                if {[{*}$splitAt $middle] > $farDelay} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            set moved $low
+        }
+        set inner [expr {$inner - $moved * $meanDelay}]
+        set rest [expr {$rest - $moved * $meanSquare}]
+        set split [expr {$rest / $inner}]
     }
-    set c2 $nearCap
+
+    set c1 [expr {$inner / $split}]
+    set c2 [expr {$y1 - $c1 - $farCap - $nearPins - $moved}]
+    if {abs($c2) < 1e-9 * $y1} {
+        set c2 0.0
+    }
     set r [expr {$split / ($c1 + $farCap)}]
     set loads {}
     dict for {name side} $sides {
         lassign [dict get $delays $name] delay cap
         if {$side eq "far"} {
-            lappend loads $name far [expr {($delay - $split) / $cap}]
+            if {$delay < $split} {
+                return {}
+            }
+            lappend loads $name far [expr {($delay - $split) / $cap}] 0.0
         } else {
-            lappend loads $name near [expr {$delay / $cap}]
+            set added [expr {$moved * $cap / $nearPins}]
+            lappend loads $name near [expr {$delay / ($cap + $added)}] $added
         }
     }
     if {$c2 < 0 || $c1 < 0 || $r < 0} {
@@ -192,11 +256,15 @@ proc strandpi::spef::reduced {tree record prefix} {
         lappend caps $net:1 [dict get $plan c1]
     }
     set resistors [list $driverPin $net:1 [dict get $plan r_pi]]
-    foreach {name side ohm} [dict get $plan loads] {
+    set total [expr {[dict get $plan c2] + [dict get $plan c1]}]
+    foreach {name side ohm added} [dict get $plan loads] {
         set from [expr {$side eq "far" ? "$net:1" : $driverPin}]
         lappend resistors $from [dict get $pins $name] $ohm
+        if {$added > 0} {
+            lappend caps [dict get $pins $name] $added
+            set total [expr {$total + $added}]
+        }
     }
-    set total [expr {[dict get $plan c2] + [dict get $plan c1]}]
     return [dnet $net $total [conn $tree $prefix] $caps $resistors]
 }
 
