@@ -173,4 +173,45 @@ test flow-5.2 {a pin with no capacitance deck fails} -body {
     strandpi::pincap::deck sg13g2_nokit_cell A $corner [dict get $ctx header] [dict get $ctx netlist]
 } -returnCodes error -result {no pin capacitance deck for sg13g2_nokit_cell/A}
 
+# ---------------------------------------------------------------------------
+# Written views
+# ---------------------------------------------------------------------------
+
+test flow-6.1 {OpenSTA reads every written view with no warning or error} -body {
+    set folder [file join $scratch written]
+    set files [strandpi::proof::write_views $netFile $corner $folder]
+    set verilog [file join $folder out4ma_c2p.v]
+    set channel [open $verilog w]
+    puts $channel "module out4ma_c2p (a, pad);
+  input a;
+  inout pad;
+  wire out4ma_c2p;
+  sg13g2_buf_4 drv (.A(a), .X(out4ma_c2p));
+  sg13g2_dfrbp_1 ff (.D(out4ma_c2p), .CLK(1'b0), .RESET_B(1'b1), .Q(), .Q_N());
+  sg13g2_IOPadOut4mA pad0 (.c2p(out4ma_c2p), .pad(pad));
+endmodule"
+    close $channel
+    set problems {}
+    foreach file $files {
+        set script [file join $folder read.tcl]
+        set channel [open $script w]
+        foreach library [strandpi::sta::liberty_files $corner] {
+            puts $channel [list read_liberty $library]
+        }
+        puts $channel [list read_verilog $verilog]
+        puts $channel "link_design out4ma_c2p"
+        puts $channel [list read_spef $file]
+        puts $channel "report_parasitic_annotation -report_unannotated"
+        close $channel
+        set status [catch {exec sta -no_init -exit $script 2>@1} output]
+        if {$status || [regexp -line {^(Warning|Error).*$} $output line]} {
+            lappend problems "[file tail $file]: [expr {$status ? $output : $line}]"
+        }
+        if {![regexp {Found \d+ unannotated drivers} $output] || [regexp -line {^\s+drv/X$} $output]} {
+            lappend problems "[file tail $file]: drv/X is not annotated"
+        }
+    }
+    list [llength $files] $problems
+} -result {6 {}}
+
 cleanupTests

@@ -272,4 +272,42 @@ test unseen-11 {garbled seed fails} -body {
     strandpi::refnet::unseen $lrefs $srefs seven 1 1 1e4 0 1000
 } -returnCodes error -match glob -result {*seed*}
 
+# ---------------------------------------------------------------------------
+# Pi window and gap filling
+# ---------------------------------------------------------------------------
+
+set windowLengths {10 20 40 80 160 320 640}
+
+test window-1 {the longest passing run wins, bracketed by the failing lengths} -body {
+    set figures [dict create 10 1.2 20 0.5 40 0.9 80 1.01 160 0.3 320 0.99 640 0.8]
+    strandpi::refnet::pi_window $windowLengths $figures
+} -result {low 160 reach 640 last_fail 80 first_fail {}}
+
+test window-2 {the same runs in the other order} -body {
+    set figures [dict create 10 0.3 20 0.99 40 0.8 80 1.01 160 0.5 320 0.9 640 1.2]
+    strandpi::refnet::pi_window $windowLengths $figures
+} -result {low 10 reach 40 last_fail {} first_fail 80}
+
+test window-3 {a figure just past 1 ends a run, exactly 1 does not} -body {
+    set figures [dict create 10 1.0 20 1.0 40 1.0001 80 0.2 160 1.5 320 1.5 640 1.5]
+    strandpi::refnet::pi_window $windowLengths $figures
+} -result {low 10 reach 20 last_fail {} first_fail 40}
+
+test window-4 {no passing length gives an empty window} -body {
+    set figures [dict create 10 2 20 2 40 2 80 2 160 2 320 2 640 2]
+    strandpi::refnet::pi_window $windowLengths $figures
+} -result {low {} reach {} last_fail {} first_fail {}}
+
+test fill-1 {the widest gap takes the point nearest its middle} -body {
+    strandpi::refnet::fill_axis {1 2 4 8 16 32 64} {1 4 64} 4
+} -result {1 4 16 64}
+
+test fill-2 {a point just inside the ratio is refused, one at it is taken} -body {
+    list [strandpi::refnet::fill_axis {1 1.49 2.2} {1 2.2} 3] [strandpi::refnet::fill_axis {1 1.5 2.25} {1 2.25} 3]
+} -result {{1 2.2} {1 1.5 2.25}}
+
+test fill-3 {the limit is kept} -body {
+    strandpi::refnet::fill_axis {1 2 4 8 16 32 64} {1 64} 3
+} -result {1 8 64}
+
 cleanupTests

@@ -299,3 +299,38 @@ proc strandpi::proof::run {pad corner} {
     puts "ngspice_runs = $runs"
     puts "dense_grid_runs = $dense"
 }
+
+# ---------------------------------------------------------------------------
+# Written views
+# ---------------------------------------------------------------------------
+
+# One SPEF a reference length, up to the reach, for the corners sign-off
+# judges; past the reach nothing is written.
+proc strandpi::proof::write_views {netFile corner folder} {
+    variable root
+    variable grid_file
+    set judged [strandpi::kit::signoff_corners [file join $root signoff strand_pi.toml]]
+    if {$corner ni $judged} {
+        error "corner $corner is not judged by sign-off ($judged), so no view is written for it"
+    }
+    set ctx [strandpi::refnet::context $netFile $corner]
+    set name [dict get $ctx net net]
+    set entry [strandpi::refnet::grid_entry [file join $root $grid_file] $name $corner]
+    set window [list [dict get $entry low] [dict get $entry reach]]
+    file mkdir $folder
+    set written {}
+    foreach length [dict get $entry lengths] {
+        if {$length > [dict get $entry reach]} {
+            continue
+        }
+        set tree [strandpi::refnet::tree ctx $length]
+        set record [strandpi::reduce::record $tree]
+        lassign [strandpi::spef::view $tree [strandpi::refnet::tree ctx $length 1] $record "" $window $name] kind text
+        set file [file join $folder [format "%s_%s_%gum_%s.spef" $name $corner [format %.0f $length] $kind]]
+        set channel [open $file w]
+        puts -nonewline $channel [strandpi::spef::file_text $name [list $text]]
+        close $channel
+        lappend written $file
+    }
+    return $written
+}

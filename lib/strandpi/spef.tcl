@@ -59,8 +59,8 @@ proc strandpi::spef::dnet {name total conn caps resistors} {
 # Ladder view: every node and resistor of the tree
 # ---------------------------------------------------------------------------
 
-proc strandpi::spef::ladder {tree prefix} {
-    set net "${prefix}net"
+proc strandpi::spef::ladder {tree prefix {netName ""}} {
+    set net [expr {$netName eq "" ? "${prefix}net" : $netName}]
     set names [dict create [dict get $tree root] \
         "$prefix[dict get $tree driver instance]:[dict get $tree driver output]"]
     foreach sink [dict get $tree sinks] {
@@ -236,12 +236,12 @@ proc strandpi::spef::reduced_plan {tree record} {
     return [dict create c2 $c2 r_pi $r c1 $c1 loads $loads]
 }
 
-proc strandpi::spef::reduced {tree record prefix} {
+proc strandpi::spef::reduced {tree record prefix {netName ""}} {
     set plan [reduced_plan $tree $record]
     if {![llength $plan]} {
         error "net [dict get $tree net] at [dict get $tree length] um has no reduced view"
     }
-    set net "${prefix}net"
+    set net [expr {$netName eq "" ? "${prefix}net" : $netName}]
     set driverPin "$prefix[dict get $tree driver instance]:[dict get $tree driver output]"
     set pins {}
     foreach sink [dict get $tree sinks] {
@@ -274,11 +274,11 @@ proc strandpi::spef::reduced {tree record prefix} {
 
 # The reduced view serves inside the pi's window {low reach} where it
 # exists; elsewhere the coarse ladder is written.
-proc strandpi::spef::view {tree coarse record prefix window} {
+proc strandpi::spef::view {tree coarse record prefix window {netName ""}} {
     lassign $window low reach
     set length [dict get $tree length]
     if {$length >= $low && $length <= $reach && [llength [reduced_plan $tree $record]]} {
-        return [list reduced [reduced $tree $record $prefix]]
+        return [list reduced [reduced $tree $record $prefix $netName]]
     }
-    return [list ladder [ladder $coarse $prefix]]
+    return [list ladder [ladder $coarse $prefix $netName]]
 }

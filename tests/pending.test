@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# pending.test  Accuracy rows on the pending list
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here pending_check.tcl]
+set cases [file join $here cases pending]
+set toml [file join $cases strand_pi.toml]
+
+test pending-1.1 {a list of non-accuracy rows passes} -body {
+    accuracy_rows $toml [file join $cases clean]
+} -result {}
+
+test pending-1.2 {a spec row of the configuration is caught} -body {
+    llength [accuracy_rows $toml [file join $cases spec_row]]
+} -result 1
+
+test pending-1.3 {a row naming a spec figure under another key is caught} -body {
+    llength [accuracy_rows $toml [file join $cases named_figure]]
+} -result 1
+
+test pending-1.4 {a row with no reason fails} -body {
+    accuracy_rows $toml [file join $cases garbled]
+} -returnCodes error -match glob -result {*garbled:1: a row needs a key and a reason}
+
+test pending-1.5 {a missing list fails} -body {
+    accuracy_rows $toml [file join $cases absent]
+} -returnCodes error -match glob -result {*absent: not readable}
+
+test pending-1.6 {the project's own list holds no accuracy row} -body {
+    accuracy_rows [file join $here .. signoff strand_pi.toml] [file join $here .. signoff pending]
+} -result {}
+
+cleanupTests
