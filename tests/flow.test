@@ -44,6 +44,21 @@ test flow-1.1 {halving the section length moves the 5 mm far-end delay by under 
     }
 } -result {1 1}
 
+# A 50 ps step once read a 55 ps driver slew as 70 ps at this point
+test flow-1.2 {the 5 ps maximum step is within 0.5 ps of a 2 ps step at 20 um} -body {
+    set tree [strandpi::refnet::tree ctx 20]
+    set jobs {}
+    foreach step {5 2} {
+        lappend jobs [list $step [strandpi::deck::stage $tree 329.4 {*}[deck_options] -step_ps $step]]
+    }
+    set runs [strandpi::pool::run time_step $jobs]
+    set worst 0.0
+    foreach name [dict keys [dict get $runs 2]] {
+        set worst [expr {max($worst, 1e12 * abs([dict get $runs 5 $name] - [dict get $runs 2 $name]))}]
+    }
+    expr {$worst < 0.5}
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Reduced view against the full ladder in OpenSTA
 # ---------------------------------------------------------------------------
