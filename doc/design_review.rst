@@ -9,8 +9,8 @@ strand-pi design review
 1. Plan review
 ==============
 
-The plan (revision 2) was reviewed before design work, with each finding
-worked as a concrete case on the kit. The table below holds those findings as
+The plan went through a design review before design work, and revision 2
+took in each finding, worked as a concrete case on the kit. The table below holds those findings as
 this project has met them. Severity is the reviewers'. Where the work changed
 the fix, the new fix is given with the run that shows it.
 
@@ -108,10 +108,11 @@ the fix, the new fix is given with the run that shows it.
 
 The work changed the plan in four places: the reduced view (moments kept
 exactly, near sinks hung from the driver pin), the trend (always the reduced
-view), a slew row, and piece lengths written as L or L-N. One reviewer, given
-only the specification, the plan and the changes, worked cases through them
-with OpenSTA and ngspice. The table below lists the findings and what was
-done.
+view), a slew row, and piece lengths written as L or L-N. The changes went
+through the same review, by a reviewer that had only the specification, the
+plan and the changes, and worked cases through them with OpenSTA and ngspice.
+AR-1 to AR-8 are its findings, and AR-9 and AR-10 were found while building.
+The table below lists them and what was done.
 
 .. list-table::
    :header-rows: 1
