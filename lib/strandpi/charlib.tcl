@@ -37,25 +37,6 @@ proc strandpi::charlib::ps {value} {
     return [format %.10gp $value]
 }
 
-proc strandpi::charlib::Template {values} {
-    variable root
-    set file [file join $root decks cell.sp]
-    if {[catch {open $file r} channel]} {
-        error "$file: cannot be read"
-    }
-    set text [read $channel]
-    close $channel
-    foreach {key value} $values {
-        if {[string first $key $text] < 0} {
-            error "$file: no placeholder $key"
-        }
-    }
-    set text [string map $values $text]
-    if {[regexp {@[A-Z_]+@} $text left]} {
-        error "$file: placeholder $left is not filled"
-    }
-    return $text
-}
 
 # Edge times in ps: a rising ramp, settling, a falling ramp, settling
 proc strandpi::charlib::edges {ramp_ps load_pf} {
@@ -116,7 +97,7 @@ proc strandpi::charlib::deck {cell corner slew_ns load_pf args} {
     set stop [expr {(floor([dict get $times stop] / $step) + 0.37) * $step}]
 
     set include [expr {$netlist eq "" ? "* no sign-off netlist" : ".include $netlist"}]
-    return [Template [list \
+    return [strandpi::deck::Template cell.sp [list \
         @CELL@ $cell @CORNER@ $corner @SLEW@ [format %g $slew] @LOAD@ [format %.12g $load] \
         @HEADER@ $header @STDCELL@ [Stdcell $cell] @NETLIST@ $include \
         @DELMIN@ [format %.3g [expr {1e-23 * $step}]] @STIMULUS@ $stimulus \

@@ -119,8 +119,8 @@ proc strandpi::proof::label {point} {
     return "L=[format %.4g [lindex $point 0]] S=[format %.4g [lindex $point 1]]"
 }
 
-# Every figure of one net at one corner, with the items behind them
-proc strandpi::proof::net {netFile corner} {
+# Net context and frozen grid entry, at a corner that sign-off judges
+proc strandpi::proof::judged_net {netFile corner} {
     variable root
     variable grid_file
     set judged [strandpi::kit::signoff_corners [file join $root signoff strand_pi.toml]]
@@ -128,8 +128,15 @@ proc strandpi::proof::net {netFile corner} {
         error "corner $corner is not judged by sign-off ($judged), so no view is written for it"
     }
     set ctx [strandpi::refnet::context $netFile $corner]
+    set entry [strandpi::refnet::grid_entry [file join $root $grid_file] [dict get $ctx net net] $corner]
+    return [list $ctx $entry]
+}
+
+# Every figure of one net at one corner, with the items behind them
+proc strandpi::proof::net {netFile corner} {
+    variable grid_file
+    lassign [judged_net $netFile $corner] ctx entry
     set name [dict get $ctx net net]
-    set entry [strandpi::refnet::grid_entry [file join $root $grid_file] $name $corner]
     set lengths [dict get $entry lengths]
     set slews [dict get $entry slews]
     set unseen [dict get $entry unseen]
@@ -308,14 +315,8 @@ proc strandpi::proof::run {pad corner} {
 # judges; past the reach nothing is written.
 proc strandpi::proof::write_views {netFile corner folder} {
     variable root
-    variable grid_file
-    set judged [strandpi::kit::signoff_corners [file join $root signoff strand_pi.toml]]
-    if {$corner ni $judged} {
-        error "corner $corner is not judged by sign-off ($judged), so no view is written for it"
-    }
-    set ctx [strandpi::refnet::context $netFile $corner]
+    lassign [judged_net $netFile $corner] ctx entry
     set name [dict get $ctx net net]
-    set entry [strandpi::refnet::grid_entry [file join $root $grid_file] $name $corner]
     set window [list [dict get $entry low] [dict get $entry reach]]
     file mkdir $folder
     set written {}
