@@ -62,7 +62,7 @@ proc strandpi::charlib::deck {cell corner slew_ns load_pf args} {
     variable step_ps
     variable delay_level
     variable slew_levels
-    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps] $args]
+    set options [strandpi::deck::Options [dict create -header "" -netlist "" -step_ps $step_ps] $args]
     strandpi::kit::corner $corner
     set slew [Positive "input slew" $slew_ns]
     set load [Positive "load" $load_pf]
@@ -362,19 +362,6 @@ proc strandpi::charlib::Midpoint {low high} {
     return $middle
 }
 
-proc strandpi::charlib::Options {defaults arguments} {
-    if {[llength $arguments] % 2} {
-        error "option [lindex $arguments end] has no value"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            error "unknown option $key (known: [dict keys $defaults])"
-        }
-        dict set defaults $key $value
-    }
-    return $defaults
-}
-
 # Midpoints of a grid: slew midpoints on grid loads, load midpoints on grid
 # slews, and cell centres, each as {kind i j slew load}
 proc strandpi::charlib::midpoints {slews loads} {
@@ -484,7 +471,7 @@ proc strandpi::charlib::divide {axis bad most} {
 # Kit index refined one slew and one load point a round until every midpoint
 # is within max(PCT %, FLOOR ps) of ngspice
 proc strandpi::charlib::refine {cell corner args} {
-    set options [Options [dict create -header "" -netlist "" -step_ps "" \
+    set options [strandpi::deck::Options [dict create -header "" -netlist "" -step_ps "" \
         -pct 2.5 -floor_ps 1.0 -most 12] $args]
     set deckOptions [DeckOptions $options]
     set pct [Positive -pct [dict get $options -pct]]
@@ -577,7 +564,7 @@ proc strandpi::charlib::grid {cell corner args} {
 # replaces the grid of the grid proc.
 proc strandpi::charlib::measure {cell corner args} {
     variable tables
-    set options [Options [dict create -header "" -netlist "" -step_ps "" -grid ""] $args]
+    set options [strandpi::deck::Options [dict create -header "" -netlist "" -step_ps "" -grid ""] $args]
     set deckOptions [DeckOptions $options]
     if {[dict get $options -grid] eq ""} {
         lassign [grid $cell $corner {*}$deckOptions] slews loads
