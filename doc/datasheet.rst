@@ -210,7 +210,7 @@ allowance.
      - none, listed
      - c2p rise, 603 um, 1.57 ns
 
-The proof ran 60 ngspice decks against 336 for the dense 48 x 7 grid. Its
+The proof ran 62 ngspice decks (2 pin capacitance, 28 reference, 24 stage and 8 pi decks at the proof points) against 336 stage decks for the dense 48 x 7 grid. Its
 error histograms are written to build/report/PAD.CORNER.hist.txt.
 
 9. Open items

@@ -215,7 +215,11 @@ proc strandpi::proof::net {netFile corner} {
         }
     }
 
-    set runs [expr {[llength $references] + [llength $unseen] + [llength $piPoints]}]
+    set pinRuns 0
+    dict for {cell pins} [dict get $ctx pin_caps] {
+        incr pinRuns [dict size $pins]
+    }
+    set runs [expr {$pinRuns + [llength $references] + [llength $unseen] + [llength $piPoints]}]
     return [dict create net $name low $low reach $reach runs $runs dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
         interp $interpItems pi $piItems path $pathItems slew $slewItems left_out $leftOut views $views]
 }

@@ -63,7 +63,7 @@ made each.
 | pi_excess | 0.799 | at most 1 | the same |
 | stage_path_pct | 8.33% | at most 10% | the same |
 | pi window | 1373 to 3125 um | | `strandpi grid` on nets/out4ma_c2p.tcl |
-| ngspice runs of the proof | 60 | against 336 for the dense 48 x 7 grid | the proof |
+| ngspice runs of the proof | 62 (2 pin capacitance, 28 reference, 24 proof-point stage and 8 pi decks) | against 336 for the dense 48 x 7 grid | the proof |
 | kit median error of the buf_4 Liberty | 5.5% | at most 25% (plain netlists) | `signoff run signoff/strand_pi.toml`, check reference |
 
 The allowance of each error is max(5% of the reference, 2 ps), and an excess
