@@ -16,7 +16,7 @@ its review in doc/design_review.rst.
 
 ## Commands
 
-Both commands install what they use (Debian packages tcl, tcllib, gnuplot-nox
+Both commands install what they use (Debian packages tcl, tcllib
 and make) and need the tools that come with the machine: ngspice 45, OpenSTA
 (`sta`), the ihp-sg13g2 kit in `$PDK_ROOT`, and `signoff`.
 
@@ -54,17 +54,23 @@ crawls.
 
 ## Figures
 
-The table below gives the sign-off figures of the first net and the run that
-made each.
+The table below gives the figures of the first net at typ_1p2V_3p3V_25C and
+the run that made each. The sign-off figures are those of `make test` on a
+fresh clone (build/signoff/strand_pi/report.json), which `tclsh bin/strandpi
+proof --pad sg13g2_IOPadOut4mA` prints as well.
 
 | Figure | Value | Bound | Run |
 |--------|-------|-------|-----|
-| interp_excess | 0.576 | at most 1 | `tclsh bin/strandpi proof --pad sg13g2_IOPadOut4mA` |
-| pi_excess | 0.799 | at most 1 | the same |
-| stage_path_pct | 8.33% | at most 10% | the same |
+| interp_excess | 0.576 (2.88%, 3.04 ps) | at most 1 | `make test`, check spec |
+| pi_excess | 0.799 (3.99%, 8.09 ps) | at most 1 | `make test`, check spec |
+| stage_path_pct | 8.33% | at most 10% | `make test`, check spec |
+| pi_swap and r_times_1000 | pi_excess 12.5 and 15.8 | caught above 1 | `make test`, check faults |
+| kit median error of the buf_4 Liberty | 5.5% | at most 25% (plain netlists) | `make test`, check reference |
 | pi window | 1373 to 3125 um | | `strandpi grid` on nets/out4ma_c2p.tcl |
-| ngspice runs of the proof | 62 (2 pin capacitance, 28 reference, 24 proof-point stage and 8 pi decks) | against 336 for the dense 48 x 7 grid | the proof |
-| kit median error of the buf_4 Liberty | 5.5% | at most 25% (plain netlists) | `signoff run signoff/strand_pi.toml`, check reference |
+| ngspice runs of the proof | 62 | 336 stage decks for the dense 48 x 7 grid | the proof |
+| OpenSTA slews against ngspice | 20.9% worst (sta_slew_excess 4.18) | none; listed in signoff/pending | the proof |
+| path to the near flip-flop past the reach | 12.2% | left out; listed in signoff/pending | the proof |
+| CI on 2 cores | 8 minutes | 60 minutes | `bash .ci/run` with `taskset -c 0,1` |
 
 The allowance of each error is max(5% of the reference, 2 ps), and an excess
 figure is the worst error over its allowance.
