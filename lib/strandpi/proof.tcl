@@ -105,16 +105,6 @@ proc strandpi::proof::sample_nets {pad} {
     return [lmap file [dict get $sample $pad] {file join $root $file}]
 }
 
-proc strandpi::proof::cross {lengths slews} {
-    set points {}
-    foreach length $lengths {
-        foreach slew $slews {
-            lappend points [list $length $slew]
-        }
-    }
-    return $points
-}
-
 proc strandpi::proof::label {point} {
     return "L=[format %.4g [lindex $point 0]] S=[format %.4g [lindex $point 1]]"
 }
@@ -142,7 +132,7 @@ proc strandpi::proof::net {netFile corner} {
     set unseen [dict get $entry unseen]
     set low [dict get $entry low]
     set reach [dict get $entry reach]
-    set references [cross $lengths $slews]
+    set references [strandpi::refnet::cross $lengths $slews]
     if {![llength $unseen]} {
         error "$grid_file: no unseen points for $name at $corner"
     }

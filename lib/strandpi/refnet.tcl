@@ -377,6 +377,17 @@ proc strandpi::refnet::quantities {ctx} {
     return $names
 }
 
+# Every {L S} pair of two axes, L outermost
+proc strandpi::refnet::cross {lengths slews} {
+    set points {}
+    foreach length $lengths {
+        foreach slew $slews {
+            lappend points [list $length $slew]
+        }
+    }
+    return $points
+}
+
 proc strandpi::refnet::slew_key {slew} {
     return [format %.6g $slew]
 }
@@ -523,13 +534,7 @@ proc strandpi::refnet::pick_grid {ctxVar} {
     upvar 1 $ctxVar ctx
     set lengths [dense_lengths $ctx]
     set slews [dict get $ctx slew_index]
-    set points {}
-    foreach length $lengths {
-        foreach slew $slews {
-            lappend points [list $length $slew]
-        }
-    }
-    set values [dict get [trend ctx $points {0 Inf} dense] values]
+    set values [dict get [trend ctx [cross $lengths $slews] {0 Inf} dense] values]
     set names {}
     foreach name [quantities $ctx] {
         if {[string match delay_* $name]} {
@@ -612,12 +617,7 @@ proc strandpi::refnet::scan_pi {ctxVar} {
     set lengths [dense_lengths $ctx]
     set index [dict get $ctx slew_index]
     set slews [list [lindex $index 0] [lindex $index end]]
-    set points {}
-    foreach length $lengths {
-        foreach slew $slews {
-            lappend points [list $length $slew]
-        }
-    }
+    set points [cross $lengths $slews]
     set stage [simulate ctx $points stage scan]
     set pi [simulate ctx $points pi scan_pi]
 
