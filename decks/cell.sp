@@ -19,9 +19,10 @@ vvdd vdd 0 {vdd}
 * input ramp, rising then falling
 @STIMULUS@
 
-* cell and load
+* cell and load; vload senses the load current for the CCS tables
 xdut x a vdd 0 @CELL@
-cload x 0 @LOAD@p
+vload x load 0
+cload load 0 @LOAD@p
 
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 

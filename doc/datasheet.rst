@@ -178,6 +178,18 @@ cell to the first library that holds it but times it with the last one read,
 so the project library is read last (tests/sta.test, run-own-1). Sign-off's
 reference check gives a median error of 5.5% against the kit's tables.
 
+Every characterisation run also samples the current into the load capacitor
+at 27 output levels from 0.5% to 99.5% of vdd on both edges, and charlib can
+write these as CCS driver tables (output_current_rise and output_current_fall,
+times from the input's 50% crossing). They are written into a separate
+library, strand_pi_sg13g2_stdcell_CORNER_ccs.lib, by ``strandpi routes`` only.
+The signed-off library stays NLDM, because OpenSTA 3.1.0 comes out further
+from ngspice with the CCS tables (section 9) and stops with error 1700 when the
+library that a cell is linked to has no VDD voltage map, which is the case for
+the shipped sg13g2_stdcell Liberty. At 1.885 ns and 0.72 pF the tabulated
+current carries the load's charge over the sampled levels within 0.16% on the
+rise and 0.08% on the fall (tests/charlib.test, charlib-run-1.1).
+
 8. Proof figures
 ================
 
@@ -210,11 +222,91 @@ allowance.
      - none, listed
      - c2p rise, 603 um, 1.57 ns
 
-The proof ran 62 ngspice decks (2 pin capacitance, 28 reference, 24 stage and 8 pi decks at the proof points) against 336 stage decks for the dense 48 x 7 grid. Its
-error histograms are written to build/report/PAD.CORNER.hist.txt.
+The proof ran 62 ngspice decks (2 pin capacitance, 28 reference, 24 stage and
+8 pi decks at the proof points) against 336 stage decks for the dense 48 x 7
+grid. Its error histograms are written to build/report/PAD.CORNER.hist.txt.
 
-9. Open items
-=============
+9. OpenSTA slews
+================
+
+OpenSTA's slews from the written views were compared with stage.sp at the 21
+unseen points inside the written range (20 um to the reach of 3125 um), under
+every delay calculator of OpenSTA 3.1.0 on the NLDM libraries, and under the
+two calculators that read CCS on a library with the project's CCS driver
+tables. Each pin's slew is taken at its own library's thresholds on both
+sides. The table below gives the worst slew error of each route (run:
+``tclsh bin/strandpi routes --pad sg13g2_IOPadOut4mA``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Libraries
+     - Calculator
+     - sta_slew_excess
+     - Worst error
+     - Worst point
+   * - NLDM
+     - dmp_ceff_elmore
+     - 4.18
+     - -20.9% (-51.0 ps)
+     - c2p rise, 603 um, 1.57 ns
+   * - NLDM
+     - ccs_ceff, prima
+     - 4.18
+     - -20.9% (-51.0 ps)
+     - as dmp_ceff_elmore, to which both fall back without CCS tables
+   * - NLDM
+     - dmp_ceff_two_pole
+     - 8.07
+     - -40.4% (-277.8 ps)
+     - c2p rise, 2471 um, 1.57 ns
+   * - NLDM
+     - lumped_cap
+     - 9.24
+     - -46.2% (-246.6 ps)
+     - c2p fall, 2471 um, 0.096 ns
+   * - NLDM
+     - arnoldi
+     - 10.04
+     - +50.2% (+87.1 ps)
+     - driver fall, 2471 um, 0.096 ns
+   * - CCS
+     - ccs_ceff
+     - 4.45
+     - +22.2% (+118.7 ps)
+     - c2p fall, 2471 um, 0.096 ns
+   * - CCS
+     - prima
+     - 11.46
+     - +57.3% (+94.8 ps)
+     - driver fall, 1544 um, 1.57 ns
+
+No route meets max(5%, 2 ps) at any of the 21 points. Under dmp_ceff_elmore the
+best point still misses by 2.38 times its allowance. Three causes were
+measured.
+
+* OpenSTA hands a slew to a library with other thresholds as a ramp. Under
+  every calculator the c2p slew is the 20/80 slew times exactly 80/60
+  (tests/sta.test, run-16), where the c2p waveform of stage.sp gives 1.389 to
+  1.567 at the same points. That alone puts the c2p slew 4% to 15% low. No
+  calculator measures a load pin at its own thresholds.
+* dmp_ceff_elmore gives the buffer's rising slew -12.1% to -3.6% off the
+  same ladder with linear sink pin capacitors, where the falling slew holds
+  within 3.0%. Against those linear pins the route's worst is still the c2p
+  rise, -18.4%.
+* The c2p pin's late charge (section 3) makes the real rising edge slower
+  than any single pin capacitance gives. Against stage.sp the driver's rising
+  slew is -14.8% to -5.9% off. OpenSTA 3.1.0 uses no receiver capacitance: the
+  groups change no result of any calculator, in the pin or in the timing group
+  (tests/sta.test, run-19).
+
+The CCS routes do worse than dmp_ceff_elmore, so the kit's OpenSTA script
+(sta/stages.tcl) sets dmp_ceff_elmore, the route with the lowest worst error.
+Since no route holds any point, OpenSTA's slews are not claimed, and no slew
+row gates the written views.
+
+10. Open items
+==============
 
 signoff/pending lists every part of the specification not built yet and every
 measured miss: the other five nets, the other five corners, pruning, the

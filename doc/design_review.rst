@@ -74,16 +74,21 @@ the fix, the new fix is given with the run that shows it.
      - The key expands every include, drops paths, and adds the kit and
        ngspice versions.
      - tests/pool.test: a changed include misses the cache, a copy in another
-       folder hits it.
+       folder hits it. Two pools on one key run ngspice once, the second
+       reading what the first stored (pool-9.1 and 9.2).
    * - DR-9
      - major
      - Runs had no count bound.
      - Every deck sets a maximum step and .options delmin. ngspice 45 resets
        delmin to 1e-11 of the maximum step, so a run that crawls is bounded
        only by the sign-off bench's time-out. A run that stalls stops with
-       "Timestep too small" and fails.
-     - tests/pool.test: a stalling deck fails and is not cached. The crawl
-       stays open in signoff/pending (plan:run_bound).
+       "Timestep too small" and fails. The pool adds a measure of the last
+       time point to every deck and fails a run that ends short of its stop.
+     - tests/pool.test: a stalling deck fails and is not cached; a buffer deck
+       stopped on a half step fails on "Timestep too small" (pool-7.1), and an
+       end time short of the stop fails (pool-7.2 to 7.8). tests/deck.test
+       deck-4.7: stage and pi decks at 5000 um reach their stops at both end
+       slews. The crawl stays open in signoff/pending (plan:run_bound).
    * - DR-10
      - major
      - Pad decks aborted, and sub! floated.
@@ -111,7 +116,7 @@ exactly, near sinks hung from the driver pin), the trend (always the reduced
 view), a slew row, and piece lengths written as L or L-N. The changes went
 through the same review, by a reviewer that had only the specification, the
 plan and the changes, and worked cases through them with OpenSTA and ngspice.
-AR-1 to AR-8 are its findings, and AR-9 and AR-10 were found while building.
+AR-1 to AR-8 are its findings, and AR-9 to AR-12 were found while building.
 The table below lists them and what was done.
 
 .. list-table::
@@ -137,18 +142,22 @@ The table below lists them and what was done.
      - critical
      - OpenSTA's slews miss ngspice by 12 to 14% (driver pin, long lines),
        from its own driver model, with either view.
-     - The slew row was not made a gate. The figure is printed by the bench
-       as sta_slew_excess, and the miss stands in signoff/pending
-       (plan:sta_slew).
-     - The proof bench prints sta_slew_excess, sta_slew_worst_pct and
-       sta_slew_worst_ps at every run.
+     - Every delay calculator of OpenSTA 3.1.0 was measured on the written
+       views, on NLDM and on the project's own CCS driver tables, and none
+       holds the slews at any unseen point (datasheet section 9). The kit sets
+       dmp_ceff_elmore, the lowest worst error, claims OpenSTA's delays and
+       not its slews, and the miss stands in signoff/pending (plan:sta_slew).
+     - ``strandpi routes`` prints each route's worst slew. The proof bench
+       prints sta_slew_excess at every run.
    * - AR-3
      - major
      - OpenSTA turns a 20/80 slew into the pad's 10/90 by the factor 80/60, and
        the real ratio is 1.44 to 1.61.
-     - Same as AR-2. stage.sp measures the c2p slew at 10/90, as the pad's
-       Liberty reads it.
-     - As AR-2.
+     - None within OpenSTA 3.1.0. Every calculator scales by exactly 80/60,
+       and none measures a load pin at its own thresholds. stage.sp measures
+       the c2p slew at 10/90, as the pad's Liberty reads it.
+     - tests/sta.test run-16 (the 80/60 factor under every calculator).
+       ``strandpi routes`` prints the waveform's ratio (1.389 to 1.567).
    * - AR-4
      - critical
      - The shipped buf_4 Liberty is slower than ngspice on the kit netlist, so
@@ -199,6 +208,24 @@ The table below lists them and what was done.
      - Stage and pi decks use a 5 ps maximum step.
      - tests/flow.test flow-1.2: every measure of the 20 um stage at 5 ps lies
        within 0.5 ps of a 2 ps run.
+   * - AR-11
+     - major
+     - Found while building: with CCS tables in the project's buffer Liberty,
+       OpenSTA 3.1.0 looks up VDD in the library that the cell is linked to,
+       the shipped sg13g2_stdcell, and stops with error 1700 under
+       ccs_ceff.
+     - The signed-off Liberty stays NLDM. The CCS tables go into a study
+       library, which ``strandpi routes`` reads after a copy of it that is
+       read first under its own library name.
+     - ``strandpi routes`` (routes ccs ccs_ceff and ccs prima).
+       tests/charlib.test charlib-ccs-1 to charlib-ccs-5 and charlib-run-1.1.
+   * - AR-12
+     - minor
+     - Found while building: the receiver capacitance that would model the
+       c2p pin's late charge is not used by OpenSTA 3.1.0.
+     - No change. The groups, in the pin or in the timing group, change no
+       result of any calculator.
+     - tests/sta.test run-19.
 
 3. Cases from the second review
 ===============================
@@ -235,6 +262,7 @@ the outcome of each.
      - Beyond the pi's reach, no row judges the slew that the SPEF gives.
      - still open (and listed)
      - No view is written past the reach. OpenSTA's slews from the written
-       views still miss stage.sp by up to 20.9%, from its driver model and its
-       80/60 conversion (AR-2, AR-3); the figure is printed and the miss is
-       listed (plan:sta_slew).
+       views still miss stage.sp by up to 20.9% under the best route, at
+       every unseen point, from its driver model, its 80/60 conversion and the
+       c2p pin's late charge (AR-2, AR-3, AR-12); the figure is printed and
+       the miss is listed (plan:sta_slew).

@@ -52,6 +52,10 @@ source $env(STRANDPI_STA_INPUT)
 # Design
 # ---------------------------------------------------------------------------
 
+if {$calculator ni [sta::delay_calc_names]} {
+    fail "delay calculator '$calculator' is not one of [sta::delay_calc_names]"
+}
+set_delay_calculator $calculator
 foreach library $liberty_files {
     read_liberty $library
 }

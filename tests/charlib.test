@@ -63,11 +63,33 @@ proc judged {slews loads values} {
     }
 }
 
-# One run's measures, in SI units as the pool returns them
+# One run's measures, in SI units as the pool returns them. The load
+# currents rise 10 ps apart from 250 ps on the rising edge and from 2000 ps
+# on the falling one.
 proc measures {args} {
-    dict merge [dict create cell_rise 1.3e-10 rise_transition 1.0e-10 cell_fall 1.1e-10 \
+    set values [dict create cell_rise 1.3e-10 rise_transition 1.0e-10 cell_fall 1.1e-10 \
         fall_transition 8.0e-11 charge_rise -5.4e-15 charge_fall 5.4e-15 \
-        settled_high 1.2 settled_low 1e-7] $args
+        settled_high 1.2 settled_low 1e-7]
+    foreach edge {rise fall} start {250e-12 2000e-12} sign {1 -1} {
+        for {set index 0} {$index < [llength $strandpi::charlib::ccs_levels]} {incr index} {
+            dict set values ccs_${edge}_t$index [expr {$start + 10e-12 * $index}]
+            dict set values ccs_${edge}_i$index [expr {$sign * 1e-6 * (1 + $index)}]
+        }
+    }
+    dict merge $values $args
+}
+
+# made_up's cell with CCS vectors of 1 uA at 0 and 0.1 ns at every point
+proc with_currents {result} {
+    foreach edge {rise fall} sign {1 -1} {
+        foreach slew [dict get $result slews] {
+            foreach load [dict get $result loads] {
+                dict set result ccs_$edge [strandpi::charlib::Key $slew $load] \
+                    [dict create reference 0 times {0 0.1} currents [list $sign [expr {2 * $sign}]]]
+            }
+        }
+    }
+    return $result
 }
 
 # A characterised cell as measure returns it, made up for format checks
@@ -260,6 +282,24 @@ test charlib-check-3 {wrong charge sign, negative slew or an unsettled output fa
         [outcome {strandpi::charlib::Check $cell $corner {0.1 0.1} 1.2 [measures settled_low 0.0025]}]
 } -match glob -result {{1 {*input charge has the wrong sign*}} {1 {*rise_transition is not positive*}} {1 {*output did not settle*}} {1 {*output did not settle*}}}
 
+test charlib-check-5 {load currents turn into uA at ns from the input's 50% crossing} -body {
+    set values [strandpi::charlib::Check $cell $corner {0.12 0.1} 1.2 [measures]]
+    set rise [dict get $values ccs_rise]
+    set fall [dict get $values ccs_fall]
+    set fallStart [dict get [strandpi::charlib::edges 200.0 0.1] fall_start]
+    list [dict get $rise reference] [format %.4f [lindex [dict get $rise times] 0]] \
+        [format %.4f [lindex [dict get $fall times] 0]] [format %.4f [expr {(2000 - $fallStart - 100) / 1000.0}]] \
+        [format %.4g [lindex [dict get $rise currents] end]] [format %.4g [lindex [dict get $fall currents] 0]]
+} -result {0 0.0500 -0.2000 -0.2000 27 -1}
+
+test charlib-check-6 {a load current of the wrong sign, out of order, missing or garbled fails} -body {
+    list [outcome {strandpi::charlib::Check $cell $corner {0.1 0.1} 1.2 [measures ccs_rise_i3 -1e-6]}] \
+        [outcome {strandpi::charlib::Check $cell $corner {0.1 0.1} 1.2 [measures ccs_fall_i0 1e-9]}] \
+        [outcome {strandpi::charlib::Check $cell $corner {0.1 0.1} 1.2 [measures ccs_rise_t4 260e-12]}] \
+        [outcome {strandpi::charlib::Check $cell $corner {0.1 0.1} 1.2 [dict remove [measures] ccs_fall_t26]}] \
+        [outcome {strandpi::charlib::Check $cell $corner {0.1 0.1} 1.2 [measures ccs_rise_i2 abc]}]
+} -match glob -result {{1 {*rise load current at level 3 has the wrong sign (-1.0 uA)}} {1 {*fall load current at level 0 has the wrong sign*}} {1 {*rise load current times do not increase at level 4*}} {1 {*run has no measure ccs_fall_t26}} {1 {*measure ccs_rise_i2 is not a number: 'abc'}}}
+
 test charlib-check-4 {an output within 0.2% of the rails has settled} -body {
     lmap change {{settled_high 1.1977} {settled_low 0.0023} {settled_low -0.0023}} {
         lindex [outcome {strandpi::charlib::Check $cell $corner {0.1 0.1} 1.2 [measures {*}$change]}] 0
@@ -275,10 +315,18 @@ test charlib-deck-1 {deck includes, ramp, load and measures} -body {
     list [expr {[string first ".include $header" $text] >= 0}] \
         [expr {[string first ".include [strandpi::kit::stdcell_spice]" $text] >= 0}] \
         [regexp {va a 0 pwl\(0 0 100p 0 200p \{vdd\} } $text] \
-        [regexp -line {^cload x 0 0.0936p$} $text] \
+        [regexp -line {^vload x load 0$} $text] \
+        [regexp -line {^cload load 0 0.0936p$} $text] \
         [llength [regexp -all -inline -line {^\.meas tran} $text]] \
         [regexp {@[A-Z_]+@} $text]
-} -result {1 1 1 1 8 0}
+} -result {1 1 1 1 1 116 0}
+
+test charlib-deck-5 {load current sampled at the first and last level of both edges} -body {
+    set text [strandpi::charlib::deck $cell $corner 0.06 0.0936 -header $header]
+    list [regexp -line {^\.meas tran ccs_rise_i0 find i\(vload\) when v\(x\)=\{0.005\*vdd\} td=100p rise=1$} $text] \
+        [regexp -line {^\.meas tran ccs_fall_t26 when v\(x\)=\{0.005\*vdd\} td=\S+p fall=1$} $text] \
+        [regexp -line {^\.meas tran ccs_fall_i0 find i\(vload\) when v\(x\)=\{0.995\*vdd\} td=\S+p fall=1$} $text]
+} -result {1 1 1}
 
 test charlib-deck-2 {sign-off header and netlist are taken from the environment} -body {
     set netlist [file join $scratch signoff_netlist.sp]
@@ -348,6 +396,64 @@ test charlib-text-3 {OpenSTA and Yosys read the text cleanly; a cut file fails} 
         [expr {[llength [staRead [list $cut]]] > 0}] [expr {[llength [yosysRead $cut]] > 0}]
 } -result {{} {} 1 1}
 
+test charlib-ccs-1 {CCS text: voltage map, template and one vector a point and edge, only when asked} -body {
+    set cell4 [with_currents [made_up sg13g2_buf_4 {0.02 0.1} {0.001 0.05 0.1}]]
+    set plain [strandpi::charlib::liberty_text [list $cell4] $corner]
+    set ccs [strandpi::charlib::liberty_text [list $cell4] $corner -ccs 1 -library strand_pi_link]
+    list [regexp -all {vector \(ccs_current\)} $plain] [regexp -all {voltage_map} $plain] \
+        [regexp -all {vector \(ccs_current\)} $ccs] [regexp {voltage_map \(VDD, 1.2\);} $ccs] \
+        [regexp {output_current_template \(ccs_current\) \{\s*variable_1 : input_net_transition;\s*variable_2 : total_output_net_capacitance;\s*variable_3 : time;} $ccs] \
+        [regexp {library \(strand_pi_link\)} $ccs]
+} -result {0 0 12 1 1 1}
+
+test charlib-ccs-2 {CCS text without currents, a bad -ccs or a bad library name fails} -body {
+    set cell4 [made_up sg13g2_buf_4 {0.02 0.1} {0.001 0.1}]
+    list [outcome {strandpi::charlib::liberty_text [list $cell4] $corner -ccs 1}] \
+        [outcome {strandpi::charlib::liberty_text [list $cell4] $corner -ccs yes}] \
+        [outcome {strandpi::charlib::liberty_text [list $cell4] $corner -library {strand pi}}]
+} -result {{1 {charlib: sg13g2_buf_4 has no rise load currents for its CCS tables}} {1 {charlib: -ccs is 0 or 1, not 'yes'}} {1 {charlib: library name 'strand pi' is not a plain identifier}}}
+
+test charlib-ccs-3 {OpenSTA and Yosys read the CCS text cleanly; a vector read back} -body {
+    set file [file join $scratch made_up_ccs.lib]
+    set channel [open $file w]
+    puts -nonewline $channel [strandpi::charlib::liberty_text \
+        [list [with_currents [made_up sg13g2_buf_4 {0.02 0.1} {0.001 0.1}]]] $corner -ccs 1]
+    close $channel
+    list [staRead [list $file]] [yosysRead $file] \
+        [strandpi::charlib::ccs_vector $file sg13g2_buf_4 fall 0.1 0.001]
+} -result {{} {} {reference 0.0 times {0.0 0.1} currents {-1.0 -2.0}}}
+
+test charlib-ccs-4 {reading a vector back: absent point, absent group, garbled or short vector fail} -body {
+    set file [file join $scratch made_up_ccs.lib]
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set garbled [file join $scratch garbled_ccs.lib]
+    set channel [open $garbled w]
+    puts -nonewline $channel [string map {{values ("-1, -2")} {values ("-1, x")}} $text]
+    close $channel
+    set short [file join $scratch short_ccs.lib]
+    set channel [open $short w]
+    puts -nonewline $channel [string map {{values ("1, 2")} {values ("1")}} $text]
+    close $channel
+    list [outcome {strandpi::charlib::ccs_vector $file sg13g2_buf_4 rise 0.05 0.001}] \
+        [outcome {strandpi::charlib::ccs_vector [file join $cases bad_index.lib] sg13g2_buf_4 rise 0.1 0.1}] \
+        [outcome {strandpi::charlib::ccs_vector $garbled sg13g2_buf_4 fall 0.1 0.1}] \
+        [outcome {strandpi::charlib::ccs_vector $short sg13g2_buf_4 rise 0.1 0.1}]
+} -match glob -result {{1 {*: sg13g2_buf_4 rise has no vector at slew 0.05 ns, load 0.001 pF}} {1 {*: sg13g2_buf_4/X has no output_current_rise}} {1 {*: sg13g2_buf_4 fall vector values value 'x' is not a number}} {1 {*: sg13g2_buf_4 rise vector has 2 times and 1 values}}}
+
+test charlib-ccs-5 {charge by the trapezoid rule and its error against C times the swing, both signs} -body {
+    # 0.99 V over 0.1 pF is 99 fC; a triangle of 1980 uA peak over 0.1 ns holds it
+    set rise [dict create times {0 0.05 0.1} currents {0 1980 0}]
+    set fall [dict create times {0 0.05 0.1} currents {0 -1980 0}]
+    list [strandpi::charlib::ccs_charge $rise] \
+        [format %.4f [strandpi::charlib::ccs_charge_error $rise rise 0.1 1.0]] \
+        [format %.4f [strandpi::charlib::ccs_charge_error $fall fall 0.1 1.0]] \
+        [format %.4f [strandpi::charlib::ccs_charge_error $fall rise 0.1 1.0]] \
+        [outcome {strandpi::charlib::ccs_charge [dict create times {0} currents {1}]}] \
+        [outcome {strandpi::charlib::ccs_charge_error $rise up 0.1 1.0}]
+} -result {99.0 0.0000 0.0000 -2.0000 {1 {charlib: a CCS vector needs two or more times, each with a current}} {1 {charlib: edge must be rise or fall: 'up'}}}
+
 test charlib-table-1 {reading a table back: short row and missing table fail} -body {
     list [outcome {strandpi::charlib::table [file join $cases bad_index.lib] $cell cell_fall}] \
         [outcome {strandpi::charlib::table [file join $cases bad_index.lib] $cell rise_transition}]
@@ -366,6 +472,31 @@ test charlib-run-1 {the last grid interval written, read by OpenSTA with the pad
         -grid [list $lastSlews $lastLoads]
     list [staRead [list $written [strandpi::kit::io_lib $corner]]] [yosysRead $written]
 } -result {{} {}}
+
+# Hand integration of one written CCS point: the load current over each
+# edge carries the charge of the load capacitor over the sampled levels
+test charlib-run-1.1 {CCS point at the last grid corner holds C times the swing within 2%, both edges} -body {
+    set ccs [file join $scratch lib $corner ccs.lib]
+    strandpi::charlib::write [list $cell] $corner $ccs -ccs 1 -header $header \
+        -grid [list $lastSlews $lastLoads]
+    set vdd [dict get [strandpi::kit::corner $corner] vdd]
+    set errors {}
+    foreach edge {rise fall} {
+        set vector [strandpi::charlib::ccs_vector $ccs $cell $edge 1.885 0.72]
+        set error [strandpi::charlib::ccs_charge_error $vector $edge 0.72 $vdd]
+        puts [format "CCS hand integration %s at 1.885 ns, 0.72 pF: %.2f fC against %.2f fC (%.3f%%)" $edge \
+            [strandpi::charlib::ccs_charge $vector] [expr {($edge eq "rise" ? 1 : -1) * 720 * 0.99 * $vdd}] \
+            [expr {100 * $error}]]
+        lappend errors [expr {abs($error) <= 0.02}]
+    }
+
+    # the rise table taken for the fall, and the fall for the rise
+    foreach edge {rise fall} other {fall rise} {
+        set vector [strandpi::charlib::ccs_vector $ccs $cell $other 1.885 0.72]
+        lappend errors [expr {abs([strandpi::charlib::ccs_charge_error $vector $edge 0.72 $vdd]) <= 0.02}]
+    }
+    list $errors [staRead [list $ccs [strandpi::kit::io_lib $corner]]] [yosysRead $ccs]
+} -result {{1 1 0 0} {} {}}
 
 test charlib-run-2 {Yosys maps a pass-through design onto the written buffer} -body {
     set mapped [file join $scratch mapped.v]

@@ -6,9 +6,9 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. lib strandpi deck.tcl]
-source [file join $here .. lib strandpi netlist.tcl]
-source [file join $here .. lib strandpi liberty.tcl]
+foreach stage {deck netlist liberty tech ladder reduce pool pincap} {
+    source [file join $here .. lib strandpi $stage.tcl]
+}
 
 set build [file normalize [file join $here .. build tests deck]]
 file delete -force $build
@@ -169,6 +169,15 @@ test deck-2.2 {slew thresholds follow the Liberty that reads the node} -body {
     {.meas tran slew_pad0_c2p_fall trig v(w6) val={0.9*vdd} td=3617.023333p fall=1 targ v(w6) val={0.1*vdd} td=3617.023333p fall=1} \
     {.meas tran delay_ff_D_fall trig v(a) val={0.5*vdd} td=3617.023333p fall=1 targ v(w4) val={0.5*vdd} td=3617.023333p fall=1}]
 
+test deck-2.2.1 {-pad_2080 adds a 20/80 slew at the pad pin only, and takes 0 or 1} -body {
+    set both [strandpi::deck::stage $tree 100 -header $header -netlist $out4 -pad_2080 1]
+    set plain [meas_names $stage]
+    list [lmap name [meas_names $both] {expr {$name in $plain ? [continue] : $name}}] \
+        [string equal [meas_line $both slew2080_pad0_c2p_rise] \
+            [string map {slew_ff_D_rise slew2080_pad0_c2p_rise v(w4) v(w6)} [meas_line $stage slew_ff_D_rise]]] \
+        [catch {strandpi::deck::stage $tree 100 -header $header -netlist $out4 -pad_2080 yes} message] $message
+} -result {{slew2080_pad0_c2p_rise slew2080_pad0_c2p_fall} 1 1 {-pad_2080 is 0 or 1, not 'yes'}}
+
 test deck-2.3 {stage ramp takes slew/0.6 and both edges settle within the window} -body {
     regexp -line {^va a 0 pwl\((.*)\)$} $stage -> points
     lassign $points - - t0 - t1 - t2 - t3 -
@@ -302,7 +311,7 @@ none.sp: cannot be read
 1
 option -netlist has no value
 1
-unknown option -head (known: -header -netlist -step_ps -sinks)
+unknown option -head (known: -header -netlist -step_ps -sinks -pad_2080)
 1
 record of two_sinks has no r_pi
 1
@@ -400,6 +409,53 @@ test deck-4.5 {the slowest stage settles within 1% of the rail before each windo
     list [problems [dict replace $run values [dict remove $values settle_fall]]] \
         [expr {[dict get $values settle_rise] > 0.99 * 1.2}] [expr {abs([dict get $values settle_fall]) < 0.01 * 1.2}]
 } -result {{} 1 1}
+
+# ---------------------------------------------------------------------------
+# Stop times
+# ---------------------------------------------------------------------------
+
+# The pool adds the last time point to every deck and fails a run that ends
+# short of its .tran stop. Its runs go to a folder of this process only.
+set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set poolRoot [file join $tmp strandpi-deck-[pid]]
+strandpi::pool::configure -root $poolRoot
+
+set net [strandpi::ladder::read_net [file join $here .. nets out4ma_c2p.tcl]]
+set pins [lsort -unique [lmap sink [dict get $net sinks] {list [dict get $sink cell] [dict get $sink pin]}]]
+set pinCaps [strandpi::pincap::measure $pins $corner $header $out4]
+set longest [strandpi::ladder::build $net [strandpi::tech::read [strandpi::kit::tech_lef]] $corner \
+    [lindex [dict get $net lengths] end] -pin_caps $pinCaps]
+set driverSlews [strandpi::liberty::slew_index [strandpi::kit::stdcell_lib $corner] \
+    [dict get $net driver cell] [dict get $net driver output] [dict get $net driver input]]
+
+test deck-4.7 {stage and pi decks of the longest net reach their stop at both end slews} -body {
+    set jobs {}
+    foreach slew [list [lindex $driverSlews 0] [lindex $driverSlews end]] {
+        set ps [format %g [expr {$slew * 1000}]]
+        lappend jobs [list "stage $ps" [strandpi::deck::stage $longest $ps -header $header -netlist $out4]] \
+            [list "pi $ps" [strandpi::deck::pi $longest [strandpi::reduce::record $longest] $ps \
+                                -header $header -netlist $out4]]
+    }
+    set runs [strandpi::pool::run stops $jobs]
+    set found [list "length [dict get $longest length] um, [llength [dict get $longest order]] nodes"]
+    foreach job $jobs {
+        lassign $job name deck
+        regexp -line {^\.tran \S+ (\S+)} $deck -> stop
+        set log [slurp [file join $poolRoot [strandpi::pool::key $deck] ngspice.log]]
+        set ratio none
+        if {[regexp -line {^pool_end\s*=\s*(\S+)} $log -> end] && [string is double -strict $end]} {
+            set ratio [format %.6f [expr {$end / [strandpi::pool::Seconds $stop]}]]
+        }
+        lappend found "$name: [dict size [dict get $runs $name]] measures, end/stop $ratio"
+    }
+    join $found \n
+} -output "pool stops: hits 0 misses 4 failures 0 wall * s\n" -match glob -result {length 5000.0 um, * nodes
+stage 18.6: 12 measures, end/stop 1.000000
+pi 18.6: 4 measures, end/stop 1.000000
+stage 2507.4: 12 measures, end/stop 1.000000
+pi 2507.4: 4 measures, end/stop 1.000000}
+
+file delete -force $poolRoot
 
 puts "ngspice run times, s:"
 foreach {name seconds} $runTimes {

@@ -34,4 +34,20 @@ test pending-1.6 {the project's own list holds no accuracy row} -body {
     accuracy_rows [file join $here .. signoff strand_pi.toml] [file join $here .. signoff pending]
 } -result {}
 
+test pending-2.1 {a spec row that stands only in the included limits file is caught} -body {
+    accuracy_rows [file join $cases lock signoff strand_pi.toml] [file join $cases lock locked_row]
+} -match glob -result {{*locked_row:2: plan:pi_excess:long}}
+
+test pending-2.2 {the including file's own rows still count} -body {
+    llength [accuracy_rows [file join $cases lock signoff strand_pi.toml] [file join $cases spec_row]]
+} -result 1
+
+test pending-2.3 {a missing included file fails} -body {
+    accuracy_rows [file join $cases lock_missing signoff strand_pi.toml] [file join $cases clean]
+} -returnCodes error -match glob -result {*absent.limits.toml: not readable}
+
+test pending-2.4 {an include that is not one quoted path fails} -body {
+    accuracy_rows [file join $cases lock_garbled signoff strand_pi.toml] [file join $cases clean]
+} -returnCodes error -match glob -result {*strand_pi.toml:1: include is not one quoted path}
+
 cleanupTests

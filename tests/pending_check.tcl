@@ -2,7 +2,35 @@
 # pending_check.tcl  Fails when an accuracy row stands on the list
 # ---------------------------------------------------------------------------
 # An accuracy row is any row of the configuration's spec or goals checks, or
-# any row that names one of its [[spec]] figures.
+# any row that names one of its [[spec]] figures, in the configuration or in
+# a file it includes.
+
+# Texts of the configuration and of every file it includes, paths taken
+# from the project's root as sign-off takes them
+proc configuration_texts {toml {seen {}}} {
+    if {![file readable $toml]} {
+        error "$toml: not readable"
+    }
+    if {[file normalize $toml] in $seen} {
+        error "$toml: included twice"
+    }
+    lappend seen [file normalize $toml]
+    set channel [open $toml]
+    set text [read $channel]
+    close $channel
+    set root [file dirname [file dirname [file normalize $toml]]]
+    set texts [list $text]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^\s*include\s*=} $line]} continue
+        if {![regexp {^\s*include\s*=\s*"([^"]+)"\s*(#.*)?$} $line -> name]} {
+            error "$toml:$number: include is not one quoted path"
+        }
+        lappend texts {*}[configuration_texts [file join $root $name] $seen]
+    }
+    return $texts
+}
 
 proc accuracy_rows {toml pending} {
     foreach file [list $toml $pending] {
@@ -10,11 +38,13 @@ proc accuracy_rows {toml pending} {
             error "$file: not readable"
         }
     }
-    set channel [open $toml]
-    set text [read $channel]
-    close $channel
-    set figures [regexp -all -inline {(?n)^\s*name\s*=\s*"([^"]+)"\s*$} [regsub -all {(?s)\[\[(corner|cell|bench|fault)\]\][^\[]*} $text ""]]
-    set figures [lmap {match name} $figures {set name}]
+    set figures {}
+    foreach text [configuration_texts $toml] {
+        set rows [regsub -all {(?s)\[\[(corner|cell|bench|fault)\]\][^\[]*} $text ""]
+        foreach {match name} [regexp -all -inline {(?n)^\s*name\s*=\s*"([^"]+)"\s*$} $rows] {
+            lappend figures $name
+        }
+    }
     set config [file rootname [file tail $toml]]
 
     set channel [open $pending]

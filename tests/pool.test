@@ -16,21 +16,34 @@ set tmp     [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 set scratch [file join $tmp strandpi-pool-[pid]]
 set runs    [file join $scratch runs]
 set marks   [file join $scratch marks]
+set gate    [file join $scratch gate]
 set empty   [file join $scratch empty]
 set kitInit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 set models  [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+set cells   [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set realNgspice [lindex [auto_execok ngspice] 0]
 file mkdir [file join $scratch bin] $empty
 
 # Stand-in ngspice on PATH: logs each start and end, then runs the real one.
-# POOL_SLEEP delays decks titled "slow", POOL_SED edits the output, POOL_LINE
-# adds a log line and POOL_STATUS replaces the exit status.
+# A deck titled "hold" waits until the gate file exists, and one titled
+# "after" waits until some run is held, so runs overlap by order, not by
+# time. POOL_SED edits the output, POOL_LINE adds a log line and POOL_STATUS
+# replaces the exit status.
 set wrapper [file join $scratch bin ngspice]
 set channel [open $wrapper w]
 puts $channel [string map [list @REAL@ $realNgspice] {#!/bin/sh
 [ "$1" = -v ] && exec @REAL@ "$@"
 echo "start $$" >> "$POOL_MARK"
-case "$(head -n 1 deck.sp)" in *slow*) sleep "${POOL_SLEEP:-0}" ;; esac
+case "$(head -n 1 deck.sp)" in
+    *hold*)
+        echo "hold $$" >> "$POOL_MARK"
+        until [ -e "$POOL_GATE" ]; do sleep 0.01; done
+        echo "free $$" >> "$POOL_MARK" ;;
+    *after*)
+        echo "wait $$" >> "$POOL_MARK"
+        until [ -e "$POOL_GATE" ] || grep -q '^hold' "$POOL_MARK"; do sleep 0.01; done
+        echo "free $$" >> "$POOL_MARK" ;;
+esac
 output=$(@REAL@ "$@" 2>&1)
 status=$?
 printf '%s\n' "$output" | sed -e "${POOL_SED:-}"
@@ -43,6 +56,7 @@ file attributes $wrapper -permissions 0755
 set savedPath $::env(PATH)
 set ::env(PATH) [file join $scratch bin]:$::env(PATH)
 set ::env(POOL_MARK) $marks
+set ::env(POOL_GATE) $gate
 unset -nocomplain ::env(SIGNOFF_DIR)
 strandpi::pool::configure -root $runs -jobs 3
 
@@ -114,6 +128,49 @@ proc markCount {} {
         }
     }
     list $starts $alive $most
+}
+
+# Runs waiting in the wrapper that only the gate can free
+proc blocked {} {
+    global marks
+    set waiting [dict create]
+    set holds 0
+    if {[file exists $marks]} {
+        foreach line [split [string trim [readFile $marks]] \n] {
+            lassign $line what id
+            switch -- $what {
+                hold { dict set waiting $id hold; incr holds }
+                wait { dict set waiting $id wait }
+                free - end { dict unset waiting $id }
+            }
+        }
+    }
+    set count 0
+    dict for {id what} $waiting {
+        if {$what eq "hold" || !$holds} { incr count }
+    }
+    return $count
+}
+
+# Opens the gate once every run the pool counts as live is blocked in the
+# wrapper, so the pool has done all it can do before any held run ends.
+proc openGate {} {
+    global gate
+    set running 0
+    if {[info exists strandpi::pool::live(running)]} {
+        set running $strandpi::pool::live(running)
+    }
+    if {$running > 0 && $running == [blocked]} {
+        writeFile $gate ""
+        return
+    }
+    after 10 openGate
+}
+
+proc closeGate {} {
+    global gate
+    after cancel openGate
+    file delete $gate
 }
 
 proc folder {deck} {
@@ -431,31 +488,35 @@ test pool-4.12 {missing nested include fails in ngspice} -body {
 
 test pool-5.1 {no more than -jobs runs at once} -setup {
     clearMarks
-    set ::env(POOL_SLEEP) 0.3
+    closeGate
     strandpi::pool::configure -jobs 2
+    after 10 openGate
 } -body {
     set jobs {}
-    foreach ohms {2.1k 2.2k 2.3k 2.4k 2.5k} { lappend jobs [list $ohms [rcDeck $ohms slow]] }
+    foreach ohms {2.1k 2.2k 2.3k 2.4k 2.5k} { lappend jobs [list $ohms [rcDeck $ohms hold]] }
     set result [strandpi::pool::run limit $jobs]
     list [dict size $result] {*}[markCount]
 } -cleanup {
-    unset ::env(POOL_SLEEP)
+    closeGate
     strandpi::pool::configure -jobs 3
 } -output "pool limit: hits 0 misses 5 failures 0 wall * s\n" -match glob -result {5 5 0 2}
 
+# The failing run starts only once the held one is in the wrapper, and the
+# gate opens only after the pool has taken in the failure.
 test pool-5.2 {failure waits for running jobs and starts no more} -setup {
     clearMarks
-    set ::env(POOL_SLEEP) 1
+    closeGate
     strandpi::pool::configure -jobs 2
+    after 10 openGate
 } -body {
-    set bad [rcDeck 3.1k rc {.meas tran tnever WHEN v(out)=5}]
-    set slow [rcDeck 3.2k slow]
-    set jobs [list [list bad $bad] [list slow $slow] [list late [rcDeck 3.3k]] [list later [rcDeck 3.4k]]]
+    set bad [rcDeck 3.1k after {.meas tran tnever WHEN v(out)=5}]
+    set held [rcDeck 3.2k hold]
+    set jobs [list [list bad $bad] [list held $held] [list late [rcDeck 3.3k]] [list later [rcDeck 3.4k]]]
     set code [catch {strandpi::pool::run orphans $jobs} message]
     list $code [string match "pool orphans: job bad failed in *" $message] {*}[markCount] \
-        [file exists [file join [folder $slow] measures.tcl]] [leftovers]
+        [file exists [file join [folder $held] measures.tcl]] [leftovers]
 } -cleanup {
-    unset ::env(POOL_SLEEP)
+    closeGate
     strandpi::pool::configure -jobs 3
 } -output "pool orphans: hits 0 misses 4 failures 1 wall * s\n" -match glob -result {1 1 2 0 2 1 {}}
 
@@ -493,6 +554,269 @@ test pool-6.3 {PSP nmos fails without a .spiceinit} -body {
                $realNgspice -b deck.sp 2>@1} log
     list [regexp {\mError\M} $log] [regexp {vlow\s*=} $log]
 } -result {1 0}
+
+# ---------------------------------------------------------------------------
+# Stop time
+# ---------------------------------------------------------------------------
+
+# The charlib deck of sg13g2_buf_4 at 2.5074 ns into 0.0936 pF, with the
+# stop moved onto a half step after the last breakpoint. There ngspice 45
+# cuts its last step to 1.25e-24 s and stops with "Timestep too small" at the
+# stop time. A stop 0.07 ps later runs through.
+proc bufferDeck {stop} {
+    global models cells
+    join [list "* buffer stop $stop" \
+              ".lib $models mos_tt" \
+              ".include $cells" \
+              "vvdd vdd 0 1.2" \
+              "va a 0 pwl(0 0 100p 0 4279p 1.2 6027.8p 1.2 10206.8p 0)" \
+              "xdut x a vdd 0 sg13g2_buf_4" \
+              "cload x 0 0.0936p" \
+              ".tran 1p $stop 0 1p" \
+              ".meas tran vlow FIND v(x) AT=12000p" \
+              ".end"] \n
+}
+
+proc endTime {deck} {
+    set log [readFile [file join [folder $deck] ngspice.log]]
+    if {![regexp -line {^pool_end\s*=\s*(\S+)} $log -> value]} { return none }
+    return $value
+}
+
+test pool-7.1 {run that stops with timestep too small at its stop time fails} -body {
+    set deck [bufferDeck 12054.3p]
+    set result [failure halfstep $deck]
+    set log [readFile [file join [folder $deck] ngspice.log]]
+    list {*}[lrange $result 0 4] \
+        [string match "*ngspice.log:*: doAnalyses: TRAN:  Timestep too small; time = 1.20543e-08, timestep = *" \
+             [lindex $result 5]] \
+        [regexp -line {^run simulation\(s\) aborted$} $log] [string match "*Measurements for*" $log]
+} -output "*failures 1*" -match glob -result {1 1 0 {} 1 1 1 0}
+
+test pool-7.2 {same run with a log cleared of the error and exit 0 still fails} -setup {
+    set ::env(POOL_SED) {/[Tt]imestep too small/d;/aborted/d}
+    set ::env(POOL_STATUS) 0
+} -body {
+    set result [failure quiet [bufferDeck 12054.3p]]
+    list {*}[lrange $result 0 4] [string match "*no value for measure pool_end, the last time point" [lindex $result 5]]
+} -cleanup {
+    unset ::env(POOL_SED) ::env(POOL_STATUS)
+} -output "*failures 1*" -match glob -result {1 1 0 {} 1 1}
+
+test pool-7.3 {stop 0.07 ps past the half step runs to its stop} -body {
+    set deck [bufferDeck 12054.37p]
+    set result [strandpi::pool::run fullstep [list [list a $deck]]]
+    list [dict keys [dict get $result a]] [endTime $deck]
+} -output "pool fullstep: hits 0 misses 1 failures 0 wall * s\n" -match glob -result {vlow 1.205437e-08}
+
+# The rc decks stop at 1n, which ngspice prints as 1.000000e-09.
+test pool-7.4 {end 1.5 millionths short of the stop fails} -setup {
+    set ::env(POOL_SED) {s/^pool_end .*/pool_end = 9.999985e-10/}
+} -body {
+    set result [failure short [rcDeck 5.1k]]
+    list {*}[lrange $result 0 4] \
+        [string match "*ngspice.log: transient ended at 9.999985e-10 s, short of its stop time 1n" [lindex $result 5]]
+} -cleanup {
+    unset ::env(POOL_SED)
+} -output "*failures 1*" -match glob -result {1 1 0 {} 1 1}
+
+test pool-7.5 {end half a millionth short of the stop passes} -setup {
+    set ::env(POOL_SED) {s/^pool_end .*/pool_end = 9.999995e-10/}
+} -body {
+    set result [strandpi::pool::run within [list [list a [rcDeck 5.2k]]]]
+    dict keys [dict get $result a]
+} -cleanup {
+    unset ::env(POOL_SED)
+} -output "pool within: hits 0 misses 1 failures 0 wall * s\n" -match glob -result {tdelay vpeak}
+
+test pool-7.6 {missing or garbled end time fails} -body {
+    set found {}
+    foreach {ohms edit} {5.3k {/^pool_end /d} 5.4k {s/^pool_end .*/pool_end = failed/}} {
+        set ::env(POOL_SED) $edit
+        set result [failure noend [rcDeck $ohms]]
+        lappend found {*}[lrange $result 0 4] \
+            [string match "*no value for measure pool_end, the last time point" [lindex $result 5]]
+    }
+    set found
+} -cleanup {
+    unset ::env(POOL_SED)
+} -output "*failures 1*failures 1*" -match glob -result {1 1 0 {} 1 1 1 1 0 {} 1 1}
+
+test pool-7.7 {stop times the pool cannot read fail} -body {
+    set found {}
+    foreach {name deck} [list \
+            notran     [string map [list ".tran 1p 1n 0 1p\n" ""] [rcDeck 5.5k]] \
+            twotran    [string map [list ".tran 1p 1n 0 1p" ".tran 1p 1n 0 1p\n.tran 1p 2n 0 1p"] [rcDeck 5.6k]] \
+            expression [string map [list ".tran 1p 1n 0 1p" ".param stop=1n\n.tran 1p {stop} 0 1p"] [rcDeck 5.7k]]] {
+        set result [failure $name $deck]
+        lappend found [lrange $result 0 4] [regsub {^.*: } [lindex $result 5] {}]
+    }
+    join $found \n
+} -output "*failures 1*failures 1*failures 1*" -match glob -result {1 1 0 {} 1
+deck has 0 .tran lines, not one
+1 1 0 {} 1
+deck has 2 .tran lines, not one
+1 1 0 {} 1
+cannot read the stop time "{stop}" of the .tran line}
+
+test pool-7.8 {deck with its own pool_end measure fails} -body {
+    set result [failure ownend [rcDeck 5.8k rc {.meas tran pool_end MAX v(out)}]]
+    list {*}[lrange $result 0 4] [string match "*deck names a measure pool_end, which the pool adds itself" [lindex $result 5]]
+} -output "*failures 1*" -match glob -result {1 1 0 {} 1 1}
+
+# ---------------------------------------------------------------------------
+# Titles
+# ---------------------------------------------------------------------------
+
+# ngspice echoes the title in lower case on its "Circuit:" line.
+set loudTitle {Error: ERROR fatal, timestep too small, unable to open, could not find, simulation(s) aborted}
+
+test pool-8.1 {title full of error words runs and reads like a plain one} -body {
+    set loud [strandpi::pool::run loud [list [list a [rcDeck 6.1k $loudTitle]]]]
+    set plain [strandpi::pool::run plain [list [list a [rcDeck 6.1k]]]]
+    set log [readFile [file join [folder [rcDeck 6.1k $loudTitle]] ngspice.log]]
+    list [expr {$loud eq $plain}] [dict keys [dict get $loud a]] \
+        [expr {"Circuit: * [string tolower $loudTitle]" in [split $log \n]}]
+} -output "pool loud: * failures 0 *\npool plain: * failures 0 *\n" -match glob -result {1 {tdelay vpeak} 1}
+
+test pool-8.2 {real ngspice error under such a title fails} -body {
+    set deck [string map [list "C1 out 0 100f" "C1 out 0 zzz"] [rcDeck 6.2k $loudTitle]]
+    set result [failure loudbad $deck]
+    list {*}[lrange $result 0 4] [string match "*ngspice.log:*: warning, can't find model 'zzz'*" [lindex $result 5]]
+} -output "*failures 1*" -match glob -result {1 1 0 {} 1 1}
+
+test pool-8.3 {error line that repeats the title after its own text fails} -setup {
+    set ::env(POOL_LINE) "Error: * $loudTitle"
+} -body {
+    set result [failure loudline [rcDeck 6.3k $loudTitle]]
+    list {*}[lrange $result 0 4] [string match "*ngspice.log:*: Error: \\* $loudTitle" [lindex $result 5]]
+} -cleanup {
+    unset ::env(POOL_LINE)
+} -output "*failures 1*" -match glob -result {1 1 0 {} 1 1}
+
+# ---------------------------------------------------------------------------
+# Two pools on one key
+# ---------------------------------------------------------------------------
+
+# A second tclsh that runs one deck through its own pool on the shared root
+set twin [file join $scratch twin.tcl]
+writeFile $twin [string map [list @POOL@ $poolFile] {
+source @POOL@
+strandpi::pool::configure -root [lindex $argv 0] -jobs 1
+set channel [open [lindex $argv 1]]
+set deck [read $channel]
+close $channel
+if {[catch {strandpi::pool::run twin [list [list a $deck]]} message]} {
+    puts [list failed $message]
+    exit 1
+}
+puts [list answer [dict get $message a]]
+}]
+
+proc startTwin {deckFile args} {
+    global twin runs twinText
+    set channel [open |[list env {*}$args [info nameofexecutable] $twin $runs $deckFile 2>@1] r]
+    fconfigure $channel -blocking 0
+    set twinText($channel) ""
+    return $channel
+}
+
+# Reads what the twins print until CONDITION holds or a twin has ended
+proc watch {condition} {
+    global twinText
+    while 1 {
+        foreach channel [array names twinText] {
+            append twinText($channel) [read $channel]
+            if {[eof $channel]} return
+        }
+        if {[uplevel #0 [list expr $condition]]} return
+        after 10
+    }
+}
+
+# Exit code and output of a twin
+proc finish {channel} {
+    global twinText
+    fconfigure $channel -blocking 1
+    append twinText($channel) [read $channel]
+    set code [catch {close $channel}]
+    set text $twinText($channel)
+    unset twinText($channel)
+    list $code $text
+}
+
+# Lets held twins finish and reaps every twin still open
+proc endTwins {} {
+    global gate twinText
+    writeFile $gate ""
+    foreach channel [array names twinText] { finish $channel }
+    closeGate
+}
+
+proc summary {text} {
+    lindex [regexp -inline {hits \d+ misses \d+ failures \d+} $text] 0
+}
+
+proc answer {text} {
+    lindex [regexp -inline -line {^answer .*$} $text] 0 1
+}
+
+# The first twin's ngspice is held at the gate, so it holds the key's lock
+# when the second twin arrives.
+test pool-9.1 {two processes on one key: ngspice runs once and the entry is whole} -setup {
+    clearMarks
+    closeGate
+} -body {
+    set deck [rcDeck 7.1k hold]
+    set deckFile [file join $scratch twin71.sp]
+    writeFile $deckFile $deck
+    set first [startTwin $deckFile]
+    watch {[blocked] >= 1}
+    set second [startTwin $deckFile]
+    watch {[string match *waiting* $twinText($second)] || [lindex [markCount] 0] >= 2}
+    writeFile $gate ""
+    lassign [finish $first] firstCode firstText
+    lassign [finish $second] secondCode secondText
+    set firstAnswer [answer $firstText]
+    set secondAnswer [answer $secondText]
+    set stored [strandpi::pool::Load [file join [folder $deck] measures.tcl]]
+    list $firstCode $secondCode [markCount] [summary $firstText] [summary $secondText] \
+        [string match "*pool twin: another pool is running [folder $deck], waiting*" $secondText] \
+        [expr {$firstAnswer eq $secondAnswer && $stored eq $firstAnswer}] [dict keys $stored] \
+        [lsort [glob -types f -tails -directory [folder $deck] * .*]] [leftovers]
+} -cleanup {
+    endTwins
+} -result {0 0 {1 0 1} {hits 0 misses 1 failures 0} {hits 1 misses 0 failures 0} 1 1 {tdelay vpeak} {.spiceinit deck.sp measures.tcl ngspice.log} {}}
+
+test pool-9.2 {a twin waiting on a failed run runs the key itself, never at the same time} -setup {
+    clearMarks
+    closeGate
+} -body {
+    set deck [rcDeck 7.2k hold]
+    set deckFile [file join $scratch twin72.sp]
+    writeFile $deckFile $deck
+    set first [startTwin $deckFile POOL_STATUS=3]
+    watch {[blocked] >= 1}
+    set second [startTwin $deckFile]
+    watch {[string match *waiting* $twinText($second)] || [lindex [markCount] 0] >= 2}
+    writeFile $gate ""
+    lassign [finish $first] firstCode firstText
+    lassign [finish $second] secondCode secondText
+    set secondAnswer [answer $secondText]
+    set stored [strandpi::pool::Load [file join [folder $deck] measures.tcl]]
+    list $firstCode [string match "*ngspice exited 3*" $firstText] $secondCode [markCount] \
+        [summary $firstText] [summary $secondText] [expr {$stored eq $secondAnswer}] [leftovers]
+} -cleanup {
+    endTwins
+} -result {1 1 0 {2 0 1} {hits 0 misses 1 failures 1} {hits 0 misses 1 failures 0} 1 {}}
+
+test pool-9.3 {lock file that cannot be opened fails the run} -body {
+    set deck [rcDeck 7.3k]
+    file mkdir [folder $deck].lock
+    set result [failure nolock $deck]
+    list {*}[lrange $result 0 4] \
+        [string match "*: cannot lock [folder $deck].lock: *Is a directory" [lindex $result 5]]
+} -output "*failures 1*" -match glob -result {1 1 0 {} 0 1}
 
 # ---------------------------------------------------------------------------
 

@@ -125,6 +125,67 @@ test worst-9 {zero reference leaves the percent empty} -body {
 } -result {0.75 {}}
 
 # ---------------------------------------------------------------------------
+# OpenSTA slew items
+# ---------------------------------------------------------------------------
+
+# Two points, each slew of the driver and both sinks BASE ps as model and
+# as reference, but for the entries given
+proc slew_case {model reference {base 30.0}} {
+    set views [dict create 100 ladder 2000 reduced]
+    set points {{100 0.1} {2000 0.1}}
+    set values {}
+    foreach which {model reference} table [list $model $reference] {
+        set filled {}
+        foreach point $points {
+            foreach edge {rise fall} {
+                foreach quantity [list drv_slew_$edge slew_pad0_c2p_$edge slew_ff_d_$edge] {
+                    dict set filled $point $quantity $base
+                }
+            }
+        }
+        foreach {point quantity value} $table {
+            dict set filled $point $quantity $value
+        }
+        dict set values $which $filled
+    }
+    strandpi::proof::slew_items net $points $views [dict get $values model] [dict get $values reference] {pad0_c2p ff_d}
+}
+
+test slew-1 {every pin and edge at every point, named with its view} -body {
+    set items [slew_case {} {}]
+    list [llength $items] [dict get [lindex $items 0] name] [dict get [lindex $items end] name]
+} -result {12 {net drv_slew_rise L=100 S=0.1 ladder} {net slew_ff_d_fall L=2000 S=0.1 reduced}}
+
+test slew-2 {the worse of two unequal pin errors wins, in both orders} -body {
+    set first [strandpi::proof::worst [slew_case {{100 0.1} slew_pad0_c2p_rise 33.0 {2000 0.1} slew_ff_d_fall 32.0} {}]]
+    set second [strandpi::proof::worst [slew_case {{100 0.1} slew_pad0_c2p_rise 32.0 {2000 0.1} slew_ff_d_fall 33.0} {}]]
+    list [dict get $first name] [dict get $second name]
+} -result {{net slew_pad0_c2p_rise L=100 S=0.1 ladder} {net slew_ff_d_fall L=2000 S=0.1 reduced}}
+
+# On a 30 ps slew the 2 ps floor governs; on 100 ps the 5 % rule does
+test slew-3 {just past and just inside the bound on a 30 ps and a 100 ps slew} -body {
+    lmap model {32.01 31.99 27.99 28.01} {
+        format %.3f [dict get [strandpi::proof::worst [slew_case [list {100 0.1} drv_slew_fall $model] {}]] figure]
+    }
+} -result {1.005 0.995 1.005 0.995}
+
+test slew-4 {5.01 % and 4.99 % off a 100 ps reference} -body {
+    lmap model {105.01 104.99 94.99 95.01} {
+        format %.3f [dict get [strandpi::proof::worst [slew_case [list {2000 0.1} slew_ff_d_rise $model] {} 100.0]] figure]
+    }
+} -result {1.002 0.998 1.002 0.998}
+
+test slew-5 {a missing slew in either table fails} -body {
+    set items {}
+    catch {strandpi::proof::slew_items net {{100 0.1}} {100 ladder} {} {} {pad0_c2p}} message
+    set message
+} -match glob -result {*key "100 0.1" not known in dictionary*}
+
+test routes-1 {an unknown library set fails} -body {
+    strandpi::proof::route_libraries nokit typ_1p2V_3p3V_25C
+} -returnCodes error -result {unknown library set 'nokit' (known: nldm ccs)}
+
+# ---------------------------------------------------------------------------
 # path_pct and worst_pct
 # ---------------------------------------------------------------------------
 

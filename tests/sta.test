@@ -296,7 +296,7 @@ test run-8 {unknown corner fails} -body {
 
 test run-9 {stray arguments fail} -body {
     outcome {strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -liberty $::kit -directory x}
-} -result {1 {usage: run STAGES SPEF_FILE CORNER SLEWS_NS ?-dir DIR? ?-liberty FILES?}}
+} -result {1 {usage: run STAGES SPEF_FILE CORNER SLEWS_NS ?-dir DIR? ?-liberty FILES? ?-calculator NAME?}}
 
 # A stand-in sta on PATH shows how an exit status, a crash and a missing
 # program are reported.
@@ -348,6 +348,87 @@ test run-14 {without -dir a fresh folder under build/sta keeps the log} -body {
 test run-15 {a SPEF net the stages lack fails on the warning} -body {
     outcome {strandpi::sta::run [lrange $stages 1 1] [case ladder.spef] $corner 0.1 -liberty $::kit -dir [file join $scratch extra]}
 } -match glob -result {1 *sta.log:*: Warning 1650: *ladder.spef line *, net s0_net not found.*}
+
+# Every calculator hands a slew into a library with other thresholds as a
+# ramp, so none takes the pad pin's 10/90 slew from its own waveform.
+test run-16 {every delay calculator scales the c2p slew by exactly 80/60 with no wire} -body {
+    set ratios {}
+    foreach calculator {arnoldi ccs_ceff dmp_ceff_elmore lumped_cap prima} {
+        set bare [strandpi::sta::run $stages [case nowire.spef] $corner 0.1 -liberty $::kit \
+            -calculator $calculator -dir [file join $scratch nowire_$calculator]]
+        foreach edge {rise fall} {
+            lappend ratios [format %.4f [expr {[dict get $bare s0 0.1 $edge s0_pad0/c2p slew] \
+                / [dict get $bare s0 0.1 $edge s0_drv/X slew]}]]
+        }
+    }
+    lsort -unique $ratios
+} -result 1.3333
+
+# dmp_ceff_two_pole gives -INF at the sinks of a net whose resistors are 0
+test run-16.1 {the -INF of dmp_ceff_two_pole on a wire of no resistance fails} -body {
+    outcome {strandpi::sta::run $stages [case nowire.spef] $corner 0.1 -liberty $::kit \
+        -calculator dmp_ceff_two_pole -dir [file join $scratch nowire_two_pole]}
+} -match glob -result {1 {*sta.log:*: unparsable result line: result s0 0.1 rise s0_ff/D arrival -INF slew -INF}}
+
+# Receiver capacitance, in the pin or in the receiver's own timing group,
+# against a library without it and one with a larger pin capacitance
+proc receiver_run {name text} {
+    set file [file join $::scratch receiver_$name.lib]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    set ::env(LIB) $file
+    set status [catch {exec sta -no_init -exit [case receiver/run.tcl] 2>@1} output]
+    unset ::env(LIB)
+    set lines [split $output \n]
+    if {$status || [llength [lsearch -all -regexp $lines {^\s*(Warning|Error)}]]} {
+        error "sta on $name: $output"
+    }
+    set results [lsearch -all -inline -regexp $lines {^result }]
+    if {[llength $results] != 24} {
+        error "sta on $name: [llength $results] result lines, not 24"
+    }
+    return $results
+}
+
+test run-19 {no calculator uses receiver capacitance, in the pin or in the timing group} -body {
+    set channel [open [case receiver/receiver.lib]]
+    set base [read $channel]
+    close $channel
+    set groups {
+        receiver_capacitance1_rise (receiver_2) { values ("0.002, 0.002"); }
+        receiver_capacitance1_fall (receiver_2) { values ("0.002, 0.002"); }
+        receiver_capacitance2_rise (receiver_2) { values ("0.03, 0.03"); }
+        receiver_capacitance2_fall (receiver_2) { values ("0.03, 0.03"); }
+    }
+    set receiverPin "capacitance : 0.010;\n$groups"
+    set atPin [string map [list "capacitance : 0.010;" $receiverPin] $base]
+    set receiverArc [string range $base [string first "cell (RCV)" $base] end]
+    set inTiming [string range $base 0 [string first "cell (RCV)" $base]-1][string map \
+        [list "timing_type : combinational;" "timing_type : combinational;\n$groups"] $receiverArc]
+    set larger [string map {"capacitance : 0.010;" "capacitance : 0.030;"} $base]
+    set none [receiver_run none $base]
+    list [expr {[receiver_run pin $atPin] eq $none}] [expr {[receiver_run timing $inTiming] eq $none}] \
+        [expr {[receiver_run larger $larger] ne $none}] [regexp -all {receiver_capacitance} $inTiming]
+} -result {1 1 1 4}
+
+test run-17 {an unknown delay calculator fails} -body {
+    outcome {strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -liberty $::kit -calculator nocalc \
+        -dir [file join $scratch nocalc]}
+} -match glob -result {1 *sta.log: sta exited with status 1 (*: Error: delay calculator 'nocalc' is not one of *)*}
+
+test run-18 {the calculator reaches OpenSTA and dmp_ceff_elmore is the default} -body {
+    set lumped [strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -liberty $::kit -calculator lumped_cap \
+        -dir [file join $scratch lumped]]
+    set dmp [strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -liberty $::kit -calculator dmp_ceff_elmore \
+        -dir [file join $scratch dmp]]
+    set channel [open [file join $scratch ladder stages_input.tcl]]
+    set input [read $channel]
+    close $channel
+    list [expr {[dict get $lumped s1 0.1 rise s1_drv/X arrival] != [dict get $dmp s1 0.1 rise s1_drv/X arrival]}] \
+         [expr {[dict get $dmp s1 0.1] eq [dict get $ladder s1 0.1]}] \
+         [regexp -line {^set calculator\s+dmp_ceff_elmore$} $input]
+} -result {1 1 1}
 
 # The project's Liberty is read last; a copy of it with every table value
 # doubled must double the driver delay, which shows its tables are used.

@@ -21,6 +21,14 @@ namespace eval strandpi::charlib {
     variable charges  {charge_rise charge_fall}
     variable settled  {settled_high settled_low}
 
+    # Output levels, as shares of vdd, at which the load current is sampled
+    # for the CCS tables. The ends stay inside the 0.2 % settling margin, so
+    # every level is crossed on both edges.
+    variable ccs_levels {
+        0.005 0.01 0.02 0.04 0.07 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
+        0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.93 0.96 0.98 0.99 0.995
+    }
+
     # Points added to the kit's index by refine, and the worst midpoint there
     # as a share of max(2.5 %, 1 ps)
     # cell         corner             slews ns   loads pF                  worst
@@ -62,6 +70,7 @@ proc strandpi::charlib::deck {cell corner slew_ns load_pf args} {
     variable step_ps
     variable delay_level
     variable slew_levels
+    variable ccs_levels
     set options [strandpi::deck::Options [dict create -header "" -netlist "" -step_ps $step_ps] $args]
     strandpi::kit::corner $corner
     set slew [Positive "input slew" $slew_ns]
@@ -88,6 +97,20 @@ proc strandpi::charlib::deck {cell corner slew_ns load_pf args} {
             [format {.meas tran charge_%s integ i(va) from=%s to=%s} $edge [ps $after] \
                 [ps [dict get $times $end]]] \
             [format {.meas tran %s find v(x) at=%s} $level [ps [dict get $times $end]]]
+    }
+
+    # load current at each output level, for the CCS tables
+    foreach edge {rise fall} {
+        set after [ps [dict get $times ${edge}_start]]
+        set index 0
+        foreach share $ccs_levels {
+            set level [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+            set when [format {when v(x)={%.6g*vdd} td=%s %s=1} $level $after $edge]
+            lappend measures \
+                [format {.meas tran ccs_%s_t%d %s} $edge $index $when] \
+                [format {.meas tran ccs_%s_i%d find i(vload) %s} $edge $index $when]
+            incr index
+        }
     }
 
     # ngspice 45 stopped 7 of 101 trial runs with "timestep too small" at the
@@ -295,7 +318,51 @@ proc strandpi::charlib::Check {cell corner key vdd measures} {
     if {abs($high - $vdd) > 0.002 * $vdd || abs($low) > 0.002 * $vdd} {
         error "$who: output did not settle (high $high V, low $low V, vdd $vdd V)"
     }
+
+    foreach edge {rise fall} {
+        dict set values ccs_$edge [Current $who $key $edge $measures]
+    }
     return $values
+}
+
+# One CCS vector of an edge: load currents in uA at times in ns from the
+# input's 50 % crossing, which is the reference time. OpenSTA interpolates
+# the early current across slews at a fixed time, so this time base keeps
+# the vectors of neighbouring slews aligned.
+proc strandpi::charlib::Current {who key edge measures} {
+    variable ccs_levels
+    variable slew_levels
+    lassign $key slew load
+    set ramp [expr {1000.0 * $slew / ([lindex $slew_levels 1] - [lindex $slew_levels 0])}]
+    set start [expr {[dict get [edges $ramp $load] ${edge}_start] + $ramp / 2.0}]
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    set times {}
+    set currents {}
+    set previous -Inf
+    for {set index 0} {$index < [llength $ccs_levels]} {incr index} {
+        foreach part {t i} {
+            set name ccs_${edge}_$part$index
+            if {![dict exists $measures $name]} {
+                error "$who: run has no measure $name"
+            }
+            set value [dict get $measures $name]
+            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+                error "$who: measure $name is not a number: '$value'"
+            }
+        }
+        set time [expr {(1e12 * [dict get $measures ccs_${edge}_t$index] - $start) / 1000.0}]
+        set current [expr {1e6 * [dict get $measures ccs_${edge}_i$index]}]
+        if {!($time > $previous)} {
+            error "$who: $edge load current times do not increase at level $index ($time ns)"
+        }
+        if {!($sign * $current > 0)} {
+            error "$who: $edge load current at level $index has the wrong sign ($current uA)"
+        }
+        lappend times $time
+        lappend currents $current
+        set previous $time
+    }
+    return [dict create reference 0 times $times currents $currents]
 }
 
 # ---------------------------------------------------------------------------
@@ -584,6 +651,14 @@ proc strandpi::charlib::measure {cell corner args} {
     }
     dict set answer capacitance [expr {([dict get $answer rise_capacitance] \
         + [dict get $answer fall_capacitance]) / 2.0}]
+    foreach edge {rise fall} {
+        foreach slew $slews {
+            foreach load $loads {
+                set key [Key $slew $load]
+                dict set answer ccs_$edge $key [dict get $results $key ccs_$edge]
+            }
+        }
+    }
     return $answer
 }
 
@@ -630,11 +705,44 @@ proc strandpi::charlib::TableText {indent name template slews loads rows} {
     return [join $lines \n]
 }
 
+# output_current_EDGE group, one vector a grid point, from measure's ccs_EDGE
+proc strandpi::charlib::CurrentText {indent edge slews loads vectors} {
+    set pad [string repeat " " $indent]
+    set lines [list "${pad}output_current_$edge () \{"]
+    foreach slew $slews {
+        foreach load $loads {
+            set key [Key $slew $load]
+            if {![dict exists $vectors $key]} {
+                error "charlib: no $edge load current at slew $slew ns, load $load pF"
+            }
+            set vector [dict get $vectors $key]
+            lappend lines \
+                "$pad  vector (ccs_current) \{" \
+                "$pad    reference_time : [format %.6g [dict get $vector reference]];" \
+                "$pad    index_1 ([Numbers [list $slew]]);" \
+                "$pad    index_2 ([Numbers [list $load]]);" \
+                "$pad    index_3 ([Numbers [dict get $vector times]]);" \
+                "$pad    values ([Numbers [dict get $vector currents]]);" \
+                "$pad  \}"
+        }
+    }
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
 # Liberty library strand_pi_sg13g2_stdcell_CORNER holding CELLS; the
 # tables are measured before the file is opened, so a failed run leaves
 # no file behind.
 proc strandpi::charlib::write {cells corner file args} {
     strandpi::kit::corner $corner
+    set text {}
+    foreach key {-ccs -library} {
+        set index [lsearch -exact $args $key]
+        if {$index >= 0} {
+            lappend text $key [lindex $args $index+1]
+            set args [lreplace $args $index $index+1]
+        }
+    }
     if {![llength $cells]} {
         error "charlib write: no cells"
     }
@@ -648,7 +756,7 @@ proc strandpi::charlib::write {cells corner file args} {
         dict set result area [expr {[lindex $size 0] * [lindex $size 1]}]
         lappend characterised $result
     }
-    set text [liberty_text $characterised $corner]
+    set text [liberty_text $characterised $corner {*}$text]
 
     file mkdir [file dirname $file]
     set temporary $file.[pid]
@@ -659,11 +767,17 @@ proc strandpi::charlib::write {cells corner file args} {
     return $characterised
 }
 
-# Liberty text from the results of measure, each with its area added
-proc strandpi::charlib::liberty_text {characterised corner} {
+# Liberty text from the results of measure, each with its area added.
+# -ccs 1 adds the CCS driver tables and the VDD voltage map they need.
+proc strandpi::charlib::liberty_text {characterised corner args} {
     variable delay_level
     variable slew_levels
     variable tables
+    set options [strandpi::deck::Options [dict create -ccs 0 -library strand_pi_sg13g2_stdcell_$corner] $args]
+    set ccs [dict get $options -ccs]
+    if {$ccs ni {0 1}} {
+        error "charlib: -ccs is 0 or 1, not '$ccs'"
+    }
     set values [strandpi::kit::corner $corner]
     set vdd [dict get $values vdd]
     set temp [dict get $values temp]
@@ -702,7 +816,10 @@ proc strandpi::charlib::liberty_text {characterised corner} {
     set characterised $named
 
     # header
-    set library strand_pi_sg13g2_stdcell_$corner
+    set library [dict get $options -library]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $library]} {
+        error "charlib: library name '$library' is not a plain identifier"
+    }
     lassign $slew_levels low high
     set percent [format %g [expr {100 * $delay_level}]]
     set lower [format %g [expr {100 * $low}]]
@@ -737,6 +854,16 @@ proc strandpi::charlib::liberty_text {characterised corner} {
         "    voltage : [format %g $vdd];" \
         "  \}" \
         "  default_operating_conditions : $corner;"]
+    if {$ccs} {
+        lappend lines \
+            "  voltage_map (VDD, [format %g $vdd]);" \
+            "  voltage_map (VSS, 0);" \
+            "  output_current_template (ccs_current) \{" \
+            "    variable_1 : input_net_transition;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    variable_3 : time;" \
+            "  \}"
+    }
     dict for {key name} $templates {
         lassign $key slews loads
         lappend lines \
@@ -773,6 +900,12 @@ proc strandpi::charlib::liberty_text {characterised corner} {
             "        timing_type : combinational;"
         foreach name {cell_rise rise_transition cell_fall fall_transition} {
             lappend lines [TableText 8 $name $template $slews $loads [dict get $result $name]]
+        }
+        foreach edge [expr {$ccs ? {rise fall} : {}}] {
+            if {![dict exists $result ccs_$edge]} {
+                error "charlib: [dict get $result cell] has no $edge load currents for its CCS tables"
+            }
+            lappend lines [CurrentText 8 $edge $slews $loads [dict get $result ccs_$edge]]
         }
         lappend lines "      \}" "    \}" "  \}"
     }
@@ -826,3 +959,86 @@ proc strandpi::charlib::table {file cell name} {
     }
     return [list $slews $loads $rows]
 }
+
+# CCS vector of CELL's EDGE at one grid point of a written Liberty, as
+# {reference times currents}; the point must be one of the table's own
+proc strandpi::charlib::ccs_vector {file cell edge slew load} {
+    lassign [strandpi::liberty::pin_body $file $cell X] text start end
+    set body [string range $text $start $end]
+    if {![regexp -indices "output_current_$edge\\s*\\(\\s*\\)\\s*\\\{" $body match]} {
+        error "$file: $cell/X has no output_current_$edge"
+    }
+    set span [strandpi::liberty::group $body output_current_$edge "" [expr {[lindex $match 0] - 1}]]
+    set group [string range $body {*}$span]
+    set line [strandpi::liberty::line_at $text [expr {$start + [lindex $span 0]}]]
+    set found {}
+    foreach {whole inside} [regexp -all -inline {vector\s*\([^)]*\)\s*\{([^\}]*)\}} $group] {
+        set parts {}
+        foreach key {reference_time index_1 index_2 index_3 values} {
+            if {$key eq "reference_time"} {
+                if {![regexp {reference_time\s*:\s*([^;\s]+)\s*;} $inside -> value]
+                        || ![string is double -strict $value]} {
+                    error "$file:$line: $cell $edge vector has no numeric reference_time"
+                }
+                dict set parts $key [expr {double($value)}]
+                continue
+            }
+            if {![regexp "$key\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $inside -> list]} {
+                error "$file:$line: $cell $edge vector has no $key"
+            }
+            set values {}
+            foreach value [split $list ,] {
+                set value [string trim $value]
+                if {![string is double -strict $value]} {
+                    error "$file:$line: $cell $edge vector $key value '$value' is not a number"
+                }
+                lappend values [expr {double($value)}]
+            }
+            dict set parts $key $values
+        }
+        if {[llength [dict get $parts index_3]] != [llength [dict get $parts values]]} {
+            error "$file:$line: $cell $edge vector has [llength [dict get $parts index_3]] times and\
+                [llength [dict get $parts values]] values"
+        }
+        if {[Key [dict get $parts index_1] [dict get $parts index_2]] eq [Key $slew $load]} {
+            if {[llength $found]} {
+                error "$file:$line: $cell $edge has two vectors at slew $slew ns, load $load pF"
+            }
+            set found [dict create reference [dict get $parts reference_time] \
+                times [dict get $parts index_3] currents [dict get $parts values]]
+        }
+    }
+    if {![llength $found]} {
+        error "$file:$line: $cell $edge has no vector at slew $slew ns, load $load pF"
+    }
+    return $found
+}
+
+# Charge of a CCS vector by the trapezoid rule, in fC (uA times ns)
+proc strandpi::charlib::ccs_charge {vector} {
+    set charge 0.0
+    set times [dict get $vector times]
+    set currents [dict get $vector currents]
+    if {[llength $times] < 2 || [llength $times] != [llength $currents]} {
+        error "charlib: a CCS vector needs two or more times, each with a current"
+    }
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
+        set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+    }
+    return $charge
+}
+
+# Share by which a vector's charge misses the charge of its load over the
+# sampled levels, C times the swing between the first and last level, with
+# the sign of the edge: positive into the load on a rise, negative on a fall
+proc strandpi::charlib::ccs_charge_error {vector edge load_pf vdd} {
+    variable ccs_levels
+    if {$edge ni {rise fall}} {
+        error "charlib: edge must be rise or fall: '$edge'"
+    }
+    set swing [expr {([lindex $ccs_levels end] - [lindex $ccs_levels 0]) * $vdd}]
+    set expected [expr {($edge eq "rise" ? 1 : -1) * 1000.0 * $load_pf * $swing}]
+    return [expr {([ccs_charge $vector] - $expected) / abs($expected)}]
+}
+

@@ -409,13 +409,17 @@ proc strandpi::deck::stage {tree slew_ps args} {
     variable pads
     variable stdcell_slew
     variable io_slew
-    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps -sinks cells] $args]
+    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps -sinks cells -pad_2080 0] $args]
     set net [check_tree $tree]
     Number "input slew" $slew_ps 0.0 1
     set step [Number "-step_ps" [dict get $options -step_ps] 0.0 1]
     set sinkForm [dict get $options -sinks]
     if {$sinkForm ni {cells caps}} {
         error "-sinks is cells or caps, not '$sinkForm'"
+    }
+    set pad2080 [dict get $options -pad_2080]
+    if {$pad2080 ni {0 1}} {
+        error "-pad_2080 is 0 or 1, not '$pad2080'"
     }
     set corner [dict get $tree corner]
     lassign [Includes $options $corner [PadCell $tree]] header netlist
@@ -469,6 +473,11 @@ proc strandpi::deck::stage {tree slew_ps args} {
             set after [dict get $times ${edge}_start]
             lappend measures [Measure delay_${name}_$edge a 0.5*vdd $node 0.5*vdd $edge $after] \
                 [SlewMeasure slew_${name}_$edge $node vdd $thresholds $edge $after]
+
+            # the same pad pin edge at 20/80, for the threshold ratio of its waveform
+            if {$pad2080 && $thresholds eq $io_slew} {
+                lappend measures [SlewMeasure slew2080_${name}_$edge $node vdd $stdcell_slew $edge $after]
+            }
         }
     }
 

@@ -15,6 +15,7 @@ namespace eval strandpi::pool {
     variable fatal {
         {\m(Error|ERROR)\M}
         {(?i)\merror:}
+        {(?i)\mdoAnalyses:}
         {(?i)timestep too small}
         {(?i)simulation\(s\) aborted}
         {(?i)simulation interrupted}
@@ -30,6 +31,25 @@ namespace eval strandpi::pool {
     # and OMP_NUM_THREADS does not override that, so the option goes into
     # every deck.sp right below the title.
     variable threads  {.options num_threads=1}
+
+    # Last time point of the transient, added below the threads line. It is
+    # printed with seven digits, so a run that ends within a millionth of its
+    # stop time is taken as complete.
+    variable ending    {.meas tran pool_end max time}
+    variable shortfall 1e-6
+
+    # Holds the lock of one key on descriptor 9 until the pool closes the pipe
+    variable locker {
+        exec 9>>"$1" || exit 1
+        flock -n -E 75 9
+        case $? in
+            0)  ;;
+            75) echo busy; flock 9 || exit 1 ;;
+            *)  exit 1 ;;
+        esac
+        echo locked
+        exec cat >/dev/null
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -93,9 +113,10 @@ proc strandpi::pool::key {deck} {
 
 proc strandpi::pool::Key {deck} {
     variable threads
+    variable ending
     set kit [Kit]
     set text [Expand $deck {} deck]
-    append text \n "pool $threads"
+    append text \n "pool $threads" \n "pool $ending"
     append text \n "kit [Tool kit]"
     append text \n "ngspice [Tool ngspice]"
     append text \n [Slurp [file join $kit libs.tech ngspice .spiceinit]]
@@ -215,19 +236,22 @@ proc strandpi::pool::run {stage jobs} {
 
     # launch and reap
     array unset live
-    array set live [list results {} failures {} running 0 queue [dict keys $decks] \
-                        decks $decks owners $owners root $root limit [Jobs] waiting 1]
+    array set live [list results {} failures {} late {} holders {} notes {} running 0 \
+                        queue [dict keys $decks] decks $decks owners $owners root $root \
+                        stage $stage limit [Jobs] waiting 1]
     if {$fails eq ""} {
         Fill
         while {$live(running) > 0} { vwait [namespace current]::live(waiting) }
     }
-    set results  [dict merge $cached $live(results)]
+    set results  [dict merge $cached $live(late) $live(results)]
+    set hits     [expr {[dict size $cached] + [dict size $live(late)]}]
+    set misses   [expr {[dict size $decks] - [dict size $live(late)]}]
     lappend fails {*}$live(failures)
     array unset live
 
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
     puts [format "pool %s: hits %d misses %d failures %d wall %.1f s" $stage \
-              [dict size $cached] [dict size $decks] [llength $fails] $wall]
+              $hits $misses [llength $fails] $wall]
     if {$fails ne ""} {
         error "pool $stage: [join $fails "\n"]"
     }
@@ -239,21 +263,104 @@ proc strandpi::pool::run {stage jobs} {
     return $answer
 }
 
-# Start queued runs up to the limit, none after a failure
+# Lock queued keys up to the limit, none after a failure
 proc strandpi::pool::Fill {} {
     variable live
     while {$live(running) < $live(limit) && [llength $live(queue)] && $live(failures) eq ""} {
         set live(queue) [lassign $live(queue) key]
-        if {[catch {Launch $key} message]} {
-            Fail $key "cannot start ngspice: $message"
+        if {[catch {Lock $key} message]} {
+            Fail $key "cannot lock: $message"
         }
     }
     set live(waiting) 1
 }
 
+# ---------------------------------------------------------------------------
+# Key locks
+# ---------------------------------------------------------------------------
+
+# A pool works in a run folder only while it holds the flock of KEY.lock
+# beside it, so one key never runs twice at once, and a pool that waited
+# reads the stored measures rather than starting ngspice again. A key runs
+# once unless its first run fails. The kernel drops the lock when its holder
+# dies. Lock files are never removed, because a pool waiting on a removed
+# file would not exclude one that creates a new file.
+proc strandpi::pool::Lock {key} {
+    variable live
+    variable locker
+    file mkdir $live(root)
+    set holder [open |[list sh -c $locker lock [file join $live(root) $key.lock] 2>@1] r+]
+    fconfigure $holder -blocking 0 -buffering line
+    dict set live(holders) $key $holder
+    incr live(running)
+    fileevent $holder readable [list [namespace current]::Locked $key]
+}
+
+proc strandpi::pool::Locked {key} {
+    variable live
+    set holder [dict get $live(holders) $key]
+    while {[gets $holder line] >= 0} {
+        switch -- $line {
+            busy {
+                puts "pool $live(stage): another pool is running [file join $live(root) $key], waiting"
+                flush stdout
+            }
+            locked {
+                fileevent $holder readable {}
+                Held $key
+                return
+            }
+            default {
+                dict lappend live(notes) $key $line
+            }
+        }
+    }
+    if {[eof $holder]} {
+        set message [expr {[dict exists $live(notes) $key] ? [join [dict get $live(notes) $key]] : "no answer"}]
+        Release $key
+        Fail $key "cannot lock [file join $live(root) $key.lock]: $message"
+        Fill
+    }
+}
+
+# With the lock held, read what another pool stored or run ngspice
+proc strandpi::pool::Held {key} {
+    variable live
+    set file [file join $live(root) $key measures.tcl]
+    if {$live(failures) ne ""} {
+        Release $key
+    } elseif {[file exists $file]} {
+        if {[catch {Load $file} measures]} {
+            Fail $key $measures
+        } else {
+            dict set live(late) $key $measures
+        }
+        Release $key
+    } elseif {[catch {Launch $key} message]} {
+        Release $key
+        Fail $key "cannot start ngspice: $message"
+    }
+    Fill
+}
+
+# The close waits for the holder to exit, so the lock is free on return.
+proc strandpi::pool::Release {key} {
+    variable live
+    set holder [dict get $live(holders) $key]
+    dict unset live(holders) $key
+    fconfigure $holder -blocking 1
+    catch {close $holder}
+    incr live(running) -1
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
 proc strandpi::pool::Launch {key} {
     variable live
     variable threads
+    variable ending
     set folder [file join $live(root) $key]
     file delete -force $folder
     file mkdir $folder
@@ -262,7 +369,7 @@ proc strandpi::pool::Launch {key} {
     set title [lindex [split $deck \n] 0]
     set body  [join [lrange [split $deck \n] 1 end] \n]
     set channel [open [file join $folder deck.sp] w]
-    puts $channel "$title\n$threads\n$body"
+    puts $channel "$title\n$threads\n$ending\n$body"
     close $channel
     file copy -force [file join [Kit] libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
 
@@ -273,7 +380,6 @@ proc strandpi::pool::Launch {key} {
                          ngspice -b deck.sp 2>@1] r]
     fconfigure $pipe -blocking 0 -translation binary
     fconfigure $log -translation binary
-    incr live(running)
     fileevent $pipe readable [list [namespace current]::Drain $pipe $log $key]
 }
 
@@ -293,7 +399,6 @@ proc strandpi::pool::Drain {pipe log key} {
             default     { set status $message }
         }
     }
-    incr live(running) -1
 
     set folder [file join $live(root) $key]
     if {[catch {Check $folder [dict get $live(decks) $key] $status} measures]} {
@@ -303,6 +408,7 @@ proc strandpi::pool::Drain {pipe log key} {
     } else {
         dict set live(results) $key $measures
     }
+    Release $key
     Fill
 }
 
@@ -328,14 +434,21 @@ proc strandpi::pool::Fail {key reason} {
 proc strandpi::pool::Check {folder deck status} {
     variable fatal
     set log [file join $folder ngspice.log]
+    set title [Echo [lindex [split $deck \n] 0]]
     set values [dict create]
     set section 0
     set number 0
     foreach line [split [Slurp $log] \n] {
         incr number
-        foreach pattern $fatal {
-            if {[regexp $pattern $line]} {
-                error "$log:$number: [string trim $line]"
+
+        # ngspice overwrites its progress line with \r, and an error can
+        # follow on the same line
+        foreach part [split $line \r] {
+            if {[Echo $part] eq $title || [Echo [regsub {^\s*Circuit:} $part {}]] eq $title} continue
+            foreach pattern $fatal {
+                if {[regexp $pattern $part]} {
+                    error "$log:$number: [string trim $part]"
+                }
             }
         }
         if {[string match "*Measurements for*" $line]} { set section 1 }
@@ -348,11 +461,15 @@ proc strandpi::pool::Check {folder deck status} {
     if {$status ne "0"} {
         error "ngspice exited $status"
     }
+    Ended $log $deck $values
 
     set measures [dict create]
     foreach line [split $deck \n] {
         if {[regexp -nocase {^\s*\.meas(?:ure)?\s+\S+\s+(\S+)} $line -> name]} {
             set name [string tolower $name]
+            if {$name eq "pool_end"} {
+                error "deck names a measure pool_end, which the pool adds itself"
+            }
             if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
                 error "$log: no value for measure $name"
             }
@@ -363,6 +480,43 @@ proc strandpi::pool::Check {folder deck status} {
         error "deck has no .meas line"
     }
     return $measures
+}
+
+# Title as ngspice echoes it, in lower case with single spaces
+proc strandpi::pool::Echo {text} {
+    string tolower [regsub -all {\s+} [string trim [encoding convertto utf-8 $text]] " "]
+}
+
+# The transient must reach its stop time, whatever the log says
+proc strandpi::pool::Ended {log deck values} {
+    variable shortfall
+    set stops [regexp -all -inline -nocase -line {^\s*\.tran\s+\S+\s+(\S+)} $deck]
+    if {[llength $stops] != 2} {
+        error "deck has [expr {[llength $stops] / 2}] .tran lines, not one"
+    }
+    set stop [Seconds [lindex $stops 1]]
+    if {![dict exists $values pool_end] || ![string is double -strict [dict get $values pool_end]]} {
+        error "$log: no value for measure pool_end, the last time point"
+    }
+    set end [dict get $values pool_end]
+    if {$end < $stop * (1.0 - $shortfall)} {
+        error "$log: transient ended at $end s, short of its stop time [lindex $stops 1]"
+    }
+}
+
+# SPICE number with an optional scale factor; further letters are units
+proc strandpi::pool::Seconds {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number unit]} {
+        error "cannot read the stop time \"$text\" of the .tran line"
+    }
+    scan $number %g value
+    set unit [string tolower $unit]
+    foreach {prefix scale} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} {
+        if {[string match $prefix* $unit]} {
+            return [expr {$value * $scale}]
+        }
+    }
+    return $value
 }
 
 proc strandpi::pool::Load {file} {

@@ -176,34 +176,28 @@ proc strandpi::proof::net {netFile corner} {
     # the reach, where OpenSTA's own driver model misses the near sink, so
     # those points are kept apart as a listed miss.
     set pathItems {}
-    set slewItems {}
     set leftOut {}
     set views [dict get $writtenTrend views]
+    set written {}
     foreach point $unseen {
         set view [dict get $views [lindex $point 0]]
-        set written [expr {[lindex $point 0] <= $reach}]
+        if {[lindex $point 0] <= $reach} {
+            lappend written $point
+        }
         foreach edge {rise fall} {
-            if {$written} {
-                lappend slewItems [dict create name "$name drv_slew_$edge [label $point] $view" \
-                    model [dict get $writtenValues $point drv_slew_$edge] \
-                    reference [dict get $stageUnseen $point drv_slew_$edge]]
-            }
-            foreach sink [dict get $ctx net sinks] {
-                set pin [string tolower "[dict get $sink instance]_[dict get $sink pin]"]
+            foreach pin [sink_pins $ctx] {
                 set item [dict create name "$name delay_${pin}_$edge [label $point] $view" \
                     model [dict get $writtenValues $point delay_${pin}_$edge] \
                     reference [dict get $stageUnseen $point delay_${pin}_$edge]]
-                if {$written} {
+                if {[lindex $point 0] <= $reach} {
                     lappend pathItems $item
-                    lappend slewItems [dict create name "$name slew_${pin}_$edge [label $point] $view" \
-                        model [dict get $writtenValues $point slew_${pin}_$edge] \
-                        reference [dict get $stageUnseen $point slew_${pin}_$edge]]
                 } else {
                     lappend leftOut $item
                 }
             }
         }
     }
+    set slewItems [slew_items $name $written $views $writtenValues $stageUnseen [sink_pins $ctx]]
 
     set pinRuns 0
     dict for {cell pins} [dict get $ctx pin_caps] {
@@ -212,6 +206,29 @@ proc strandpi::proof::net {netFile corner} {
     set runs [expr {$pinRuns + [llength $references] + [llength $unseen] + [llength $piPoints]}]
     return [dict create net $name low $low reach $reach runs $runs dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
         interp $interpItems pi $piItems path $pathItems slew $slewItems left_out $leftOut views $views]
+}
+
+proc strandpi::proof::sink_pins {ctx} {
+    return [lmap sink [dict get $ctx net sinks] {
+        string tolower "[dict get $sink instance]_[dict get $sink pin]"
+    }]
+}
+
+# OpenSTA's slew at the driver pin and at every sink pin, both edges, against
+# stage.sp; each pin's slew is taken at its own library's thresholds on both
+# sides
+proc strandpi::proof::slew_items {name points views model reference pins} {
+    set items {}
+    foreach point $points {
+        set view [dict get $views [lindex $point 0]]
+        foreach edge {rise fall} {
+            foreach quantity [list drv_slew_$edge {*}[lmap pin $pins {string cat slew_${pin}_$edge}]] {
+                lappend items [dict create name "$name $quantity [label $point] $view" \
+                    model [dict get $model $point $quantity] reference [dict get $reference $point $quantity]]
+            }
+        }
+    }
+    return $items
 }
 
 proc strandpi::proof::histogram {title items {percent 0}} {
@@ -299,6 +316,143 @@ proc strandpi::proof::run {pad corner} {
     }
     puts "ngspice_runs = $runs"
     puts "dense_grid_runs = $dense"
+}
+
+# ---------------------------------------------------------------------------
+# OpenSTA routes side by side
+# ---------------------------------------------------------------------------
+
+namespace eval strandpi::proof {
+    # Library set and delay calculator of each route. The ccs set holds the
+    # project's buffer Liberty with CCS driver tables.
+    # set   calculator
+    variable routes {
+        nldm  arnoldi
+        nldm  ccs_ceff
+        nldm  dmp_ceff_elmore
+        nldm  dmp_ceff_two_pole
+        nldm  lumped_cap
+        nldm  prima
+        ccs   ccs_ceff
+        ccs   prima
+    }
+}
+
+# Liberty files of a route's library set, in read order. OpenSTA 3.1.0 takes
+# VDD for the CCS tables from the library that a cell is linked to, which is
+# the first one read, but times the cell with the last one read. The CCS set
+# therefore puts a copy of the buffer library, under its own library name,
+# ahead of the kit's libraries as well as after them.
+proc strandpi::proof::route_libraries {set corner} {
+    variable root
+    switch -- $set {
+        nldm {
+            return [strandpi::sta::liberty_files $corner]
+        }
+        ccs {
+            set folder [file join $root build lib $corner]
+            set timing [file join $folder strand_pi_sg13g2_stdcell_${corner}_ccs.lib]
+            set link [file join $folder strand_pi_sg13g2_stdcell_${corner}_ccs_link.lib]
+            strandpi::charlib::write {sg13g2_buf_4} $corner $timing -ccs 1
+            strandpi::charlib::write {sg13g2_buf_4} $corner $link -ccs 1 \
+                -library strand_pi_sg13g2_stdcell_${corner}_ccs_link
+            return [list $link [strandpi::kit::stdcell_lib $corner] [strandpi::kit::io_lib $corner] $timing]
+        }
+        default {
+            error "unknown library set '$set' (known: nldm ccs)"
+        }
+    }
+}
+
+# Worst OpenSTA slew of every route on the written views at the unseen
+# points inside the written range, and the threshold ratio of the pad pin's
+# own waveform
+proc strandpi::proof::routes {pad corner} {
+    variable routes
+    set results {}
+    foreach netFile [sample_nets $pad] {
+        lassign [judged_net $netFile $corner] ctx entry
+        set name [dict get $ctx net net]
+        set window [list [dict get $entry low] [dict get $entry reach]]
+        set points {}
+        foreach point [dict get $entry unseen] {
+            if {[lindex $point 0] <= [dict get $entry reach]} {
+                lappend points $point
+            }
+        }
+        if {![llength $points]} {
+            error "no unseen point of $name at $corner lies in the written range"
+        }
+        set stage [strandpi::refnet::simulate ctx $points stage routes -pad_2080 1]
+        set linear [strandpi::refnet::simulate ctx $points stage routes_linear -sinks caps]
+
+        # pad pin waveform, 10/90 over 20/80
+        set ratios {}
+        foreach point $points {
+            dict for {quantity value} [dict get $stage $point] {
+                if {[regexp {^slew2080_(.+)$} $quantity -> rest]} {
+                    lappend ratios [expr {[dict get $stage $point slew_$rest] / $value}]
+                }
+            }
+        }
+        if {[llength $ratios]} {
+            puts [format "%s pad pin slew 10/90 over 20/80 on stage.sp: %.3f to %.3f at %d points" $name \
+                [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] [llength $points]]
+        }
+
+        set libraries {}
+        foreach {set calculator} $routes {
+            if {![dict exists $libraries $set]} {
+                dict set libraries $set [route_libraries $set $corner]
+            }
+            dict set ctx liberty [dict get $libraries $set]
+            dict set ctx calculator $calculator
+            set trend [strandpi::refnet::trend ctx $points $window routes_${set}_$calculator]
+            set items [slew_items $name $points [dict get $trend views] [dict get $trend values] $stage [sink_pins $ctx]]
+            set worst [worst $items]
+            dict lappend results "$set $calculator" $worst
+            puts [format "route %-4s %-18s sta_slew_excess %6.2f  %6.1f%% %7.1f ps  %s" $set $calculator \
+                [dict get $worst figure] [dict get $worst error_pct] [dict get $worst error_ps] [dict get $worst name]]
+
+            # the kit's own route by pin and edge, against stage.sp and
+            # against the same ladder with linear sink pins
+            if {$set eq "nldm" && $calculator eq $strandpi::sta::calculator} {
+                set linearItems [slew_items $name $points [dict get $trend views] [dict get $trend values] \
+                    $linear [sink_pins $ctx]]
+                foreach {against list} [list stage.sp $items "linear pins" $linearItems] {
+                    foreach quantity [lsort -unique [lmap item $list {lindex [dict get $item name] 1}]] {
+                        set picked {}
+                        foreach item $list {
+                            if {[lindex [dict get $item name] 1] eq $quantity} {
+                                lappend picked $item
+                            }
+                        }
+                        set low [tcl::mathfunc::min {*}[lmap item $picked {Percent $item}]]
+                        set high [tcl::mathfunc::max {*}[lmap item $picked {Percent $item}]]
+                        puts [format "  %-18s against %-11s %-20s %6.1f%% to %6.1f%%" $calculator $against \
+                            $quantity $low $high]
+                    }
+                }
+                set best Inf
+                foreach point $points {
+                    set label [label $point]
+                    set here {}
+                    foreach item $items {
+                        if {[string first " $label " "[dict get $item name] "] >= 0} {
+                            lappend here $item
+                        }
+                    }
+                    set best [expr {min($best, [dict get [worst $here] figure])}]
+                }
+                puts [format "  %-18s best point's worst slew excess %.2f" $calculator $best]
+            }
+        }
+    }
+    return $results
+}
+
+proc strandpi::proof::Percent {item} {
+    return [expr {100.0 * ([dict get $item model] - [dict get $item reference]) / abs([dict get $item reference])}]
 }
 
 # ---------------------------------------------------------------------------

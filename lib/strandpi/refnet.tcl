@@ -429,8 +429,14 @@ proc strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
     set channel [open $spef w]
     puts -nonewline $channel [strandpi::spef::file_text strandpi_stages $dnets]
     close $channel
+    set options [list -dir $dir]
+    foreach key {calculator liberty} {
+        if {[dict exists $ctx $key]} {
+            lappend options -$key [dict get $ctx $key]
+        }
+    }
     set result [strandpi::sta::run $stages $spef [dict get $ctx corner] \
-        [lmap slew $slews {slew_key $slew}] -dir $dir]
+        [lmap slew $slews {slew_key $slew}] {*}$options]
 
     set driver "[dict get $net driver instance]/[dict get $net driver output]"
     set values {}
@@ -458,8 +464,9 @@ proc strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
 # ---------------------------------------------------------------------------
 
 # KIND stage runs stage.sp on the full ladder, KIND pi runs pi.sp on the
-# reduction record of that ladder. Returns {L S} -> measure -> ps.
-proc strandpi::refnet::simulate {ctxVar points kind label} {
+# reduction record of that ladder; ARGS go to the stage deck. Returns
+# {L S} -> measure -> ps.
+proc strandpi::refnet::simulate {ctxVar points kind label args} {
     upvar 1 $ctxVar ctx
     set jobs {}
     foreach point $points {
@@ -468,7 +475,7 @@ proc strandpi::refnet::simulate {ctxVar points kind label} {
         set slewPs [expr {$slew * 1000.0}]
         set options [list -header [dict get $ctx header] -netlist [dict get $ctx netlist]]
         if {$kind eq "stage"} {
-            set text [strandpi::deck::stage $fine $slewPs {*}$options]
+            set text [strandpi::deck::stage $fine $slewPs {*}$options {*}$args]
         } elseif {$kind eq "pi"} {
             set text [strandpi::deck::pi $fine [strandpi::reduce::record $fine] $slewPs {*}$options]
         } else {

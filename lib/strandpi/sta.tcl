@@ -22,6 +22,9 @@ namespace eval strandpi::sta {
     }
 
     variable edges {rise fall}
+
+    # The route that strandpi routes found closest to ngspice on the slews
+    variable calculator dmp_ceff_elmore
 }
 
 # ---------------------------------------------------------------------------
@@ -256,7 +259,7 @@ proc strandpi::sta::write_file {file text} {
     close $channel
 }
 
-proc strandpi::sta::input_text {expanded libraries verilogFile spefFile slews} {
+proc strandpi::sta::input_text {expanded libraries verilogFile spefFile slews calculator} {
     set rows {}
     foreach entry $expanded {
         set sinks [lrange [dict get $entry pins] 1 end]
@@ -269,15 +272,17 @@ proc strandpi::sta::input_text {expanded libraries verilogFile spefFile slews} {
         "set verilog_file  [list $verilogFile]" \
         "set spef_file     [list $spefFile]" \
         "set slews_ns      [list $slews]" \
+        "set calculator    [list $calculator]" \
         "set stages \{" {*}$rows "\}" ""] \n]
 }
 
 proc strandpi::sta::run {stages spefFile corner slews args} {
     variable script
-    set options [dict create -dir "" -liberty ""]
+    variable calculator
+    set options [dict create -dir "" -liberty "" -calculator $calculator]
     foreach {key value} $args {
         if {![dict exists $options $key] || $value eq ""} {
-            error "usage: run STAGES SPEF_FILE CORNER SLEWS_NS ?-dir DIR? ?-liberty FILES?"
+            error "usage: run STAGES SPEF_FILE CORNER SLEWS_NS ?-dir DIR? ?-liberty FILES? ?-calculator NAME?"
         }
         dict set options $key $value
     }
@@ -305,7 +310,8 @@ proc strandpi::sta::run {stages spefFile corner slews args} {
     set inputFile [file join $dir stages_input.tcl]
     set logFile [file join $dir sta.log]
     write_file $verilogFile [verilog $stages]
-    write_file $inputFile [input_text $expanded $libraries $verilogFile [file normalize $spefFile] $slews]
+    write_file $inputFile [input_text $expanded $libraries $verilogFile [file normalize $spefFile] $slews \
+        [dict get $options -calculator]]
 
     # The input file reaches the script through the environment because sta
     # takes no script arguments.

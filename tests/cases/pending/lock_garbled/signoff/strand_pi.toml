@@ -1,0 +1,1 @@
+include = signoff/strand_pi.limits.toml

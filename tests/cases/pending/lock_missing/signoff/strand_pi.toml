@@ -1,0 +1,1 @@
+include = "signoff/absent.limits.toml"

@@ -27,12 +27,25 @@ and make) and need the tools that come with the machine: ngspice 45, OpenSTA
 
 `strandpi grid --net nets/out4ma_c2p.tcl --corner typ_1p2V_3p3V_25C` picks the
 reference grid and scans the pi, and writes nets/ci_grid.tcl, which CI reads
-as it stands.
+as it stands. `strandpi routes --pad sg13g2_IOPadOut4mA` compares OpenSTA's
+slews under each of its delay calculators, and with the project's CCS driver
+tables, against stage.sp at the unseen points.
+
+## OpenSTA route
+
+The kit's OpenSTA script, sta/stages.tcl, sets the delay calculator
+dmp_ceff_elmore. Of the routes that OpenSTA 3.1.0 offers it gave the lowest
+worst slew error on the written views, and the CCS calculators ccs_ceff and
+prima did worse with the project's own CCS tables (doc/datasheet.rst, section
+9). No route holds OpenSTA's slews within max(5%, 2 ps) at any unseen point,
+so the kit claims OpenSTA's delays through its views and not its slews. The
+miss stands in signoff/pending as plan:sta_slew.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, configured in
-signoff/strand_pi.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+signoff/strand_pi.toml, which includes the specification's locked bounds in
+signoff/strand_pi.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which lists
 every part of the specification not built yet and every measured miss. No
 accuracy row stands there; CI fails if one does.
@@ -68,7 +81,9 @@ proof --pad sg13g2_IOPadOut4mA` prints as well.
 | kit median error of the buf_4 Liberty | 5.5% | at most 25% (plain netlists) | `make test`, check reference |
 | pi window | 1373 to 3125 um | | `strandpi grid` on nets/out4ma_c2p.tcl |
 | ngspice runs of the proof | 62 | 336 stage decks for the dense 48 x 7 grid | the proof |
-| OpenSTA slews against ngspice | 20.9% worst (sta_slew_excess 4.18) | none; listed in signoff/pending | the proof |
+| OpenSTA slews against ngspice | 20.9% worst (sta_slew_excess 4.18), 2.38 at the best point | none; listed in signoff/pending | the proof and `strandpi routes` |
+| c2p waveform 10/90 over 20/80 | 1.389 to 1.567, where OpenSTA scales by 80/60 | | `strandpi routes` |
+| CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
 | path to the near flip-flop past the reach | 12.2% | left out; listed in signoff/pending | the proof |
 | CI on 2 cores | 8 minutes | 60 minutes | `bash .ci/run` with `taskset -c 0,1` |
 
