@@ -181,6 +181,22 @@ test slew-5 {a missing slew in either table fails} -body {
     set message
 } -match glob -result {*key "100 0.1" not known in dictionary*}
 
+test routes-2 {threshold ratio of each pad pin edge; a lone or garbled 20/80 slew fails} -body {
+    set stage {{100 0.1} {slew_pad0_c2p_rise 150.0 slew2080_pad0_c2p_rise 100.0 drv_slew_rise 90.0}
+               {2000 0.1} {slew2080_pad0_c2p_fall 200.0 slew_pad0_c2p_fall 300.0}}
+    list [strandpi::proof::threshold_ratios $stage {{100 0.1} {2000 0.1}}] \
+        [catch {strandpi::proof::threshold_ratios {{100 0.1} {slew2080_pad0_c2p_rise 100.0}} {{100 0.1}}} one] $one \
+        [catch {strandpi::proof::threshold_ratios {{100 0.1} {slew2080_x_rise nan slew_x_rise 1.0}} {{100 0.1}}}]
+} -result {{1.5 1.5} 1 {L=100 S=0.1: slew2080_pad0_c2p_rise has no slew_pad0_c2p_rise beside it} 1}
+
+test routes-3 {the best point is the least of the per-point worsts, in both orders} -body {
+    set first [slew_case {{100 0.1} drv_slew_rise 36.0 {2000 0.1} drv_slew_rise 33.0} {}]
+    set second [slew_case {{100 0.1} drv_slew_rise 33.0 {2000 0.1} drv_slew_rise 36.0} {}]
+    list [strandpi::proof::best_point $first {{100 0.1} {2000 0.1}}] \
+        [strandpi::proof::best_point $second {{100 0.1} {2000 0.1}}] \
+        [catch {strandpi::proof::best_point $first {}}]
+} -result {1.5 1.5 1}
+
 test routes-1 {an unknown library set fails} -body {
     strandpi::proof::route_libraries nokit typ_1p2V_3p3V_25C
 } -returnCodes error -result {unknown library set 'nokit' (known: nldm ccs)}

@@ -202,15 +202,7 @@ proc strandpi::charlib::load_index {file cell output related} {
         set timing [string range $body {*}$span]
         if {[regexp "related_pin\\s*:\\s*\"?$related\"?\\s*;" $timing]
             && [regexp {cell_rise\s*\([^)]*\)\s*\{[^\}]*?index_2\s*\(\s*"([^"]*)"} $timing -> list]} {
-            set index {}
-            foreach value [split $list ,] {
-                set value [string trim $value]
-                if {![string is double -strict $value]} {
-                    error "$file: $cell/$output index_2 value '$value' is not a number"
-                }
-                lappend index [expr {double($value)}]
-            }
-            return $index
+            return [NumberList "$file: $cell/$output index_2" $list]
         }
         set from [lindex $span 1]
     }
@@ -277,6 +269,18 @@ proc strandpi::charlib::simulate {cell corner points args} {
     return $results
 }
 
+# A finite value of the measure NAME, or an error naming the run
+proc strandpi::charlib::Measured {who measures name} {
+    if {![dict exists $measures $name]} {
+        error "$who: run has no measure $name"
+    }
+    set value [dict get $measures $name]
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        error "$who: measure $name is not a number: '$value'"
+    }
+    return $value
+}
+
 # Every measure present and sane, times turned to ns and charges to pF of swing
 proc strandpi::charlib::Check {cell corner key vdd measures} {
     variable tables
@@ -284,13 +288,7 @@ proc strandpi::charlib::Check {cell corner key vdd measures} {
     variable settled
     set who "charlib $cell $corner at slew [lindex $key 0] ns, load [lindex $key 1] pF"
     foreach name [concat $tables $charges $settled] {
-        if {![dict exists $measures $name]} {
-            error "$who: run has no measure $name"
-        }
-        set value [dict get $measures $name]
-        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-            error "$who: measure $name is not a number: '$value'"
-        }
+        Measured $who $measures $name
     }
 
     set values [dict create]
@@ -340,18 +338,8 @@ proc strandpi::charlib::Current {who key edge measures} {
     set currents {}
     set previous -Inf
     for {set index 0} {$index < [llength $ccs_levels]} {incr index} {
-        foreach part {t i} {
-            set name ccs_${edge}_$part$index
-            if {![dict exists $measures $name]} {
-                error "$who: run has no measure $name"
-            }
-            set value [dict get $measures $name]
-            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-                error "$who: measure $name is not a number: '$value'"
-            }
-        }
-        set time [expr {(1e12 * [dict get $measures ccs_${edge}_t$index] - $start) / 1000.0}]
-        set current [expr {1e6 * [dict get $measures ccs_${edge}_i$index]}]
+        set time [expr {(1e12 * [Measured $who $measures ccs_${edge}_t$index] - $start) / 1000.0}]
+        set current [expr {1e6 * [Measured $who $measures ccs_${edge}_i$index]}]
         if {!($time > $previous)} {
             error "$who: $edge load current times do not increase at level $index ($time ns)"
         }
@@ -938,15 +926,7 @@ proc strandpi::charlib::table {file cell name} {
         }
         set rows {}
         foreach quoted [regexp -all -inline {"[^"]*"} $inside] {
-            set row {}
-            foreach value [split [string trim $quoted \"] ,] {
-                set value [string trim $value]
-                if {![string is double -strict $value]} {
-                    error "$file:$line: $cell $name $key value '$value' is not a number"
-                }
-                lappend row [expr {double($value)}]
-            }
-            lappend rows $row
+            lappend rows [NumberList "$file:$line: $cell $name $key" [string trim $quoted \"]]
         }
         dict set parts $key $rows
     }
@@ -958,6 +938,19 @@ proc strandpi::charlib::table {file cell name} {
         error "$file:$line: $cell $name values are not [llength $slews] x [llength $loads]"
     }
     return [list $slews $loads $rows]
+}
+
+# Doubles of a comma-separated Liberty list; WHO starts the error message
+proc strandpi::charlib::NumberList {who list} {
+    set numbers {}
+    foreach value [split $list ,] {
+        set value [string trim $value]
+        if {![string is double -strict $value]} {
+            error "$who value '$value' is not a number"
+        }
+        lappend numbers [expr {double($value)}]
+    }
+    return $numbers
 }
 
 # CCS vector of CELL's EDGE at one grid point of a written Liberty, as
@@ -986,15 +979,7 @@ proc strandpi::charlib::ccs_vector {file cell edge slew load} {
             if {![regexp "$key\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $inside -> list]} {
                 error "$file:$line: $cell $edge vector has no $key"
             }
-            set values {}
-            foreach value [split $list ,] {
-                set value [string trim $value]
-                if {![string is double -strict $value]} {
-                    error "$file:$line: $cell $edge vector $key value '$value' is not a number"
-                }
-                lappend values [expr {double($value)}]
-            }
-            dict set parts $key $values
+            dict set parts $key [NumberList "$file:$line: $cell $edge vector $key" $list]
         }
         if {[llength [dict get $parts index_3]] != [llength [dict get $parts values]]} {
             error "$file:$line: $cell $edge vector has [llength [dict get $parts index_3]] times and\

@@ -386,15 +386,7 @@ proc strandpi::proof::routes {pad corner} {
         set stage [strandpi::refnet::simulate ctx $points stage routes -pad_2080 1]
         set linear [strandpi::refnet::simulate ctx $points stage routes_linear -sinks caps]
 
-        # pad pin waveform, 10/90 over 20/80
-        set ratios {}
-        foreach point $points {
-            dict for {quantity value} [dict get $stage $point] {
-                if {[regexp {^slew2080_(.+)$} $quantity -> rest]} {
-                    lappend ratios [expr {[dict get $stage $point slew_$rest] / $value}]
-                }
-            }
-        }
+        set ratios [threshold_ratios $stage $points]
         if {[llength $ratios]} {
             puts [format "%s pad pin slew 10/90 over 20/80 on stage.sp: %.3f to %.3f at %d points" $name \
                 [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] [llength $points]]
@@ -433,22 +425,50 @@ proc strandpi::proof::routes {pad corner} {
                             $quantity $low $high]
                     }
                 }
-                set best Inf
-                foreach point $points {
-                    set label [label $point]
-                    set here {}
-                    foreach item $items {
-                        if {[string first " $label " "[dict get $item name] "] >= 0} {
-                            lappend here $item
-                        }
-                    }
-                    set best [expr {min($best, [dict get [worst $here] figure])}]
-                }
-                puts [format "  %-18s best point's worst slew excess %.2f" $calculator $best]
+                puts [format "  %-18s best point's worst slew excess %.2f" $calculator [best_point $items $points]]
             }
         }
     }
     return $results
+}
+
+# 10/90 over 20/80 of every pad pin edge that stage.sp measured both ways
+proc strandpi::proof::threshold_ratios {stage points} {
+    set ratios {}
+    foreach point $points {
+        dict for {quantity value} [dict get $stage $point] {
+            if {[regexp {^slew2080_(.+)$} $quantity -> rest]} {
+                if {![dict exists $stage $point slew_$rest]} {
+                    error "[label $point]: $quantity has no slew_$rest beside it"
+                }
+                lappend ratios [expr {[Number threshold_ratios slew_$rest [dict get $stage $point slew_$rest]] \
+                    / [Number threshold_ratios $quantity $value]}]
+            }
+        }
+    }
+    return $ratios
+}
+
+# Least over the points of the worst excess at each point
+proc strandpi::proof::best_point {items points} {
+    set best {}
+    foreach point $points {
+        set label [label $point]
+        set here {}
+        foreach item $items {
+            if {[string first " $label " "[dict get $item name] "] >= 0} {
+                lappend here $item
+            }
+        }
+        set figure [dict get [worst $here] figure]
+        if {$best eq {} || $figure < $best} {
+            set best $figure
+        }
+    }
+    if {$best eq {}} {
+        error "strandpi::proof::best_point: no points"
+    }
+    return $best
 }
 
 proc strandpi::proof::Percent {item} {
