@@ -85,7 +85,7 @@ proof --pad sg13g2_IOPadOut4mA` prints as well.
 | c2p waveform 10/90 over 20/80 | 1.389 to 1.567, where OpenSTA scales by 80/60 | | `strandpi routes` |
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
 | path to the near flip-flop past the reach | 12.2% | left out; listed in signoff/pending | the proof |
-| CI on 2 cores | 8 minutes | 60 minutes | `bash .ci/run` with `taskset -c 0,1` |
+| CI on 2 cores | 3 min 43 s | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1` |
 
 The allowance of each error is max(5% of the reference, 2 ps), and an excess
 figure is the worst error over its allowance.
