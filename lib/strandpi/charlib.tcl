@@ -202,7 +202,7 @@ proc strandpi::charlib::load_index {file cell output related} {
         set timing [string range $body {*}$span]
         if {[regexp "related_pin\\s*:\\s*\"?$related\"?\\s*;" $timing]
             && [regexp {cell_rise\s*\([^)]*\)\s*\{[^\}]*?index_2\s*\(\s*"([^"]*)"} $timing -> list]} {
-            return [NumberList "$file: $cell/$output index_2" $list]
+            return [strandpi::liberty::numbers "$file: $cell/$output index_2" $list]
         }
         set from [lindex $span 1]
     }
@@ -926,7 +926,7 @@ proc strandpi::charlib::table {file cell name} {
         }
         set rows {}
         foreach quoted [regexp -all -inline {"[^"]*"} $inside] {
-            lappend rows [NumberList "$file:$line: $cell $name $key" [string trim $quoted \"]]
+            lappend rows [strandpi::liberty::numbers "$file:$line: $cell $name $key" [string trim $quoted \"]]
         }
         dict set parts $key $rows
     }
@@ -938,19 +938,6 @@ proc strandpi::charlib::table {file cell name} {
         error "$file:$line: $cell $name values are not [llength $slews] x [llength $loads]"
     }
     return [list $slews $loads $rows]
-}
-
-# Doubles of a comma-separated Liberty list; WHO starts the error message
-proc strandpi::charlib::NumberList {who list} {
-    set numbers {}
-    foreach value [split $list ,] {
-        set value [string trim $value]
-        if {![string is double -strict $value]} {
-            error "$who value '$value' is not a number"
-        }
-        lappend numbers [expr {double($value)}]
-    }
-    return $numbers
 }
 
 # CCS vector of CELL's EDGE at one grid point of a written Liberty, as
@@ -979,7 +966,7 @@ proc strandpi::charlib::ccs_vector {file cell edge slew load} {
             if {![regexp "$key\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $inside -> list]} {
                 error "$file:$line: $cell $edge vector has no $key"
             }
-            dict set parts $key [NumberList "$file:$line: $cell $edge vector $key" $list]
+            dict set parts $key [strandpi::liberty::numbers "$file:$line: $cell $edge vector $key" $list]
         }
         if {[llength [dict get $parts index_3]] != [llength [dict get $parts values]]} {
             error "$file:$line: $cell $edge vector has [llength [dict get $parts index_3]] times and\

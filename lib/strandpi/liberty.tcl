@@ -100,6 +100,19 @@ proc strandpi::liberty::pin_cap_ff {file cell pin} {
     error "$file: $cell/$pin has no capacitance"
 }
 
+# Doubles of a comma-separated Liberty list; WHO starts the error message
+proc strandpi::liberty::numbers {who list} {
+    set values {}
+    foreach value [split $list ,] {
+        set value [string trim $value]
+        if {![string is double -strict $value]} {
+            error "$who value '$value' is not a number"
+        }
+        lappend values [expr {double($value)}]
+    }
+    return $values
+}
+
 # index_1 of the first cell_rise table of the arc into OUTPUT from RELATED, in ns
 proc strandpi::liberty::slew_index {file cell output related} {
     lassign [pin_body $file $cell $output] text start end
@@ -111,15 +124,7 @@ proc strandpi::liberty::slew_index {file cell output related} {
         set timing [string range $body {*}$span]
         if {[regexp "related_pin\\s*:\\s*\"?$related\"?\\s*;" $timing]
             && [regexp {cell_rise\s*\([^)]*\)\s*\{[^\}]*?index_1\s*\(\s*"([^"]*)"} $timing -> list]} {
-            set index {}
-            foreach value [split $list ,] {
-                set value [string trim $value]
-                if {![string is double -strict $value]} {
-                    error "$file: $cell/$output index_1 value '$value' is not a number"
-                }
-                lappend index [expr {double($value)}]
-            }
-            return $index
+            return [numbers "$file: $cell/$output index_1" $list]
         }
         set from [lindex $span 1]
     }
