@@ -1,4 +1,4 @@
-* strand-pi pin capacitance of @CELL@/@PIN@, @CORNER@
+* strand-pi pin capacitance of @CELL@/@PIN@@STATE@, @CORNER@
 * ---------------------------------------------------------------------------
 * pincap.sp  Charge over swing on one input pin
 * ---------------------------------------------------------------------------
@@ -15,7 +15,7 @@ vvdd   vdd   0 {vdd}
 viovdd iovdd 0 {iovdd}
 
 * pin ramp, rising then falling
-vpin pin 0 pwl(0 0 @RISE_START@ 0 @RISE_END@ {vdd} @FALL_START@ {vdd} @FALL_END@ 0)
+vpin pin 0 pwl(@RAMP@)
 
 * cell under test
 @INSTANCE@
@@ -23,7 +23,6 @@ vpin pin 0 pwl(0 0 @RISE_START@ 0 @RISE_END@ {vdd} @FALL_START@ {vdd} @FALL_END@
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 
 * charge drawn from the pin source, C
-.meas tran q_rise integ i(vpin) from=@RISE_FROM@ to=@FALL_START@
-.meas tran q_fall integ i(vpin) from=@FALL_FROM@ to=@TSTOP@
+@MEAS@
 
 .end

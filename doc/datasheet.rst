@@ -43,6 +43,8 @@ Each stage is one Tcl file under lib/strandpi. The table below lists them.
      - ngspice job pool with a content-hash cache
    * - charlib.tcl
      - Liberty of the driver cell from the project's own runs
+   * - padlib.tcl, kitref.tcl
+     - Liberty of the four pads, and its comparison with the kit's tables
    * - sta.tcl
      - batch OpenSTA runs over stages and slews
    * - refnet.tcl, interp.tcl
@@ -83,13 +85,15 @@ cut. The ladder cuts each piece into sections of at most 10 um and at least
 four; halving the section length on the 5 mm net moves the far-end delay by
 under 0.1% (tests/flow.test, flow-1.1).
 
-3. Sink pins
-============
+3. Pin capacitance
+==================
 
-Sink pin capacitance is measured in ngspice as the charge drawn over a full
-core swing, the mean of both edges, at each corner. The table below gives the
-values at typ_1p2V_3p3V_25C (run: any proof or `strandpi grid`, pool stage
-pincap).
+Pin capacitance is measured in ngspice as the charge drawn from a 200 ps
+ramp over the whole swing, divided by the swing, with a 5 ps maximum step
+(at 20 ps the rising c2p charge came out 3.8% low). Sink pins of the ladders
+take the mean of both edges. The table below gives the sink pins at
+typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad
+sg13g2_IOPadOut4mA``, pool stage pincap).
 
 .. list-table::
    :header-rows: 1
@@ -97,14 +101,76 @@ pincap).
    * - Pin
      - Capacitance (fF)
    * - sg13g2_IOPadOut4mA/c2p
-     - 39.47
+     - 40.37
    * - sg13g2_dfrbp_1/D
      - 1.72
 
-The c2p pin is far from a linear capacitor: up to its own 50% point it draws
-the charge of about 27 fF, and the rest later. No lumped capacitance holds
-both the driver delay and its slew within 5% at short lengths, which bounds the
-pi's window (section 5).
+The pad Liberty (section 8) holds every pad input pin, rise and fall apart.
+The other pins of the pad are held as the table below gives, with the pad
+pin at 0.5 pF and p2c at 0.02 pF where they are outputs. The bidirectional
+pad pin is measured with its driver off. The values are at
+typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi liberty``, pool stage pincap).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad
+     - Pin
+     - Other pins
+     - Rise (fF)
+     - Fall (fF)
+     - Rise to 50% (fF)
+   * - sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA
+     - c2p
+     - none
+     - 40.36
+     - 40.36
+     - 27.38
+   * - sg13g2_IOPadInOut16mA
+     - c2p
+     - c2p_en high
+     - 33.34
+     - 33.02
+     - 24.77
+   * - sg13g2_IOPadInOut16mA
+     - c2p_en
+     - c2p low
+     - 26.71
+     - 27.51
+     - 23.75
+   * - sg13g2_IOPadInOut16mA
+     - pad
+     - c2p_en low, c2p low
+     - 177.90
+     - 177.91
+     - 104.17
+   * - sg13g2_IOPadIn
+     - pad
+     - none
+     - 111.47
+     - 111.48
+     - 42.73
+
+With the driver on (c2p_en high, c2p low) the same measure on the
+bidirectional pad pin gives 15.73 pF on the rise and -0.53 pF on the fall,
+and the rise grows with the settling time, because the ramp source feeds the
+driver's current (tests/pincap.test). Doubling the settling time moves no
+driver-off value by more than 0.21%, and halving the step by no more than
+0.04%.
+
+The c2p pin is far from a linear capacitor. Up to its own 50% point it draws
+the charge of 27.4 fF on the rise and 29.6 fF on the fall, and the rest
+later. The Liberty holds the whole-swing value, which is also what sign-off's
+capacitance check measures (40.34 to 40.35 fF). OpenSTA therefore loads the
+buffer with 40.4 fF for delay, and is about 10 ps slow on the path to c2p at
+the fastest input slew and short lengths. That bounds the written range from
+below (section 4). A probe with a single c2p capacitance in a copy of the
+kit's Liberty gave stage_path_pct 11.35% at 39.47 fF, 5.99% at 33 fF and 7.56%
+at 27 fF over the 45 unseen points that lay from 20 um to 3125 um before the
+short end was left out. No value was adopted, because
+a value picked to pass would be a fit to the proof points. No lumped
+capacitance holds both the driver delay and its slew within 5% at short
+lengths either, which bounds the pi's window (section 5).
 
 4. Views
 ========
@@ -118,9 +184,48 @@ on OpenSTA's Liberty pin capacitance. c2, R and c1 are solved so that the view
 keeps y1, y2 and y3 of the record exactly and every load keeps its Elmore
 delay. The ladder view writes the tree as it is, at most 20 sections a piece.
 
-The reduced view is written inside the pi's window and the ladder view below
-it. No view is written past the reach, and no view at a corner that sign-off
-does not judge. Every D_NET omits pin capacitance (``*DESIGN_FLOW "PIN_CAP
+Views are written over the written range only, the reduced view inside the
+pi's window and the ladder view below it. ``strandpi grid`` runs OpenSTA on
+the view that would be written at each of the 48 dense lengths up to the
+pi's reach, at both end slews, against the stage.sp runs of the pi scan, and
+takes the longest run of lengths where every stage and pad path holds 10%.
+For out4ma_c2p at typ_1p2V_3p3V_25C that is 236 um to 1953 um, frozen in
+nets/ci_grid.tcl as path_low and path_high. The table below gives the worst
+path error of the scan at the lengths around it (run: ``tclsh bin/strandpi
+grid --net nets/out4ma_c2p.tcl --corner typ_1p2V_3p3V_25C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length (um)
+     - Worst path error
+     - Path
+   * - 20
+     - 12.21%
+     - c2p rise, 0.0186 ns
+   * - 210
+     - 10.16%
+     - c2p rise, 0.0186 ns
+   * - 236
+     - 9.96%
+     - c2p rise, 0.0186 ns
+   * - 1953
+     - 9.58%
+     - pad pin rise, 0.0186 ns
+   * - 2197
+     - 10.14%
+     - pad pin rise, 0.0186 ns
+   * - 3125
+     - 11.26%
+     - pad pin rise, 0.0186 ns
+
+Below the range OpenSTA takes the c2p pin as a linear capacitance (section 3).
+Above it the pad's c2p to pad table, made with a straight input ramp, meets
+the slow tail of the c2p waveform: at 1373 um and 0.0186 ns OpenSTA's pad
+delay from c2p is 127 ps short of stage.sp on the rise, and the error grows
+with length. No view is written outside the range, past the pi's reach or at
+a corner that sign-off does not judge; signoff/pending lists both ends with
+their errors. Every D_NET omits pin capacitance (``*DESIGN_FLOW "PIN_CAP
 NONE"``). OpenSTA 3.1.0 gives the reduced and the full ladder D_NET within 1%
 of each other on both edges at 20 um and at the reach (flow-2).
 
@@ -137,8 +242,8 @@ settles for 3 ns, the ramp and five times the tree's total RC.
 The pi (pi.sp) was run against the full ladder at all 48 dense lengths and at
 both end slews (run: ``strandpi grid``). It meets max(5%, 2 ps) on driver
 delay and slew, both edges, from 1373 um to 3125 um, and misses at 1221 um and
-at 3515 um. Below the window the c2p pin's late charge costs up to 2.45 times
-the allowance at 20 um, and above it the pi's slew falls away, 3.69 times at
+at 3515 um. Below the window the c2p pin's late charge costs up to 2.39 times
+the allowance at 20 um, and above it the pi's slew falls away, 3.70 times at
 5000 um.
 
 6. Reference grid
@@ -155,14 +260,19 @@ its middle. The frozen grid (nets/ci_grid.tcl) is given in the table below.
    * - Axis
      - Points
    * - L (um)
-     - 20, 477, 763, 1221, 1953, 3125, 5000
+     - 20, 377, 763, 1221, 1953, 3125, 5000
    * - S (ns)
-     - 0.0186, 0.174, 0.6408, 2.5074
+     - 0.0186, 0.0966, 0.6408, 2.5074
 
 The ratio of ngspice to the trend is interpolated in log L by monotone cubic
 (Fritsch and Carlson) and linearly in S, and multiplied back onto the trend.
-Nothing is extrapolated. The proof points are the 18 midpoints between
-reference points and six points drawn with seed 1.
+Nothing is extrapolated. The 51 proof points are the 18 midpoints between
+reference points, six points drawn with seed 1, three short-end lengths in
+the lower half of the first interval at the fastest reference slew and at
+every slew midpoint, and the log-middle of the lower half of every other
+interval at every slew midpoint. The trend now reads the project's pad
+Liberty, and the grid moved from 477 um and 0.174 ns to 377 um and 0.0966 ns
+when it was frozen again.
 
 7. Driver Liberty
 =================
@@ -183,20 +293,170 @@ at 27 output levels from 0.5% to 99.5% of vdd on both edges, and charlib can
 write these as CCS driver tables (output_current_rise and output_current_fall,
 times from the input's 50% crossing). They are written into a separate
 library, strand_pi_sg13g2_stdcell_CORNER_ccs.lib, by ``strandpi routes`` only.
-The signed-off library stays NLDM, because OpenSTA 3.1.0 comes out further
-from ngspice with the CCS tables (section 9) and stops with error 1700 when the
-library that a cell is linked to has no VDD voltage map, which is the case for
-the shipped sg13g2_stdcell Liberty. At 1.885 ns and 0.72 pF the tabulated
+The signed-off library stays NLDM. OpenSTA 3.1.0 stops with error 1700 when
+the library that a cell is linked to has no VDD voltage map, which is the case
+for the shipped sg13g2_stdcell Liberty, so the CCS route needs a renamed copy
+of the library read first, and its slews miss the bound as well (section 10). At 1.885 ns and 0.72 pF the tabulated
 current carries the load's charge over the sampled levels within 0.16% on the
 rise and 0.08% on the fall (tests/charlib.test, charlib-run-1.1).
 
-8. Proof figures
+8. Pad Liberty
+==============
+
+strand-pi characterises the four pads of the first release itself into
+build/lib/CORNER/strand_pi_sg13g2_io_CORNER.lib (lib/strandpi/padlib.tcl),
+because the shipped tables disagree with ngspice by more than a whole-path
+budget allows. The runs use the project's pad netlists (README, kit
+work-rounds), the kit's cell and pin names and the kit's units. Delays are
+taken at 50% of each pin's own supply and slews at 10/90, with straight input
+ramps. OpenSTA reads this library in place of the kit's sg13g2_io Liberty.
+It holds delay, slew and pin capacitance, and no power, leakage or CCS. The
+table below lists the arcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad
+     - Arc
+     - Held
+   * - sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA
+     - c2p to pad, combinational
+     - none
+   * - sg13g2_IOPadIn
+     - pad to p2c, combinational
+     - none
+   * - sg13g2_IOPadInOut16mA
+     - c2p to pad, combinational
+     - c2p_en high, p2c 0.02 pF
+   * - sg13g2_IOPadInOut16mA
+     - c2p_en to pad, three_state_enable and three_state_disable
+     - c2p at the level the pad goes to, p2c 0.02 pF
+   * - sg13g2_IOPadInOut16mA
+     - pad to p2c, combinational, when !c2p_en
+     - c2p_en low, c2p low
+
+A released pad is held at the other rail by a 0.25 mS conductance that is on
+only while the driver is off. The enable delay runs from c2p_en at 50% to the
+pad at 50%, with the pull switched off at the edge. The disable delay runs
+from c2p_en at 50% to the pad moving 10% of iovdd off the rail it was driven
+to, and its transition tables hold the pad's 10/90 swing under the pull
+(OpenSTA 3.1.0 warns when a disable group has none). A pad that never moves
+10% fails its run. At 1 mS the 16 mA driver, still on when the pull returns,
+sagged the whole 10% at slow_1p08V_3p0V_125C, and at 0.25 mS it holds 2.6%.
+Pad-pin arcs step at 10 ps and p2c arcs at 2.5 ps; halving either moved no
+measure by more than 0.51 of max(0.5%, 0.5 ps) at the smallest point of any
+arc at the three sign-off corners.
+
+Each arc is on the kit's index, with 0.5 pF added to every pad-pin load axis
+(the load of the project's nets, below the kit's first 1 pF), the kit's p2c
+max_capacitance added to the p2c load axis, and midpoints added until
+bilinear interpolation at every midpoint is within half of max(5%, 2 ps). The
+table below gives the grids at typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi
+refine``, recorded in padlib.tcl).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad and arc
+     - Grid
+     - Points added to the kit's index
+     - Worst midpoint, share of the half bound
+   * - sg13g2_IOPadIn pad to p2c
+     - 12 x 8
+     - 0.36, 0.75, 0.9, 1.5, 1.8 ns; 0.5268 pF
+     - 1.038
+   * - sg13g2_IOPadOut4mA c2p to pad
+     - 7 x 7
+     - 0.5 pF
+     - 0.087
+   * - sg13g2_IOPadOut30mA c2p to pad
+     - 7 x 8
+     - 0.5, 1.25 pF
+     - 0.663
+   * - sg13g2_IOPadInOut16mA c2p to pad
+     - 7 x 7
+     - 0.5 pF
+     - 0.270
+   * - sg13g2_IOPadInOut16mA c2p_en to pad
+     - 7 x 7
+     - 0.5 pF
+     - 0.219
+   * - sg13g2_IOPadInOut16mA pad to p2c
+     - 12 x 8
+     - 0.36, 0.75, 0.9, 1.5, 1.8 ns; 0.5275 pF
+     - 1.050
+
+The two pad to p2c arcs stop at 12 slew points just over half the bound, at
+the p2c rise at 2.95 ns and the last load (-76 ps). A 13th point was refused
+because ngspice 45 stops three of its midpoint runs with "Timestep too small"
+at the end of the falling pad ramp (2.675 ns and 3.225 ns). Against the full
+bound that sign-off applies the worst midpoint is 0.52. The p2c rise delay is
+negative at slow pad slews, -789 ps at 3.5 ns and 0.024 pF, and is kept as
+measured. One typ grid is 444 runs and 24.4 CPU minutes of ngspice, about
+half of it in the three-state arc's settling after the disable edge.
+
+Sign-off's arcs check re-simulates every table it can reach at one grid point
+and one point between, and all 45 of its pad and buffer items pass. It does
+not simulate the three-state arcs, the sg13g2_IOPadInOut16mA pad to p2c arc
+or the c2p_en capacitance. The project compares those with decks written by
+hand (tests/padhand.test), and the c2p to pad delay of sg13g2_IOPadOut4mA at
+one grid point came within 0.07% of a hand deck on both edges, which differ
+by 15% (tests/padlib.test).
+
+Sign-off's reference check does not compare the pads, so the project compares
+every delay and slew table with the kit's at each of its grid points inside
+the kit's index, with no extrapolation, and the spec row pad_kit_median_pct
+bounds the median at 25%. The table below gives the medians at
+typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi kitref``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Points
+     - Median error of the kit
+     - Note
+   * - sg13g2_IOPadIn pad to p2c
+     - 288
+     - 6.66%
+     - the kit's cell_rise is 135% off (median), 101.7 ps at every pad slew
+   * - sg13g2_IOPadOut4mA c2p to pad
+     - 168
+     - 4.19%
+     - cell_fall up to +17.0%
+   * - sg13g2_IOPadOut30mA c2p to pad
+     - 168
+     - 5.90%
+     -
+   * - sg13g2_IOPadInOut16mA c2p to pad
+     - 168
+     - 7.52%
+     -
+   * - sg13g2_IOPadInOut16mA enable
+     - 168
+     - 9.54%
+     -
+   * - sg13g2_IOPadInOut16mA disable
+     - 168
+     - 80.50%
+     - not like for like: the kit's disable tables do not vary with load
+   * - sg13g2_IOPadInOut16mA pad to p2c
+     - 288
+     - 6.13%
+     - cell_rise as sg13g2_IOPadIn
+   * - all
+     - 1416
+     - 6.98%
+     - 360 grid points lie outside the kit's index
+
+9. Proof figures
 ================
 
 The table below gives the figures at typ_1p2V_3p3V_25C (run:
 ``tclsh bin/strandpi proof --pad sg13g2_IOPadOut4mA``). Each allowance is
 max(5% of the reference, 2 ps); an excess is the worst error over its
-allowance.
+allowance. The path rows judge the 22 unseen points of the written range, 236
+um to 1953 um.
 
 .. list-table::
    :header-rows: 1
@@ -206,35 +466,54 @@ allowance.
      - Bound
      - Worst point
    * - interp_excess
-     - 0.576 (2.88%, 3.04 ps)
+     - 0.761 (3.80%, 4.01 ps)
      - 1
-     - flip-flop fall slew, 98 um, 1.57 ns
+     - flip-flop fall slew, 87 um, 1.57 ns
    * - pi_excess
-     - 0.799 (3.99%, 8.09 ps)
+     - 0.888 (4.44%, 9.01 ps)
      - 1
-     - driver rise slew, 1544 um, 0.096 ns
+     - driver rise slew, 1544 um, 0.058 ns
    * - stage_path_pct
-     - 8.33% (9.89 ps)
+     - 7.45% (10.55 ps)
      - 10%
-     - c2p fall, 98 um, 0.096 ns
+     - c2p rise, 450 um, 0.058 ns
+   * - pad_path_pct
+     - 8.39% (136.0 ps)
+     - 10%
+     - pad pin rise, 1544 um, 0.058 ns
+   * - pad_kit_median_pct
+     - 6.98%
+     - 25%
+     - section 8
    * - sta_slew_excess
-     - 4.18 (20.9%)
+     - 4.25 (21.3%)
      - none, listed
-     - c2p rise, 603 um, 1.57 ns
+     - c2p rise, 536 um, 1.57 ns
 
-The proof ran 62 ngspice decks (2 pin capacitance, 28 reference, 24 stage and
-8 pi decks at the proof points) against 336 stage decks for the dense 48 x 7
-grid. Its error histograms are written to build/report/PAD.CORNER.hist.txt.
+pad_path_pct times the whole path from the buffer's input through the written
+view and sg13g2_IOPadOut4mA to its pad pin at 0.5 pF, with the project's pad
+Liberty, against the stage.sp run of the same point, which holds the pad and
+its load. OpenSTA's pad delay is short on the rise, by up to 136 ps, because
+the pad's table was made with a straight ramp and the c2p waveform has a slow
+tail (section 4). OpenSTA's pad pin slew is within 0.03% of stage.sp at every
+written point.
 
-9. OpenSTA slews
-================
+The points outside the written range are judged and listed, not gated. Below
+it the worst stage path is 12.08% (c2p rise, 28.9 um, 0.0186 ns), and above it
+13.49% (flip-flop fall, 3953 um, 0.058 ns). The proof ran 92 ngspice decks (2
+pin capacitance, 28 reference, 51 stage and 11 pi decks at the proof points)
+against 336 stage decks for the dense 48 x 7 grid. Its error histograms are
+written to build/report/PAD.CORNER.hist.txt.
 
-OpenSTA's slews from the written views were compared with stage.sp at the 21
-unseen points inside the written range (20 um to the reach of 3125 um), under
-every delay calculator of OpenSTA 3.1.0 on the NLDM libraries, and under the
-two calculators that read CCS on a library with the project's CCS driver
-tables. Each pin's slew is taken at its own library's thresholds on both
-sides. The table below gives the worst slew error of each route (run:
+10. OpenSTA slews
+=================
+
+OpenSTA's slews from the written views were compared with stage.sp at the 22
+unseen points of the written range (236 um to 1953 um), under every delay
+calculator of OpenSTA 3.1.0 on the NLDM libraries, and under the two
+calculators that read CCS on a library with the project's CCS driver tables.
+Each pin's slew is taken at its own library's thresholds on both sides. The
+table below gives the worst slew error of each route (run:
 ``tclsh bin/strandpi routes --pad sg13g2_IOPadOut4mA``).
 
 .. list-table::
@@ -247,69 +526,72 @@ sides. The table below gives the worst slew error of each route (run:
      - Worst point
    * - NLDM
      - dmp_ceff_elmore
-     - 4.18
-     - -20.9% (-51.0 ps)
-     - c2p rise, 603 um, 1.57 ns
+     - 4.25
+     - -21.3% (-49.7 ps)
+     - c2p rise, 536 um, 1.57 ns
    * - NLDM
      - ccs_ceff, prima
-     - 4.18
-     - -20.9% (-51.0 ps)
+     - 4.25
+     - -21.3% (-49.7 ps)
      - as dmp_ceff_elmore, to which both fall back without CCS tables
    * - NLDM
-     - dmp_ceff_two_pole
-     - 8.07
-     - -40.4% (-277.8 ps)
-     - c2p rise, 2471 um, 1.57 ns
+     - arnoldi
+     - 6.76
+     - +33.8% (+46.8 ps)
+     - driver fall, 1544 um, 0.058 ns
    * - NLDM
      - lumped_cap
-     - 9.24
-     - -46.2% (-246.6 ps)
-     - c2p fall, 2471 um, 0.096 ns
+     - 6.92
+     - -34.6% (-152.3 ps)
+     - c2p rise, 1616 um, 1.26 ns
    * - NLDM
-     - arnoldi
-     - 10.04
-     - +50.2% (+87.1 ps)
-     - driver fall, 2471 um, 0.096 ns
+     - dmp_ceff_two_pole
+     - 7.08
+     - -35.4% (-155.9 ps)
+     - c2p rise, 1616 um, 1.26 ns
    * - CCS
      - ccs_ceff
-     - 4.45
-     - +22.2% (+118.7 ps)
-     - c2p fall, 2471 um, 0.096 ns
+     - 2.94
+     - -14.7% (-32.5 ps)
+     - c2p rise, 450 um, 1.57 ns
    * - CCS
      - prima
-     - 11.46
-     - +57.3% (+94.8 ps)
+     - 11.11
+     - +55.6% (+91.9 ps)
      - driver fall, 1544 um, 1.57 ns
 
-No route meets max(5%, 2 ps) at any of the 21 points. Under dmp_ceff_elmore the
-best point still misses by 2.38 times its allowance. Three causes were
+No route meets max(5%, 2 ps) at any of the 22 points. Under dmp_ceff_elmore the
+best point still misses by 3.17 times its allowance. Three causes were
 measured.
 
 * OpenSTA hands a slew to a library with other thresholds as a ramp. Under
   every calculator the c2p slew is the 20/80 slew times exactly 80/60
-  (tests/sta.test, run-16), where the c2p waveform of stage.sp gives 1.389 to
-  1.567 at the same points. That alone puts the c2p slew 4% to 15% low. No
+  (tests/sta.test, run-16), where the c2p waveform of stage.sp gives 1.415 to
+  1.547 at the same points. That alone puts the c2p slew 6% to 14% low. No
   calculator measures a load pin at its own thresholds.
-* dmp_ceff_elmore gives the buffer's rising slew -12.1% to -3.6% off the
+* dmp_ceff_elmore gives the buffer's rising slew -10.9% to -4.1% off the
   same ladder with linear sink pin capacitors, where the falling slew holds
-  within 3.0%. Against those linear pins the route's worst is still the c2p
-  rise, -18.4%.
+  within 4.7%. Against those linear pins the route's worst is still the c2p
+  rise, -19.1%.
 * The c2p pin's late charge (section 3) makes the real rising edge slower
   than any single pin capacitance gives. Against stage.sp the driver's rising
-  slew is -14.8% to -5.9% off. OpenSTA 3.1.0 uses no receiver capacitance: the
+  slew is -12.2% to -6.0% off. OpenSTA 3.1.0 uses no receiver capacitance: the
   groups change no result of any calculator, in the pin or in the timing group
   (tests/sta.test, run-19).
 
-The CCS routes do worse than dmp_ceff_elmore, so the kit's OpenSTA script
-(sta/stages.tcl) sets dmp_ceff_elmore, the route with the lowest worst error.
-Since no route holds any point, OpenSTA's slews are not claimed, and no slew
-row gates the written views.
+The kit's OpenSTA script (sta/stages.tcl) sets dmp_ceff_elmore. On the range
+written before (20 um to 3125 um) it had the lowest worst error of all routes,
+4.18 against 4.45 for ccs_ceff with CCS tables. On the present range ccs_ceff
+with CCS tables does better, 2.94, but it still misses at every point and
+needs the renamed library copy of section 7, so the route is left as it is.
+OpenSTA's slews are not claimed, and no slew row gates the written views.
 
-10. Open items
+11. Open items
 ==============
 
 signoff/pending lists every part of the specification not built yet and every
 measured miss: the other five nets, the other five corners, pruning, the
-Elmore bound row, SDF, the pad arcs and pad_path_pct, strandpi net, crosstalk
-and the second metal stack, the range past the reach, OpenSTA's slews and the
-unbounded ngspice crawl.
+Elmore bound row, SDF, strandpi net, crosstalk and the second metal stack, the
+short and long ends of the written range, the pad to p2c grids that stop just
+over the half bound, OpenSTA's slews, the unbounded ngspice crawl, and
+sign-off's logic check of the released bidirectional pad.

@@ -27,18 +27,25 @@ proc check_annotation {stages} {
     }
 }
 
-# Pin edges are reported as the stage input edge, so every driver arc must
-# be non-inverting.
+# Pin edges are reported as the stage input edge, so every driver arc and
+# every pad arc must be non-inverting.
+proc check_arc {id from to} {
+    set arcs [get_timing_edges -from [get_pins $from] -to [get_pins $to]]
+    if {[llength $arcs] != 1} {
+        fail "stage $id: [llength $arcs] timing edges from $from to $to"
+    }
+    set sense [get_property [lindex $arcs 0] sense]
+    if {$sense ne "positive_unate"} {
+        fail "stage $id: arc $from to $to is $sense"
+    }
+}
+
 proc check_sense {stages} {
     foreach stage $stages {
-        lassign $stage id port input output
-        set arcs [get_timing_edges -from [get_pins $input] -to [get_pins $output]]
-        if {[llength $arcs] != 1} {
-            fail "stage $id: [llength $arcs] timing edges from $input to $output"
-        }
-        set sense [get_property [lindex $arcs 0] sense]
-        if {$sense ne "positive_unate"} {
-            fail "stage $id: arc $input to $output is $sense"
+        lassign $stage id port input output sinks pad load padArc
+        check_arc $id $input $output
+        if {[llength $padArc]} {
+            check_arc $id {*}$padArc
         }
     }
 }
@@ -87,9 +94,9 @@ foreach slew $slews_ns {
     set_input_transition [expr {$slew * 1000.0}] [get_ports $ports]
     sta::find_timing
     foreach stage $stages {
-        lassign $stage id port input output sinks
+        lassign $stage id port input output sinks pad load padArc
         foreach edge {rise fall} {
-            foreach pin [list $output {*}$sinks] {
+            foreach pin [list $output {*}$sinks {*}[lrange $padArc 1 1]] {
                 set object [get_pins $pin]
                 puts [format "result %s %s %s %s arrival %s slew %s" $id $slew $edge $pin \
                           [get_property $object arrival_max_$edge] [get_property $object slew_max_$edge]]

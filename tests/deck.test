@@ -160,7 +160,20 @@ test deck-2.1 {stage deck with two sinks has the expected measures} -body {
     meas_names $stage
 } -result [list drv_delay_rise drv_slew_rise drv_delay_fall drv_slew_fall \
     delay_ff_D_rise slew_ff_D_rise delay_ff_D_fall slew_ff_D_fall \
-    delay_pad0_c2p_rise slew_pad0_c2p_rise delay_pad0_c2p_fall slew_pad0_c2p_fall]
+    delay_pad0_c2p_rise slew_pad0_c2p_rise delay_pad0_c2p_fall slew_pad0_c2p_fall \
+    delay_pad0_pad_rise slew_pad0_pad_rise delay_pad0_pad_fall slew_pad0_pad_fall]
+
+test deck-2.1.1 {the whole path runs from the driver input at 0.5 vdd to the pad pin at 0.5 iovdd, slew at 10/90 of iovdd} -body {
+    list [meas_line $stage delay_pad0_pad_rise] [meas_line $stage slew_pad0_pad_fall]
+} -result [list \
+    {.meas tran delay_pad0_pad_rise trig v(a) val={0.5*vdd} td=100p rise=1 targ v(pad_pad0) val={0.5*iovdd} td=100p rise=1} \
+    {.meas tran slew_pad0_pad_fall trig v(pad_pad0) val={0.9*iovdd} td=3617.023333p fall=1 targ v(pad_pad0) val={0.1*iovdd} td=3617.023333p fall=1}]
+
+test deck-2.1.2 {with linear sink pins there is no pad pin to measure} -body {
+    set sinks [lmap sink [dict get $tree sinks] {dict replace $sink pin_cap_ff 3.0}]
+    set linear [strandpi::deck::stage [dict replace $tree sinks $sinks] 100 -header $header -netlist $out4 -sinks caps]
+    list [llength [meas_names $linear]] [lsearch -all -inline [meas_names $linear] *pad0_pad*]
+} -result {12 {}}
 
 test deck-2.2 {slew thresholds follow the Liberty that reads the node} -body {
     list [meas_line $stage slew_ff_D_rise] [meas_line $stage slew_pad0_c2p_fall] [meas_line $stage delay_ff_D_fall]
@@ -366,8 +379,10 @@ test deck-4.3 {stage deck on the two-sink tree gives every measure} -body {
     set values [dict get $run values]
     list [dict size $values] [problems $run] \
         [expr {[dict get $values delay_pad0_c2p_rise] > [dict get $values drv_delay_rise]}] \
-        [expr {[dict get $values delay_ff_d_fall] > [dict get $values drv_delay_fall]}]
-} -result {12 {} 1 1}
+        [expr {[dict get $values delay_ff_d_fall] > [dict get $values drv_delay_fall]}] \
+        [expr {[dict get $values delay_pad0_pad_rise] > [dict get $values delay_pad0_c2p_rise]}] \
+        [expr {[dict get $values delay_pad0_pad_fall] > [dict get $values delay_pad0_c2p_fall]}]
+} -result {16 {} 1 1 1 1}
 
 test deck-4.4 {pi deck on the two-sink record gives every measure} -body {
     set run [run_deck pi_two_sinks [strandpi::deck::pi $tree $record 100 -header $header -netlist $out4]]
@@ -388,7 +403,7 @@ test deck-4.6 {slowest and fastest corner headers load and the Out4mA pad runs} 
 fast_1p65V_3p6V_m40C: 2 }
 
 # 5000 um of Metal3 in 25 sections (2.6 kohm, 0.46 pF) at the largest input slew
-test deck-4.5 {the slowest stage settles within 1% of the rail before each window ends} -body {
+test deck-4.5 {the slowest stage and its pad pin settle within 1% of the rail before each window ends} -body {
     set order w0
     set parent {}
     set cap {w0 9.2}
@@ -402,13 +417,17 @@ test deck-4.5 {the slowest stage settles within 1% of the rail before each windo
         {name pad0_c2p instance pad0 cell sg13g2_IOPadOut4mA pin c2p node w24 pin_cap_ff 3.0 kind pad}]]
     set deck [strandpi::deck::stage $long 2500 -header $header -netlist $out4]
     set times [strandpi::deck::edges [expr {2500 / 0.6}] [strandpi::deck::Settle $long [expr {2500 / 0.6}]]]
-    set extra [format ".meas tran settle_rise find v(w25) at=%.3fp\n.meas tran settle_fall find v(w25) at=%.3fp\n" \
-        [expr {[dict get $times fall_start] - 1}] [expr {[dict get $times stop] - 1}]]
+    set extra {}
+    foreach {name node} {settle w25 pad_settle pad_pad0} {
+        append extra [format ".meas tran %s_rise find v(%s) at=%.3fp\n.meas tran %s_fall find v(%s) at=%.3fp\n" \
+            $name $node [expr {[dict get $times fall_start] - 1}] $name $node [expr {[dict get $times stop] - 1}]]
+    }
     set run [run_deck stage_long_trunk [string map [list "\n.end" "\n$extra.end"] $deck]]
     set values [dict get $run values]
-    list [problems [dict replace $run values [dict remove $values settle_fall]]] \
-        [expr {[dict get $values settle_rise] > 0.99 * 1.2}] [expr {abs([dict get $values settle_fall]) < 0.01 * 1.2}]
-} -result {{} 1 1}
+    list [problems [dict replace $run values [dict remove $values settle_fall pad_settle_fall]]] \
+        [expr {[dict get $values settle_rise] > 0.99 * 1.2}] [expr {abs([dict get $values settle_fall]) < 0.01 * 1.2}] \
+        [expr {[dict get $values pad_settle_rise] > 0.99 * 3.3}] [expr {abs([dict get $values pad_settle_fall]) < 0.01 * 3.3}]
+} -result {{} 1 1 1 1}
 
 # ---------------------------------------------------------------------------
 # Stop times
@@ -450,9 +469,9 @@ test deck-4.7 {stage and pi decks of the longest net reach their stop at both en
     }
     join $found \n
 } -output "pool stops: hits 0 misses 4 failures 0 wall * s\n" -match glob -result {length 5000.0 um, * nodes
-stage 18.6: 12 measures, end/stop 1.000000
+stage 18.6: 16 measures, end/stop 1.000000
 pi 18.6: 4 measures, end/stop 1.000000
-stage 2507.4: 12 measures, end/stop 1.000000
+stage 2507.4: 16 measures, end/stop 1.000000
 pi 2507.4: 4 measures, end/stop 1.000000}
 
 file delete -force $poolRoot

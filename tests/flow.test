@@ -226,7 +226,15 @@ endmodule"
             lappend problems "[file tail $file]: drv/X is not annotated"
         }
     }
-    list [llength $files] $problems
-} -result {6 {}}
+    # one view at each reference length of the written range
+    set expected 0
+    foreach length [dict get $grid lengths] {
+        if {$length >= [dict get $grid path_low]
+                && $length <= min([dict get $grid path_high], [dict get $grid reach])} {
+            incr expected
+        }
+    }
+    list [expr {[llength $files] == $expected}] $expected $problems
+} -result {1 4 {}}
 
 cleanupTests

@@ -14,9 +14,7 @@ set shipped [file join $here .. nets out4ma_c2p.tcl]
 set tech [strandpi::tech::read [strandpi::kit::tech_lef]]
 set corner typ_1p2V_3p3V_25C
 # sink pin capacitances in fF, as strandpi::pincap measures them at this corner
-set pins {sg13g2_IOPadOut4mA {c2p 39.471} sg13g2_dfrbp_1 {D 1.717}}
-# sink pin capacitances in fF, as strandpi::pincap measures them at this corner
-set pins {sg13g2_IOPadOut4mA {c2p 39.471} sg13g2_dfrbp_1 {D 1.717}}
+set pins {sg13g2_IOPadOut4mA {c2p 40.366} sg13g2_dfrbp_1 {D 1.720}}
 
 test ladder-1.1 {shipped net: sections, wire totals and pin loads at 1000 um} -body {
     set tree [strandpi::ladder::build [strandpi::ladder::read_net $shipped] $tech $corner 1000 -pin_caps $pins]
@@ -44,7 +42,7 @@ test ladder-1.4 {pieces that scale with L} -body {
 test ladder-1.5 {sink pins carry the measured capacitance} -body {
     set tree [strandpi::ladder::build [strandpi::ladder::read_net $shipped] $tech $corner 100 -pin_caps $pins]
     lmap sink [dict get $tree sinks] {dict get $sink pin_cap_ff}
-} -result {39.471 1.717}
+} -result {40.366 1.720}
 
 test ladder-2.1 {length below the net's range fails} -body {
     strandpi::ladder::build [strandpi::ladder::read_net $shipped] $tech $corner 19.9 -pin_caps $pins

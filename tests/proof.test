@@ -244,4 +244,69 @@ test worstpct-4 {garbled reference fails} -body {
     strandpi::proof::worst_pct [list {name a model 530 reference five}]
 } -returnCodes error -match glob -result {*reference of a*}
 
+# ---------------------------------------------------------------------------
+# Whole path to the pad pin
+# ---------------------------------------------------------------------------
+
+# Two points, each pad pin delay BASE ps as model and as reference, but for
+# the entries given
+proc pad_case {model reference {base 1500.0}} {
+    set views [dict create 100 ladder 2000 reduced]
+    set points {{100 0.1} {2000 0.1}}
+    set values {}
+    foreach which {model reference} table [list $model $reference] {
+        set filled {}
+        foreach point $points {
+            foreach edge {rise fall} {
+                dict set filled $point delay_pad0_pad_$edge $base
+                dict set filled $point slew_pad0_pad_$edge 600.0
+            }
+        }
+        foreach {point quantity value} $table {
+            if {$value eq "-unset"} {
+                dict unset filled $point $quantity
+            } else {
+                dict set filled $point $quantity $value
+            }
+        }
+        dict set values $which $filled
+    }
+    strandpi::proof::pad_items net $points $views [dict get $values model] [dict get $values reference] {pad0_pad} delay
+}
+
+test pad-1 {both edges at every point, named with the view} -body {
+    set items [pad_case {} {}]
+    list [llength $items] [dict get [lindex $items 0] name] [dict get [lindex $items end] name]
+} -result {4 {net delay_pad0_pad_rise L=100 S=0.1 ladder} {net delay_pad0_pad_fall L=2000 S=0.1 reduced}}
+
+test pad-2 {a missing pad arrival fails, on the model side or the reference side} -body {
+    list [catch {pad_case {{2000 0.1} delay_pad0_pad_fall -unset} {}} one] $one \
+        [catch {pad_case {} {{100 0.1} delay_pad0_pad_rise -unset}} two] $two
+} -result {1 {net: no model delay_pad0_pad_fall at L=2000 S=0.1} 1 {net: no reference delay_pad0_pad_rise at L=100 S=0.1}}
+
+test pad-3 {the worse of two unequal items wins, in both orders} -body {
+    set first [strandpi::proof::worst_pct [pad_case {{100 0.1} delay_pad0_pad_rise 1600.0 {2000 0.1} delay_pad0_pad_fall 1580.0} {}]]
+    set second [strandpi::proof::worst_pct [pad_case {{100 0.1} delay_pad0_pad_rise 1580.0 {2000 0.1} delay_pad0_pad_fall 1600.0} {}]]
+    list [dict get $first name] [dict get $second name]
+} -result {{net delay_pad0_pad_rise L=100 S=0.1 ladder} {net delay_pad0_pad_fall L=2000 S=0.1 reduced}}
+
+test pad-4 {just past and just inside 10 % on either side of the reference} -body {
+    lmap model {1650.15 1649.85 1349.85 1350.15} {
+        format %.3f [dict get [strandpi::proof::worst_pct [pad_case [list {2000 0.1} delay_pad0_pad_rise $model] {}]] figure]
+    }
+} -result {10.010 9.990 10.010 9.990}
+
+test pad-5 {a garbled pad delay fails} -body {
+    strandpi::proof::worst_pct [pad_case {{100 0.1} delay_pad0_pad_fall 1.5e3ps} {}]
+} -returnCodes error -match glob -result {*model of net delay_pad0_pad_fall L=100 S=0.1 ladder*not a finite number*}
+
+test pad-6 {only delay or slew is asked for} -body {
+    strandpi::proof::pad_items net {} {} {} {} {pad0_pad} arrival
+} -returnCodes error -result {strandpi::proof::pad_items: what is delay or slew, not 'arrival'}
+
+test options-1 {an unknown or unpaired proof option fails} -body {
+    list [catch {strandpi::proof::Options who {-libraries x}} one] $one \
+        [catch {strandpi::proof::Options who {-liberty}} two] $two
+} -result {1 {who: unknown option "-libraries" (known: -liberty)} 1 {who: options come in pairs: -liberty}}
+
 cleanupTests

@@ -310,4 +310,69 @@ test fill-3 {the limit is kept} -body {
     strandpi::refnet::fill_axis {1 2 4 8 16 32 64} {1 64} 3
 } -result {1 8 64}
 
+# ---------------------------------------------------------------------------
+# Short end and lower halves
+# ---------------------------------------------------------------------------
+
+set gridLengths {20 477.056701087 763.220455081 1221.04031182 1953.48464939 3125.28770627 5000}
+set gridSlews {0.0186 0.174 0.6408 2.5074}
+
+test short-1 {three lengths split the lower half of the first interval, at the fastest slew and the midpoints} -body {
+    set points [strandpi::refnet::short_end $gridLengths $gridSlews 3]
+    set lengths [lsort -real -unique [lmap point $points {lindex $point 0}]]
+    set slews [lsort -real -unique [lmap point $points {lindex $point 1}]]
+    set half [expr {sqrt(20 * 477.056701087)}]
+    list [llength $points] [lmap length $lengths {format %.4f $length}] $slews \
+        [format %.4f [expr {log([lindex $lengths 0] / 20.0) / log($half / 20.0)}]] \
+        [format %.4f [expr {log($half / [lindex $lengths end]) / log($half / 20.0)}]]
+} -result {12 {29.7319 44.1993 65.7064} {0.0186 0.0963 0.4074 1.5741} 0.2500 0.2500}
+
+test short-2 {one reference length gives none, a bad count or reference fails} -body {
+    list [strandpi::refnet::short_end {20} $gridSlews 3] \
+        [catch {strandpi::refnet::short_end $gridLengths $gridSlews 0} message] $message \
+        [catch {strandpi::refnet::short_end {20 4x7} $gridSlews 2} message] $message
+} -result {{} 1 {strandpi::refnet::short_end: count must be a positive integer, got "0"} 1 {strandpi::refnet::short_end: reference length value "4x7" is not a finite number}}
+
+test short-3 {a single reference slew is the only slew} -body {
+    lindex [strandpi::refnet::short_end {10 1000} {0.05} 1] 0
+} -match approx -result {31.6227766017 0.05}
+
+test lower-1 {the middle of the lower half of every interval after the first, at the slew midpoints} -body {
+    set points [strandpi::refnet::lower_halves $gridLengths $gridSlews]
+    set lengths [lsort -real -unique [lmap point $points {lindex $point 0}]]
+    list [llength $points] [lmap length $lengths {format %.2f $length}] \
+        [lsort -real -unique [lmap point $points {lindex $point 1}]]
+} -result {15 {536.53 858.36 1373.25 2197.00 3514.88} {0.0963 0.4074 1.5741}}
+
+test lower-2 {two reference lengths leave no interval after the first} -body {
+    strandpi::refnet::lower_halves {20 5000} $gridSlews
+} -result {}
+
+test check-1 {a reference point at six digits fails, one just off it passes} -body {
+    list [catch {strandpi::refnet::check_unseen {{97.7 0.1} {477.0567 0.174}} $gridLengths $gridSlews} message] $message \
+        [llength [strandpi::refnet::check_unseen {{97.7 0.1} {477.06 0.174} {477.0567 0.1741}} $gridLengths $gridSlews]]
+} -result {1 {strandpi::refnet::check_unseen: point 477.057 0.174 is a reference point} 3}
+
+test check-2 {a point twice fails, whichever comes first; a garbled point fails} -body {
+    list [catch {strandpi::refnet::check_unseen {{97.7 0.1} {50 0.2} {97.70001 0.1}} $gridLengths $gridSlews} one] $one \
+        [catch {strandpi::refnet::check_unseen {{97.70001 0.1} {50 0.2} {97.7 0.1}} $gridLengths $gridSlews} two] $two \
+        [catch {strandpi::refnet::check_unseen {{97.7 0.1} {50}} $gridLengths $gridSlews} three] $three
+} -result {1 {strandpi::refnet::check_unseen: point 97.7 0.1 appears twice} 1 {strandpi::refnet::check_unseen: point 97.7 0.1 appears twice} 1 {strandpi::refnet::check_unseen: point "50" is not {L S}}}
+
+test frozen-1 {the frozen proof points are those the generator makes from the frozen grid} -body {
+    set entry [strandpi::refnet::grid_entry [file join [file dirname [info script]] .. nets ci_grid.tcl] \
+        out4ma_c2p typ_1p2V_3p3V_25C]
+    set lengths [dict get $entry lengths]
+    set slews [dict get $entry slews]
+    set made [concat [strandpi::refnet::unseen $lengths $slews [dict get $entry seed] 6 20 5000 0.0186 2.5074] \
+        [strandpi::refnet::short_end $lengths $slews 3] [strandpi::refnet::lower_halves $lengths $slews]]
+    set same [expr {[llength $made] == [llength [dict get $entry unseen]]}]
+    foreach point $made frozen [dict get $entry unseen] {
+        if {[lmap value $point {format %.6g $value}] ne [lmap value $frozen {format %.6g $value}]} {
+            set same 0
+        }
+    }
+    list [llength [dict get $entry unseen]] $same
+} -result {51 1}
+
 cleanupTests

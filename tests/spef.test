@@ -13,7 +13,7 @@ set tech [strandpi::tech::read [strandpi::kit::tech_lef]]
 set shipped [strandpi::ladder::read_net [file join $here .. nets out4ma_c2p.tcl]]
 set single [strandpi::ladder::read_net [file join $here cases nets c2p_only.tcl]]
 set corner typ_1p2V_3p3V_25C
-# sink pin capacitances in fF, as strandpi::pincap measures them at this corner
+# sink pin capacitances in fF, as strandpi::pincap measured them at a 20 ps step
 set pins {sg13g2_IOPadOut4mA {c2p 39.471} sg13g2_dfrbp_1 {D 1.717}}
 
 # The reduced view rebuilt as a tree must give the record's Elmore delays

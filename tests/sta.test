@@ -135,6 +135,13 @@ test verilog-14 {a stage without sinks or a driver key fails} -body {
          [outcome {strandpi::sta::verilog [list [dict remove [lindex $stages 0] driver]]}]
 } -result {{1 {stage s0 has no sinks}} {1 {stage has no driver}}}
 
+test verilog-15 {a pad stage reports its pad pin last and names the pad arc, a plain stage has none} -body {
+    lmap stage $stages {
+        set entry [strandpi::sta::expand $stage]
+        list [dict get $entry pins] [dict get $entry sinks] [dict get $entry pad_arc]
+    }
+} -result {{{s0_drv/X s0_ff/D s0_pad0/c2p s0_pad0/pad} {s0_ff/D s0_pad0/c2p} {s0_pad0/c2p s0_pad0/pad}} {{s1_drv/X s1_ff/D s1_buf/A} {s1_ff/D s1_buf/A} {}}}
+
 # ---------------------------------------------------------------------------
 # Input slews
 # ---------------------------------------------------------------------------
@@ -158,7 +165,7 @@ test slews-3 {a slew that is no number or no slew at all fails} -body {
 test parse-1 {complete text parses} -body {
     set result [strandpi::sta::parse [good_text] $stages 0.05]
     list [dict get $result s1 0.05 fall s1_buf/A] [llength [dict keys [dict get $result s0 0.05 rise]]]
-} -result {{arrival 1.0 slew 1.0} 3}
+} -result {{arrival 1.0 slew 1.0} 4}
 
 test parse-2 {garbled number fails quoting the line} -body {
     outcome {strandpi::sta::parse [with_line 1 "result s0 0.05 rise s0_ff/D arrival 12x.4 slew 1.0"] $stages 0.05}
@@ -179,12 +186,12 @@ test parse-5 {repeated line fails} -body {
 test parse-6 {line for an unrequested slew or pin fails} -body {
     list [outcome {strandpi::sta::parse "[good_text]\nresult s0 0.06 rise s0_ff/D arrival 1.0 slew 1.0" $stages 0.05}] \
          [outcome {strandpi::sta::parse "[good_text]\nresult s0 0.05 rise s0_ff/Q arrival 1.0 slew 1.0" $stages 0.05}]
-} -result {{1 {sta output:13: result line for nothing requested: result s0 0.06 rise s0_ff/D arrival 1.0 slew 1.0}} {1 {sta output:13: result line for nothing requested: result s0 0.05 rise s0_ff/Q arrival 1.0 slew 1.0}}}
+} -result {{1 {sta output:15: result line for nothing requested: result s0 0.06 rise s0_ff/D arrival 1.0 slew 1.0}} {1 {sta output:15: result line for nothing requested: result s0 0.05 rise s0_ff/Q arrival 1.0 slew 1.0}}}
 
 test parse-7 {warning or error line anywhere fails quoting it} -body {
     list [outcome {strandpi::sta::parse "Warning 1647: x.spef line 19, pin s0_ff:DX not found.\n[good_text]" $stages 0.05 x.log}] \
          [outcome {strandpi::sta::parse "[good_text]\nError: cannot read file y.spef." $stages 0.05 x.log}]
-} -result {{1 {x.log:1: Warning 1647: x.spef line 19, pin s0_ff:DX not found.}} {1 {x.log:13: Error: cannot read file y.spef.}}}
+} -result {{1 {x.log:1: Warning 1647: x.spef line 19, pin s0_ff:DX not found.}} {1 {x.log:15: Error: cannot read file y.spef.}}}
 
 test parse-8 {arrival just inside 1e9 ps passes, OpenSTA's unset value fails} -body {
     set inside [lindex [outcome {strandpi::sta::parse [with_line 0 "result s0 0.05 rise s0_drv/X arrival 999999999.0 slew 1.0"] $stages 0.05}] 0]
@@ -197,6 +204,19 @@ test parse-9 {negative slew fails, zero passes} -body {
     set negative [outcome {strandpi::sta::parse [with_line 0 "result s0 0.05 rise s0_drv/X arrival 1.0 slew -0.001"] $stages 0.05}]
     list $zero $negative
 } -result {0 {1 {sta output:1: unparsable result line: result s0 0.05 rise s0_drv/X arrival 1.0 slew -0.001}}}
+
+test parse-13 {a missing pad pin arrival fails, on either edge} -body {
+    set lines [split [good_text] \n]
+    list [outcome {strandpi::sta::parse [join [lsearch -all -inline -not -exact $lines \
+            "result s0 0.05 rise s0_pad0/pad arrival 1.0 slew 1.0"] \n] $stages 0.05}] \
+         [outcome {strandpi::sta::parse [join [lsearch -all -inline -not -exact $lines \
+            "result s0 0.05 fall s0_pad0/pad arrival 1.0 slew 1.0"] \n] $stages 0.05}]
+} -result {{1 {sta output: no result line for stage s0 slew 0.05 rise pin s0_pad0/pad}} {1 {sta output: no result line for stage s0 slew 0.05 fall pin s0_pad0/pad}}}
+
+test parse-14 {a garbled pad pin line fails quoting it} -body {
+    list [outcome {strandpi::sta::parse [with_line 3 "result s0 0.05 rise s0_pad0/pad arrival 1.0e slew 1.0"] $stages 0.05}] \
+         [outcome {strandpi::sta::parse [with_line 3 "result s0 0.05 rise s0_pad0/pad arrival 1.0 slew"] $stages 0.05}]
+} -result {{1 {sta output:4: unparsable result line: result s0 0.05 rise s0_pad0/pad arrival 1.0e slew 1.0}} {1 {sta output:4: unparsable result line: result s0 0.05 rise s0_pad0/pad arrival 1.0 slew}}}
 
 test parse-10 {empty output fails} -body {
     outcome {strandpi::sta::parse "" $stages 0.05}
@@ -238,7 +258,18 @@ test run-1 {two stages and two slews in one run give every value} -body {
         }
     }
     list $count $behind [file exists [file join $dir sta.log]]
-} -result {24 0 1}
+} -result {28 0 1}
+
+test run-1.1 {the pad pin arrives after the c2p pin on both edges at both slews} -body {
+    set later {}
+    foreach slew {0.0186 0.1} {
+        foreach edge {rise fall} {
+            lappend later [expr {[dict get $ladder s0 $slew $edge s0_pad0/pad arrival] \
+                > [dict get $ladder s0 $slew $edge s0_pad0/c2p arrival]}]
+        }
+    }
+    set later
+} -result {1 1 1 1}
 
 test run-2 {a slew timed second gives the values it gives alone} -body {
     set alone [strandpi::sta::run $stages [case ladder.spef] $corner 0.1 -liberty $::kit -dir [file join $scratch alone]]
@@ -449,6 +480,31 @@ proc doubled_copy {from to} {
     puts $channel [join $out \n]
     close $channel
 }
+
+test run-20 {an inverting pad arc fails} -body {
+    outcome {strandpi::sta::run $stages [case nowire.spef] $corner 0.1 \
+        -liberty [list [strandpi::kit::stdcell_lib $corner] [case inverting_pad.lib]] -dir [file join $scratch inverting]}
+} -match glob -result {1 *sta.log: sta exited with status 1 (*: Error: stage s0: arc s0_pad0/c2p to s0_pad0/pad is negative_unate)*}
+
+# The project root moves to a scratch folder, where the project's Liberty
+# files are made one at a time.
+test liberty-1 {the project's pad Liberty is read in place of the kit's, and a missing one fails} -body {
+    set saved $strandpi::kit::project
+    set strandpi::kit::project [file join $scratch project]
+    set folder [file join $scratch project build lib $corner]
+    file mkdir $folder
+    close [open [file join $folder strand_pi_sg13g2_stdcell_$corner.lib] w]
+    set missing [outcome {strandpi::sta::liberty_files $corner}]
+    close [open [file join $folder strand_pi_sg13g2_io_$corner.lib] w]
+    set files [strandpi::sta::liberty_files $corner]
+    set strandpi::kit::project $saved
+    list [string map [list $scratch SCRATCH] $missing] \
+        [lmap file $files {file tail $file}] [expr {[strandpi::kit::io_lib $corner] in $files}]
+} -cleanup {
+    set strandpi::kit::project $saved
+} -result [list {1 {SCRATCH/project/build/lib/typ_1p2V_3p3V_25C/strand_pi_sg13g2_io_typ_1p2V_3p3V_25C.lib: Liberty file not readable}} \
+    [list [file tail [strandpi::kit::stdcell_lib typ_1p2V_3p3V_25C]] strand_pi_sg13g2_io_typ_1p2V_3p3V_25C.lib \
+        strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C.lib] 0]
 
 test run-own-1 {the last library read times the driver} -constraints ownLiberty -body {
     set own [strandpi::kit::own_lib $corner]

@@ -443,17 +443,21 @@ proc strandpi::charlib::midpoints {slews loads} {
     return $points
 }
 
-# Worst table error at each midpoint, as {excess table ngspice interpolated}
-proc strandpi::charlib::judge {slews loads results pct floor_ns} {
+# Worst table error at each midpoint, as {excess table ngspice interpolated};
+# NAMES are the tables judged, the buffer's four when empty
+proc strandpi::charlib::judge {slews loads results pct floor_ns {names ""}} {
     variable tables
-    foreach name $tables {
+    if {![llength $names]} {
+        set names $tables
+    }
+    foreach name $names {
         set table($name) [Table $results $slews $loads $name]
     }
     set judged {}
     foreach point [midpoints $slews $loads] {
         lassign $point kind i j slew load
         set worst {-1}
-        foreach name $tables {
+        foreach name $names {
             set reference [dict get $results [Key $slew $load] $name]
             set model [bilinear $slews $loads $table($name) $slew $load]
             set value [excess $model $reference $pct $floor_ns]
@@ -532,7 +536,20 @@ proc strandpi::charlib::refine {cell corner args} {
     set pct [Positive -pct [dict get $options -pct]]
     set floor [expr {[Positive -floor_ps [dict get $options -floor_ps]] / 1000.0}]
     set most [Positive -most [dict get $options -most]]
-    lassign [kit_grid $cell $corner] kitSlews kitLoads
+    return [grow "charlib $cell $corner" [kit_grid $cell $corner] \
+        [list [namespace current]::SimulateAt $cell $corner $deckOptions] {} $pct $floor $most]
+}
+
+proc strandpi::charlib::SimulateAt {cell corner options points} {
+    return [simulate $cell $corner $points {*}$options]
+}
+
+# The grid engine behind refine, for any arc. KIT is the starting {slews
+# loads}, RUN a command prefix that takes {slew load} points and returns
+# their measures by Key, NAMES the tables judged (the buffer's when empty),
+# FLOOR in ns. WHO heads the line printed each round.
+proc strandpi::charlib::grow {who kit run names pct floor most} {
+    lassign $kit kitSlews kitLoads
     set slews $kitSlews
     set loads $kitLoads
     set rounds 0
@@ -542,11 +559,11 @@ proc strandpi::charlib::refine {cell corner args} {
         foreach point [midpoints $slews $loads] {
             lappend points [lrange $point 3 4]
         }
-        set results [simulate $cell $corner $points {*}$deckOptions]
-        set blamed [blame [judge $slews $loads $results $pct $floor] [llength $slews] [llength $loads]]
+        set results [{*}$run $points]
+        set blamed [blame [judge $slews $loads $results $pct $floor $names] [llength $slews] [llength $loads]]
         set top [dict get $blamed top]
-        puts [format "charlib %s %s round %d: %dx%d grid, worst midpoint %.3f of its allowance" \
-            $cell $corner $rounds [llength $slews] [llength $loads] [lindex $top 0]]
+        puts [format "%s round %d: %dx%d grid, worst midpoint %.3f of its allowance" \
+            $who $rounds [llength $slews] [llength $loads] [lindex $top 0]]
         if {[lindex $top 0] <= 1.0} break
 
         set newSlews [divide $slews [dict get $blamed slew] $most]
@@ -566,7 +583,7 @@ proc strandpi::charlib::refine {cell corner args} {
         worst [dict create excess $excess table $table kind $kind slew $slew load $load \
             ngspice $reference interpolated $model \
             error_ps [expr {1000.0 * abs($model - $reference)}] \
-            error_pct [expr {100.0 * abs($model - $reference) / abs($reference)}]]]
+            error_pct [expr {$reference == 0 ? Inf : 100.0 * abs($model - $reference) / abs($reference)}]]]
 }
 
 proc strandpi::charlib::DeckOptions {options} {

@@ -444,6 +444,8 @@ proc strandpi::deck::stage {tree slew_ps args} {
         set instance [dict get $sink instance]
         set node [dict get $sink node]
         set name [dict get $sink name]
+        set padCell ""
+
         # With -sinks caps each pin is its measured capacitance, so the deck is
         # the linear network that the reduction itself works on.
         if {$sinkForm eq "caps"} {
@@ -468,6 +470,9 @@ proc strandpi::deck::stage {tree slew_ps args} {
             lappend body "x$instance [join $nodes] $cell" \
                 "cload_$instance pad_$instance 0 [format %.12g [dict get $tree pad load_pf]]p"
             set thresholds $io_slew
+            if {[dict get $pads $cell output] eq "pad"} {
+                set padCell $cell
+            }
         }
         foreach edge {rise fall} {
             set after [dict get $times ${edge}_start]
@@ -477,6 +482,18 @@ proc strandpi::deck::stage {tree slew_ps args} {
             # the same pad pin edge at 20/80, for the threshold ratio of its waveform
             if {$pad2080 && $thresholds eq $io_slew} {
                 lappend measures [SlewMeasure slew2080_${name}_$edge $node vdd $stdcell_slew $edge $after]
+            }
+        }
+
+        # whole path from the driver input to the pad pin
+        if {$padCell ne ""} {
+            set supply [dict get $pads $padCell output_supply]
+            foreach edge {rise fall} {
+                set after [dict get $times ${edge}_start]
+                lappend measures \
+                    [Measure delay_${instance}_pad_$edge a 0.5*vdd pad_$instance 0.5*$supply $edge $after] \
+                    [SlewMeasure slew_${instance}_pad_$edge pad_$instance $supply \
+                        [dict get $pads $padCell output_slew] $edge $after]
             }
         }
     }

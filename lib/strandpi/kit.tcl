@@ -13,6 +13,9 @@ namespace eval strandpi::kit {
         fast_1p32V_3p6V_m40C {ff 1.32 3.6 -40 bcs bcs fast_1p32V_m40C}
         fast_1p65V_3p6V_m40C {ff 1.65 3.6 -40 bcs bcs fast_1p65V_m40C}
     }
+
+    # pads of the first release
+    variable pads {sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA}
 }
 
 proc strandpi::kit::root {} {
@@ -21,6 +24,11 @@ proc strandpi::kit::root {} {
         error "PDK_ROOT does not hold ihp-sg13g2"
     }
     return [file join $env(PDK_ROOT) ihp-sg13g2]
+}
+
+proc strandpi::kit::pads {} {
+    variable pads
+    return $pads
 }
 
 proc strandpi::kit::corner_names {} {
@@ -69,6 +77,13 @@ proc strandpi::kit::own_lib {corner} {
     variable project
     corner $corner
     return [file join $project build lib $corner strand_pi_sg13g2_stdcell_$corner.lib]
+}
+
+# The project's own Liberty of the pads, from strandpi::padlib
+proc strandpi::kit::own_io_lib {corner} {
+    variable project
+    corner $corner
+    return [file join $project build lib $corner strand_pi_sg13g2_io_$corner.lib]
 }
 
 # Liberty that holds a cell: pads live in sg13g2_io, the rest in sg13g2_stdcell

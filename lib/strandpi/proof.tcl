@@ -122,10 +122,15 @@ proc strandpi::proof::judged_net {netFile corner} {
     return [list $ctx $entry]
 }
 
-# Every figure of one net at one corner, with the items behind them
-proc strandpi::proof::net {netFile corner} {
+# Every figure of one net at one corner, with the items behind them.
+# -liberty replaces the Liberty files that OpenSTA reads.
+proc strandpi::proof::net {netFile corner args} {
     variable grid_file
+    set options [Options strandpi::proof::net $args]
     lassign [judged_net $netFile $corner] ctx entry
+    if {[llength [dict get $options -liberty]]} {
+        dict set ctx liberty [dict get $options -liberty]
+    }
     set name [dict get $ctx net net]
     set lengths [dict get $entry lengths]
     set slews [dict get $entry slews]
@@ -172,16 +177,25 @@ proc strandpi::proof::net {netFile corner} {
         dict set item name "$name [dict get $item name]"
     }]
 
-    # OpenSTA on the written view against stage.sp. No view is written past
-    # the reach, where OpenSTA's own driver model misses the near sink, so
-    # those points are kept apart as a listed miss.
+    # OpenSTA on the written view against stage.sp. Views are written from
+    # path_low up to the lesser of path_high and the reach. Below, OpenSTA
+    # misses the c2p pin's charge; above, the pad table misses the c2p
+    # waveform's tail, and past the reach OpenSTA's driver model misses the
+    # near sink. Those points are kept apart as listed misses.
+    set floor [dict get $entry path_low]
+    set top [expr {min([dict get $entry path_high], $reach)}]
     set pathItems {}
     set leftOut {}
+    set shortOut {}
     set views [dict get $writtenTrend views]
     set written {}
+    set short {}
     foreach point $unseen {
-        set view [dict get $views [lindex $point 0]]
-        if {[lindex $point 0] <= $reach} {
+        set length [lindex $point 0]
+        set view [dict get $views $length]
+        if {$length < $floor} {
+            lappend short $point
+        } elseif {$length <= $top} {
             lappend written $point
         }
         foreach edge {rise fall} {
@@ -189,7 +203,9 @@ proc strandpi::proof::net {netFile corner} {
                 set item [dict create name "$name delay_${pin}_$edge [label $point] $view" \
                     model [dict get $writtenValues $point delay_${pin}_$edge] \
                     reference [dict get $stageUnseen $point delay_${pin}_$edge]]
-                if {[lindex $point 0] <= $reach} {
+                if {$length < $floor} {
+                    lappend shortOut $item
+                } elseif {$length <= $top} {
                     lappend pathItems $item
                 } else {
                     lappend leftOut $item
@@ -197,21 +213,83 @@ proc strandpi::proof::net {netFile corner} {
             }
         }
     }
+    set long {}
+    foreach point $unseen {
+        if {[lindex $point 0] > $top} {
+            lappend long $point
+        }
+    }
+    lappend shortOut {*}[pad_items $name $short $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
+    lappend leftOut {*}[pad_items $name $long $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
     set slewItems [slew_items $name $written $views $writtenValues $stageUnseen [sink_pins $ctx]]
+    set padItems [pad_items $name $written $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
+    set padSlewItems [pad_items $name $written $views $writtenValues $stageUnseen [pad_pins $ctx] slew]
 
     set pinRuns 0
     dict for {cell pins} [dict get $ctx pin_caps] {
         incr pinRuns [dict size $pins]
     }
     set runs [expr {$pinRuns + [llength $references] + [llength $unseen] + [llength $piPoints]}]
-    return [dict create net $name low $low reach $reach runs $runs dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
-        interp $interpItems pi $piItems path $pathItems slew $slewItems left_out $leftOut views $views]
+    return [dict create net $name low $low reach $reach floor $floor top $top runs $runs dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
+        interp $interpItems pi $piItems path $pathItems slew $slewItems pad $padItems pad_slew $padSlewItems \
+        left_out $leftOut short_out $shortOut views $views]
+}
+
+proc strandpi::proof::Options {who arguments} {
+    set options [dict create -liberty {}]
+    if {[llength $arguments] % 2} {
+        error "$who: options come in pairs: $arguments"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "$who: unknown option \"$key\" (known: [dict keys $options])"
+        }
+        dict set options $key $value
+    }
+    return $options
 }
 
 proc strandpi::proof::sink_pins {ctx} {
     return [lmap sink [dict get $ctx net sinks] {
         string tolower "[dict get $sink instance]_[dict get $sink pin]"
     }]
+}
+
+# The pad pin of every sink that is a pad cell with one, as in stage.sp
+proc strandpi::proof::pad_pins {ctx} {
+    set pins {}
+    foreach sink [dict get $ctx net sinks] {
+        set pin [dict get [strandpi::sta::cell [dict get $sink cell]] pad]
+        if {$pin ne ""} {
+            lappend pins [string tolower "[dict get $sink instance]_$pin"]
+        }
+    }
+    return $pins
+}
+
+# OpenSTA's delay or slew at every pad pin, both edges, through the written
+# view and the pad's Liberty, against stage.sp
+proc strandpi::proof::pad_items {name points views model reference pins what} {
+    if {$what ni {delay slew}} {
+        error "strandpi::proof::pad_items: what is delay or slew, not '$what'"
+    }
+    set items {}
+    foreach point $points {
+        set view [dict get $views [lindex $point 0]]
+        foreach edge {rise fall} {
+            foreach pin $pins {
+                set quantity ${what}_${pin}_$edge
+                foreach {side table} [list model $model reference $reference] {
+                    if {![dict exists $table $point $quantity]} {
+                        error "$name: no $side $quantity at [label $point]"
+                    }
+                }
+                lappend items [dict create name "$name $quantity [label $point] $view" \
+                    model [dict get $model $point $quantity] reference [dict get $reference $point $quantity]]
+            }
+        }
+    }
+    return $items
 }
 
 # OpenSTA's slew at the driver pin and at every sink pin, both edges, against
@@ -256,26 +334,36 @@ proc strandpi::proof::histogram {title items {percent 0}} {
     return [join $lines \n]
 }
 
-proc strandpi::proof::run {pad corner} {
+proc strandpi::proof::run {pad corner args} {
     variable root
     set interp {}
     set pi {}
     set path {}
     set slew {}
+    set padPath {}
+    set padSlew {}
     set leftOut {}
+    set shortOut {}
     set runs 0
     set dense 0
     set reaches {}
+    set floors {}
+    set tops {}
     foreach netFile [sample_nets $pad] {
-        set result [net $netFile $corner]
+        set result [net $netFile $corner {*}$args]
         lappend interp {*}[dict get $result interp]
         lappend pi {*}[dict get $result pi]
         lappend path {*}[dict get $result path]
         lappend slew {*}[dict get $result slew]
+        lappend padPath {*}[dict get $result pad]
+        lappend padSlew {*}[dict get $result pad_slew]
         lappend leftOut {*}[dict get $result left_out]
+        lappend shortOut {*}[dict get $result short_out]
         incr runs [dict get $result runs]
         incr dense [dict get $result dense]
         lappend reaches [dict get $result reach]
+        lappend floors [dict get $result floor]
+        lappend tops [dict get $result top]
     }
 
     set figures {}
@@ -284,12 +372,18 @@ proc strandpi::proof::run {pad corner} {
         dict set figures $figure $worst
     }
     set worstPath [worst_pct $path]
+    if {![llength $padPath]} {
+        error "no whole path through $pad to its pad pin at $corner"
+    }
+    set worstPad [worst_pct $padPath]
+    set worstPadSlew [worst $padSlew]
 
     set report [file join $root build report]
     file mkdir $report
     set channel [open [file join $report $pad.$corner.hist.txt] w]
     puts $channel "Error histograms of $pad at $corner, from strandpi proof."
-    foreach {title items percent} [list interp_excess $interp 0 pi_excess $pi 0 sta_slew_excess $slew 0 stage_path_pct $path 1] {
+    foreach {title items percent} [list interp_excess $interp 0 pi_excess $pi 0 sta_slew_excess $slew 0 \
+            stage_path_pct $path 1 pad_path_pct $padPath 1 "pad pin slew excess, no bound" $padSlew 0] {
         puts $channel ""
         puts $channel [histogram $title $items $percent]
     }
@@ -297,7 +391,9 @@ proc strandpi::proof::run {pad corner} {
     foreach {figure worst} $figures {
         puts $channel "worst ${figure}: [dict get $worst name] model [format %.2f [dict get $worst model]] ps reference [format %.2f [dict get $worst reference]] ps"
     }
-    puts $channel "worst stage_path: [dict get $worstPath name] model [format %.2f [dict get $worstPath model]] ps reference [format %.2f [dict get $worstPath reference]] ps"
+    foreach {figure worst} [list stage_path $worstPath pad_path $worstPad pad_slew $worstPadSlew] {
+        puts $channel "worst ${figure}: [dict get $worst name] model [format %.2f [dict get $worst model]] ps reference [format %.2f [dict get $worst reference]] ps"
+    }
     close $channel
 
     foreach {figure worst} $figures {
@@ -308,11 +404,21 @@ proc strandpi::proof::run {pad corner} {
     }
     puts [format "stage_path_pct = %.3f" [dict get $worstPath figure]]
     puts [format "stage_path_worst_ps = %.3f" [expr {abs([dict get $worstPath error_ps])}]]
+    puts [format "pad_path_pct = %.3f" [dict get $worstPad figure]]
+    puts [format "pad_path_worst_ps = %.3f" [expr {abs([dict get $worstPad error_ps])}]]
+    puts "pad path worst: [dict get $worstPad name]"
     puts [format "pi_reach_um = %.1f" [tcl::mathfunc::min {*}$reaches]]
+    puts [format "written_from_um = %.1f" [tcl::mathfunc::max {*}$floors]]
+    puts [format "written_to_um = %.1f" [tcl::mathfunc::min {*}$tops]]
     if {[llength $leftOut]} {
         set worstOut [worst_pct $leftOut]
         puts [format "left_out_path_pct = %.3f" [dict get $worstOut figure]]
-        puts "left out past the reach: [dict get $worstOut name]"
+        puts "left out above the written range: [dict get $worstOut name]"
+    }
+    if {[llength $shortOut]} {
+        set worstShort [worst_pct $shortOut]
+        puts [format "left_out_short_path_pct = %.3f" [dict get $worstShort figure]]
+        puts "left out below the written range: [dict get $worstShort name]"
     }
     puts "ngspice_runs = $runs"
     puts "dense_grid_runs = $dense"
@@ -374,9 +480,10 @@ proc strandpi::proof::routes {pad corner} {
         lassign [judged_net $netFile $corner] ctx entry
         set name [dict get $ctx net net]
         set window [list [dict get $entry low] [dict get $entry reach]]
+        set top [expr {min([dict get $entry path_high], [dict get $entry reach])}]
         set points {}
         foreach point [dict get $entry unseen] {
-            if {[lindex $point 0] <= [dict get $entry reach]} {
+            if {[lindex $point 0] >= [dict get $entry path_low] && [lindex $point 0] <= $top} {
                 lappend points $point
             }
         }
@@ -489,7 +596,8 @@ proc strandpi::proof::write_views {netFile corner folder} {
     file mkdir $folder
     set written {}
     foreach length [dict get $entry lengths] {
-        if {$length > [dict get $entry reach]} {
+        if {$length < [dict get $entry path_low]
+                || $length > min([dict get $entry path_high], [dict get $entry reach])} {
             continue
         }
         set tree [strandpi::refnet::tree ctx $length]
@@ -510,28 +618,24 @@ proc strandpi::proof::write_views {netFile corner folder} {
 # Smoke runs
 # ---------------------------------------------------------------------------
 
-# Every pad through both edges at both end slews of its core pin's index;
-# the pool fails the call if any run misses a measure.
+# Every arc of every pad through both edges at both end slews of its kit
+# index, at its least load; padlib fails the call if a run misses a measure
+# or an output does not settle.
 proc strandpi::proof::smoke {pads corner} {
-    variable root
-    set header [file join $root build headers $corner.sp]
-    strandpi::deck::header $corner $header
-    set jobs {}
     foreach pad $pads {
-        set netlist [file join $root build netlists $corner $pad.sp]
-        if {![file exists $netlist]} {
-            strandpi::netlist::write $pad $corner $netlist
-        }
-        set index [strandpi::liberty::slew_index [strandpi::kit::io_lib $corner] $pad pad c2p]
-        foreach edge {rise fall} {
-            foreach slew [list [lindex $index 0] [lindex $index end]] {
-                lappend jobs [list "$pad $edge $slew" [strandpi::deck::pad $pad $edge [expr {$slew * 1000.0}] \
-                    -corner $corner -header $header -netlist $netlist]]
+        foreach arc [strandpi::padlib::arcs $pad] {
+            lassign [strandpi::padlib::kit_grid $pad $arc $corner] slews loads
+            set points [list [list [lindex $slews 0] [lindex $loads 0]] [list [lindex $slews end] [lindex $loads 0]]]
+            set results [strandpi::padlib::simulate $pad $arc $corner $points]
+            dict for {key values} $results {
+                set delays {}
+                dict for {name value} $values {
+                    if {[string match *cell_* $name]} {
+                        lappend delays [format "%s %.1f ps" $name [expr {$value * 1000.0}]]
+                    }
+                }
+                puts "smoke $corner $pad $arc at [lindex $key 0] ns, [lindex $key 1] pF: [join $delays {, }]"
             }
         }
-    }
-    set results [strandpi::pool::run smoke $jobs]
-    dict for {id measures} $results {
-        puts "smoke $corner $id: [join [lmap {name value} $measures {format "%s %.1f ps" $name [expr {$value * 1e12}]}] {, }]"
     }
 }

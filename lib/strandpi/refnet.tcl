@@ -303,6 +303,80 @@ proc strandpi::refnet::unseen {lrefs srefs seed count lmin lmax smin smax} {
     return $points
 }
 
+proc strandpi::refnet::SlewMidpoints {srefs} {
+    if {[llength $srefs] == 1} {
+        return $srefs
+    }
+    return [lmap a [lrange $srefs 0 end-1] b [lrange $srefs 1 end] {expr {($a + $b) / 2.0}}]
+}
+
+# The lower half of the first reference interval, where the sink pins
+# outweigh the wire. COUNT lengths split it evenly in log L, each at the
+# fastest reference slew and at every slew midpoint.
+proc strandpi::refnet::short_end {lrefs srefs count} {
+    set who strandpi::refnet::short_end
+    CheckAxis $who "reference length" $lrefs 1
+    CheckAxis $who "reference slew" $srefs
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$who: count must be a positive integer, got \"$count\""
+    }
+    if {[llength $lrefs] < 2} {
+        return {}
+    }
+    lassign $lrefs first next
+    set half [expr {0.5 * log(double($next) / $first)}]
+    set slews [lsort -real -unique [list [lindex $srefs 0] {*}[SlewMidpoints $srefs]]]
+    set points {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set length [expr {$first * exp($half * $k / ($count + 1))}]
+        foreach slew $slews {
+            lappend points [list $length $slew]
+        }
+    }
+    return $points
+}
+
+# The middle of the lower half, in log L, of every reference interval after
+# the first, at every slew midpoint
+proc strandpi::refnet::lower_halves {lrefs srefs} {
+    set who strandpi::refnet::lower_halves
+    CheckAxis $who "reference length" $lrefs 1
+    CheckAxis $who "reference slew" $srefs
+    set points {}
+    foreach a [lrange $lrefs 1 end-1] b [lrange $lrefs 2 end] {
+        set length [expr {$a * pow(double($b) / $a, 0.25)}]
+        foreach slew [SlewMidpoints $srefs] {
+            lappend points [list $length $slew]
+        }
+    }
+    return $points
+}
+
+# Proof points must be distinct and none may be a reference point. The
+# grid file keeps six digits, so the check runs at that precision.
+proc strandpi::refnet::check_unseen {points lrefs srefs} {
+    set who strandpi::refnet::check_unseen
+    set references {}
+    foreach point [cross $lrefs $srefs] {
+        dict set references [lmap value $point {format %.6g $value}] 1
+    }
+    set seen {}
+    foreach point $points {
+        if {[llength $point] != 2 || ![Finite [lindex $point 0]] || ![Finite [lindex $point 1]]} {
+            error "$who: point \"$point\" is not {L S}"
+        }
+        set key [lmap value $point {format %.6g $value}]
+        if {[dict exists $references $key]} {
+            error "$who: point $key is a reference point"
+        }
+        if {[dict exists $seen $key]} {
+            error "$who: point $key appears twice"
+        }
+        dict set seen $key 1
+    }
+    return $points
+}
+
 # ---------------------------------------------------------------------------
 # Net context
 # ---------------------------------------------------------------------------
@@ -310,6 +384,9 @@ proc strandpi::refnet::unseen {lrefs srefs seed count lmin lmax smin smax} {
 namespace eval strandpi::refnet {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable dense_count 48
+
+    # the specification's bound on stage_path_pct and pad_path_pct, percent
+    variable path_bound 10
 }
 
 # Header and netlist come from sign-off when it runs the bench, so every deck
@@ -453,6 +530,15 @@ proc strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
                 set at [dict get $timing $edge "${id}_[dict get $sink instance]/[dict get $sink pin]"]
                 dict set values $point delay_${name}_$edge [dict get $at arrival]
                 dict set values $point slew_${name}_$edge [dict get $at slew]
+
+                # the pad cell's own pad pin, at the end of the whole path
+                set padPin [dict get [strandpi::sta::cell [dict get $sink cell]] pad]
+                if {$padPin ne ""} {
+                    set padName [string tolower "[dict get $sink instance]_$padPin"]
+                    set at [dict get $timing $edge "${id}_[dict get $sink instance]/$padPin"]
+                    dict set values $point delay_${padName}_$edge [dict get $at arrival]
+                    dict set values $point slew_${padName}_$edge [dict get $at slew]
+                }
             }
         }
     }
@@ -636,6 +722,62 @@ proc strandpi::refnet::scan_pi {ctxVar} {
     return [dict create lengths $lengths figures $figures {*}[pi_window $lengths $figures]]
 }
 
+# Stage and pad paths through the view that would be written at each dense
+# length up to the reach, at both end slews, against the scan's stage runs.
+# Views are written only over the longest run of lengths that holds the path
+# bound. At short lengths OpenSTA takes the c2p pin as a linear capacitance
+# of its whole-swing charge and is slow by about 10 ps at the fastest input
+# slew. At long lengths the pad's table, made with a straight input ramp,
+# misses the c2p waveform's slow tail.
+proc strandpi::refnet::scan_paths {ctxVar scan} {
+    upvar 1 $ctxVar ctx
+    variable path_bound
+    set reach [dict get $scan reach]
+    set lengths {}
+    foreach length [dict get $scan lengths] {
+        if {$length <= $reach} {
+            lappend lengths $length
+        }
+    }
+    set index [dict get $ctx slew_index]
+    set slews [list [lindex $index 0] [lindex $index end]]
+    set points [cross $lengths $slews]
+    set stage [simulate ctx $points stage scan]
+    set model [dict get [trend ctx $points [list [dict get $scan low] $reach] paths] values]
+    set pins [concat [strandpi::proof::sink_pins $ctx] [strandpi::proof::pad_pins $ctx]]
+
+    set figures {}
+    set shares {}
+    foreach length $lengths {
+        set worst 0.0
+        foreach slew $slews {
+            set point [list $length $slew]
+            foreach pin $pins {
+                foreach edge {rise fall} {
+                    set quantity delay_${pin}_$edge
+                    foreach {side table} [list OpenSTA $model stage.sp $stage] {
+                        if {![dict exists $table $point $quantity]} {
+                            error "path scan: no $side $quantity at $length um, $slew ns"
+                        }
+                    }
+                    set pct [strandpi::proof::path_pct [dict get $model $point $quantity] \
+                        [dict get $stage $point $quantity]]
+                    set worst [expr {max($worst, $pct)}]
+                }
+            }
+        }
+        dict set figures $length $worst
+        dict set shares $length [expr {$worst / $path_bound}]
+    }
+    set window [pi_window $lengths $shares]
+    if {[dict get $window low] eq ""} {
+        error "no dense length of [dict get $ctx net net] holds the path bound of $path_bound%"
+    }
+    return [dict create lengths $lengths figures $figures \
+        path_low [dict get $window low] path_high [dict get $window reach] \
+        path_below [dict get $window last_fail] path_above [dict get $window first_fail]]
+}
+
 # Longest run of lengths whose figure is at most 1; the first such run wins a tie
 proc strandpi::refnet::pi_window {lengths figures} {
     set best {}
@@ -684,7 +826,7 @@ proc strandpi::refnet::grid_entry {file net corner} {
         error "$file: no frozen grid for $net at $corner"
     }
     set entry [dict get $grid $net $corner]
-    foreach key {lengths slews unseen low reach seed} {
+    foreach key {lengths slews unseen low reach path_low path_high seed} {
         if {![dict exists $entry $key]} {
             error "$file: grid of $net at $corner has no $key"
         }
@@ -701,10 +843,13 @@ proc strandpi::refnet::freeze {file netFile corner command} {
     if {[dict get $scan reach] eq ""} {
         error "the pi meets the bound at no dense length of [dict get $ctx net net] at $corner"
     }
+    set paths [scan_paths ctx $scan]
     set seed 1
     lassign [dict get $ctx net lengths] least most
     set index [dict get $ctx slew_index]
-    set unseen [unseen $lengths $slews $seed 6 $least $most [lindex $index 0] [lindex $index end]]
+    set unseen [check_unseen [concat \
+        [unseen $lengths $slews $seed 6 $least $most [lindex $index 0] [lindex $index end]] \
+        [short_end $lengths $slews 3] [lower_halves $lengths $slews]] $lengths $slews]
 
     set grid {}
     if {[file exists $file]} {
@@ -712,7 +857,9 @@ proc strandpi::refnet::freeze {file netFile corner command} {
     }
     dict set grid [dict get $ctx net net] $corner [dict create lengths $lengths slews $slews \
         unseen $unseen low [dict get $scan low] reach [dict get $scan reach] \
-        last_fail [dict get $scan last_fail] first_fail [dict get $scan first_fail] seed $seed]
+        last_fail [dict get $scan last_fail] first_fail [dict get $scan first_fail] \
+        path_low [dict get $paths path_low] path_high [dict get $paths path_high] \
+        path_below [dict get $paths path_below] path_above [dict get $paths path_above] seed $seed]
 
     set lines [list \
         "# ---------------------------------------------------------------------------" \
@@ -722,7 +869,13 @@ proc strandpi::refnet::freeze {file netFile corner command} {
         "#   $command" \
         "# Lengths in um, slews in ns. The pi met max(5%, 2 ps) on driver delay and slew" \
         "# at both end slews from low to reach; last_fail and first_fail bracket that" \
-        "# window, and an empty value means the end of the length range." \
+        "# window, and an empty value means the end of the length range. Stage and pad" \
+        "# paths held 10% at both end slews from path_low to path_high, and missed at" \
+        "# path_below and path_above. Views are written from path_low up to the lesser" \
+        "# of path_high and reach. The unseen" \
+        "# points are the midpoints, six draws with the seed, three short-end lengths" \
+        "# in the lower half of the first interval and the middle of the lower half of" \
+        "# every other interval." \
         ""]
     dict for {net corners} $grid {
         lappend lines "$net \{"
@@ -750,5 +903,10 @@ proc strandpi::refnet::freeze {file netFile corner command} {
     puts "pi window [dict get $scan low] to [dict get $scan reach] um, failing at [dict get $scan last_fail] and [dict get $scan first_fail] um"
     dict for {length figure} [dict get $scan figures] {
         puts [format "pi figure at %8.1f um: %.3f" $length $figure]
+    }
+    puts "path window [dict get $paths path_low] to [dict get $paths path_high] um, failing at\
+        [dict get $paths path_below] and [dict get $paths path_above] um"
+    dict for {length figure} [dict get $paths figures] {
+        puts [format "path figure at %8.1f um: %.2f%%" $length $figure]
     }
 }

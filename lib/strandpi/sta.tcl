@@ -58,7 +58,8 @@ proc strandpi::sta::identifier {what name} {
 }
 
 # Returns the stage with its generated names: input port, net, driver pins,
-# sink pins (driver output first) and the pad port with its load
+# every reported pin (driver output first, the pad cell's pad pin last), the
+# sink pins, the pad arc and the pad port with its load
 proc strandpi::sta::expand {stage} {
     need "stage" $stage {id driver sinks}
     set id [dict get $stage id]
@@ -77,6 +78,8 @@ proc strandpi::sta::expand {stage} {
     set instances [list $driverInstance]
     set pins [list $driverInstance/[dict get $driver output]]
     set padPort {}
+    set padArc {}
+    set sinkPins {}
     set sinks [dict get $stage sinks]
     if {![llength $sinks]} {
         error "stage $id has no sinks"
@@ -93,14 +96,19 @@ proc strandpi::sta::expand {stage} {
             error "stage $id: instance $instance appears twice"
         }
         lappend instances $instance
-        lappend pins $instance/[dict get $sink pin]
+        lappend sinkPins $instance/[dict get $sink pin]
         if {[dict get $roles pad] ne ""} {
             if {$padPort ne ""} {
                 error "stage $id has more than one pad sink"
             }
             set padPort ${id}_pad
             set padCell [dict get $sink cell]
+            set padArc [list $instance/[dict get $sink pin] $instance/[dict get $roles pad]]
         }
+    }
+    lappend pins {*}$sinkPins
+    if {[llength $padArc]} {
+        lappend pins [lindex $padArc 1]
     }
 
     set load {}
@@ -124,7 +132,8 @@ proc strandpi::sta::expand {stage} {
     return [dict create id $id port ${id}_a net ${id}_net \
                 driver_input $driverInstance/[dict get $driver input] \
                 driver_output $driverInstance/[dict get $driver output] \
-                instances $instances pins $pins pad_port $padPort load_pf $load]
+                instances $instances pins $pins sinks $sinkPins pad_arc $padArc \
+                pad_port $padPort load_pf $load]
 }
 
 proc strandpi::sta::expand_all {stages} {
@@ -231,8 +240,11 @@ proc strandpi::sta::verilog {stages} {
 # OpenSTA 3.1.0 links a cell to the first library that holds it but times
 # it with the last one read, so the project's own driver library is read
 # last. Port slews follow the first library's thresholds, the stdcell ones.
+# The pads are timed with the project's own pad Liberty only; the kit's
+# sg13g2_io Liberty is never read beside it.
 proc strandpi::sta::liberty_files {corner} {
-    set files [list [strandpi::kit::stdcell_lib $corner] [strandpi::kit::io_lib $corner] [strandpi::kit::own_lib $corner]]
+    set files [list [strandpi::kit::stdcell_lib $corner] [strandpi::kit::own_io_lib $corner] \
+        [strandpi::kit::own_lib $corner]]
     foreach file $files {
         if {![file readable $file]} {
             error "$file: Liberty file not readable"
@@ -262,10 +274,9 @@ proc strandpi::sta::write_file {file text} {
 proc strandpi::sta::input_text {expanded libraries verilogFile spefFile slews calculator} {
     set rows {}
     foreach entry $expanded {
-        set sinks [lrange [dict get $entry pins] 1 end]
         lappend rows "    [list [list [dict get $entry id] [dict get $entry port] [dict get $entry driver_input] \
-                               [dict get $entry driver_output] $sinks [dict get $entry pad_port] \
-                               [dict get $entry load_pf]]]"
+                               [dict get $entry driver_output] [dict get $entry sinks] [dict get $entry pad_port] \
+                               [dict get $entry load_pf] [dict get $entry pad_arc]]]"
     }
     return [join [list \
         "set liberty_files [list $libraries]" \

@@ -4,9 +4,11 @@ strand-pi is a Tcl kit that gives integrators of the IHP SG13G2 pad macros
 (sg13g2_io) proven wire models for the nets between core and pad. Each
 core-side net is built as an RC ladder from the per-layer resistance and
 capacitance of the kit's technology LEF, reduced to Elmore delays and an
-O'Brien-Savarino pi, and written as SPEF that OpenSTA reads beside the shipped
-sg13g2_io Liberty. Every figure comes from the project's own ngspice runs on
-the kit's transistor netlists, and every model is compared with direct ngspice
+O'Brien-Savarino pi, and written as SPEF. OpenSTA reads it beside the
+project's own Liberty of the four pads of the first release (sg13g2_IOPadIn,
+sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA and sg13g2_IOPadInOut16mA) and of the
+driving buffer. Every figure comes from the project's own ngspice runs on the
+kit's transistor netlists, and every model is compared with direct ngspice
 runs at points that no fit saw.
 
 The first net built is sg13g2_buf_4 driving Metal3 (0.20 um) to the c2p pin of
@@ -18,28 +20,38 @@ its review in doc/design_review.rst.
 
 Both commands install what they use (Debian packages tcl, tcllib
 and make) and need the tools that come with the machine: ngspice 45, OpenSTA
-(`sta`), the ihp-sg13g2 kit in `$PDK_ROOT`, and `signoff`.
+(`sta`), Yosys, the ihp-sg13g2 kit in `$PDK_ROOT`, and `signoff`.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make build` | The main job: pad netlists, the driver Liberty, smoke runs, the proof and the SPEF views of the shipped nets at every corner that sign-off judges, into build/ |
+| `make build` | The main job: pad netlists, smoke runs of every pad arc, the buffer and pad Liberty, the proof and the SPEF views of the shipped nets at every corner that sign-off judges, into build/ |
 | `make test`  | Builds what sign-off reads, runs the unit tests, runs `signoff run signoff/strand_pi.toml` whole, checks the pending list, and ends with "N passed, N failed" |
 
-`strandpi grid --net nets/out4ma_c2p.tcl --corner typ_1p2V_3p3V_25C` picks the
-reference grid and scans the pi, and writes nets/ci_grid.tcl, which CI reads
-as it stands. `strandpi routes --pad sg13g2_IOPadOut4mA` compares OpenSTA's
-slews under each of its delay calculators, and with the project's CCS driver
-tables, against stage.sp at the unseen points.
+Other commands of `tclsh bin/strandpi` are listed in the table below.
+
+| Command | What it does |
+|---------|--------------|
+| `grid --net nets/out4ma_c2p.tcl --corner typ_1p2V_3p3V_25C` | Picks the reference grid, scans the pi and the stage and pad paths over the dense lengths, and writes nets/ci_grid.tcl, which CI reads as it stands |
+| `refine ?--pads PADS? ?--most N?` | Adds index points to each pad arc until bilinear interpolation at every midpoint is within half of max(5%, 2 ps), and prints the rows of the record in lib/strandpi/padlib.tcl |
+| `kitref` | Compares the pad Liberty with the kit's sg13g2_io tables, arc by arc |
+| `routes --pad sg13g2_IOPadOut4mA` | Compares OpenSTA's slews under each of its delay calculators, and with the project's CCS driver tables, against stage.sp at the unseen points of the written range |
 
 ## OpenSTA route
 
 The kit's OpenSTA script, sta/stages.tcl, sets the delay calculator
-dmp_ceff_elmore. Of the routes that OpenSTA 3.1.0 offers it gave the lowest
-worst slew error on the written views, and the CCS calculators ccs_ceff and
-prima did worse with the project's own CCS tables (doc/datasheet.rst, section
-9). No route holds OpenSTA's slews within max(5%, 2 ps) at any unseen point,
-so the kit claims OpenSTA's delays through its views and not its slews. The
-miss stands in signoff/pending as plan:sta_slew.
+dmp_ceff_elmore and reads the project's buffer and pad Liberty. No route of
+OpenSTA 3.1.0 holds its slews within max(5%, 2 ps) at any unseen point of
+the written range (doc/datasheet.rst, section 10), so the kit claims OpenSTA's
+delays through its views and not its slews. The miss stands in
+signoff/pending as plan:sta_slew.
+
+## Written range
+
+SPEF is written for out4ma_c2p from 236 um to 1953 um. Below that OpenSTA
+takes the c2p pin as a linear capacitance and is about 10 ps slow at the
+fastest input slew, and above it the pad's table misses the slow tail of the
+c2p waveform on the whole path to the pad pin. Both ends stand in
+signoff/pending with their errors (doc/datasheet.rst, section 4).
 
 ## Sign-off
 
@@ -74,18 +86,24 @@ proof --pad sg13g2_IOPadOut4mA` prints as well.
 
 | Figure | Value | Bound | Run |
 |--------|-------|-------|-----|
-| interp_excess | 0.576 (2.88%, 3.04 ps) | at most 1 | `make test`, check spec |
-| pi_excess | 0.799 (3.99%, 8.09 ps) | at most 1 | `make test`, check spec |
-| stage_path_pct | 8.33% | at most 10% | `make test`, check spec |
-| pi_swap and r_times_1000 | pi_excess 12.5 and 15.8 | caught above 1 | `make test`, check faults |
+| interp_excess | 0.761 (3.80%, 4.01 ps) | at most 1 | `make test`, check spec |
+| pi_excess | 0.888 (4.44%, 9.01 ps) | at most 1 | `make test`, check spec |
+| stage_path_pct | 7.45% | at most 10% | `make test`, check spec |
+| pad_path_pct | 8.39% (136 ps) | at most 10% | `make test`, check spec |
+| pad_kit_median_pct, the kit's sg13g2_io tables against the pad Liberty | 6.98% over 1416 points | at most 25% | `make test`, check spec |
+| buffer and pad Liberty tables against sign-off's own runs | 45 of 45 items pass | max(5%, 2 ps) | `make test`, check arcs |
+| pi_swap and r_times_1000 | pi_excess 14.1 and 15.8 | caught above 1 | `make test`, check faults |
 | kit median error of the buf_4 Liberty | 5.5% | at most 25% (plain netlists) | `make test`, check reference |
 | pi window | 1373 to 3125 um | | `strandpi grid` on nets/out4ma_c2p.tcl |
-| ngspice runs of the proof | 62 | 336 stage decks for the dense 48 x 7 grid | the proof |
-| OpenSTA slews against ngspice | 20.9% worst (sta_slew_excess 4.18), 2.38 at the best point | none; listed in signoff/pending | the proof and `strandpi routes` |
-| c2p waveform 10/90 over 20/80 | 1.389 to 1.567, where OpenSTA scales by 80/60 | | `strandpi routes` |
+| written range | 236 to 1953 um | stage and pad paths within 10% at both end slews | `strandpi grid` on nets/out4ma_c2p.tcl |
+| ngspice runs of the proof | 92 | 336 stage decks for the dense 48 x 7 grid | the proof |
+| ngspice runs of the pad Liberty at typ | 444, 24.4 CPU minutes | | ngspice times of the typ grid's runs, summed |
+| OpenSTA slews against ngspice | 21.3% worst (sta_slew_excess 4.25), 3.17 at the best point | none; listed in signoff/pending | the proof and `strandpi routes` |
+| c2p waveform 10/90 over 20/80 | 1.415 to 1.547, where OpenSTA scales by 80/60 | | `strandpi routes` |
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
-| path to the near flip-flop past the reach | 12.2% | left out; listed in signoff/pending | the proof |
-| CI on 2 cores | 3 min 43 s | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1` |
+| path below the written range | 12.1% | left out; listed in signoff/pending | the proof |
+| path above the written range | 13.5% | left out; listed in signoff/pending | the proof |
+| CI on 2 cores | see the closing line of `bash .ci/run` | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1` |
 
 The allowance of each error is max(5% of the reference, 2 ps), and an excess
 figure is the worst error over its allowance.
