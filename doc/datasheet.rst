@@ -164,13 +164,14 @@ later. The Liberty holds the whole-swing value, which is also what sign-off's
 capacitance check measures (40.34 to 40.35 fF). OpenSTA therefore loads the
 buffer with 40.4 fF for delay, and is about 10 ps slow on the path to c2p at
 the fastest input slew and short lengths. That bounds the written range from
-below (section 4). A probe with a single c2p capacitance in a copy of the
-kit's Liberty gave stage_path_pct 11.35% at 39.47 fF, 5.99% at 33 fF and 7.56%
-at 27 fF over the 45 unseen points that lay from 20 um to 3125 um before the
-short end was left out. No value was adopted, because
-a value picked to pass would be a fit to the proof points. No lumped
-capacitance holds both the driver delay and its slew within 5% at short
-lengths either, which bounds the pi's window (section 5).
+below (section 4). The path scan of section 4 was also run on a copy of the
+pad Liberty holding the charge to the 50% point instead (27.38 fF rise,
+29.61 fF fall). It held from 20 um (3.25%), but the faster c2p edge left the
+pad path short by more than 10% from 1544 um on (10.35%), so the range would
+have been 20 um to 1373 um. Sign-off's capacitance check would also have had
+to be declared as differing for every cell. The whole-swing value was kept.
+No lumped capacitance holds both the driver delay and its slew within 5% at
+short lengths either, which bounds the pi's window (section 5).
 
 4. Views
 ========
@@ -266,11 +267,12 @@ its middle. The frozen grid (nets/ci_grid.tcl) is given in the table below.
 
 The ratio of ngspice to the trend is interpolated in log L by monotone cubic
 (Fritsch and Carlson) and linearly in S, and multiplied back onto the trend.
-Nothing is extrapolated. The 51 proof points are the 18 midpoints between
+Nothing is extrapolated. The 59 proof points are the 18 midpoints between
 reference points, six points drawn with seed 1, three short-end lengths in
 the lower half of the first interval at the fastest reference slew and at
-every slew midpoint, and the log-middle of the lower half of every other
-interval at every slew midpoint. The trend now reads the project's pad
+every slew midpoint, the log-middle of the lower half of every other interval
+at every slew midpoint, and one length inside each end of the written range
+(298 um and 1777 um) at the fastest reference slew and every slew midpoint. The trend now reads the project's pad
 Liberty, and the grid moved from 477 um and 0.174 ns to 377 um and 0.0966 ns
 when it was frozen again.
 
@@ -339,10 +341,17 @@ A released pad is held at the other rail by a 0.25 mS conductance that is on
 only while the driver is off. The enable delay runs from c2p_en at 50% to the
 pad at 50%, with the pull switched off at the edge. The disable delay runs
 from c2p_en at 50% to the pad moving 10% of iovdd off the rail it was driven
-to, and its transition tables hold the pad's 10/90 swing under the pull
-(OpenSTA 3.1.0 warns when a disable group has none). A pad that never moves
-10% fails its run. At 1 mS the 16 mA driver, still on when the pull returns,
-sagged the whole 10% at slow_1p08V_3p0V_125C, and at 0.25 mS it holds 2.6%.
+to. A pad that never moves 10% fails its run. At 1 mS the 16 mA driver,
+still on when the pull returns, sagged the whole 10% at slow_1p08V_3p0V_125C,
+and at 0.25 mS it holds 2.6%, which shortens the disable delay by that share
+of the move. The disable group needs transition tables, or OpenSTA 3.1.0
+warns, and OpenSTA keeps the largest slew of all arcs into a pin. The pad's
+swing under the pull (10.4 ns at 1 pF, 89 ns at 10 pF) would then become the
+pad slew of every path through sg13g2_IOPadInOut16mA, so the disable group
+holds the enable transitions of the same point (tests/readers.test,
+readers-sta-2). The enable tables start from a pad settled at the pulled rail;
+in a trial of the hand deck, a pad enabled 5 ns after a disable at 1 pF, still
+43 mV off its rail, gave a fall transition 1.4% faster.
 Pad-pin arcs step at 10 ps and p2c arcs at 2.5 ps; halving either moved no
 measure by more than 0.51 of max(0.5%, 0.5 ps) at the smallest point of any
 arc at the three sign-off corners.
@@ -393,7 +402,9 @@ at the end of the falling pad ramp (2.675 ns and 3.225 ns). Against the full
 bound that sign-off applies the worst midpoint is 0.52. The p2c rise delay is
 negative at slow pad slews, -789 ps at 3.5 ns and 0.024 pF, and is kept as
 measured. One typ grid is 444 runs and 24.4 CPU minutes of ngspice, about
-half of it in the three-state arc's settling after the disable edge.
+half of it in the three-state arc's settling after the disable edge. On a
+fresh clone on 2 cores the pad Liberty took 672 s of CI's 16 minutes (run:
+``bash .ci/run`` with ``taskset -c 0,1``, commit 5e181b6).
 
 Sign-off's arcs check re-simulates every table it can reach at one grid point
 and one point between, and all 45 of its pad and buffer items pass. It does
@@ -406,7 +417,8 @@ by 15% (tests/padlib.test).
 Sign-off's reference check does not compare the pads, so the project compares
 every delay and slew table with the kit's at each of its grid points inside
 the kit's index, with no extrapolation, and the spec row pad_kit_median_pct
-bounds the median at 25%. The table below gives the medians at
+bounds the median at 25%. The disable arc is printed but kept out of the
+total. The table below gives the medians at
 typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi kitref``).
 
 .. list-table::
@@ -438,16 +450,17 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi kitref``).
      -
    * - sg13g2_IOPadInOut16mA disable
      - 168
-     - 80.50%
-     - not like for like: the kit's disable tables do not vary with load
+     - 50.76%
+     - printed, not in the total: the kit's disable tables do not vary with
+       load and repeat their delays as transitions
    * - sg13g2_IOPadInOut16mA pad to p2c
      - 288
      - 6.13%
      - cell_rise as sg13g2_IOPadIn
-   * - all
-     - 1416
-     - 6.98%
-     - 360 grid points lie outside the kit's index
+   * - all but disable
+     - 1248
+     - 6.49%
+     - 332 grid points lie outside the kit's index
 
 9. Proof figures
 ================
@@ -455,7 +468,7 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi kitref``).
 The table below gives the figures at typ_1p2V_3p3V_25C (run:
 ``tclsh bin/strandpi proof --pad sg13g2_IOPadOut4mA``). Each allowance is
 max(5% of the reference, 2 ps); an excess is the worst error over its
-allowance. The path rows judge the 22 unseen points of the written range, 236
+allowance. The path rows judge the 30 unseen points of the written range, 236
 um to 1953 um.
 
 .. list-table::
@@ -474,15 +487,15 @@ um to 1953 um.
      - 1
      - driver rise slew, 1544 um, 0.058 ns
    * - stage_path_pct
-     - 7.45% (10.55 ps)
+     - 9.47% (10.60 ps)
      - 10%
-     - c2p rise, 450 um, 0.058 ns
+     - c2p rise, 298 um, 0.0186 ns
    * - pad_path_pct
-     - 8.39% (136.0 ps)
+     - 9.11% (152.6 ps)
      - 10%
-     - pad pin rise, 1544 um, 0.058 ns
+     - pad pin rise, 1777 um, 0.0186 ns
    * - pad_kit_median_pct
-     - 6.98%
+     - 6.49%
      - 25%
      - section 8
    * - sta_slew_excess
@@ -493,22 +506,24 @@ um to 1953 um.
 pad_path_pct times the whole path from the buffer's input through the written
 view and sg13g2_IOPadOut4mA to its pad pin at 0.5 pF, with the project's pad
 Liberty, against the stage.sp run of the same point, which holds the pad and
-its load. OpenSTA's pad delay is short on the rise, by up to 136 ps, because
+its load. OpenSTA's pad delay is short on the rise, by up to 153 ps, because
 the pad's table was made with a straight ramp and the c2p waveform has a slow
 tail (section 4). OpenSTA's pad pin slew is within 0.03% of stage.sp at every
 written point.
 
 The points outside the written range are judged and listed, not gated. Below
 it the worst stage path is 12.08% (c2p rise, 28.9 um, 0.0186 ns), and above it
-13.49% (flip-flop fall, 3953 um, 0.058 ns). The proof ran 92 ngspice decks (2
-pin capacitance, 28 reference, 51 stage and 11 pi decks at the proof points)
-against 336 stage decks for the dense 48 x 7 grid. Its error histograms are
+13.49% (flip-flop fall, 3953 um, 0.058 ns). The bench also runs the failing
+lengths beside the range again at both end slews: 10.16% at 210 um (c2p rise)
+and 10.14% at 2197 um (pad pin rise), both at 0.0186 ns. The proof ran 108
+ngspice decks (2 pin capacitance, 28 reference, 59 stage, 15 pi and 4 decks
+beside the range) against 336 stage decks for the dense 48 x 7 grid. Its error histograms are
 written to build/report/PAD.CORNER.hist.txt.
 
 10. OpenSTA slews
 =================
 
-OpenSTA's slews from the written views were compared with stage.sp at the 22
+OpenSTA's slews from the written views were compared with stage.sp at the 30
 unseen points of the written range (236 um to 1953 um), under every delay
 calculator of OpenSTA 3.1.0 on the NLDM libraries, and under the two
 calculators that read CCS on a library with the project's CCS driver tables.
@@ -535,54 +550,54 @@ table below gives the worst slew error of each route (run:
      - -21.3% (-49.7 ps)
      - as dmp_ceff_elmore, to which both fall back without CCS tables
    * - NLDM
+     - dmp_ceff_two_pole
+     - 7.35
+     - -36.7% (-170.1 ps)
+     - c2p rise, 1777 um, 0.369 ns
+   * - NLDM
      - arnoldi
-     - 6.76
-     - +33.8% (+46.8 ps)
-     - driver fall, 1544 um, 0.058 ns
+     - 7.45
+     - +37.3% (+55.7 ps)
+     - driver fall, 1777 um, 0.058 ns
    * - NLDM
      - lumped_cap
-     - 6.92
-     - -34.6% (-152.3 ps)
-     - c2p rise, 1616 um, 1.26 ns
-   * - NLDM
-     - dmp_ceff_two_pole
-     - 7.08
-     - -35.4% (-155.9 ps)
-     - c2p rise, 1616 um, 1.26 ns
+     - 7.46
+     - -37.3% (-131.8 ps)
+     - c2p fall, 1777 um, 0.0186 ns
    * - CCS
      - ccs_ceff
-     - 2.94
-     - -14.7% (-32.5 ps)
-     - c2p rise, 450 um, 1.57 ns
+     - 3.22
+     - +16.1% (+56.9 ps)
+     - c2p fall, 1777 um, 0.058 ns
    * - CCS
      - prima
      - 11.11
      - +55.6% (+91.9 ps)
      - driver fall, 1544 um, 1.57 ns
 
-No route meets max(5%, 2 ps) at any of the 22 points. Under dmp_ceff_elmore the
-best point still misses by 3.17 times its allowance. Three causes were
+No route meets max(5%, 2 ps) at any of the 30 points. Under dmp_ceff_elmore the
+best point still misses by 2.96 times its allowance. Three causes were
 measured.
 
 * OpenSTA hands a slew to a library with other thresholds as a ramp. Under
   every calculator the c2p slew is the 20/80 slew times exactly 80/60
   (tests/sta.test, run-16), where the c2p waveform of stage.sp gives 1.415 to
-  1.547 at the same points. That alone puts the c2p slew 6% to 14% low. No
+  1.553 at the same points. That alone puts the c2p slew 6% to 14% low. No
   calculator measures a load pin at its own thresholds.
-* dmp_ceff_elmore gives the buffer's rising slew -10.9% to -4.1% off the
+* dmp_ceff_elmore gives the buffer's rising slew -11.0% to -4.1% off the
   same ladder with linear sink pin capacitors, where the falling slew holds
   within 4.7%. Against those linear pins the route's worst is still the c2p
   rise, -19.1%.
 * The c2p pin's late charge (section 3) makes the real rising edge slower
   than any single pin capacitance gives. Against stage.sp the driver's rising
-  slew is -12.2% to -6.0% off. OpenSTA 3.1.0 uses no receiver capacitance: the
+  slew is -12.6% to -6.0% off. OpenSTA 3.1.0 uses no receiver capacitance: the
   groups change no result of any calculator, in the pin or in the timing group
   (tests/sta.test, run-19).
 
 The kit's OpenSTA script (sta/stages.tcl) sets dmp_ceff_elmore. On the range
 written before (20 um to 3125 um) it had the lowest worst error of all routes,
 4.18 against 4.45 for ccs_ceff with CCS tables. On the present range ccs_ceff
-with CCS tables does better, 2.94, but it still misses at every point and
+with CCS tables does better, 3.22, but it still misses at every point and
 needs the renamed library copy of section 7, so the route is left as it is.
 OpenSTA's slews are not claimed, and no slew row gates the written views.
 

@@ -41,9 +41,11 @@ the fix, the new fix is given with the run that shows it.
    * - DR-3
      - critical
      - Whole paths timed with the shipped pad tables are 21% off at 20 um.
-     - Stage paths are judged now. The pad arcs of section 11 are not built.
-     - stage_path_pct in sign-off. pad_path_pct stands in signoff/pending as
-       not built (plan:pad_arcs).
+     - strand-pi writes its own Liberty of the four pads (padlib.tcl), which
+       OpenSTA reads in place of the shipped sg13g2_io Liberty. The whole path
+       to the pad pin is the spec row pad_path_pct.
+     - pad_path_pct and stage_path_pct in sign-off. Sign-off's liberty, arcs
+       and logic checks judge the pad Liberty (45 of 45 arcs items pass).
    * - DR-4
      - major
      - A 5 pF pad load exceeded max_capacitance and hid the pi_swap fault.
@@ -99,9 +101,15 @@ the fix, the new fix is given with the run that shows it.
      - major
      - c2p_en has no pad crossing on disable. The allowance collapsed for
        negative delays.
-     - Allowance max(5% of abs(reference), 2 ps). c2p_en is not built.
+     - Allowance max(5% of abs(reference), 2 ps). The c2p_en arcs follow
+       three_state_enable and three_state_disable, with the released pad held
+       at the other rail by a 0.25 mS pull; disable ends at a 10% move of the
+       pad, and a pad that never moves fails its run. Both c2p levels and
+       both edges give the four values. The net judged up to c2p_en is not
+       built (plan:net:inout16ma_c2p_en).
      - tests/proof.test: negative reference, 5.01% and 4.99%, 2.01 ps and
-       1.99 ps.
+       1.99 ps. tests/padhand.test: the four c2p_en values against a hand
+       deck. tests/padlib.test: a pad that stays driven fails.
    * - DR-12
      - major
      - Views would have been written at corners that sign-off does not judge.
@@ -116,7 +124,7 @@ exactly, near sinks hung from the driver pin), the trend (always the reduced
 view), a slew row, and piece lengths written as L or L-N. The changes went
 through the same review, by a reviewer that had only the specification, the
 plan and the changes, and worked cases through them with OpenSTA and ngspice.
-AR-1 to AR-8 are its findings, and AR-9 to AR-12 were found while building.
+AR-1 to AR-8 are its findings, and AR-9 to AR-16 were found while building.
 The table below lists them and what was done.
 
 .. list-table::
@@ -144,9 +152,11 @@ The table below lists them and what was done.
        from its own driver model, with either view.
      - Every delay calculator of OpenSTA 3.1.0 was measured on the written
        views, on NLDM and on the project's own CCS driver tables, and none
-       holds the slews at any unseen point (datasheet section 9). The kit sets
-       dmp_ceff_elmore, the lowest worst error, claims OpenSTA's delays and
-       not its slews, and the miss stands in signoff/pending (plan:sta_slew).
+       holds the slews at any unseen point (datasheet section 10). The kit
+       sets dmp_ceff_elmore, claims OpenSTA's delays and not its slews, and
+       the miss stands in signoff/pending (plan:sta_slew). On the present
+       written range ccs_ceff with CCS tables gives 3.22 against 4.25, and
+       still misses at every point.
      - ``strandpi routes`` prints each route's worst slew. The proof bench
        prints sta_slew_excess at every run.
    * - AR-3
@@ -157,7 +167,8 @@ The table below lists them and what was done.
        and none measures a load pin at its own thresholds. stage.sp measures
        the c2p slew at 10/90, as the pad's Liberty reads it.
      - tests/sta.test run-16 (the 80/60 factor under every calculator).
-       ``strandpi routes`` prints the waveform's ratio (1.389 to 1.567).
+       ``strandpi routes`` prints the waveform's ratio (1.415 to 1.553 on
+       the written range).
    * - AR-4
      - critical
      - The shipped buf_4 Liberty is slower than ngspice on the kit netlist, so
@@ -170,8 +181,9 @@ The table below lists them and what was done.
      - critical
      - Past the pi's reach OpenSTA reduces the ladder to the same pi, and the
        path to the near flip-flop misses (+12.2% at 3953 um, 0.096 ns).
-     - No view is written past the reach. The range stands in
-       signoff/pending with its measured error.
+     - No view is written past the reach. The written range now ends at
+       1953 um (AR-13). The range above stands in signoff/pending with its
+       measured error.
      - The bench prints left_out_path_pct at every run.
    * - AR-6
      - minor
@@ -226,6 +238,43 @@ The table below lists them and what was done.
      - No change. The groups, in the pin or in the timing group, change no
        result of any calculator.
      - tests/sta.test run-19.
+   * - AR-13
+     - critical
+     - Found while building: proof points at the fastest input slew showed
+       stage paths 12.2% off at 20 um (OpenSTA takes the c2p pin as a linear
+       40.4 fF), and the new whole path to the pad pin 11.3% off at 3125 um
+       (the pad's table meets the slow tail of the c2p waveform).
+     - Views are written only over the longest run of dense lengths where
+       every stage and pad path holds 10% at both end slews, frozen with the
+       grid (236 um to 1953 um at typ). Both ends stand in signoff/pending
+       with their errors. The kit's own c2p capacitance was already 39.2 fF,
+       so the measured pin capacitance was no fix.
+     - ``strandpi grid`` prints the path figure at every dense length. The
+       bench prints left_out_path_pct and left_out_short_path_pct. The short
+       end holds 16 proof points, and flow-6.1 counts the written views.
+   * - AR-14
+     - major
+     - Found while building: pin decks at a 20 ps step put the rising c2p
+       charge 3.8% low (39.47 fF against 40.36 fF at 1 ps).
+     - Pin decks step at 5 ps, within 0.04% of 2.5 ps.
+     - tests/pincap.test.
+   * - AR-15
+     - major
+     - Found while building: sign-off's logic check pulls the released
+       bidirectional pad with 3.52 uS for about 72 ns, which charges the
+       0.18 pF pin to 2.45 V only.
+     - No change to the design. The item stands as a tool row in
+       signoff/pending, and an own test holds the same pull for 1 us a phase.
+     - tests/padlogic.test.
+   * - AR-16
+     - minor
+     - Found while building: ngspice 45 stops some pad to p2c runs with
+       "Timestep too small" at the end of a slow falling pad ramp, so the
+       refine of both p2c arcs stops at 12 slew points, 1.04 and 1.05 of half
+       the bound.
+     - No retry and no default. The grids stay at 12 slew points, 0.52 of the
+       full bound, and the item is listed (plan:pad_grid:p2c).
+     - ``tclsh bin/strandpi refine --most 16`` reproduces the stop.
 
 3. Cases from the second review
 ===============================
@@ -262,7 +311,120 @@ the outcome of each.
      - Beyond the pi's reach, no row judges the slew that the SPEF gives.
      - still open (and listed)
      - No view is written past the reach. OpenSTA's slews from the written
-       views still miss stage.sp by up to 20.9% under the best route, at
+       views still miss stage.sp by up to 21.3% under the kit's route, at
        every unseen point, from its driver model, its 80/60 conversion and the
        c2p pin's late charge (AR-2, AR-3, AR-12); the figure is printed and
        the miss is listed (plan:sta_slew).
+
+4. Review of the pad Liberty changes
+====================================
+
+Building the pad Liberty changed the plan in ten places: the pad Liberty and
+its grids, the three-state definitions, OpenSTA reading the project's pad
+Liberty, the pin capacitance definition, more proof points, the pad_path_pct
+row, the written range, the kit comparison, the smoke runs and a tool row. The
+changes went through the same review, by one reviewer that had only the
+specification, the plan and the list of changes, and worked cases with
+OpenSTA on copies of the kit's Liberty (no ngspice). The table below lists the
+findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - CR-1
+     - major
+     - Disable transition tables that hold the pull's swing become the pad
+       slew of every path, since OpenSTA keeps the largest slew of all arcs
+       into a pin (39.2 ns at 4 pF against 1.22 ns).
+     - The disable group holds the enable transitions of the same point. The
+       pull's swing is still measured, as proof that the pad left its rail.
+     - tests/readers.test readers-sta-2 (pad slew on the c2p path equals the
+       driven tables at 4 pF). tests/padlib.test padlib-text-3.1.
+   * - CR-2
+     - major
+     - The c2p pin's whole-swing 40.4 fF makes OpenSTA about 10 ps slow at
+       20 um; the charge to its 50% point is 27.4 fF (rise) and 29.6 fF
+       (fall).
+     - Measured, not adopted. With those values in the pad Liberty the path
+       scan holds from 20 um (3.25%) but fails from 1544 um (10.35%) on the
+       pad path, against 236 um to 1953 um now, and sign-off's capacitance
+       check would have to be declared as differing for every cell. The
+       Liberty keeps the whole-swing charge, as sign-off measures it.
+     - A path scan on a copy of the pad Liberty with the 50% values
+       (datasheet section 3).
+   * - CR-3
+     - major
+     - The pad's table assumes a straight input ramp and reads the RC
+       tail of c2p short.
+     - Not done. ``[models] waveform`` would apply to the buffer's arcs as
+       well, and the c2p waveform changes with length, so no single edge
+       shape fits. The long end above 1953 um is left out and listed.
+     - The bench measures the failing length 2197 um again at every run.
+   * - CR-4
+     - major
+     - Edge midpoints near half the bound can sum to more than the bound at a
+       cell centre.
+     - Already covered: the refinement judges cell centres as well as edge
+       midpoints (charlib::midpoints, kind centre).
+     - tests/charlib.test, the midpoint and blame tests.
+   * - CR-5
+     - major
+     - A midpoint where ngspice stops could be the point that sign-off
+       simulates between grid points.
+     - No retry and no default. Sign-off's decks use their own options and
+       all 45 of its arcs items pass. The stop is listed (AR-16,
+       plan:pad_grid:p2c).
+     - Sign-off arcs check at every CI run.
+   * - CR-6
+     - major
+     - The c2p pin would load the driver with 39.2 fF in the ladder, 40.4 fF
+       in OpenSTA and 40.6/43.1 fF through the shipped ranges.
+     - No change needed. The ladders take the measured 40.37 fF, OpenSTA
+       reads the project's pad Liberty (40.36 fF, no ranges) and not the
+       shipped one.
+     - tests/pincap.test pincap-5.1. Sign-off capacitance items (40.34 to
+       40.35 fF).
+   * - CR-7
+     - major
+     - Only the Out4mA path to its pad pin is timed; the p2c paths cross
+       zero delay near a 0.49 ns pad slew.
+     - The other nets are not built yet (plan:net rows). Their paths and the
+       measure near zero delay belong to them.
+     - None yet.
+   * - CR-8
+     - critical
+     - The plan's run times put CI near 59 minutes on 2 cores.
+     - The refined index is recorded in padlib.tcl, so CI runs no search.
+       CI was measured on a fresh clone on 2 cores.
+     - ``.ci/run`` on a fresh clone, with its wall time in the closing line.
+   * - CR-9
+     - minor
+     - The kit's disable tables repeat their delays as transitions and do
+       not vary with load.
+     - The disable arc is printed but kept out of the total median (6.49%
+       without it).
+     - tests/kitref.test kitref-compare-5.1.
+   * - CR-10
+     - major
+     - ``step_ns`` could lengthen sign-off's pull on the released pad.
+     - Tried: step_ns = 500 lengthens the pull to 360 ns and weakens it to
+       0.704 uS, and the pad again reads 2.449 V. The tool row stays.
+     - tests/padlogic.test.
+   * - CR-11
+     - minor
+     - Smoke runs at the least load never reach the 10 pF disable runs.
+     - Smoke runs take the four corners of every arc's index.
+     - ``strandpi smoke`` in tests/run.
+   * - CR-12
+     - minor
+     - No proof point lay in the end intervals of the written range, and the
+       listed failing lengths were frozen figures.
+     - One length inside each end (298 um and 1777 um) joins the proof
+       points, and the bench runs the failing lengths beside the range again.
+     - tests/refnet.test ends-1 to ends-3 and frozen-1.

@@ -8,10 +8,10 @@
 # window, and an empty value means the end of the length range. Stage and pad
 # paths held 10% at both end slews from path_low to path_high, and missed at
 # path_below and path_above. Views are written from path_low up to the lesser
-# of path_high and reach. The unseen
-# points are the midpoints, six draws with the seed, three short-end lengths
-# in the lower half of the first interval and the middle of the lower half of
-# every other interval.
+# of path_high and reach. The unseen points are the midpoints, six draws
+# with the seed, three short-end lengths in the lower half of the first
+# interval, the middle of the lower half of every other interval, and one
+# length inside each end of the written range.
 
 out4ma_c2p {
     typ_1p2V_3p3V_25C {
@@ -69,6 +69,14 @@ out4ma_c2p {
             {3514.88 0.0576}
             {3514.88 0.3687}
             {3514.88 1.5741}
+            {298.188 0.0186}
+            {298.188 0.0576}
+            {298.188 0.3687}
+            {298.188 1.5741}
+            {1776.8 0.0186}
+            {1776.8 0.0576}
+            {1776.8 0.3687}
+            {1776.8 1.5741}
         }
         low        1373.25124778
         reach      3125.28770627

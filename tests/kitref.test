@@ -155,6 +155,16 @@ test kitref-compare-5 {an arc the kit does not have fails} -body {
     outcome {strandpi::kitref::compare $file $kitLib}
 } -match glob -result {1 {*extra_arc.lib: pady three_state_enable arc pad to p2c, cell_rise, has no readable counterpart in the kit: *kit.lib:*: pady/p2c has no three_state_enable timing group from pad}}
 
+test kitref-compare-5.1 {a disable arc is compared and printed, and kept out of the overall figures} -body {
+    set file [variant disable [list "    pin (p2c) \{\n      direction : output;\n      function : \"pad\";\n      timing () \{" \
+        "    pin (p2c) \{\n      direction : output;\n      function : \"pad\";\n      timing () \{\n        related_pin : \"pad\";\n        timing_type : three_state_disable;\n        cell_rise (grid_2x2) \{\n          index_1 (\"0.2, 2.0\");\n          index_2 (\"0.01, 0.1\");\n          values (\"1.4, 1.6\", \"1.8, 2.0\");\n        \}\n      \}\n      timing () \{"]]
+    set result [strandpi::kitref::compare $file $kitLib]
+    list [lmap item [dict get $result arcs] {list [dict get $item cell] [dict get $item type] [dict get $item counted] \
+            [format %.1f [dict get $item median_pct]]}] \
+        [rounded [dict get $result overall]] \
+        [string match "*pady pad>p2c disable (apart)*" [strandpi::kitref::text $result]]
+} -result {{{padx combinational 1 4.0} {pady three_state_disable 0 50.0} {pady combinational 1 0.0}} {23 13 4.0000 8 12.0000 150.00 2.4000 0.6 3} 1}
+
 test kitref-compare-6 {other slew thresholds or table axes fail} -body {
     set thresholds [variant thresholds {{slew_upper_threshold_pct_fall : 90} {slew_upper_threshold_pct_fall : 80}}]
     set axes [variant axes {{variable_1 : input_net_transition;} {variable_1 : total_output_net_capacitance;}

@@ -30,8 +30,6 @@ set caps {
     sg13g2_IOPadInOut16mA {c2p {rise 0.021 fall 0.023} c2p_en {rise 0.011 fall 0.013} pad {rise 0.25 fall 0.27}}
 }
 
-testConstraint arcTable [llength [info commands ::strandpi::liberty::arc_table]]
-
 proc outcome {body} {
     list [catch {uplevel 1 $body} message] $message
 }
@@ -390,13 +388,21 @@ test padlib-text-2.1 {the pad pin's max_capacitance is the lesser last load of i
 } -result {7 7}
 
 # OpenSTA 3.1.0 warns on a disable arc without transition tables, so the
-# pad's slew under the pull is written there as well.
+# enable transitions of the same point are written there.
 test padlib-text-3 {the enable and disable arcs both carry delay and transition tables} -body {
     set file [padFile tables.lib]
     lmap arc [strandpi::liberty::arcs $file] {
         expr {[lindex $arc 2] eq "c2p_en" ? [list [lindex $arc 3] [lindex $arc 4]] : [continue]}
     }
 } -result {{three_state_enable {cell_rise rise_transition cell_fall fall_transition}} {three_state_disable {cell_rise rise_transition cell_fall fall_transition}}}
+
+test padlib-text-3.1 {the disable transitions are the enable transitions, edge by edge} -body {
+    set file [padFile tables.lib]
+    lmap name {rise_transition fall_transition} {
+        expr {[strandpi::liberty::arc_table $file sg13g2_IOPadInOut16mA pad c2p_en three_state_disable $name]
+              eq [strandpi::liberty::arc_table $file sg13g2_IOPadInOut16mA pad c2p_en three_state_enable $name]}
+    }
+} -result {1 1}
 
 test padlib-text-4 {negative delays are written as they are} -body {
     set text [padText]
@@ -429,7 +435,7 @@ test padlib-text-7 {OpenSTA reads the text with the kit's sg13g2_stdcell Liberty
         [expr {[llength [staRead [list $cut]]] > 0}] [expr {[llength [yosysRead $cut]] > 0}]
 } -result {{} {} 1 1}
 
-test padlib-read-1 {a table whose corners all differ, read back and interpolated off the grid and in the last interval} -constraints arcTable -body {
+test padlib-read-1 {a table whose corners all differ, read back and interpolated off the grid and in the last interval} -body {
     set inout [made_up sg13g2_IOPadInOut16mA]
     dict set inout arcs c2p_en_pad disable_cell_fall {{0.71 1.02 2.9} {0.88 1.21 3.15} {1.52 1.93 4.4}}
     set file [spit [file join $scratch read.lib] [strandpi::padlib::liberty_text \

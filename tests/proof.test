@@ -4,7 +4,9 @@
 
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. lib strandpi proof.tcl]
+foreach stage {deck proof} {
+    source [file join [file dirname [file normalize [info script]]] .. lib strandpi $stage.tcl]
+}
 
 proc approxMatch {expected actual} {
     if {[llength $expected] != [llength $actual]} { return 0 }
@@ -307,6 +309,6 @@ test pad-6 {only delay or slew is asked for} -body {
 test options-1 {an unknown or unpaired proof option fails} -body {
     list [catch {strandpi::proof::Options who {-libraries x}} one] $one \
         [catch {strandpi::proof::Options who {-liberty}} two] $two
-} -result {1 {who: unknown option "-libraries" (known: -liberty)} 1 {who: options come in pairs: -liberty}}
+} -result {1 {who: unknown option -libraries (known: -liberty)} 1 {who: option -liberty has no value}}
 
 cleanupTests

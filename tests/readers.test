@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-foreach stage {kit liberty} {
+foreach stage {kit liberty charlib} {
     source [file join $here .. lib strandpi $stage.tcl]
 }
 set cases [file join $here cases readers]
@@ -161,6 +161,51 @@ test readers-yosys-1 {Yosys maps pad to flip-flop and flip-flop through the buff
     lassign [yosysMap [list $padLib $bufferLib] [file join $cases top.v]] problems counts
     list $problems [unmapped $counts [list $padLib $bufferLib $kitLib]] $counts
 } -result {{} {} {sg13g2_IOPadIn 1 sg13g2_IOPadOut4mA 1 sg13g2_buf_4 1 sg13g2_dfrbp_1 2}}
+
+# OpenSTA keeps the largest slew of all arcs into a pin, so a three-state
+# group with the pull's slow swing would become the pad slew of every path.
+test readers-sta-2 {the bidirectional pad's slew on the c2p path stays at its driven tables} -body {
+    written [list $padLib]
+    set verilog [file join $scratch inout.v]
+    set channel [open $verilog w]
+    puts $channel "module top (c2p, c2p_en, pad, p2c);
+  input c2p, c2p_en;
+  inout pad;
+  output p2c;
+  sg13g2_IOPadInOut16mA u1 (.c2p(c2p), .c2p_en(c2p_en), .pad(pad), .p2c(p2c));
+endmodule"
+    close $channel
+    set script [file join $scratch slew.tcl]
+    set channel [open $script w]
+    puts $channel [join [list [list read_liberty $padLib] [list read_verilog $verilog] "link_design top" \
+        "set_input_transition 0.1 \[get_ports {c2p c2p_en}\]" "set_load -pin_load 4.0 \[get_ports pad\]" \
+        "sta::find_timing" \
+        "foreach edge {rise fall} {puts \"slew \$edge \[get_property \[get_pins u1/pad\] slew_max_\$edge\]\"}"] \n]
+    close $channel
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+
+    # the load is the pin load and the pad pin's own capacitance
+    regexp {pin \(pad\)[^\}]*?\scapacitance : ([^;]+);} \
+        [string range [strandpi::liberty::text $padLib] [string first "cell (sg13g2_IOPadInOut16mA)" \
+            [strandpi::liberty::text $padLib]] end] -> padCap
+    set load [expr {4.0 + $padCap}]
+    set result {}
+    foreach edge {rise fall} {
+        if {![regexp "slew $edge (\\S+)" $output -> slew]} {
+            error "no $edge slew in: $output"
+        }
+        set driven [dict create]
+        foreach {type related} {combinational c2p three_state_enable c2p_en} {
+            lassign [strandpi::liberty::arc_table $padLib sg13g2_IOPadInOut16mA pad $related $type \
+                ${edge}_transition] slews loads rows
+            dict set driven $type [strandpi::charlib::bilinear $slews $loads $rows 0.1 $load]
+        }
+        set expected [tcl::mathfunc::max {*}[dict values $driven]]
+        lappend result $edge [expr {abs($slew - $expected) <= 1e-3 * $expected}] \
+            [expr {$slew < 1.2 * [dict get $driven combinational]}]
+    }
+    set result
+} -result {rise 1 1 fall 1 1}
 
 file delete -force $scratch
 cleanupTests

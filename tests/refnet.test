@@ -298,6 +298,23 @@ test window-4 {no passing length gives an empty window} -body {
     strandpi::refnet::pi_window $windowLengths $figures
 } -result {low {} reach {} last_fail {} first_fail {}}
 
+test ends-1 {one length inside each end of the range, at the fastest slew and every slew midpoint} -body {
+    lmap point [strandpi::refnet::range_ends {20 400 100 900 1600 2500} {0.1 0.3 0.5} 225 2000] {
+        lmap value $point {format %.4g $value}
+    }
+} -result {{300 0.1} {300 0.2} {300 0.4} {1789 0.1} {1789 0.2} {1789 0.4}}
+
+test ends-2 {the known lengths in either order give the same points} -body {
+    string equal [strandpi::refnet::range_ends {2500 1600 900 100 400 20} {0.1 0.3 0.5} 225 2000] \
+        [strandpi::refnet::range_ends {20 400 100 900 1600 2500} {0.1 0.3 0.5} 225 2000]
+} -result 1
+
+test ends-3 {an empty range, or one with no known length inside, fails} -body {
+    list [catch {strandpi::refnet::range_ends {20 400} {0.1 0.3} 500 500} a] $a \
+        [catch {strandpi::refnet::range_ends {20 400} {0.1 0.3} 500 900} b] $b \
+        [catch {strandpi::refnet::range_ends {20 400} {0.1 0.3} x 900} c] $c
+} -result {1 {strandpi::refnet::range_ends: empty range 500 to 500} 1 {strandpi::refnet::range_ends: no known length lies inside 500 to 900} 1 {strandpi::refnet::range_ends: range end "x" is not a positive number}}
+
 test fill-1 {the widest gap takes the point nearest its middle} -body {
     strandpi::refnet::fill_axis {1 2 4 8 16 32 64} {1 4 64} 4
 } -result {1 4 16 64}
@@ -366,6 +383,9 @@ test frozen-1 {the frozen proof points are those the generator makes from the fr
     set slews [dict get $entry slews]
     set made [concat [strandpi::refnet::unseen $lengths $slews [dict get $entry seed] 6 20 5000 0.0186 2.5074] \
         [strandpi::refnet::short_end $lengths $slews 3] [strandpi::refnet::lower_halves $lengths $slews]]
+    set known [concat $lengths [lmap point $made {lindex $point 0}]]
+    lappend made {*}[strandpi::refnet::range_ends $known $slews [dict get $entry path_low] \
+        [expr {min([dict get $entry path_high], [dict get $entry reach])}]]
     set same [expr {[llength $made] == [llength [dict get $entry unseen]]}]
     foreach point $made frozen [dict get $entry unseen] {
         if {[lmap value $point {format %.6g $value}] ne [lmap value $frozen {format %.6g $value}]} {
@@ -373,6 +393,6 @@ test frozen-1 {the frozen proof points are those the generator makes from the fr
         }
     }
     list [llength [dict get $entry unseen]] $same
-} -result {51 1}
+} -result {59 1}
 
 cleanupTests

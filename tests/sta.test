@@ -12,7 +12,6 @@ source [file join $cases stages.tcl]
 set corner typ_1p2V_3p3V_25C
 # the kit libraries only: these tests time the runner, not the project Liberty
 set kit [list [strandpi::kit::stdcell_lib $corner] [strandpi::kit::io_lib $corner]]
-testConstraint ownLiberty [file readable [strandpi::kit::own_lib $corner]]
 set scratch [file join $here .. build sta tests]
 file delete -force $scratch
 
@@ -506,8 +505,11 @@ test liberty-1 {the project's pad Liberty is read in place of the kit's, and a m
     [list [file tail [strandpi::kit::stdcell_lib typ_1p2V_3p3V_25C]] strand_pi_sg13g2_io_typ_1p2V_3p3V_25C.lib \
         strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C.lib] 0]
 
-test run-own-1 {the last library read times the driver} -constraints ownLiberty -body {
+test run-own-1 {the last library read times the driver} -body {
     set own [strandpi::kit::own_lib $corner]
+    if {![file readable $own]} {
+        error "$own: not written; tests/run builds it before the unit tests"
+    }
     set copy [file join $scratch doubled.lib]
     doubled_copy $own $copy
     set one [strandpi::sta::run $stages [case nowire.spef] $corner 0.0186 -liberty [list {*}$::kit $own] -dir [file join $scratch own1]]

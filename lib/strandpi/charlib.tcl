@@ -772,6 +772,44 @@ proc strandpi::charlib::write {cells corner file args} {
     return $characterised
 }
 
+# Units, thresholds and operating conditions of a project Liberty, with the
+# delay level and the slew levels as shares of the supply
+proc strandpi::charlib::header_lines {corner delay slews} {
+    set values [strandpi::kit::corner $corner]
+    set vdd [dict get $values vdd]
+    set temp [dict get $values temp]
+    lassign $slews low high
+    set percent [format %g [expr {100 * $delay}]]
+    set lower [format %g [expr {100 * $low}]]
+    set upper [format %g [expr {100 * $high}]]
+    return [list \
+        "  delay_model : table_lookup;" \
+        "  capacitive_load_unit (1,pf);" \
+        "  current_unit : \"1uA\";" \
+        "  leakage_power_unit : \"1pW\";" \
+        "  pulling_resistance_unit : \"1kohm\";" \
+        "  time_unit : \"1ns\";" \
+        "  voltage_unit : \"1V\";" \
+        "  input_threshold_pct_rise : $percent;" \
+        "  input_threshold_pct_fall : $percent;" \
+        "  output_threshold_pct_rise : $percent;" \
+        "  output_threshold_pct_fall : $percent;" \
+        "  slew_lower_threshold_pct_rise : $lower;" \
+        "  slew_lower_threshold_pct_fall : $lower;" \
+        "  slew_upper_threshold_pct_rise : $upper;" \
+        "  slew_upper_threshold_pct_fall : $upper;" \
+        "  slew_derate_from_library : 1;" \
+        "  nom_process : 1;" \
+        "  nom_temperature : [format %g $temp];" \
+        "  nom_voltage : [format %g $vdd];" \
+        "  operating_conditions ($corner) \{" \
+        "    process : 1;" \
+        "    temperature : [format %g $temp];" \
+        "    voltage : [format %g $vdd];" \
+        "  \}" \
+        "  default_operating_conditions : $corner;"]
+}
+
 # Liberty text from the results of measure, each with its area added.
 # -ccs 1 adds the CCS driver tables and the VDD voltage map they need.
 proc strandpi::charlib::liberty_text {characterised corner args} {
@@ -834,31 +872,7 @@ proc strandpi::charlib::liberty_text {characterised corner args} {
         "   no power or leakage characterised */" \
         "library ($library) \{" \
         "  comment : \"sg13g2_stdcell buffers at $corner: delay, slew and input capacitance\";" \
-        "  delay_model : table_lookup;" \
-        "  capacitive_load_unit (1,pf);" \
-        "  current_unit : \"1uA\";" \
-        "  leakage_power_unit : \"1pW\";" \
-        "  pulling_resistance_unit : \"1kohm\";" \
-        "  time_unit : \"1ns\";" \
-        "  voltage_unit : \"1V\";" \
-        "  input_threshold_pct_rise : $percent;" \
-        "  input_threshold_pct_fall : $percent;" \
-        "  output_threshold_pct_rise : $percent;" \
-        "  output_threshold_pct_fall : $percent;" \
-        "  slew_lower_threshold_pct_rise : $lower;" \
-        "  slew_lower_threshold_pct_fall : $lower;" \
-        "  slew_upper_threshold_pct_rise : $upper;" \
-        "  slew_upper_threshold_pct_fall : $upper;" \
-        "  slew_derate_from_library : 1;" \
-        "  nom_process : 1;" \
-        "  nom_temperature : [format %g $temp];" \
-        "  nom_voltage : [format %g $vdd];" \
-        "  operating_conditions ($corner) \{" \
-        "    process : 1;" \
-        "    temperature : [format %g $temp];" \
-        "    voltage : [format %g $vdd];" \
-        "  \}" \
-        "  default_operating_conditions : $corner;"]
+        {*}[header_lines $corner $delay_level $slew_levels]]
     if {$ccs} {
         lappend lines \
             "  voltage_map (VDD, [format %g $vdd]);" \

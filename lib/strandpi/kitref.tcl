@@ -22,6 +22,11 @@ namespace eval strandpi::kitref {
         slew_upper_threshold_pct_fall 80
         slew_derate_from_library      1
     }
+
+    # Arc types printed but kept out of the overall figures: the kit's
+    # disable tables do not vary with load and repeat their delays as
+    # transitions, where the project measures a move of the pad under a pull.
+    variable apart {three_state_disable}
 }
 
 # ---------------------------------------------------------------------------
@@ -161,6 +166,7 @@ proc strandpi::kitref::summary {points left} {
 # together) and overall, each entry a summary with cell, pin, related, type
 # and table added.
 proc strandpi::kitref::compare {own kit} {
+    variable apart
     Thresholds $own $kit
     set ownUnits [Units $own]
     set kitUnits [Units $kit]
@@ -188,9 +194,12 @@ proc strandpi::kitref::compare {own kit} {
             lappend arcPoints {*}$points
             incr arcLeft $left
         }
-        lappend arcRows [dict merge $label [dict create table all] [summary $arcPoints $arcLeft]]
-        lappend everything {*}$arcPoints
-        incr everyLeft $arcLeft
+        set counted [expr {$type ni $apart}]
+        lappend arcRows [dict merge $label [dict create table all counted $counted] [summary $arcPoints $arcLeft]]
+        if {$counted} {
+            lappend everything {*}$arcPoints
+            incr everyLeft $arcLeft
+        }
     }
     if {![llength $everything]} {
         error "$own: no point lies inside the kit's index, so nothing was compared ($everyLeft left out)"
@@ -207,6 +216,9 @@ proc strandpi::kitref::Row {entry} {
     set type [dict get $entry type]
     if {$type ne "combinational"} {
         append arc " [regsub {^three_state_} $type {}]"
+    }
+    if {[dict exists $entry counted] && ![dict get $entry counted]} {
+        append arc " (apart)"
     }
     return [concat [list $arc [dict get $entry table]] [Figures $entry]]
 }

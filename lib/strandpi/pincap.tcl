@@ -290,27 +290,9 @@ proc strandpi::pincap::Integral {name from to} {
 }
 
 proc strandpi::pincap::Render {cell pin state corner header netlist ramp instance measures stop step} {
-    variable root
-    set values [list @CELL@ $cell @PIN@ $pin @STATE@ $state @CORNER@ $corner @HEADER@ $header \
-        @STDCELL@ [strandpi::kit::stdcell_spice] @NETLIST@ $netlist \
+    return [strandpi::deck::Template pincap.sp [list @CELL@ $cell @PIN@ $pin @STATE@ $state @CORNER@ $corner \
+        @HEADER@ $header @STDCELL@ [strandpi::kit::stdcell_spice] @NETLIST@ $netlist \
         @DELMIN@ [format %gp [expr {$step * 1e-11}]] @RAMP@ $ramp \
         @INSTANCE@ $instance @MEAS@ [join $measures \n] \
-        @TSTEP@ 1p @TSTOP@ [format %.10gp $stop] @TMAX@ [format %.10gp $step]]
-
-    set file [file join $root decks pincap.sp]
-    if {[catch {open $file} channel]} {
-        error "$file: cannot be read"
-    }
-    set text [read $channel]
-    close $channel
-    foreach {key value} $values {
-        if {[string first $key $text] < 0} {
-            error "$file: no placeholder $key"
-        }
-    }
-    set text [string map $values $text]
-    if {[regexp {@[A-Z_]+@} $text left]} {
-        error "$file: placeholder $left is not filled"
-    }
-    return $text
+        @TSTEP@ 1p @TSTOP@ [format %.10gp $stop] @TMAX@ [format %.10gp $step]]]
 }

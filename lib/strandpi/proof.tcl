@@ -221,6 +221,37 @@ proc strandpi::proof::net {netFile corner args} {
     }
     lappend shortOut {*}[pad_items $name $short $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
     lappend leftOut {*}[pad_items $name $long $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
+
+    # the failing lengths beside the written range, measured again at both
+    # end slews, so the listed errors follow the build
+    set index [dict get $ctx slew_index]
+    set beside {}
+    set sides {}
+    foreach key {path_below path_above} side {below above} {
+        if {[dict exists $entry $key] && [dict get $entry $key] ne ""} {
+            dict set sides [dict get $entry $key] $side
+            foreach slew [list [lindex $index 0] [lindex $index end]] {
+                lappend beside [list [dict get $entry $key] $slew]
+            }
+        }
+    }
+    set besideItems {}
+    if {[llength $beside]} {
+        set besideTrend [strandpi::refnet::trend ctx $beside [list $low $reach] beside]
+        set besideStage [strandpi::refnet::simulate ctx $beside stage beside]
+        foreach point $beside {
+            set view [dict get $besideTrend views [lindex $point 0]]
+            foreach edge {rise fall} {
+                foreach pin [concat [sink_pins $ctx] [pad_pins $ctx]] {
+                    set quantity delay_${pin}_$edge
+                    lappend besideItems [dict create side [dict get $sides [lindex $point 0]] \
+                        name "$name $quantity [label $point] $view" \
+                        model [dict get $besideTrend values $point $quantity] \
+                        reference [dict get $besideStage $point $quantity]]
+                }
+            }
+        }
+    }
     set slewItems [slew_items $name $written $views $writtenValues $stageUnseen [sink_pins $ctx]]
     set padItems [pad_items $name $written $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
     set padSlewItems [pad_items $name $written $views $writtenValues $stageUnseen [pad_pins $ctx] slew]
@@ -229,22 +260,15 @@ proc strandpi::proof::net {netFile corner args} {
     dict for {cell pins} [dict get $ctx pin_caps] {
         incr pinRuns [dict size $pins]
     }
-    set runs [expr {$pinRuns + [llength $references] + [llength $unseen] + [llength $piPoints]}]
+    set runs [expr {$pinRuns + [llength $references] + [llength $unseen] + [llength $piPoints] + [llength $beside]}]
     return [dict create net $name low $low reach $reach floor $floor top $top runs $runs dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
         interp $interpItems pi $piItems path $pathItems slew $slewItems pad $padItems pad_slew $padSlewItems \
-        left_out $leftOut short_out $shortOut views $views]
+        left_out $leftOut short_out $shortOut beside $besideItems views $views]
 }
 
 proc strandpi::proof::Options {who arguments} {
-    set options [dict create -liberty {}]
-    if {[llength $arguments] % 2} {
-        error "$who: options come in pairs: $arguments"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "$who: unknown option \"$key\" (known: [dict keys $options])"
-        }
-        dict set options $key $value
+    if {[catch {strandpi::deck::Options [dict create -liberty {}] $arguments} options]} {
+        error "$who: $options"
     }
     return $options
 }
@@ -344,6 +368,7 @@ proc strandpi::proof::run {pad corner args} {
     set padSlew {}
     set leftOut {}
     set shortOut {}
+    set beside {}
     set runs 0
     set dense 0
     set reaches {}
@@ -359,6 +384,7 @@ proc strandpi::proof::run {pad corner args} {
         lappend padSlew {*}[dict get $result pad_slew]
         lappend leftOut {*}[dict get $result left_out]
         lappend shortOut {*}[dict get $result short_out]
+        lappend beside {*}[dict get $result beside]
         incr runs [dict get $result runs]
         incr dense [dict get $result dense]
         lappend reaches [dict get $result reach]
@@ -419,6 +445,14 @@ proc strandpi::proof::run {pad corner args} {
         set worstShort [worst_pct $shortOut]
         puts [format "left_out_short_path_pct = %.3f" [dict get $worstShort figure]]
         puts "left out below the written range: [dict get $worstShort name]"
+    }
+    foreach side {below above} {
+        set items [lmap item $beside {expr {[dict get $item side] eq $side ? $item : [continue]}}]
+        if {[llength $items]} {
+            set worstBeside [worst_pct $items]
+            puts [format "failing_${side}_path_pct = %.3f" [dict get $worstBeside figure]]
+            puts "failing length $side the written range: [dict get $worstBeside name]"
+        }
     }
     puts "ngspice_runs = $runs"
     puts "dense_grid_runs = $dense"
@@ -618,14 +652,19 @@ proc strandpi::proof::write_views {netFile corner folder} {
 # Smoke runs
 # ---------------------------------------------------------------------------
 
-# Every arc of every pad through both edges at both end slews of its kit
-# index, at its least load; padlib fails the call if a run misses a measure
-# or an output does not settle.
+# Every arc of every pad through both edges at the four corners of its
+# index; padlib fails the call if a run misses a measure or an output does
+# not settle.
 proc strandpi::proof::smoke {pads corner} {
     foreach pad $pads {
         foreach arc [strandpi::padlib::arcs $pad] {
             lassign [strandpi::padlib::kit_grid $pad $arc $corner] slews loads
-            set points [list [list [lindex $slews 0] [lindex $loads 0]] [list [lindex $slews end] [lindex $loads 0]]]
+            set points {}
+            foreach slew [list [lindex $slews 0] [lindex $slews end]] {
+                foreach load [list [lindex $loads 0] [lindex $loads end]] {
+                    lappend points [list $slew $load]
+                }
+            }
             set results [strandpi::padlib::simulate $pad $arc $corner $points]
             dict for {key values} $results {
                 set delays {}

@@ -836,6 +836,40 @@ proc strandpi::refnet::grid_entry {file net corner} {
 
 # Picks the grid and the reach from the clean trend and ngspice, and writes
 # them into FILE under the net and corner, keeping the other entries.
+# Points inside both ends of the written range LOW to HIGH: the log-middle
+# between each end and the nearest known length inside the range, at the
+# fastest reference slew and at every slew midpoint
+proc strandpi::refnet::range_ends {known srefs low high} {
+    set who strandpi::refnet::range_ends
+    CheckAxis $who "reference slew" $srefs
+    foreach value [list $low $high] {
+        if {![Finite $value] || !($value > 0)} {
+            error "$who: range end \"$value\" is not a positive number"
+        }
+    }
+    if {!($high > $low)} {
+        error "$who: empty range $low to $high"
+    }
+    set inside {}
+    foreach length $known {
+        if {$length > $low && $length < $high} {
+            lappend inside $length
+        }
+    }
+    if {![llength $inside]} {
+        error "$who: no known length lies inside $low to $high"
+    }
+    set inside [lsort -real $inside]
+    set slews [lsort -real -unique [list [lindex $srefs 0] {*}[SlewMidpoints $srefs]]]
+    set points {}
+    foreach length [list [expr {sqrt($low * [lindex $inside 0])}] [expr {sqrt($high * [lindex $inside end])}]] {
+        foreach slew $slews {
+            lappend points [list $length $slew]
+        }
+    }
+    return $points
+}
+
 proc strandpi::refnet::freeze {file netFile corner command} {
     set ctx [context $netFile $corner]
     lassign [pick_grid ctx] lengths slews
@@ -847,9 +881,13 @@ proc strandpi::refnet::freeze {file netFile corner command} {
     set seed 1
     lassign [dict get $ctx net lengths] least most
     set index [dict get $ctx slew_index]
-    set unseen [check_unseen [concat \
+    set unseen [concat \
         [unseen $lengths $slews $seed 6 $least $most [lindex $index 0] [lindex $index end]] \
-        [short_end $lengths $slews 3] [lower_halves $lengths $slews]] $lengths $slews]
+        [short_end $lengths $slews 3] [lower_halves $lengths $slews]]
+    set top [expr {min([dict get $paths path_high], [dict get $scan reach])}]
+    set known [concat $lengths [lmap point $unseen {lindex $point 0}]]
+    lappend unseen {*}[range_ends $known $slews [dict get $paths path_low] $top]
+    set unseen [check_unseen $unseen $lengths $slews]
 
     set grid {}
     if {[file exists $file]} {
@@ -872,10 +910,10 @@ proc strandpi::refnet::freeze {file netFile corner command} {
         "# window, and an empty value means the end of the length range. Stage and pad" \
         "# paths held 10% at both end slews from path_low to path_high, and missed at" \
         "# path_below and path_above. Views are written from path_low up to the lesser" \
-        "# of path_high and reach. The unseen" \
-        "# points are the midpoints, six draws with the seed, three short-end lengths" \
-        "# in the lower half of the first interval and the middle of the lower half of" \
-        "# every other interval." \
+        "# of path_high and reach. The unseen points are the midpoints, six draws" \
+        "# with the seed, three short-end lengths in the lower half of the first" \
+        "# interval, the middle of the lower half of every other interval, and one" \
+        "# length inside each end of the written range." \
         ""]
     dict for {net corners} $grid {
         lappend lines "$net \{"

@@ -88,21 +88,21 @@ proof --pad sg13g2_IOPadOut4mA` prints as well.
 |--------|-------|-------|-----|
 | interp_excess | 0.761 (3.80%, 4.01 ps) | at most 1 | `make test`, check spec |
 | pi_excess | 0.888 (4.44%, 9.01 ps) | at most 1 | `make test`, check spec |
-| stage_path_pct | 7.45% | at most 10% | `make test`, check spec |
-| pad_path_pct | 8.39% (136 ps) | at most 10% | `make test`, check spec |
-| pad_kit_median_pct, the kit's sg13g2_io tables against the pad Liberty | 6.98% over 1416 points | at most 25% | `make test`, check spec |
+| stage_path_pct | 9.47% | at most 10% | `make test`, check spec |
+| pad_path_pct | 9.11% (153 ps) | at most 10% | `make test`, check spec |
+| pad_kit_median_pct, the kit's sg13g2_io tables against the pad Liberty | 6.49% over 1248 points, the disable arc apart | at most 25% | `make test`, check spec |
 | buffer and pad Liberty tables against sign-off's own runs | 45 of 45 items pass | max(5%, 2 ps) | `make test`, check arcs |
 | pi_swap and r_times_1000 | pi_excess 14.1 and 15.8 | caught above 1 | `make test`, check faults |
 | kit median error of the buf_4 Liberty | 5.5% | at most 25% (plain netlists) | `make test`, check reference |
 | pi window | 1373 to 3125 um | | `strandpi grid` on nets/out4ma_c2p.tcl |
 | written range | 236 to 1953 um | stage and pad paths within 10% at both end slews | `strandpi grid` on nets/out4ma_c2p.tcl |
-| ngspice runs of the proof | 92 | 336 stage decks for the dense 48 x 7 grid | the proof |
+| ngspice runs of the proof | 108 | 336 stage decks for the dense 48 x 7 grid | the proof |
 | ngspice runs of the pad Liberty at typ | 444, 24.4 CPU minutes | | ngspice times of the typ grid's runs, summed |
-| OpenSTA slews against ngspice | 21.3% worst (sta_slew_excess 4.25), 3.17 at the best point | none; listed in signoff/pending | the proof and `strandpi routes` |
-| c2p waveform 10/90 over 20/80 | 1.415 to 1.547, where OpenSTA scales by 80/60 | | `strandpi routes` |
+| OpenSTA slews against ngspice | 21.3% worst (sta_slew_excess 4.25), 2.96 at the best point | none; listed in signoff/pending | the proof and `strandpi routes` |
+| c2p waveform 10/90 over 20/80 | 1.415 to 1.553, where OpenSTA scales by 80/60 | | `strandpi routes` |
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
-| path below the written range | 12.1% | left out; listed in signoff/pending | the proof |
-| path above the written range | 13.5% | left out; listed in signoff/pending | the proof |
+| path below the written range | 12.1% at 28.9 um, 10.2% at the failing length 210 um | left out; listed in signoff/pending | the proof |
+| path above the written range | 10.1% at the failing length 2197 um, 13.5% at 3953 um | left out; listed in signoff/pending | the proof |
 | CI on 2 cores | see the closing line of `bash .ci/run` | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1` |
 
 The allowance of each error is max(5% of the reference, 2 ps), and an excess
