@@ -261,8 +261,9 @@ The table below lists them and what was done.
    * - AR-15
      - major
      - Found while building: sign-off's logic check pulls the released
-       bidirectional pad with 3.52 uS for about 72 ns, which charges the
-       0.18 pF pin to 2.45 V only.
+       bidirectional pad for about 1.4 time constants of its 0.18 pF pin
+       (48 uS for 5.2 ns, or 3.52 uS for 72 ns), which charges it to 2.45 V
+       only.
      - No change to the design. The item stands as a tool row in
        signoff/pending, and an own test holds the same pull for 1 us a phase.
      - tests/padlogic.test.
@@ -414,7 +415,8 @@ findings and what was done.
      - major
      - ``step_ns`` could lengthen sign-off's pull on the released pad.
      - Tried: step_ns = 500 lengthens the pull to 360 ns and weakens it to
-       0.704 uS, and the pad again reads 2.449 V. The tool row stays.
+       0.704 uS, and the pad again reads 2.449 V. The check keeps the product
+       of pull and time fixed, so the tool row stays.
      - tests/padlogic.test.
    * - CR-11
      - minor

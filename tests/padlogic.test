@@ -2,8 +2,9 @@
 # padlogic.test  Bidirectional pad released, pulled and driven
 # ---------------------------------------------------------------------------
 # Sign-off's logic check pulls the released pad pin of sg13g2_IOPadInOut16mA
-# with 3.52 uS for about 72 ns, which does not charge the pin to within 10%
-# of a rail. This test holds the same pull for 1 us a phase instead.
+# for about 1.4 time constants of the pin (3.52 uS for 72 ns with the kit's
+# Liberty), which does not charge it to within 10% of a rail. This test
+# holds a 3.52 uS pull for 1 us a phase instead.
 
 package require tcltest
 namespace import ::tcltest::*

@@ -13,9 +13,9 @@ viovdd iovdd 0 {iovdd}
 vc2p c2p 0 pwl(0 0 @T1@ 0 @T1R@ {vdd} @T3@ {vdd} @T3R@ 0)
 ven  c2p_en 0 pwl(0 0 @T2@ 0 @T2R@ {vdd})
 
-* The pull is 3.52 uS, as in sign-off's logic decks. It holds the released pad
-* at 0 V through the operating point, then pulls it up, then down, and then
-* against the driver in the last two phases.
+* The pull is 3.52 uS, as in sign-off's logic decks on the kit's Liberty.
+* It holds the released pad at 0 V through the operating point, then pulls it
+* up, then down, and then against the driver in the last two phases.
 vup up 0 pwl(0 0 @T0@ 0 @T0R@ {iovdd} @T1@ {iovdd} @T1R@ 0 @T3@ 0 @T3R@ {iovdd})
 bpull pad 0 i=3.52e-6*(v(pad)-v(up))
 cload pad 0 2f
