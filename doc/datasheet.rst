@@ -566,13 +566,13 @@ table below gives the worst slew error of each route (run:
      - c2p fall, 1777 um, 0.0186 ns
    * - CCS
      - ccs_ceff
-     - 3.22
-     - +16.1% (+56.9 ps)
-     - c2p fall, 1777 um, 0.058 ns
+     - 3.04
+     - -15.2% (-30.6 ps)
+     - c2p rise, 298 um, 1.57 ns
    * - CCS
      - prima
-     - 11.11
-     - +55.6% (+91.9 ps)
+     - 12.92
+     - +64.6% (+106.9 ps)
      - driver fall, 1544 um, 1.57 ns
 
 No route meets max(5%, 2 ps) at any of the 30 points. Under dmp_ceff_elmore the
@@ -597,7 +597,7 @@ measured.
 The kit's OpenSTA script (sta/stages.tcl) sets dmp_ceff_elmore. On the range
 written before (20 um to 3125 um) it had the lowest worst error of all routes,
 4.18 against 4.45 for ccs_ceff with CCS tables. On the present range ccs_ceff
-with CCS tables does better, 3.22, but it still misses at every point and
+with CCS tables does better, 3.04, but it still misses at every point and
 needs the renamed library copy of section 7, so the route is left as it is.
 OpenSTA's slews are not claimed, and no slew row gates the written views.
 

@@ -155,7 +155,7 @@ The table below lists them and what was done.
        holds the slews at any unseen point (datasheet section 10). The kit
        sets dmp_ceff_elmore, claims OpenSTA's delays and not its slews, and
        the miss stands in signoff/pending (plan:sta_slew). On the present
-       written range ccs_ceff with CCS tables gives 3.22 against 4.25, and
+       written range ccs_ceff with CCS tables gives 3.04 against 4.25, and
        still misses at every point.
      - ``strandpi routes`` prints each route's worst slew. The proof bench
        prints sta_slew_excess at every run.

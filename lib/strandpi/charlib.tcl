@@ -772,6 +772,21 @@ proc strandpi::charlib::write {cells corner file args} {
     return $characterised
 }
 
+# TEMPLATES with a lu_table_template name for the grid KEY {slews loads},
+# PREFIX_RxC and a count where that name is taken
+proc strandpi::charlib::Template {templates key prefix} {
+    if {[dict exists $templates $key]} {
+        return $templates
+    }
+    set base ${prefix}_[llength [lindex $key 0]]x[llength [lindex $key 1]]
+    set name $base
+    set count 1
+    while {$name in [dict values $templates]} {
+        set name ${base}_[incr count]
+    }
+    return [dict set templates $key $name]
+}
+
 # Units, thresholds and operating conditions of a project Liberty, with the
 # delay level and the slew levels as shares of the supply
 proc strandpi::charlib::header_lines {corner delay slews} {
@@ -845,15 +860,7 @@ proc strandpi::charlib::liberty_text {characterised corner args} {
     set named {}
     foreach result $characterised {
         set key [list [dict get $result slews] [dict get $result loads]]
-        if {![dict exists $templates $key]} {
-            set name delay_[llength [lindex $key 0]]x[llength [lindex $key 1]]
-            set base $name
-            set count 1
-            while {$name in [dict values $templates]} {
-                set name ${base}_[incr count]
-            }
-            dict set templates $key $name
-        }
+        set templates [Template $templates $key delay]
         lappend named [dict replace $result template [dict get $templates $key]]
     }
     set characterised $named

@@ -773,16 +773,8 @@ proc strandpi::padlib::liberty_text {characterised corner capacitance args} {
     set templates [dict create]
     foreach result $characterised {
         dict for {arc tables} [dict get $result arcs] {
-            set key [list [dict get $tables slews] [dict get $tables loads]]
-            if {![dict exists $templates $key]} {
-                set name pad_delay_[llength [lindex $key 0]]x[llength [lindex $key 1]]
-                set base $name
-                set count 1
-                while {$name in [dict values $templates]} {
-                    set name ${base}_[incr count]
-                }
-                dict set templates $key $name
-            }
+            set templates [strandpi::charlib::Template $templates \
+                [list [dict get $tables slews] [dict get $tables loads]] pad_delay]
         }
     }
 

@@ -158,16 +158,7 @@ proc strandpi::pincap::pad_deck {pad pin corner header netlist args} {
     variable settle_ps
     variable pad_step_ps
     variable driver_on
-    set options [dict create -driver off -settle_ps $settle_ps -step_ps $pad_step_ps]
-    if {[llength $args] % 2} {
-        error "option [lindex $args end] has no value"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "unknown option $key (known: [dict keys $options])"
-        }
-        dict set options $key $value
-    }
+    set options [strandpi::deck::Options [dict create -driver off -settle_ps $settle_ps -step_ps $pad_step_ps] $args]
     foreach key {-settle_ps -step_ps} {
         set value [dict get $options $key]
         if {![string is double -strict $value] || $value <= 0} {

@@ -496,7 +496,7 @@ proc strandpi::proof::route_libraries {set corner} {
             strandpi::charlib::write {sg13g2_buf_4} $corner $timing -ccs 1
             strandpi::charlib::write {sg13g2_buf_4} $corner $link -ccs 1 \
                 -library strand_pi_sg13g2_stdcell_${corner}_ccs_link
-            return [list $link [strandpi::kit::stdcell_lib $corner] [strandpi::kit::io_lib $corner] $timing]
+            return [list $link [strandpi::kit::stdcell_lib $corner] [strandpi::kit::own_io_lib $corner] $timing]
         }
         default {
             error "unknown library set '$set' (known: nldm ccs)"
