@@ -403,8 +403,9 @@ bound that sign-off applies the worst midpoint is 0.52. The p2c rise delay is
 negative at slow pad slews, -789 ps at 3.5 ns and 0.024 pF, and is kept as
 measured. One typ grid is 444 runs and 24.4 CPU minutes of ngspice, about
 half of it in the three-state arc's settling after the disable edge. On a
-fresh clone on 2 cores the pad Liberty took 672 s of CI's 16 minutes (run:
-``bash .ci/run`` with ``taskset -c 0,1``, commit 5e181b6).
+fresh clone on 2 cores the pad Liberty took 617 s and its smoke runs 62 s of
+CI's 16 min 22 s (run: ``bash .ci/run`` with ``taskset -c 0,1``, commit
+814fda7).
 
 Sign-off's arcs check re-simulates every table it can reach at one grid point
 and one point between, and all 45 of its pad and buffer items pass. It does

@@ -103,7 +103,7 @@ proof --pad sg13g2_IOPadOut4mA` prints as well.
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
 | path below the written range | 12.1% at 28.9 um, 10.2% at the failing length 210 um | left out; listed in signoff/pending | the proof |
 | path above the written range | 10.1% at the failing length 2197 um, 13.5% at 3953 um | left out; listed in signoff/pending | the proof |
-| CI on 2 cores | see the closing line of `bash .ci/run` | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1` |
+| CI on 2 cores | 16 min 22 s (the pad Liberty 617 s, its smoke runs 62 s) | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME, commit 814fda7 |
 
 The allowance of each error is max(5% of the reference, 2 ps), and an excess
 figure is the worst error over its allowance.
