@@ -787,6 +787,22 @@ proc strandpi::charlib::Template {templates key prefix} {
     return [dict set templates $key $name]
 }
 
+# lu_table_template groups of TEMPLATES, as Template builds them
+proc strandpi::charlib::TemplateLines {templates} {
+    set lines {}
+    dict for {key name} $templates {
+        lassign $key slews loads
+        lappend lines \
+            "  lu_table_template ($name) \{" \
+            "    variable_1 : input_net_transition;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 ([Numbers $slews]);" \
+            "    index_2 ([Numbers $loads]);" \
+            "  \}"
+    }
+    return $lines
+}
+
 # Units, thresholds and operating conditions of a project Liberty, with the
 # delay level and the slew levels as shares of the supply
 proc strandpi::charlib::header_lines {corner delay slews} {
@@ -890,16 +906,7 @@ proc strandpi::charlib::liberty_text {characterised corner args} {
             "    variable_3 : time;" \
             "  \}"
     }
-    dict for {key name} $templates {
-        lassign $key slews loads
-        lappend lines \
-            "  lu_table_template ($name) \{" \
-            "    variable_1 : input_net_transition;" \
-            "    variable_2 : total_output_net_capacitance;" \
-            "    index_1 ([Numbers $slews]);" \
-            "    index_2 ([Numbers $loads]);" \
-            "  \}"
-    }
+    lappend lines {*}[TemplateLines $templates]
 
     # cells
     foreach result $characterised {

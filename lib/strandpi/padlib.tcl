@@ -802,16 +802,7 @@ proc strandpi::padlib::liberty_text {characterised corner capacitance args} {
             "    ${prefix}min : 0;" \
             "  \}"
     }
-    dict for {key name} $templates {
-        lassign $key slews loads
-        lappend lines \
-            "  lu_table_template ($name) \{" \
-            "    variable_1 : input_net_transition;" \
-            "    variable_2 : total_output_net_capacitance;" \
-            "    index_1 ([strandpi::charlib::Numbers $slews]);" \
-            "    index_2 ([strandpi::charlib::Numbers $loads]);" \
-            "  \}"
-    }
+    lappend lines {*}[strandpi::charlib::TemplateLines $templates]
 
     # cells
     foreach result $characterised {
