@@ -395,9 +395,10 @@ findings and what was done.
      - major
      - Only the Out4mA path to its pad pin is timed; the p2c paths cross
        zero delay near a 0.49 ns pad slew.
-     - The other nets are not built yet (plan:net rows). Their paths and the
-       measure near zero delay belong to them.
-     - None yet.
+     - Every c2p net is now timed to its pad pin. The p2c paths are judged
+       in plain percent and are written nowhere (section 5, NR-2).
+     - The out30ma and inout16ma benches; ``strandpi grid`` on both p2c
+       nets.
    * - CR-8
      - critical
      - The plan's run times put CI near 59 minutes on 2 cores.
@@ -430,3 +431,121 @@ findings and what was done.
      - One length inside each end (298 um and 1777 um) joins the proof
        points, and the bench runs the failing lengths beside the range again.
      - tests/refnet.test ends-1 to ends-3 and frozen-1.
+
+5. Review of the net changes
+============================
+
+Building the other five nets changed the plan in nine places: the net files,
+pad drivers in stage.sp and pi.sp, the pad-slew sweep with the pad Liberty read
+first, the pull on a released pad pin, the whole-path measure near zero delay,
+the critical sink, the histograms, the CI sample and the grids. The changes
+went through the same review, by one reviewer that had only the
+specification, the plan and the list of changes, and worked cases with
+ngspice and OpenSTA on the kit's own files. The table below lists the findings
+(NR for net review) and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - NR-1
+     - critical
+     - The ratio of ngspice to trend has a pole where a p2c delay crosses
+       zero: at 300 um, +9.04 ps at 0.6 ns and -129.47 ps at 1.2 ns with the
+       trend 4 ps low give -84.4 ps at 0.9 ns against -57.05 ps.
+     - A quantity whose trend is not positive at every reference point is
+       interpolated as the difference of ngspice and trend. in_p2c went from
+       interp_excess 11.87 to 0.52.
+     - tests/refnet.test interpolant-1 to interpolant-5 (the case above).
+   * - NR-2
+     - critical
+     - A whole-path figure taken of max(path delay, 20 ps) passes a 20%
+       error on a 9 ps path; the floor is no measured wider bound.
+     - The floor is dropped and the path figure is plain percent. A p2c
+       path changes sign between the end slews at every length (+61 ps at
+       0.12 ns, -810 ps at 3.5 ns at 20 um), so it passes zero inside the
+       index, where no nonzero error holds 10%. The path scan fails such a
+       length, and in_p2c and inout16ma_p2c are written nowhere and listed
+       with their measured errors. Their interpolant and pi are still judged.
+     - tests/refnet.test zero-1 and zero-2, tests/proof.test path-4 and
+       path-5; ``strandpi grid`` on both p2c nets.
+   * - NR-3
+     - major
+     - The end slews are where a p2c path holds 10% most easily; the index
+       slews near the crossing gave 127% at 186 um and 612% at 965 um.
+     - Covered by NR-2: a sign change between the end slews fails the
+       length, wherever the crossing lies.
+     - ``strandpi grid`` on in_p2c (every length fails).
+   * - NR-4
+     - major
+     - Below the pi window (1221 um for inout16ma_c2p) the pi misses on
+       driver slew with the real c2p pin.
+     - No change. Below the window the full ladder D_NET is written, never
+       the pi, and OpenSTA on it is judged by stage_path_pct.
+     - The benches: stage_path_pct over the written range.
+   * - NR-5
+     - major
+     - The whole path from c2p_en through the three-state arcs to the pad
+       pin is never run in ngspice.
+     - Not done; the net is judged up to the c2p_en pin as DR-11 set. The
+       path is listed as plan:path:inout16ma_c2p_en:pad.
+     - signoff/pending.
+   * - NR-6
+     - major
+     - The new benches have no sdf_path_pct, prune_excess or elmore_bound
+       rows.
+     - Those parts are built for no net yet, and stand as plan:sdf,
+       plan:prune and plan:elmore_bound.
+     - signoff/pending.
+   * - NR-7
+     - major
+     - sg13g2_buf_8's Liberty needs sign-off's checks and a Yosys mapping.
+     - It is a [library] cell, so sign-off reads it, compares it with the
+       kit's tables and runs its arcs. Yosys maps it in the readers test.
+     - tests/readers.test readers-yosys-1; sign-off liberty, arcs and
+       reference checks.
+   * - NR-8
+     - major
+     - The plan's CI budget does not hold 59 proof points a net.
+     - CI was measured on a fresh clone on 2 cores with the five sample
+       nets (README, Figures).
+     - ``.ci/run`` with its wall time in the closing line.
+   * - NR-9
+     - minor
+     - The critical sink of in_p2c is buf_1 A below about 66 um and the
+       flip-flop above, so one sink a net is wrong.
+     - The bench prints the critical sink at every reference length.
+     - tests/reduce.test reduce-2.1 to reduce-2.7.
+   * - NR-10
+     - minor
+     - A figure exactly at the bound passes but was drawn right of the
+       bound mark.
+     - Each bin holds its upper edge, so the bound falls in the last
+       passing bin.
+     - tests/histogram.test.
+   * - NR-11
+     - minor
+     - Which Liberty is read first holds for the whole OpenSTA session, so
+       c2p and p2c nets in one session would scale one group by 4/3.
+     - Each net is timed in its own session (refnet::trend), with the pad
+       Liberty first only for a pad driver.
+     - tests/sta.test liberty-2.
+   * - NR-12
+     - minor
+     - Grids exist at typ_1p2V_3p3V_25C only.
+     - Sign-off judges typ_1p2V_3p3V_25C only, so no view is written at
+       another corner; the corners stand as plan:corner rows.
+     - signoff/pending.
+
+The reference grid also gained a rule that came out of the new nets. The
+trend picked 20 um and 477 um for out30ma_c2p and nothing between, and
+interp_excess missed at 97.7 um (1.23). Every reference interval wider than a
+factor of 10 now takes the dense length nearest its log middle, which adds
+92.1 um to out30ma_c2p and to out4ma_c2p (tests/refnet.test split-1 to
+split-4).
+

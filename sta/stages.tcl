@@ -28,15 +28,20 @@ proc check_annotation {stages} {
 }
 
 # Pin edges are reported as the stage input edge, so every driver arc and
-# every pad arc must be non-inverting.
+# every pad arc must be non-inverting. A bidirectional pad pin has a load
+# and a driver vertex, so its arc to p2c comes as two edges; OpenSTA
+# disables the driver one as a bidirect instance path.
 proc check_arc {id from to} {
     set arcs [get_timing_edges -from [get_pins $from] -to [get_pins $to]]
-    if {[llength $arcs] != 1} {
+    set most [expr {[get_property [get_pins $from] direction] eq "bidirect" ? 2 : 1}]
+    if {[llength $arcs] < 1 || [llength $arcs] > $most} {
         fail "stage $id: [llength $arcs] timing edges from $from to $to"
     }
-    set sense [get_property [lindex $arcs 0] sense]
-    if {$sense ne "positive_unate"} {
-        fail "stage $id: arc $from to $to is $sense"
+    foreach arc $arcs {
+        set sense [get_property $arc sense]
+        if {$sense ne "positive_unate"} {
+            fail "stage $id: arc $from to $to is $sense"
+        }
     }
 }
 

@@ -178,6 +178,19 @@ test charlib-grid-3 {a given grid must be two rising axes} -body {
         [outcome {strandpi::charlib::CheckGrid {{0.1 0.2} {0 0.02}}}]
 } -match glob -result {{1 {grid loads need at least two points*}} {1 {grid slews are not strictly increasing at 0.1}} {1 {grid loads value must be a positive number: '0'}}}
 
+test charlib-grid-4 {buf_8 record adds loads only and no refine runs} -setup {
+    rename strandpi::charlib::refine strandpi::charlib::RefineKept
+    proc strandpi::charlib::refine {args} { error "refine ran: $args" }
+} -body {
+    lassign [strandpi::charlib::grid sg13g2_buf_8 $corner] slews loads
+    lassign [strandpi::charlib::kit_grid sg13g2_buf_8 $corner] kitSlews kitLoads
+    list [expr {$slews eq $kitSlews}] [llength $loads] \
+        [lmap value $loads {expr {$value in $kitLoads ? [continue] : $value}}]
+} -cleanup {
+    rename strandpi::charlib::refine {}
+    rename strandpi::charlib::RefineKept strandpi::charlib::refine
+} -result {1 10 {0.02428 0.04755 0.0941}}
+
 # ---------------------------------------------------------------------------
 # Interpolation and midpoint judging
 # ---------------------------------------------------------------------------

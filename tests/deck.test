@@ -207,7 +207,7 @@ test deck-2.4 {stage deck includes files by absolute path and places the tree ex
         [regexp -inline -line {^\.options.*$} $stage]
 } -result [list {1 1 1} [file normalize [file join $::env(PDK_ROOT) ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]] \
     {{cw0 w0 0 4.6f} {rw1 w0 w1 52} {cw1 w1 0 13.8f} {rw2 w1 w2 104} {cw2 w2 0 18.4f} {rw3 w2 w3 104} {cw3 w3 0 13.8f} {rw4 w3 w4 52} {cw4 w4 0 4.6f} {rw5 w3 w5 104} {cw5 w5 0 13.8f} {rw6 w5 w6 52} {cw6 w6 0 4.6f}} \
-    {{xdrv w0 a vdd 0 sg13g2_buf_4} {xff q_ff qn_ff 0 w4 vdd vdd 0 sg13g2_dfrbp_1} {xpad0 0 vdd 0 iovdd w6 pad_pad0 sg13g2_IOPadOut4mA}} \
+    {{xdrv w0 a vdd 0 sg13g2_buf_4} {xff n_ff_q n_ff_q_n 0 w4 vdd vdd 0 sg13g2_dfrbp_1} {xpad0 0 vdd 0 iovdd w6 pad_pad0 sg13g2_IOPadOut4mA}} \
     {{cload_pad0 pad_pad0 0 0.5p}} {{.options delmin=5e-23}}]
 
 test deck-2.5 {pi deck places exactly the record and includes the pad netlist} -body {
@@ -265,7 +265,7 @@ test deck-3.1 {garbled trees fail} -body {
         [broken $tree {driver kind} pad] \
         [broken $tree {driver instance} ff] \
         [broken $tree order {w0 w1 w2 w3 w4 w5 vdd}] \
-        [broken $tree order {w0 w1 w2 w3 w4 w5 q_ff}] \
+        [broken $tree order {w0 w1 w2 w3 w4 w5 n_ff_q}] \
         [broken $tree {pad load_pf} -0.5] \
         [broken $tree pad -unset] \
         [broken $tree corner nokit_corner]] \n
@@ -279,13 +279,13 @@ test deck-3.1 {garbled trees fail} -body {
 1{tree two_sinks: node name 'W6' is not SPICE-safe}
 1{tree two_sinks: sink ff_D sits on the root}
 1{tree two_sinks: sinks ff_D and pad0_c2p share node w6}
-1{tree two_sinks: sink ff_D (sg13g2_dfrbp_2/D) is not sg13g2_dfrbp_1/D}
+1{tree two_sinks: sink ff_D (sg13g2_dfrbp_2/D) is not a sink pin the deck knows}
 1{tree two_sinks: sink pad0_c2p has kind both, not cell or pad}
 1{tree two_sinks: two sinks are named ff_d (ngspice folds case)}
-1{tree two_sinks: driver kind pad is not supported by the stage deck}
+1{tree two_sinks: driver sg13g2_buf_4 is not the tree's pad sg13g2_IOPadOut4mA}
 1{tree two_sinks: sink instance 'ff' is unsafe or used twice}
 1{tree two_sinks: node name 'vdd' is one the deck uses itself}
-1{tree two_sinks: node name 'q_ff' is one the deck uses itself}
+1{tree two_sinks: node name 'n_ff_q' is one the deck uses itself}
 1{tree two_sinks: pad load_pf must be at least 0.0: -0.5}
 1{tree has no pad}
 1{unknown corner 'nokit_corner' (known: typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C slow_1p08V_3p0V_125C slow_1p35V_3p0V_125C fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C)}}

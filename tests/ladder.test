@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-foreach stage {kit liberty tech ladder} {
+foreach stage {kit liberty tech ladder reduce} {
     source [file join $here .. lib strandpi $stage.tcl]
 }
 set nets [file join $here cases nets]
@@ -65,8 +65,31 @@ test ladder-2.5 {garbled length fails} -body {
 } -returnCodes error -match glob -result {*piece 1 length '2L' is not a number, L or L-N}
 
 test ladder-2.6 {a sink pin with no measured capacitance fails} -body {
-    strandpi::ladder::build [strandpi::ladder::read_net [file join $nets unknown_pin.tcl]] $tech $corner 100 -pin_caps $pins
-} -returnCodes error -match glob -result {*no measured capacitance for sink pin sg13g2_IOPadOut4mA/c2q}
+    strandpi::ladder::build [strandpi::ladder::read_net $shipped] $tech $corner 100 \
+        -pin_caps {sg13g2_dfrbp_1 {D 1.720}}
+} -returnCodes error -match glob -result {*no measured capacitance for sink pin sg13g2_IOPadOut4mA/c2p}
+
+test ladder-2.10 {a pin that is no sink of its cell fails with file and line} -body {
+    strandpi::ladder::read_net [file join $nets unknown_pin.tcl]
+} -returnCodes error -match glob -result {*unknown_pin.tcl:9: sg13g2_IOPadOut4mA pin c2q is not an input that can be a sink}
+
+test ladder-2.11 {a driver pin that is not an output fails with file and line} -body {
+    strandpi::ladder::read_net [file join $nets driver_backwards.tcl]
+} -returnCodes error -match glob -result {*driver_backwards.tcl:7: sg13g2_buf_4 pin A is not an output driven from X}
+
+test ladder-2.12 {a sink that is the driver fails with file and line} -body {
+    strandpi::ladder::read_net [file join $nets sink_is_driver.tcl]
+} -returnCodes error -match glob -result {*sink_is_driver.tcl:18: sink drv/A is the driver}
+
+test ladder-2.13 {a pad driver must drive from the pad's own pin} -body {
+    set file [file join [makeDirectory ladder_p2c] wrong_pin.tcl]
+    set channel [open $file w]
+    puts $channel [string map {"pad      {cell sg13g2_IOPadIn pin p2c}" "pad      {cell sg13g2_IOPadIn pin pad}"} \
+        [read [set in [open [file join $here .. nets in_p2c.tcl]]]]]
+    close $in
+    close $channel
+    strandpi::ladder::read_net $file
+} -returnCodes error -match glob -result {*wrong_pin.tcl:11: the pad drives the net from p2c, not pad}
 
 test ladder-2.7 {missing net file fails} -body {
     strandpi::ladder::read_net [file join $nets absent.tcl]
@@ -79,5 +102,25 @@ test ladder-2.8 {unknown corner fails} -body {
 test ladder-2.9 {a piece that vanishes inside the length range fails at read} -body {
     strandpi::ladder::read_net [file join $nets short_piece.tcl]
 } -returnCodes error -match glob -result {*piece 2 length 'L-50' is -30 um at L = 20 um}
+
+# ---------------------------------------------------------------------------
+# p2c net by hand
+# ---------------------------------------------------------------------------
+
+# in_p2c at 1000 um, Metal3 at 0.515 ohm/um and 0.0920 fF/um, Via1 and Via2
+# of 2 cuts at 10 ohm each, D 1.720 fF and A 2.798 fF:
+#   pad to tap, 10 um     5.15 ohm   0.92 fF
+#   tap to buf, 50 um    25.75 ohm   4.60 fF
+#   tap to ff, 990 um   509.85 ohm  91.08 fF
+#   beyond the tap       4.60 + 2.798 + 91.08 + 1.720 = 100.198 fF
+#   ff_D  5.15 x (0.46 + 100.198) + 509.85 x (45.54 + 1.720) + 20 x 1.720 = 24648.3 ohm fF
+#   buf_A 5.15 x (0.46 + 100.198) + 25.75 x (2.30 + 2.798) + 20 x 2.798 = 705.62 ohm fF
+test ladder-3.1 {Elmore of the p2c trunk at 1000 um against the hand calculation} -body {
+    set tree [strandpi::ladder::build [strandpi::ladder::read_net [file join $here .. nets in_p2c.tcl]] \
+        $tech $corner 1000 -pin_caps {sg13g2_dfrbp_1 {D 1.720} sg13g2_buf_1 {A 2.798}}]
+    set elmore [dict get [strandpi::reduce::record $tree] elmore]
+    list [format %.4f [dict get $elmore ff_D]] [format %.5f [dict get $elmore buf_A]] \
+        [strandpi::reduce::critical_sink $elmore]
+} -result {24.6483 0.70562 ff_D}
 
 cleanupTests

@@ -225,6 +225,14 @@ test path-4 {zero reference fails} -body {
     strandpi::proof::path_pct 1 0
 } -returnCodes error -match glob -result {*reference is zero*}
 
+test path-5 {a small path delay gets no floor: 2 ps on 19.99 ps is past 10%} -body {
+    format %.4f [strandpi::proof::path_pct 21.99 19.99]
+} -result 10.0050
+
+test path-6 {a garbled reference fails} -body {
+    strandpi::proof::path_pct 1 NaN
+} -returnCodes error -match glob -result {*reference*not a finite number*}
+
 test worstpct-1 {larger percent second} -body {
     set a {name a model 530 reference 500}
     set b {name b model 45 reference 50}

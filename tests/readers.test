@@ -156,11 +156,11 @@ test readers-sta-1 {OpenSTA reads the pad and buffer Liberty, with the kit's std
     staRead [list $padLib $bufferLib $kitLib]
 } -result {}
 
-test readers-yosys-1 {Yosys maps pad to flip-flop and flip-flop through the buffer to a pad, all cells mapped} -body {
+test readers-yosys-1 {Yosys maps pad to flip-flop and flip-flops through both buffers to pads, all cells mapped} -body {
     written [list $padLib $bufferLib]
     lassign [yosysMap [list $padLib $bufferLib] [file join $cases top.v]] problems counts
     list $problems [unmapped $counts [list $padLib $bufferLib $kitLib]] $counts
-} -result {{} {} {sg13g2_IOPadIn 1 sg13g2_IOPadOut4mA 1 sg13g2_buf_4 1 sg13g2_dfrbp_1 2}}
+} -result {{} {} {sg13g2_IOPadIn 1 sg13g2_IOPadOut30mA 1 sg13g2_IOPadOut4mA 1 sg13g2_buf_4 1 sg13g2_buf_8 1 sg13g2_dfrbp_1 2}}
 
 # OpenSTA keeps the largest slew of all arcs into a pin, so a three-state
 # group with the pull's slow swing would become the pad slew of every path.

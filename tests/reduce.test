@@ -6,7 +6,9 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. lib strandpi reduce.tcl]
+foreach stage {kit liberty tech ladder reduce} {
+    source [file join $here .. lib strandpi $stage.tcl]
+}
 
 # Uniform line of total R and C in N pi sections, open at the far end
 proc line_tree {ohm ff sections {sinkCap 0}} {
@@ -64,5 +66,40 @@ test reduce-1.6 {no resistance leaves all capacitance near} -body {
     set record [strandpi::reduce::record [line_tree 0 600 4]]
     list [dict get $record c_near] [dict get $record r_pi] [dict get $record c_far]
 } -result {600.0 0.0 0.0}
+
+# ---------------------------------------------------------------------------
+# Critical sink
+# ---------------------------------------------------------------------------
+
+test reduce-2.1 {the later of two unequal sink delays, later one second} -body {
+    strandpi::reduce::critical_sink {ff_D 41.2 buf_A 41.3}
+} -result buf_A
+
+test reduce-2.2 {the later of two unequal sink delays, later one first} -body {
+    strandpi::reduce::critical_sink {buf_A 41.3 ff_D 41.2}
+} -result buf_A
+
+test reduce-2.3 {negative delays: the one nearer zero is later} -body {
+    list [strandpi::reduce::critical_sink {a -810.5 b -810.4}] [strandpi::reduce::critical_sink {b -810.4 a -810.5}]
+} -result {b b}
+
+test reduce-2.4 {a tie goes to the first named} -body {
+    strandpi::reduce::critical_sink {a 5.0 b 5.0}
+} -result a
+
+test reduce-2.5 {no sinks fail} -body {
+    strandpi::reduce::critical_sink {}
+} -returnCodes error -result {strandpi::reduce::critical_sink: no sink delays}
+
+test reduce-2.6 {a garbled delay fails} -body {
+    strandpi::reduce::critical_sink {a 5.0 b NaN}
+} -returnCodes error -result {strandpi::reduce::critical_sink: delay of b 'NaN' is not a finite number}
+
+test reduce-2.7 {the shipped net's critical sink at 1000 um is the pad, from the record} -body {
+    set tree [strandpi::ladder::build [strandpi::ladder::read_net [file join $here .. nets out4ma_c2p.tcl]] \
+        [strandpi::tech::read [strandpi::kit::tech_lef]] typ_1p2V_3p3V_25C 1000 \
+        -pin_caps {sg13g2_IOPadOut4mA {c2p 40.366} sg13g2_dfrbp_1 {D 1.720}}]
+    strandpi::reduce::critical_sink [dict get [strandpi::reduce::record $tree] elmore]
+} -result pad0_c2p
 
 cleanupTests

@@ -309,11 +309,16 @@ test ends-2 {the known lengths in either order give the same points} -body {
         [strandpi::refnet::range_ends {20 400 100 900 1600 2500} {0.1 0.3 0.5} 225 2000]
 } -result 1
 
-test ends-3 {an empty range, or one with no known length inside, fails} -body {
+test ends-3 {an empty range fails, and a garbled end fails} -body {
     list [catch {strandpi::refnet::range_ends {20 400} {0.1 0.3} 500 500} a] $a \
-        [catch {strandpi::refnet::range_ends {20 400} {0.1 0.3} 500 900} b] $b \
         [catch {strandpi::refnet::range_ends {20 400} {0.1 0.3} x 900} c] $c
-} -result {1 {strandpi::refnet::range_ends: empty range 500 to 500} 1 {strandpi::refnet::range_ends: no known length lies inside 500 to 900} 1 {strandpi::refnet::range_ends: range end "x" is not a positive number}}
+} -result {1 {strandpi::refnet::range_ends: empty range 500 to 500} 1 {strandpi::refnet::range_ends: range end "x" is not a positive number}}
+
+test ends-4 {with no known length inside, the points sit inside each end of the range's log middle} -body {
+    lmap point [strandpi::refnet::range_ends {20 400} {0.1 0.3} 400 900] {
+        lmap value $point {format %.4g $value}
+    }
+} -result {{489.9 0.1} {489.9 0.2} {734.8 0.1} {734.8 0.2}}
 
 test fill-1 {the widest gap takes the point nearest its middle} -body {
     strandpi::refnet::fill_axis {1 2 4 8 16 32 64} {1 4 64} 4
@@ -376,23 +381,133 @@ test check-2 {a point twice fails, whichever comes first; a garbled point fails}
         [catch {strandpi::refnet::check_unseen {{97.7 0.1} {50}} $gridLengths $gridSlews} three] $three
 } -result {1 {strandpi::refnet::check_unseen: point 97.7 0.1 appears twice} 1 {strandpi::refnet::check_unseen: point 97.7 0.1 appears twice} 1 {strandpi::refnet::check_unseen: point "50" is not {L S}}}
 
-test frozen-1 {the frozen proof points are those the generator makes from the frozen grid} -body {
-    set entry [strandpi::refnet::grid_entry [file join [file dirname [info script]] .. nets ci_grid.tcl] \
-        out4ma_c2p typ_1p2V_3p3V_25C]
-    set lengths [dict get $entry lengths]
-    set slews [dict get $entry slews]
-    set made [concat [strandpi::refnet::unseen $lengths $slews [dict get $entry seed] 6 20 5000 0.0186 2.5074] \
-        [strandpi::refnet::short_end $lengths $slews 3] [strandpi::refnet::lower_halves $lengths $slews]]
-    set known [concat $lengths [lmap point $made {lindex $point 0}]]
-    lappend made {*}[strandpi::refnet::range_ends $known $slews [dict get $entry path_low] \
-        [expr {min([dict get $entry path_high], [dict get $entry reach])}]]
-    set same [expr {[llength $made] == [llength [dict get $entry unseen]]}]
-    foreach point $made frozen [dict get $entry unseen] {
-        if {[lmap value $point {format %.6g $value}] ne [lmap value $frozen {format %.6g $value}]} {
-            set same 0
+test frozen-1 {the frozen proof points of every net are those the generator makes from its frozen grid} -body {
+    set grid [strandpi::refnet::read_grid [file join [file dirname [info script]] .. nets ci_grid.tcl]]
+    set counts {}
+    dict for {net corners} $grid {
+        set entry [strandpi::refnet::grid_entry [file join [file dirname [info script]] .. nets ci_grid.tcl] \
+            $net typ_1p2V_3p3V_25C]
+        set lengths [dict get $entry lengths]
+        set slews [dict get $entry slews]
+        set made [concat [strandpi::refnet::unseen $lengths $slews [dict get $entry seed] 6 20 5000 \
+            [lindex $slews 0] [lindex $slews end]] \
+            [strandpi::refnet::short_end $lengths $slews 3] [strandpi::refnet::lower_halves $lengths $slews]]
+        if {[dict get $entry path_low] ne ""} {
+            set known [concat $lengths [lmap point $made {lindex $point 0}]]
+            lappend made {*}[strandpi::refnet::range_ends $known $slews [dict get $entry path_low] \
+                [expr {min([dict get $entry path_high], [dict get $entry reach])}]]
+        }
+        set same [expr {[llength $made] == [llength [dict get $entry unseen]]}]
+        foreach point $made frozen [dict get $entry unseen] {
+            if {[lmap value $point {format %.6g $value}] ne [lmap value $frozen {format %.6g $value}]} {
+                set same 0
+            }
+        }
+        lappend counts $net [llength [dict get $entry unseen]] $same
+    }
+    set counts
+} -result {out4ma_c2p 65 1 in_p2c 51 1 inout16ma_c2p 59 1 inout16ma_c2p_en 59 1 out30ma_c2p 65 1 inout16ma_p2c 51 1}
+
+# ---------------------------------------------------------------------------
+# Interpolant: ratio or difference
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] .. lib strandpi interp.tcl]
+
+# 3 x 3 grid whose corners all differ; trend T, ngspice S
+proc corrected {trendShift} {
+    set lengths {100 300 900}
+    set slews {0.1 0.5 1.0}
+    set trend {}
+    set sim {}
+    foreach length $lengths i {0 1 2} {
+        foreach slew $slews j {0 1 2} {
+            set t [expr {10.0 + 7.0 * $i + 3.0 * $j * $j + $trendShift}]
+            dict set trend [list $length $slew] q $t
+            dict set sim [list $length $slew] q [expr {$t * 1.1 + $i + 2.0 * $j}]
         }
     }
-    list [llength [dict get $entry unseen]] $same
-} -result {59 1}
+    return [list $lengths $slews $trend $sim]
+}
+
+test interpolant-1 {a positive trend takes the ratio, and the grid points come back exactly} -body {
+    lassign [corrected 0.0] lengths slews trend sim
+    set tables [strandpi::refnet::interpolant q $lengths $slews $trend $sim]
+    list [dict get $tables q mode] \
+        [expr {abs([strandpi::refnet::predict $tables q [dict get $trend {300 0.5} q] 300 0.5] \
+            - [dict get $sim {300 0.5} q]) < 1e-9}]
+} -result {ratio 1}
+
+test interpolant-2 {one trend at or below zero takes the difference, and the grid points come back} -body {
+    lassign [corrected -10.0] lengths slews trend sim
+    set tables [strandpi::refnet::interpolant q $lengths $slews $trend $sim]
+    list [dict get $tables q mode] \
+        [expr {abs([strandpi::refnet::predict $tables q [dict get $trend {100 0.1} q] 100 0.1] \
+            - [dict get $sim {100 0.1} q]) < 1e-9}]
+} -result {difference 1}
+
+test interpolant-3 {off the grid in both axes and in the last interval, the difference is added} -body {
+    lassign [corrected -10.0] lengths slews trend sim
+    set tables [strandpi::refnet::interpolant q $lengths $slews $trend $sim]
+    set correction [strandpi::interp::at [dict get $tables q table] 600 0.75]
+    list [expr {[strandpi::refnet::predict $tables q 5.0 600 0.75] - $correction}]
+} -match approx -result {5.0}
+
+test interpolant-4 {off the grid with a ratio, the trend is scaled} -body {
+    lassign [corrected 0.0] lengths slews trend sim
+    set tables [strandpi::refnet::interpolant q $lengths $slews $trend $sim]
+    set correction [strandpi::interp::at [dict get $tables q table] 600 0.75]
+    list [expr {[strandpi::refnet::predict $tables q 5.0 600 0.75] / $correction}]
+} -match approx -result {5.0}
+
+# A p2c delay through zero: ngspice +9.04 ps at 0.6 ns and -129.47 ps at
+# 1.2 ns, -57.05 ps at 0.9 ns, with the trend 4 ps low everywhere. The ratio
+# (1.794 and 0.970) would give -84.4 ps at 0.9 ns; the difference gives it back.
+test interpolant-5 {a delay through zero is interpolated by difference} -body {
+    set lengths {100 300}
+    set slews {0.6 1.2}
+    set trend {}
+    set sim {}
+    foreach length $lengths {
+        foreach slew $slews value {9.04 -129.47} {
+            dict set sim [list $length $slew] q $value
+            dict set trend [list $length $slew] q [expr {$value - 4.0}]
+        }
+    }
+    set tables [strandpi::refnet::interpolant q $lengths $slews $trend $sim]
+    list [dict get $tables q mode] [format %.2f [strandpi::refnet::predict $tables q -61.05 300 0.9]]
+} -result {difference -57.05}
+
+# ---------------------------------------------------------------------------
+# Wide reference intervals
+# ---------------------------------------------------------------------------
+
+test split-1 {an interval just past the factor is split at the point nearest its log middle} -body {
+    set xs {20 40 63 100 160 201 400}
+    list [strandpi::refnet::split_gaps $xs {20 201} 10] [strandpi::refnet::split_gaps $xs {20 200 400} 10]
+} -result {{20 63 201} {20 200 400}}
+
+test split-2 {the widest interval goes first, and splitting repeats until none is wider} -body {
+    strandpi::refnet::split_gaps {1 2 3 5 8 13 21 34 55 89 144 233 377 610 987} {1 987} 4
+} -result {1 2 5 13 34 89 233 610 987}
+
+test split-3 {an interval with no point that keeps both neighbours 1.5 apart stays as it is} -body {
+    strandpi::refnet::split_gaps {1 1.2 11 11.5} {1 11.5} 10
+} -result {1 11.5}
+
+test split-4 {the shipped grids: out30ma_c2p gains a length between 20 and 477 um} -body {
+    set dense [strandpi::refnet::loglengths 20 5000 48]
+    strandpi::refnet::split_gaps $dense {20 477.056701087 763.220455081 1221.04031182 1953.48464939 3125.28770627 5000} 10
+} -result {20 92.1064402804 477.056701087 763.220455081 1221.04031182 1953.48464939 3125.28770627 5000}
+
+test zero-1 {delays through zero, in either order, and a zero itself count as crossing} -body {
+    list [strandpi::refnet::crosses_zero {61.0 -810.5}] [strandpi::refnet::crosses_zero {-810.5 61.0}] \
+        [strandpi::refnet::crosses_zero {0.0 40.0}] [strandpi::refnet::crosses_zero {0.01 40.0}] \
+        [strandpi::refnet::crosses_zero {-0.01 -40.0}]
+} -result {1 1 1 0 0}
+
+test zero-2 {no delays, or a garbled one, fail} -body {
+    list [catch {strandpi::refnet::crosses_zero {}} a] $a [catch {strandpi::refnet::crosses_zero {1.0 x}} b] $b
+} -result {1 {strandpi::refnet::crosses_zero: no delays} 1 {strandpi::refnet::crosses_zero: delay "x" is not a finite number}}
 
 cleanupTests

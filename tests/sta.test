@@ -121,7 +121,7 @@ test verilog-11 {a pad sink without a pad entry fails} -body {
 
 test verilog-12 {a pad entry without a pad sink fails} -body {
     outcome {strandpi::sta::verilog [list [dict replace [lindex $stages 1] pad {cell sg13g2_IOPadOut4mA pin c2p load_pf 0.5}]]}
-} -result {1 {stage s1 has a pad entry but no pad sink}}
+} -result {1 {stage s1 has a pad entry but no pad sink or pad driver}}
 
 test verilog-13 {pad load just below zero fails, zero passes} -body {
     set below [outcome {strandpi::sta::verilog [stage_with pad {cell sg13g2_IOPadOut4mA pin c2p load_pf -0.001}]}]
@@ -504,6 +504,14 @@ test liberty-1 {the project's pad Liberty is read in place of the kit's, and a m
 } -result [list {1 {SCRATCH/project/build/lib/typ_1p2V_3p3V_25C/strand_pi_sg13g2_io_typ_1p2V_3p3V_25C.lib: Liberty file not readable}} \
     [list [file tail [strandpi::kit::stdcell_lib typ_1p2V_3p3V_25C]] strand_pi_sg13g2_io_typ_1p2V_3p3V_25C.lib \
         strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C.lib] 0]
+
+test liberty-2 {a pad-driven stage reads the pad Liberty first, every other stage the stdcell one} -body {
+    list [lmap file [strandpi::sta::liberty_files $corner io] {file tail $file}] \
+        [file tail [lindex [strandpi::sta::liberty_files $corner] 0]] \
+        [outcome {strandpi::sta::liberty_files $corner nokit}]
+} -result [list [list strand_pi_sg13g2_io_typ_1p2V_3p3V_25C.lib [file tail [strandpi::kit::stdcell_lib typ_1p2V_3p3V_25C]] \
+    strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C.lib] [file tail [strandpi::kit::stdcell_lib typ_1p2V_3p3V_25C]] \
+    {1 {first library is stdcell or io, not 'nokit'}}]
 
 test run-own-1 {the last library read times the driver} -body {
     set own [strandpi::kit::own_lib $corner]

@@ -34,6 +34,7 @@ namespace eval strandpi::charlib {
     # cell         corner             slews ns   loads pF                  worst
     variable added {
         sg13g2_buf_4 typ_1p2V_3p3V_25C {{1.885}   {0.01258 0.02415 0.0473}} 0.909
+        sg13g2_buf_8 typ_1p2V_3p3V_25C {{}        {0.02428 0.04755 0.0941}} 0.908
     }
 }
 

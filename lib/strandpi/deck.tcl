@@ -17,25 +17,45 @@ namespace eval strandpi::deck {
     variable settle_ps  3000
     variable tstep_ps   1
 
-    # driver cells, all with ports X A VDD VSS
-    variable drivers {sg13g2_buf_1 sg13g2_buf_4 sg13g2_buf_8}
+    # subcircuit ports in kit order
+    variable ports {
+        sg13g2_buf_1          {X A VDD VSS}
+        sg13g2_buf_4          {X A VDD VSS}
+        sg13g2_buf_8          {X A VDD VSS}
+        sg13g2_dfrbp_1        {Q Q_N CLK D RESET_B VDD VSS}
+        sg13g2_IOPadIn        {vss vdd iovss iovdd p2c pad}
+        sg13g2_IOPadOut4mA    {vss vdd iovss iovdd c2p pad}
+        sg13g2_IOPadOut30mA   {vss vdd iovss iovdd c2p pad}
+        sg13g2_IOPadInOut16mA {vss vdd iovss iovdd p2c c2p c2p_en pad}
+    }
 
-    # pad cells: ports in kit order, the arc's pins, supplies, slew thresholds and load.
+    # pad cells of the pad deck: the arc's pins, supplies, slew thresholds and load.
     # The IOPadIn p2c load of 0.02 pF stands for about ten flip-flop D pins.
     variable pads {
         sg13g2_IOPadOut4mA {
-            ports   {vss vdd iovss iovdd c2p pad}
             input   c2p  input_supply  vdd    input_slew  {0.1 0.9}
             output  pad  output_supply iovdd  output_slew {0.1 0.9}
             load_pf 0.5
         }
         sg13g2_IOPadIn {
-            ports   {vss vdd iovss iovdd p2c pad}
             input   pad  input_supply  iovdd  input_slew  {0.1 0.9}
             output  p2c  output_supply vdd    output_slew {0.2 0.8}
             load_pf 0.02
         }
     }
+
+    # Pad outputs that a stage leaves open carry the side load of the pad
+    # Liberty's arcs, pF.
+    variable side_loads {p2c 0.02}
+
+    # A pad whose pin is released while the net switches (a c2p_en sink)
+    # is held by the pull of the pad Liberty's three-state arcs, to ground.
+    # Left floating, its operating point does not converge.
+    variable release_pull_siemens 2.5e-4
+
+    # A pad driver's p2c edges are as short as 32 ps, so its stages step at
+    # 2.5 ps, as the pad Liberty's p2c arcs do.
+    variable pad_driver_step_ps 2.5
 
     # slew thresholds of the Liberty that reads a node
     variable stdcell_slew {0.2 0.8}
@@ -119,8 +139,7 @@ proc strandpi::deck::Options {defaults arguments} {
 }
 
 proc strandpi::deck::check_tree {tree} {
-    variable drivers
-    variable pads
+    variable ports
     foreach key {net corner driver root order parent cap sinks pad} {
         if {![dict exists $tree $key]} {
             error "tree has no $key"
@@ -138,14 +157,20 @@ proc strandpi::deck::check_tree {tree} {
             error "tree $net: driver has no $key"
         }
     }
-    if {[dict get $driver kind] ne "cell"} {
-        error "tree $net: driver kind [dict get $driver kind] is not supported by the stage deck"
+    if {[dict get $driver kind] ni {cell pad}} {
+        error "tree $net: driver kind [dict get $driver kind] is not cell or pad"
     }
-    if {[dict get $driver cell] ni $drivers} {
-        error "tree $net: driver cell [dict get $driver cell] is not one of $drivers"
+    set cell [dict get $driver cell]
+    if {![dict exists $ports $cell] || [catch {strandpi::kit::cell $cell} roles]
+            || ![llength [dict get $roles driver]]} {
+        error "tree $net: driver cell $cell is not a driver the deck knows"
     }
-    if {[dict get $driver input] ne "A" || [dict get $driver output] ne "X"} {
-        error "tree $net: driver pins must be A and X"
+    if {[dict get $roles driver] ne [list [dict get $driver input] [dict get $driver output]]} {
+        error "tree $net: $cell drives from [join [dict get $roles driver] { to }], not from\
+            [dict get $driver input] to [dict get $driver output]"
+    }
+    if {[dict get $driver kind] eq "pad" && [dict get $tree pad cell] ne $cell} {
+        error "tree $net: driver $cell is not the tree's pad [dict get $tree pad cell]"
     }
     if {![regexp {^[A-Za-z0-9_]+$} [dict get $driver instance]]} {
         error "tree $net: driver instance '[dict get $driver instance]' is not SPICE-safe"
@@ -162,7 +187,7 @@ proc strandpi::deck::check_tree {tree} {
         if {![regexp {^[a-z0-9_]+$} $node]} {
             error "tree $net: node name '$node' is not SPICE-safe"
         }
-        if {$node in {0 a vdd iovdd} || [regexp {^(q|qn|pad)_} $node]} {
+        if {$node in {0 a vdd iovdd} || [regexp {^(n|pad)_} $node]} {
             error "tree $net: node name '$node' is one the deck uses itself"
         }
         if {[dict exists $seen $node]} {
@@ -233,15 +258,19 @@ proc strandpi::deck::check_tree {tree} {
         }
         dict set used $node $name
         set cell [dict get $sink cell]
+        if {![dict exists $ports $cell] || [catch {strandpi::kit::cell $cell} roles]
+                || [dict get $sink pin] ni [dict get $roles sinks]} {
+            error "tree $net: sink $name ($cell/[dict get $sink pin]) is not a sink pin the deck knows"
+        }
         switch -- [dict get $sink kind] {
             cell {
-                if {$cell ne "sg13g2_dfrbp_1" || [dict get $sink pin] ne "D"} {
-                    error "tree $net: sink $name ($cell/[dict get $sink pin]) is not sg13g2_dfrbp_1/D"
+                if {[string match sg13g2_IOPad* $cell]} {
+                    error "tree $net: sink $name is a pad cell of kind cell"
                 }
             }
             pad {
-                if {![dict exists $pads $cell] || [dict get $pads $cell input] ne [dict get $sink pin]} {
-                    error "tree $net: sink $name ($cell/[dict get $sink pin]) is not a pad input the deck knows"
+                if {![string match sg13g2_IOPad* $cell]} {
+                    error "tree $net: sink $name ($cell) is no pad cell"
                 }
                 if {$padCell ne "" && $padCell ne $cell} {
                     error "tree $net: sinks on two pad cells, $padCell and $cell, need two netlists"
@@ -381,36 +410,105 @@ proc strandpi::deck::SlewMeasure {name node supply thresholds edge after} {
     return [Measure $name $node $high*$supply $node $low*$supply fall $after]
 }
 
-proc strandpi::deck::Driver {tree} {
-    set driver [dict get $tree driver]
-    return "x[dict get $driver instance] w0 a vdd 0 [dict get $driver cell]"
+# Instance line of CELL with PINS on the given nodes. Tied pins go to 0 or
+# vdd, supplies to their rails and every other pin to a node of its own.
+proc strandpi::deck::Instance {instance cell pins ties} {
+    variable ports
+    set nodes {}
+    foreach port [dict get $ports $cell] {
+        set key [string tolower $port]
+        if {[dict exists $pins $port]} {
+            lappend nodes [dict get $pins $port]
+        } elseif {[dict exists $ties $port]} {
+            lappend nodes [dict get {1'b0 0 1'b1 vdd} [dict get $ties $port]]
+        } elseif {$key in {vss iovss}} {
+            lappend nodes 0
+        } elseif {$key in {vdd iovdd}} {
+            lappend nodes $key
+        } else {
+            lappend nodes [string tolower n_${instance}_$port]
+        }
+    }
+    return "x$instance [join $nodes] $cell"
 }
 
-proc strandpi::deck::RampSource {times} {
-    set points [list 0 0 [ps [dict get $times rise_start]] 0 [ps [dict get $times rise_end]] {{vdd}} \
-        [ps [dict get $times fall_start]] {{vdd}} [ps [dict get $times fall_end]] 0]
-    return "va a 0 pwl([join $points])"
-}
-
-proc strandpi::deck::DriverMeasures {times} {
-    variable stdcell_slew
+# Side loads on the open pad outputs of an instance
+proc strandpi::deck::SideLoads {instance cell pins ties} {
+    variable ports
+    variable side_loads
     set lines {}
-    foreach edge {rise fall} {
-        set after [dict get $times ${edge}_start]
-        lappend lines [Measure drv_delay_$edge a 0.5*vdd w0 0.5*vdd $edge $after] \
-            [SlewMeasure drv_slew_$edge w0 vdd $stdcell_slew $edge $after]
+    foreach port [dict get $ports $cell] {
+        if {[dict exists $side_loads $port] && ![dict exists $pins $port] && ![dict exists $ties $port]} {
+            lappend lines "cside_${instance}_$port [string tolower n_${instance}_$port] 0\
+                [format %.12g [dict get $side_loads $port]]p"
+        }
     }
     return $lines
 }
 
-proc strandpi::deck::stage {tree slew_ps args} {
-    variable step_ps
-    variable tstep_ps
-    variable pads
+# Pull to ground on a released pad pin
+proc strandpi::deck::Pull {instance node} {
+    variable release_pull_siemens
+    return "rpull_$instance $node 0 [format %.12g [expr {1.0 / $release_pull_siemens}]]"
+}
+
+# The driver on input node a and output node w0, with its role's ties
+proc strandpi::deck::Driver {tree} {
+    set driver [dict get $tree driver]
+    set cell [dict get $driver cell]
+    set instance [dict get $driver instance]
+    set pins [dict create [dict get $driver input] a [dict get $driver output] w0]
+    set ties [lindex [strandpi::kit::role $cell [dict get $driver output]] 0]
+    return [list [Instance $instance $cell $pins $ties] {*}[SideLoads $instance $cell $pins $ties]]
+}
+
+# Supply of the driver's input, and the slew thresholds of the Liberty that
+# reads each side. The pad Liberty is 10/90 on every pin.
+proc strandpi::deck::DriverLevels {tree} {
     variable stdcell_slew
     variable io_slew
-    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps -sinks cells -pad_2080 0] $args]
+    if {[dict get $tree driver kind] eq "pad"} {
+        return [dict create supply iovdd input_slew $io_slew output_slew $io_slew]
+    }
+    return [dict create supply vdd input_slew $stdcell_slew output_slew $stdcell_slew]
+}
+
+# Full-swing ramp time of a Liberty slew between two thresholds
+proc strandpi::deck::Ramp {slew_ps thresholds} {
+    lassign $thresholds low high
+    return [expr {$slew_ps / ($high - $low)}]
+}
+
+proc strandpi::deck::RampSource {times supply} {
+    set points [list 0 0 [ps [dict get $times rise_start]] 0 [ps [dict get $times rise_end]] "{$supply}" \
+        [ps [dict get $times fall_start]] "{$supply}" [ps [dict get $times fall_end]] 0]
+    return "va a 0 pwl([join $points])"
+}
+
+proc strandpi::deck::DriverMeasures {times levels} {
+    set supply [dict get $levels supply]
+    set lines {}
+    foreach edge {rise fall} {
+        set after [dict get $times ${edge}_start]
+        lappend lines [Measure drv_delay_$edge a 0.5*$supply w0 0.5*vdd $edge $after] \
+            [SlewMeasure drv_slew_$edge w0 vdd [dict get $levels output_slew] $edge $after]
+    }
+    return $lines
+}
+
+# Default maximum step of a tree's decks
+proc strandpi::deck::Step {tree} {
+    variable step_ps
+    variable pad_driver_step_ps
+    return [expr {[dict get $tree driver kind] eq "pad" ? $pad_driver_step_ps : $step_ps}]
+}
+
+proc strandpi::deck::stage {tree slew_ps args} {
+    variable tstep_ps
+    variable stdcell_slew
+    variable io_slew
     set net [check_tree $tree]
+    set options [Options [dict create -header "" -netlist "" -step_ps [Step $tree] -sinks cells -pad_2080 0] $args]
     Number "input slew" $slew_ps 0.0 1
     set step [Number "-step_ps" [dict get $options -step_ps] 0.0 1]
     set sinkForm [dict get $options -sinks]
@@ -424,11 +522,13 @@ proc strandpi::deck::stage {tree slew_ps args} {
     set corner [dict get $tree corner]
     lassign [Includes $options $corner [PadCell $tree]] header netlist
 
-    set ramp [expr {$slew_ps / 0.6}]
+    set levels [DriverLevels $tree]
+    set supply [dict get $levels supply]
+    set ramp [Ramp $slew_ps [dict get $levels input_slew]]
     set times [edges $ramp [Settle $tree $ramp]]
 
     # driver and wire
-    set body [list [Driver $tree]]
+    set body [Driver $tree]
     set root [dict get $tree root]
     foreach node [dict get $tree order] {
         if {$node ne $root} {
@@ -439,44 +539,41 @@ proc strandpi::deck::stage {tree slew_ps args} {
     }
 
     # sinks
-    set measures [DriverMeasures $times]
+    set measures [DriverMeasures $times $levels]
     foreach sink [dict get $tree sinks] {
         set instance [dict get $sink instance]
         set node [dict get $sink node]
         set name [dict get $sink name]
-        set padCell ""
+        set cell [dict get $sink cell]
+        set pin [dict get $sink pin]
+        set padPin ""
 
         # With -sinks caps each pin is its measured capacitance, so the deck is
         # the linear network that the reduction itself works on.
+        set thresholds [expr {[dict get $sink kind] eq "cell" ? $stdcell_slew : $io_slew}]
         if {$sinkForm eq "caps"} {
             if {![dict exists $sink pin_cap_ff]} {
                 error "tree $net: sink $name has no pin_cap_ff"
             }
             lappend body "cpin_$instance $node 0 [format %.12g [dict get $sink pin_cap_ff]]f"
-            set thresholds [expr {[dict get $sink kind] eq "cell" ? $stdcell_slew : $io_slew}]
-        } elseif {[dict get $sink kind] eq "cell"} {
-            lappend body "x$instance q_$instance qn_$instance 0 $node vdd vdd 0 sg13g2_dfrbp_1"
-            set thresholds $stdcell_slew
         } else {
-            set cell [dict get $sink cell]
-            set nodes [lmap port [dict get $pads $cell ports] {
-                switch -- $port {
-                    vss - iovss {string cat 0}
-                    vdd - iovdd {string cat $port}
-                    pad {string cat pad_$instance}
-                    default {string cat $node}
+            set pins [dict create $pin $node]
+            set ties [lindex [strandpi::kit::role $cell $pin] 0]
+            if {[dict get $sink kind] eq "pad"} {
+                dict set pins pad pad_$instance
+                set padPin [strandpi::kit::pad_pin $cell $pin]
+            }
+            lappend body [Instance $instance $cell $pins $ties] {*}[SideLoads $instance $cell $pins $ties]
+            if {[dict get $sink kind] eq "pad"} {
+                lappend body "cload_$instance pad_$instance 0 [format %.12g [dict get $tree pad load_pf]]p"
+                if {$padPin eq ""} {
+                    lappend body [Pull $instance pad_$instance]
                 }
-            }]
-            lappend body "x$instance [join $nodes] $cell" \
-                "cload_$instance pad_$instance 0 [format %.12g [dict get $tree pad load_pf]]p"
-            set thresholds $io_slew
-            if {[dict get $pads $cell output] eq "pad"} {
-                set padCell $cell
             }
         }
         foreach edge {rise fall} {
             set after [dict get $times ${edge}_start]
-            lappend measures [Measure delay_${name}_$edge a 0.5*vdd $node 0.5*vdd $edge $after] \
+            lappend measures [Measure delay_${name}_$edge a 0.5*$supply $node 0.5*vdd $edge $after] \
                 [SlewMeasure slew_${name}_$edge $node vdd $thresholds $edge $after]
 
             # the same pad pin edge at 20/80, for the threshold ratio of its waveform
@@ -486,14 +583,12 @@ proc strandpi::deck::stage {tree slew_ps args} {
         }
 
         # whole path from the driver input to the pad pin
-        if {$padCell ne ""} {
-            set supply [dict get $pads $padCell output_supply]
+        if {$padPin ne ""} {
             foreach edge {rise fall} {
                 set after [dict get $times ${edge}_start]
                 lappend measures \
-                    [Measure delay_${instance}_pad_$edge a 0.5*vdd pad_$instance 0.5*$supply $edge $after] \
-                    [SlewMeasure slew_${instance}_pad_$edge pad_$instance $supply \
-                        [dict get $pads $padCell output_slew] $edge $after]
+                    [Measure delay_${instance}_pad_$edge a 0.5*$supply pad_$instance 0.5*iovdd $edge $after] \
+                    [SlewMeasure slew_${instance}_pad_$edge pad_$instance iovdd $io_slew $edge $after]
             }
         }
     }
@@ -502,15 +597,14 @@ proc strandpi::deck::stage {tree slew_ps args} {
         @NET@ $net @CORNER@ $corner @DRIVER@ [dict get $tree driver cell] \
         @SLEW@ [format %g $slew_ps] @HEADER@ $header @STDCELL@ [Stdcell] @NETLIST@ $netlist \
         @DELMIN@ [format %.3g [expr {1e-23 * $step}]] \
-        @STIMULUS@ [RampSource $times] @BODY@ [join $body \n] @MEAS@ [join $measures \n] \
+        @STIMULUS@ [RampSource $times $supply] @BODY@ [join $body \n] @MEAS@ [join $measures \n] \
         @TSTEP@ [ps $tstep_ps] @TSTOP@ [ps [dict get $times stop]] @TMAX@ [ps $step]]]
 }
 
 proc strandpi::deck::pi {tree record slew_ps args} {
-    variable step_ps
     variable tstep_ps
-    set options [Options [dict create -header "" -netlist "" -step_ps $step_ps] $args]
     set net [check_tree $tree]
+    set options [Options [dict create -header "" -netlist "" -step_ps [Step $tree]] $args]
     Number "input slew" $slew_ps 0.0 1
     set step [Number "-step_ps" [dict get $options -step_ps] 0.0 1]
     foreach key {c_near r_pi c_far} {
@@ -529,19 +623,20 @@ proc strandpi::deck::pi {tree record slew_ps args} {
     }
     lassign [Includes $options $corner [PadCell $tree]] header netlist
 
-    set ramp [expr {$slew_ps / 0.6}]
+    set levels [DriverLevels $tree]
+    set ramp [Ramp $slew_ps [dict get $levels input_slew]]
     set times [edges $ramp [Settle $tree $ramp]]
-    set body [list [Driver $tree] \
+    set body [concat [Driver $tree] [list \
         "cnear w0 0 [format %.12g $cNear]f" \
         "rpi w0 w1 [format %.12g $rPi]" \
-        "cfar w1 0 [format %.12g $cFar]f"]
+        "cfar w1 0 [format %.12g $cFar]f"]]
 
     return [Template pi.sp [list \
         @NET@ $net @CORNER@ $corner @DRIVER@ [dict get $tree driver cell] \
         @SLEW@ [format %g $slew_ps] @HEADER@ $header @STDCELL@ [Stdcell] @NETLIST@ $netlist \
         @DELMIN@ [format %.3g [expr {1e-23 * $step}]] \
-        @STIMULUS@ [RampSource $times] @BODY@ [join $body \n] \
-        @MEAS@ [join [DriverMeasures $times] \n] \
+        @STIMULUS@ [RampSource $times [dict get $levels supply]] @BODY@ [join $body \n] \
+        @MEAS@ [join [DriverMeasures $times $levels] \n] \
         @TSTEP@ [ps $tstep_ps] @TSTOP@ [ps [dict get $times stop]] @TMAX@ [ps $step]]]
 }
 
@@ -580,7 +675,8 @@ proc strandpi::deck::pad {cell edge slew_ps args} {
     set stimulus "vin $input 0 pwl(0 [lindex $levels 0] [ps $start] [lindex $levels 0]\
         [ps $end] [lindex $levels 1])"
 
-    set nodes [lmap port [dict get $info ports] {
+    variable ports
+    set nodes [lmap port [dict get $ports $cell] {
         expr {$port in {vss iovss} ? 0 : $port}
     }]
     set body [list "xpad [join $nodes] $cell" "cload $output 0 [format %.12g $load]p"]

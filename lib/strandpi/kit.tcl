@@ -16,6 +16,24 @@ namespace eval strandpi::kit {
 
     # pads of the first release
     variable pads {sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA}
+
+    # Pin roles of the cells a stage may hold. The driver is driven on its
+    # input from the stage port, a sink on one of its sink pins. Each role,
+    # named by the pin the net reaches, ties some other pins and leaves some
+    # open. A pad cell's pad pin goes on the pad port when the cell is a
+    # sink, and a sink pin listed under arcs is timed on to that pad pin.
+    variable cells {
+        sg13g2_buf_1          {driver {A X} sinks A ties {} open {A X}}
+        sg13g2_buf_4          {driver {A X} sinks A ties {} open {A X}}
+        sg13g2_buf_8          {driver {A X} sinks A ties {} open {A X}}
+        sg13g2_dfrbp_1        {sinks D ties {D {CLK 1'b0 RESET_B 1'b1}} open {D {Q Q_N}}}
+        sg13g2_IOPadOut4mA    {sinks c2p pad pad arcs c2p}
+        sg13g2_IOPadOut30mA   {sinks c2p pad pad arcs c2p}
+        sg13g2_IOPadIn        {driver {pad p2c}}
+        sg13g2_IOPadInOut16mA {driver {pad p2c} sinks {c2p c2p_en} pad pad arcs c2p
+                               ties {p2c {c2p 1'b0 c2p_en 1'b0} c2p {c2p_en 1'b1} c2p_en {c2p 1'b0}}
+                               open {c2p p2c c2p_en p2c}}
+    }
 }
 
 proc strandpi::kit::root {} {
@@ -115,4 +133,39 @@ proc strandpi::kit::signoff_corners {file} {
         error "$file: no \[\[corner\]\]"
     }
     return $corners
+}
+
+# ---------------------------------------------------------------------------
+# Pin roles
+# ---------------------------------------------------------------------------
+
+proc strandpi::kit::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "cell $name is not supported (known: [dict keys $cells])"
+    }
+    return [dict merge [dict create driver {} sinks {} ties {} open {} pad {} arcs {}] [dict get $cells $name]]
+}
+
+# Pins a role ties, as a list of pin and value, and the pins it leaves open
+proc strandpi::kit::role {name pin} {
+    set roles [cell $name]
+    set ties {}
+    set open {}
+    if {[dict exists $roles ties $pin]} {
+        set ties [dict get $roles ties $pin]
+    }
+    if {[dict exists $roles open $pin]} {
+        set open [dict get $roles open $pin]
+    }
+    return [list $ties $open]
+}
+
+# The pad pin that a sink pin is timed on to, or an empty string
+proc strandpi::kit::pad_pin {name pin} {
+    set roles [cell $name]
+    if {$pin in [dict get $roles arcs]} {
+        return [dict get $roles pad]
+    }
+    return ""
 }

@@ -36,22 +36,41 @@ proc strandpi::ladder::read_net {file} {
             error "$file: no '$key'"
         }
     }
-    foreach key {cell pin load_pf} {
-        if {![dict exists $net pad $key]} {
-            error "$file: pad has no '$key'"
-        }
-    }
     foreach key {instance cell input output} {
         if {![dict exists $net driver $key]} {
             error "$file: driver has no '$key'"
+        }
+    }
+
+    # A pad that drives the net has its pad pin on the stimulus, so only a
+    # pad sink carries a pad-pin load.
+    set padDrives [expr {[dict get $net driver cell] eq [dict get $net pad cell]}]
+    foreach key [expr {$padDrives ? {cell pin} : {cell pin load_pf}}] {
+        if {![dict exists $net pad $key]} {
+            error "$file: pad has no '$key'"
         }
     }
     lassign [dict get $net lengths] least most
     if {![string is double -strict $least] || ![string is double -strict $most] || $least <= 0 || $most <= $least} {
         error "$file: lengths must be two increasing positive numbers, not '[dict get $net lengths]'"
     }
-    if {![string is double -strict [dict get $net pad load_pf]] || [dict get $net pad load_pf] < 0} {
+    if {[dict exists $net pad load_pf]
+            && (![string is double -strict [dict get $net pad load_pf]] || [dict get $net pad load_pf] < 0)} {
         error "$file: pad load_pf '[dict get $net pad load_pf]' is not a capacitance"
+    }
+
+    # driver and sink pins against the cells' pin roles
+    set driver [dict get $net driver]
+    set line [Line $text {^\s*driver\M}]
+    if {[catch {strandpi::kit::cell [dict get $driver cell]} roles]} {
+        error "$file:$line: $roles"
+    }
+    if {[dict get $roles driver] ne [list [dict get $driver input] [dict get $driver output]]} {
+        error "$file:$line: [dict get $driver cell] pin [dict get $driver output] is not an output\
+            driven from [dict get $driver input]"
+    }
+    if {$padDrives && [dict get $net pad pin] ne [dict get $driver output]} {
+        error "$file:$line: the pad drives the net from [dict get $driver output], not [dict get $net pad pin]"
     }
 
     set index 0
@@ -73,14 +92,38 @@ proc strandpi::ladder::read_net {file} {
             piece_length $file $index [dict get $piece length] $least
         }
     }
+    set sinksLine [Line $text {^\s*sinks\M}]
     foreach sink [dict get $net sinks] {
         foreach key {instance cell pin} {
             if {[catch {dict exists $sink $key} found] || !$found} {
                 error "$file: sink '$sink' has no '$key'"
             }
         }
+        set instance [dict get $sink instance]
+        set line [Line $text "\\minstance\\s+[regsub -all {\W} $instance {\\&}]\\M" $sinksLine]
+        if {$instance eq [dict get $driver instance]} {
+            error "$file:$line: sink $instance/[dict get $sink pin] is the driver"
+        }
+        if {[catch {strandpi::kit::cell [dict get $sink cell]} roles]} {
+            error "$file:$line: $roles"
+        }
+        if {[dict get $sink pin] ni [dict get $roles sinks]} {
+            error "$file:$line: [dict get $sink cell] pin [dict get $sink pin] is not an input that can be a sink"
+        }
     }
     return $net
+}
+
+# Number of the first line at or after FROM that matches PATTERN, or FROM
+proc strandpi::ladder::Line {text pattern {from 1}} {
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$number >= $from && ![regexp {^\s*#} $line] && [regexp $pattern $line]} {
+            return $number
+        }
+    }
+    return $from
 }
 
 # A length is a number of um, L (the trunk length) or L-N; only the last two scale.

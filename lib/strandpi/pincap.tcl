@@ -11,15 +11,8 @@ namespace eval strandpi::pincap {
     variable settle_ps 3000
     variable step_ps   5
 
-    # sink cells: instance line with the pin on node "pin"
-    variable cells {
-        sg13g2_dfrbp_1     {D   {xdut q qn 0 pin vdd vdd 0 sg13g2_dfrbp_1}}
-        sg13g2_buf_1       {A   {xdut x pin vdd 0 sg13g2_buf_1}}
-        sg13g2_buf_4       {A   {xdut x pin vdd 0 sg13g2_buf_4}}
-        sg13g2_buf_8       {A   {xdut x pin vdd 0 sg13g2_buf_8}}
-        sg13g2_IOPadOut4mA {c2p {xdut 0 vdd 0 iovdd pin pad sg13g2_IOPadOut4mA
-                                 cpad pad 0 0.5p}}
-    }
+    # pad-pin load of a pad cell that is a sink, pF
+    variable sink_pad_pf 0.5
 
     # pad input pins: swing, and every other signal pin low, high or loaded (pF)
     variable pads {
@@ -50,11 +43,11 @@ namespace eval strandpi::pincap {
 # ---------------------------------------------------------------------------
 
 proc strandpi::pincap::deck {cell pin corner header netlist} {
-    variable cells
     variable ramp_ps
     variable settle_ps
     variable step_ps
-    if {![dict exists $cells $cell] || [lindex [dict get $cells $cell] 0] ne $pin} {
+    variable sink_pad_pf
+    if {[catch {strandpi::kit::cell $cell} roles] || $pin ni [dict get $roles sinks]} {
         error "no pin capacitance deck for $cell/$pin"
     }
     strandpi::kit::corner $corner
@@ -63,7 +56,18 @@ proc strandpi::pincap::deck {cell pin corner header netlist} {
     set measures [list \
         [Integral q_rise [expr {[dict get $times rise_start] / 2}] [dict get $times fall_start]] \
         [Integral q_fall [expr {[dict get $times rise_end] + $settle_ps / 2}] [dict get $times stop]]]
-    set instance [join [lmap line [split [lindex [dict get $cells $cell] 1] \n] {string trim $line}] \n]
+    set pins [dict create $pin pin]
+    set ties [lindex [strandpi::kit::role $cell $pin] 0]
+    set lines {}
+    if {[dict get $roles pad] ne ""} {
+        dict set pins [dict get $roles pad] pad
+        lappend lines "cpad pad 0 [format %g $sink_pad_pf]p"
+        if {[strandpi::kit::pad_pin $cell $pin] eq ""} {
+            lappend lines [strandpi::deck::Pull dut pad]
+        }
+    }
+    set instance [join [list [strandpi::deck::Instance dut $cell $pins $ties] \
+        {*}[strandpi::deck::SideLoads dut $cell $pins $ties] {*}$lines] \n]
     return [Render $cell $pin "" $corner $header $netlist [Ramp $times vdd 0] $instance $measures \
         [dict get $times stop] $step_ps]
 }

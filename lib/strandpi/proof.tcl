@@ -36,7 +36,7 @@ proc strandpi::proof::path_pct {model reference} {
     set model [Number $who model $model]
     set reference [Number $who reference $reference]
     if {$reference == 0} {
-        error "$who: reference is zero, percent error undefined"
+        error "$who: reference is zero, percent undefined"
     }
     return [expr {100.0 * abs($model - $reference) / abs($reference)}]
 }
@@ -92,7 +92,6 @@ namespace eval strandpi::proof {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable sample_file nets/ci_sample.tcl
     variable grid_file   nets/ci_grid.tcl
-    variable bins        {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
 }
 
 proc strandpi::proof::sample_nets {pad} {
@@ -103,6 +102,32 @@ proc strandpi::proof::sample_nets {pad} {
         error "$sample_file: no nets for pad $pad"
     }
     return [lmap file [dict get $sample $pad] {file join $root $file}]
+}
+
+# Every net file under nets/ whose pad is PAD, in name order
+proc strandpi::proof::all_nets {pad} {
+    variable root
+    set files {}
+    foreach file [lsort [glob -nocomplain -directory [file join $root nets] *.tcl]] {
+        if {[file tail $file] in {ci_grid.tcl ci_sample.tcl}} {
+            continue
+        }
+        if {[dict get [strandpi::ladder::read_net $file] pad cell] eq $pad} {
+            lappend files $file
+        }
+    }
+    if {![llength $files]} {
+        error "nets: no net file for pad $pad"
+    }
+    return $files
+}
+
+proc strandpi::proof::pad_nets {pad which} {
+    switch -- $which {
+        sample  { return [sample_nets $pad] }
+        all     { return [all_nets $pad] }
+        default { error "nets are sample or all, not '$which'" }
+    }
 }
 
 proc strandpi::proof::label {point} {
@@ -181,9 +206,16 @@ proc strandpi::proof::net {netFile corner args} {
     # path_low up to the lesser of path_high and the reach. Below, OpenSTA
     # misses the c2p pin's charge; above, the pad table misses the c2p
     # waveform's tail, and past the reach OpenSTA's driver model misses the
-    # near sink. Those points are kept apart as listed misses.
+    # near sink. Those points are kept apart as listed misses. A net whose
+    # paths hold at no dense length is written nowhere, and every point of
+    # it is left out.
     set floor [dict get $entry path_low]
-    set top [expr {min([dict get $entry path_high], $reach)}]
+    if {$floor eq ""} {
+        set floor Inf
+        set top Inf
+    } else {
+        set top [expr {min([dict get $entry path_high], $reach)}]
+    }
     set pathItems {}
     set leftOut {}
     set shortOut {}
@@ -203,7 +235,9 @@ proc strandpi::proof::net {netFile corner args} {
                 set item [dict create name "$name delay_${pin}_$edge [label $point] $view" \
                     model [dict get $writtenValues $point delay_${pin}_$edge] \
                     reference [dict get $stageUnseen $point delay_${pin}_$edge]]
-                if {$length < $floor} {
+                if {$floor == Inf} {
+                    lappend leftOut $item
+                } elseif {$length < $floor} {
                     lappend shortOut $item
                 } elseif {$length <= $top} {
                     lappend pathItems $item
@@ -215,9 +249,12 @@ proc strandpi::proof::net {netFile corner args} {
     }
     set long {}
     foreach point $unseen {
-        if {[lindex $point 0] > $top} {
+        if {[lindex $point 0] > $top || $floor == Inf} {
             lappend long $point
         }
+    }
+    if {$floor == Inf} {
+        set short {}
     }
     lappend shortOut {*}[pad_items $name $short $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
     lappend leftOut {*}[pad_items $name $long $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
@@ -261,7 +298,13 @@ proc strandpi::proof::net {netFile corner args} {
         incr pinRuns [dict size $pins]
     }
     set runs [expr {$pinRuns + [llength $references] + [llength $unseen] + [llength $piPoints] + [llength $beside]}]
-    return [dict create net $name low $low reach $reach floor $floor top $top runs $runs dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
+    set critical {}
+    foreach length $lengths {
+        lappend critical [format %.0f $length] [strandpi::reduce::critical_sink \
+            [dict get [strandpi::reduce::record [strandpi::refnet::tree ctx $length]] elmore]]
+    }
+    return [dict create net $name low $low reach $reach floor $floor top $top runs $runs critical $critical \
+        dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
         interp $interpItems pi $piItems path $pathItems slew $slewItems pad $padItems pad_slew $padSlewItems \
         left_out $leftOut short_out $shortOut beside $besideItems views $views]
 }
@@ -279,11 +322,11 @@ proc strandpi::proof::sink_pins {ctx} {
     }]
 }
 
-# The pad pin of every sink that is a pad cell with one, as in stage.sp
+# The pad pin of every sink pin timed on to one, as in stage.sp
 proc strandpi::proof::pad_pins {ctx} {
     set pins {}
     foreach sink [dict get $ctx net sinks] {
-        set pin [dict get [strandpi::sta::cell [dict get $sink cell]] pad]
+        set pin [strandpi::kit::pad_pin [dict get $sink cell] [dict get $sink pin]]
         if {$pin ne ""} {
             lappend pins [string tolower "[dict get $sink instance]_$pin"]
         }
@@ -333,129 +376,147 @@ proc strandpi::proof::slew_items {name points views model reference pins} {
     return $items
 }
 
-proc strandpi::proof::histogram {title items {percent 0}} {
-    variable bins
-    set counts [lrepeat [expr {[llength $bins] + 1}] 0]
-    foreach item $items {
-        if {$percent} {
-            set value [expr {[path_pct [dict get $item model] [dict get $item reference]] / 10.0}]
-        } else {
-            set value [excess [dict get $item model] [dict get $item reference]]
-        }
-        set slot 0
-        while {$slot < [llength $bins] && $value >= [lindex $bins $slot]} {
-            incr slot
-        }
-        lset counts $slot [expr {[lindex $counts $slot] + 1}]
-    }
-    set unit [expr {$percent ? "error / 10%" : "error / allowance"}]
-    set lines [list "$title ([llength $items] points, $unit)"]
-    set low 0.0
-    foreach edge [list {*}$bins Inf] count $counts {
-        lappend lines [format "  %4.1f to %-4s %5d %s" $low $edge $count [string repeat # $count]]
-        set low $edge
-    }
-    return [join $lines \n]
+# Absolute errors of the items, as excess over max(5%, 2 ps) or as whole-path percent
+proc strandpi::proof::errors {items figure} {
+    return [lmap item $items {$figure [dict get $item model] [dict get $item reference]}]
 }
 
-proc strandpi::proof::run {pad corner args} {
+# Text and PNG histograms of every judged figure at the unseen points
+proc strandpi::proof::histograms {pad corner panels} {
     variable root
-    set interp {}
-    set pi {}
-    set path {}
-    set slew {}
-    set padPath {}
-    set padSlew {}
-    set leftOut {}
-    set shortOut {}
-    set beside {}
-    set runs 0
-    set dense 0
-    set reaches {}
-    set floors {}
-    set tops {}
-    foreach netFile [sample_nets $pad] {
-        set result [net $netFile $corner {*}$args]
-        lappend interp {*}[dict get $result interp]
-        lappend pi {*}[dict get $result pi]
-        lappend path {*}[dict get $result path]
-        lappend slew {*}[dict get $result slew]
-        lappend padPath {*}[dict get $result pad]
-        lappend padSlew {*}[dict get $result pad_slew]
-        lappend leftOut {*}[dict get $result left_out]
-        lappend shortOut {*}[dict get $result short_out]
-        lappend beside {*}[dict get $result beside]
-        incr runs [dict get $result runs]
-        incr dense [dict get $result dense]
-        lappend reaches [dict get $result reach]
-        lappend floors [dict get $result floor]
-        lappend tops [dict get $result top]
+    set folder [file join $root build report]
+    file mkdir $folder
+    set base [file join $folder $pad.$corner.hist]
+    set lines [list "Error histograms of $pad at $corner, from strandpi proof."]
+    set plots {}
+    foreach panel $panels {
+        lappend lines "" {*}[strandpi::histogram::text [dict get $panel title] [dict get $panel values] \
+            [dict get $panel bound] [dict get $panel unit]]
+        lappend plots $panel
     }
-
-    set figures {}
-    foreach {figure items} [list interp $interp pi $pi slew $slew] {
-        set worst [worst $items]
-        dict set figures $figure $worst
-    }
-    set worstPath [worst_pct $path]
-    if {![llength $padPath]} {
-        error "no whole path through $pad to its pad pin at $corner"
-    }
-    set worstPad [worst_pct $padPath]
-    set worstPadSlew [worst $padSlew]
-
-    set report [file join $root build report]
-    file mkdir $report
-    set channel [open [file join $report $pad.$corner.hist.txt] w]
-    puts $channel "Error histograms of $pad at $corner, from strandpi proof."
-    foreach {title items percent} [list interp_excess $interp 0 pi_excess $pi 0 sta_slew_excess $slew 0 \
-            stage_path_pct $path 1 pad_path_pct $padPath 1 "pad pin slew excess, no bound" $padSlew 0] {
-        puts $channel ""
-        puts $channel [histogram $title $items $percent]
-    }
-    puts $channel ""
-    foreach {figure worst} $figures {
-        puts $channel "worst ${figure}: [dict get $worst name] model [format %.2f [dict get $worst model]] ps reference [format %.2f [dict get $worst reference]] ps"
-    }
-    foreach {figure worst} [list stage_path $worstPath pad_path $worstPad pad_slew $worstPadSlew] {
-        puts $channel "worst ${figure}: [dict get $worst name] model [format %.2f [dict get $worst model]] ps reference [format %.2f [dict get $worst reference]] ps"
-    }
+    set channel [open $base.txt w]
+    puts $channel [join $lines \n]
     close $channel
+    strandpi::histogram::png $base.png $plots
+    return [list $base.txt $base.png]
+}
 
-    foreach {figure worst} $figures {
-        set base [dict get {interp interp pi pi slew sta_slew} $figure]
+# Proves the pad's nets (the CI sample or all of them) and prints the
+# figures over all of them and per net
+proc strandpi::proof::run {pad corner args} {
+    set options [strandpi::deck::Options [dict create -nets sample -liberty {}] $args]
+    set figures {interp pi slew path pad pad_slew left_out short_out beside}
+    foreach figure $figures {
+        set all($figure) {}
+    }
+    set nets {}
+    foreach netFile [pad_nets $pad [dict get $options -nets]] {
+        set result [net $netFile $corner -liberty [dict get $options -liberty]]
+        foreach figure $figures {
+            lappend all($figure) {*}[dict get $result $figure]
+        }
+        lappend nets $result
+    }
+
+    # histograms over every net of the pad
+    set panels {}
+    foreach {title figure measure bound unit} {
+        interp_excess   interp   excess   1  "multiples of max(5%, 2 ps)"
+        pi_excess       pi       excess   1  "multiples of max(5%, 2 ps)"
+        sta_slew_excess slew     excess   1  "multiples of max(5%, 2 ps), not gated"
+        stage_path_pct  path     path_pct 10 "% of the path delay"
+        pad_path_pct    pad      path_pct 10 "% of the path delay"
+    } {
+        if {[llength $all($figure)]} {
+            lappend panels [dict create title "$pad $title" values [errors $all($figure) $measure] \
+                bound $bound unit $unit]
+        }
+    }
+    foreach file [histograms $pad $corner $panels] {
+        puts "histogram $file"
+    }
+
+    # figures over every net
+    foreach {figure base} {interp interp pi pi slew sta_slew} {
+        if {![llength $all($figure)]} {
+            puts "$base: no point of $pad is written at $corner, so none is compared"
+            continue
+        }
+        set worst [worst $all($figure)]
         puts [format "%s_excess = %.4f" $base [dict get $worst figure]]
         puts [format "%s_worst_pct = %.3f" $base [expr {abs([dict get $worst error_pct])}]]
         puts [format "%s_worst_ps = %.3f" $base [expr {abs([dict get $worst error_ps])}]]
+        puts "$base worst: [dict get $worst name]"
     }
-    puts [format "stage_path_pct = %.3f" [dict get $worstPath figure]]
-    puts [format "stage_path_worst_ps = %.3f" [expr {abs([dict get $worstPath error_ps])}]]
-    puts [format "pad_path_pct = %.3f" [dict get $worstPad figure]]
-    puts [format "pad_path_worst_ps = %.3f" [expr {abs([dict get $worstPad error_ps])}]]
-    puts "pad path worst: [dict get $worstPad name]"
-    puts [format "pi_reach_um = %.1f" [tcl::mathfunc::min {*}$reaches]]
-    puts [format "written_from_um = %.1f" [tcl::mathfunc::max {*}$floors]]
-    puts [format "written_to_um = %.1f" [tcl::mathfunc::min {*}$tops]]
-    if {[llength $leftOut]} {
-        set worstOut [worst_pct $leftOut]
+    if {[llength $all(path)]} {
+        set worstPath [worst_pct $all(path)]
+        puts [format "stage_path_pct = %.3f" [dict get $worstPath figure]]
+        puts [format "stage_path_worst_ps = %.3f" [expr {abs([dict get $worstPath error_ps])}]]
+        puts "stage path worst: [dict get $worstPath name]"
+    } else {
+        puts "stage paths: no net of $pad is written at $corner, so none is judged"
+    }
+    if {[llength $all(pad)]} {
+        set worstPad [worst_pct $all(pad)]
+        puts [format "pad_path_pct = %.3f" [dict get $worstPad figure]]
+        puts [format "pad_path_worst_ps = %.3f" [expr {abs([dict get $worstPad error_ps])}]]
+        puts "pad path worst: [dict get $worstPad name]"
+    }
+    puts [format "pi_reach_um = %.1f" [tcl::mathfunc::min {*}[lmap result $nets {dict get $result reach}]]]
+    set written [lmap result $nets {expr {[dict get $result floor] == Inf ? [continue] : $result}}]
+    if {[llength $written]} {
+        puts [format "written_from_um = %.1f" [tcl::mathfunc::max {*}[lmap result $written {dict get $result floor}]]]
+        puts [format "written_to_um = %.1f" [tcl::mathfunc::min {*}[lmap result $written {dict get $result top}]]]
+    }
+    if {[llength $all(left_out)]} {
+        set worstOut [worst_pct $all(left_out)]
         puts [format "left_out_path_pct = %.3f" [dict get $worstOut figure]]
-        puts "left out above the written range: [dict get $worstOut name]"
+        puts "left out above the written range, or of a net written nowhere: [dict get $worstOut name]"
     }
-    if {[llength $shortOut]} {
-        set worstShort [worst_pct $shortOut]
+    if {[llength $all(short_out)]} {
+        set worstShort [worst_pct $all(short_out)]
         puts [format "left_out_short_path_pct = %.3f" [dict get $worstShort figure]]
         puts "left out below the written range: [dict get $worstShort name]"
     }
     foreach side {below above} {
-        set items [lmap item $beside {expr {[dict get $item side] eq $side ? $item : [continue]}}]
+        set items [lmap item $all(beside) {expr {[dict get $item side] eq $side ? $item : [continue]}}]
         if {[llength $items]} {
             set worstBeside [worst_pct $items]
             puts [format "failing_${side}_path_pct = %.3f" [dict get $worstBeside figure]]
             puts "failing length $side the written range: [dict get $worstBeside name]"
         }
     }
-    puts "ngspice_runs = $runs"
-    puts "dense_grid_runs = $dense"
+    puts "ngspice_runs = [tcl::mathop::+ {*}[lmap result $nets {dict get $result runs}]]"
+    puts "dense_grid_runs = [tcl::mathop::+ {*}[lmap result $nets {dict get $result dense}]]"
+
+    # figures of each net
+    foreach result $nets {
+        set name [dict get $result net]
+        foreach {figure base} {interp interp pi pi slew sta_slew} {
+            if {[llength [dict get $result $figure]]} {
+                puts [format "%s_excess_%s = %.4f" $base $name [dict get [worst [dict get $result $figure]] figure]]
+            }
+        }
+        if {[llength [dict get $result path]]} {
+            puts [format "stage_path_pct_%s = %.3f" $name [dict get [worst_pct [dict get $result path]] figure]]
+            set range [format "written %.0f to %.0f um" [dict get $result floor] [dict get $result top]]
+        } else {
+            set range "written nowhere"
+        }
+        foreach {key label} {short_out below left_out above} {
+            if {[llength [dict get $result $key]]} {
+                set worstOut [worst_pct [dict get $result $key]]
+                puts [format "left_out_%s_path_pct_%s = %.3f" $label $name [dict get $worstOut figure]]
+                puts "left out $label, worst: [dict get $worstOut name]"
+            }
+        }
+        if {[llength [dict get $result pad]]} {
+            puts [format "pad_path_pct_%s = %.3f" $name [dict get [worst_pct [dict get $result pad]] figure]]
+        }
+        puts [format "net %s: pi window %.0f to %.0f um, %s, %d ngspice runs against %d on the dense grid" \
+            $name [dict get $result low] [dict get $result reach] $range [dict get $result runs] [dict get $result dense]]
+        puts "net $name critical sink by reference length, um: [dict get $result critical]"
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -493,8 +554,8 @@ proc strandpi::proof::route_libraries {set corner} {
             set folder [file join $root build lib $corner]
             set timing [file join $folder strand_pi_sg13g2_stdcell_${corner}_ccs.lib]
             set link [file join $folder strand_pi_sg13g2_stdcell_${corner}_ccs_link.lib]
-            strandpi::charlib::write {sg13g2_buf_4} $corner $timing -ccs 1
-            strandpi::charlib::write {sg13g2_buf_4} $corner $link -ccs 1 \
+            strandpi::charlib::write {sg13g2_buf_4 sg13g2_buf_8} $corner $timing -ccs 1
+            strandpi::charlib::write {sg13g2_buf_4 sg13g2_buf_8} $corner $link -ccs 1 \
                 -library strand_pi_sg13g2_stdcell_${corner}_ccs_link
             return [list $link [strandpi::kit::stdcell_lib $corner] [strandpi::kit::own_io_lib $corner] $timing]
         }
@@ -514,6 +575,9 @@ proc strandpi::proof::routes {pad corner} {
         lassign [judged_net $netFile $corner] ctx entry
         set name [dict get $ctx net net]
         set window [list [dict get $entry low] [dict get $entry reach]]
+        if {[dict get $entry path_low] eq ""} {
+            error "$name at $corner is written nowhere, so it has no routes to compare"
+        }
         set top [expr {min([dict get $entry path_high], [dict get $entry reach])}]
         set points {}
         foreach point [dict get $entry unseen] {
@@ -629,6 +693,9 @@ proc strandpi::proof::write_views {netFile corner folder} {
     set window [list [dict get $entry low] [dict get $entry reach]]
     file mkdir $folder
     set written {}
+    if {[dict get $entry path_low] eq ""} {
+        return {}
+    }
     foreach length [dict get $entry lengths] {
         if {$length < [dict get $entry path_low]
                 || $length > min([dict get $entry path_high], [dict get $entry reach])} {

@@ -88,3 +88,23 @@ proc strandpi::reduce::record {tree} {
         length [dict get $tree length] y1 $y1 y2 $y2 y3 $y3 \
         c_near $cNear r_pi $rPi c_far $cFar elmore $sinks pin_cap $pins]
 }
+
+# The sink with the latest delay, from a dict of sink name and delay; the
+# first named wins a tie
+proc strandpi::reduce::critical_sink {delays} {
+    set who strandpi::reduce::critical_sink
+    if {[catch {dict size $delays} count] || $count == 0} {
+        error "$who: no sink delays"
+    }
+    set critical ""
+    dict for {name delay} $delays {
+        if {![string is double -strict $delay] || $delay != $delay || abs($delay) == Inf} {
+            error "$who: delay of $name '$delay' is not a finite number"
+        }
+        if {$critical eq "" || $delay > $latest} {
+            set critical $name
+            set latest $delay
+        }
+    }
+    return $critical
+}

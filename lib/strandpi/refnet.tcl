@@ -422,11 +422,20 @@ proc strandpi::refnet::context {netFile corner args} {
     }
     set pins [lsort -unique [lmap sink [dict get $net sinks] {list [dict get $sink cell] [dict get $sink pin]}]]
     set pinCaps [strandpi::pincap::measure $pins $corner [file normalize $header] [file normalize $netlist]]
-    set index [strandpi::liberty::slew_index [strandpi::kit::stdcell_lib $corner] \
+
+    # A pad driver sweeps the pad-slew index of the project's pad Liberty,
+    # and OpenSTA reads that Liberty first so the port slew is its 10/90 slew.
+    set padDrives [expr {[dict get $net driver cell] eq $pad}]
+    set library [expr {$padDrives ? [strandpi::kit::own_io_lib $corner] : [strandpi::kit::stdcell_lib $corner]}]
+    set index [strandpi::liberty::slew_index $library \
         [dict get $net driver cell] [dict get $net driver output] [dict get $net driver input]]
-    return [dict create net $net corner $corner header [file normalize $header] \
+    set ctx [dict create net $net corner $corner header [file normalize $header] \
         netlist [file normalize $netlist] tech [strandpi::tech::read [strandpi::kit::tech_lef]] \
         slew_index $index pin_caps $pinCaps trees {}]
+    if {$padDrives} {
+        dict set ctx liberty [strandpi::sta::liberty_files $corner io]
+    }
+    return $ctx
 }
 
 proc strandpi::refnet::tree {ctxVar length {coarse 0}} {
@@ -532,7 +541,7 @@ proc strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
                 dict set values $point slew_${name}_$edge [dict get $at slew]
 
                 # the pad cell's own pad pin, at the end of the whole path
-                set padPin [dict get [strandpi::sta::cell [dict get $sink cell]] pad]
+                set padPin [strandpi::kit::pad_pin [dict get $sink cell] [dict get $sink pin]]
                 if {$padPin ne ""} {
                     set padName [string tolower "[dict get $sink instance]_$padPin"]
                     set at [dict get $timing $edge "${id}_[dict get $sink instance]/$padPin"]
@@ -586,30 +595,43 @@ proc strandpi::refnet::simulate {ctxVar points kind label args} {
 # Interpolant
 # ---------------------------------------------------------------------------
 
-# Ratio of ngspice to trend at every reference, for each quantity
+# Ratio of ngspice to trend at every reference, for each quantity. A
+# quantity whose trend is not positive at every reference (a p2c delay,
+# which crosses zero as the pad slew grows) takes the difference instead,
+# because the ratio has a pole where the trend crosses zero.
 proc strandpi::refnet::interpolant {quantities lengths slews trendValues simValues} {
     set tables {}
     foreach name $quantities {
+        set mode ratio
+        foreach length $lengths {
+            foreach slew $slews {
+                if {!([dict get $trendValues [list $length $slew] $name] > 0)} {
+                    set mode difference
+                }
+            }
+        }
         set rows {}
         foreach length $lengths {
             set row {}
             foreach slew $slews {
                 set point [list $length $slew]
                 set trend [dict get $trendValues $point $name]
-                if {$trend == 0} {
-                    error "trend of $name is 0 at L = $length um, S = $slew ns"
-                }
-                lappend row [expr {[dict get $simValues $point $name] / double($trend)}]
+                set sim [dict get $simValues $point $name]
+                lappend row [expr {$mode eq "ratio" ? $sim / double($trend) : $sim - $trend}]
             }
             lappend rows $row
         }
-        dict set tables $name [strandpi::interp::table $lengths $slews $rows]
+        dict set tables $name [dict create mode $mode table [strandpi::interp::table $lengths $slews $rows]]
     }
     return $tables
 }
 
 proc strandpi::refnet::predict {tables name trend length slew} {
-    return [expr {$trend * [strandpi::interp::at [dict get $tables $name] $length $slew]}]
+    set correction [strandpi::interp::at [dict get $tables $name table] $length $slew]
+    if {[dict get $tables $name mode] eq "ratio"} {
+        return [expr {$trend * $correction}]
+    }
+    return [expr {$trend + $correction}]
 }
 
 # ---------------------------------------------------------------------------
@@ -647,7 +669,7 @@ proc strandpi::refnet::pick_grid {ctxVar} {
             lappend alongSlew [lmap slew $slews {dict get $values [list $length $slew] $name}]
         }
     }
-    set lengthPicks [fill_axis $lengths [pick_axis $lengths $alongLength 7 -log 1] 7]
+    set lengthPicks [split_gaps $lengths [fill_axis $lengths [pick_axis $lengths $alongLength 7 -log 1] 7] 10]
     set slewPicks [fill_axis $slews [pick_axis $slews $alongSlew 4 -log 0] 4]
     return [list $lengthPicks $slewPicks]
 }
@@ -665,10 +687,10 @@ proc strandpi::refnet::fill_axis {xs picked limit {ratio 1.5}} {
         set added 0
         foreach gap [lsort -real -decreasing -index 0 $gaps] {
             lassign $gap width a b
-            set middle [expr {sqrt($a * $b)}]
+            set middle [expr {sqrt(double($a) * $b)}]
             set best {}
             foreach x $xs {
-                if {$x / $a >= $ratio - 1e-9 && $b / $x >= $ratio - 1e-9
+                if {double($x) / $a >= $ratio - 1e-9 && double($b) / $x >= $ratio - 1e-9
                     && (![llength $best] || abs(log($x / $middle)) < abs(log($best / $middle)))} {
                     set best $x
                 }
@@ -682,6 +704,43 @@ proc strandpi::refnet::fill_axis {xs picked limit {ratio 1.5}} {
         if {!$added} break
     }
     return $picked
+}
+
+# The trend's bends miss where the ngspice correction bends, at the short
+# end where the sink pins outweigh the wire: out30ma_c2p picked 20 and 477 um
+# and missed interp_excess at 97.7 um (1.23). Every reference interval wider
+# than FACTOR therefore takes the axis point nearest its log middle, as long
+# as both new neighbours stay RATIO apart, past the pick limit if need be.
+proc strandpi::refnet::split_gaps {xs picked factor {ratio 1.5}} {
+    set picked [lsort -real $picked]
+    while 1 {
+        set gaps {}
+        foreach a [lrange $picked 0 end-1] b [lrange $picked 1 end] {
+            if {double($b) / $a > $factor * (1.0 + 1e-9)} {
+                lappend gaps [list [expr {double($b) / $a}] $a $b]
+            }
+        }
+        set added 0
+        foreach gap [lsort -real -decreasing -index 0 $gaps] {
+            lassign $gap width a b
+            set middle [expr {sqrt(double($a) * $b)}]
+            set best {}
+            foreach x $xs {
+                if {double($x) / $a >= $ratio - 1e-9 && double($b) / $x >= $ratio - 1e-9
+                    && (![llength $best] || abs(log($x / $middle)) < abs(log($best / $middle)))} {
+                    set best $x
+                }
+            }
+            if {[llength $best]} {
+                set picked [lsort -real [list {*}$picked $best]]
+                set added 1
+                break
+            }
+        }
+        if {!$added} {
+            return $picked
+        }
+    }
 }
 
 # Driver output delay and slew, both edges, pi.sp against stage.sp
@@ -741,6 +800,7 @@ proc strandpi::refnet::scan_paths {ctxVar scan} {
     }
     set index [dict get $ctx slew_index]
     set slews [list [lindex $index 0] [lindex $index end]]
+
     set points [cross $lengths $slews]
     set stage [simulate ctx $points stage scan]
     set model [dict get [trend ctx $points [list [dict get $scan low] $reach] paths] values]
@@ -766,16 +826,42 @@ proc strandpi::refnet::scan_paths {ctxVar scan} {
                 }
             }
         }
+
+        # A path whose ngspice delay changes sign between two scanned slews
+        # passes zero delay between them, where no nonzero error is within
+        # 10% of it.
+        foreach pin $pins {
+            foreach edge {rise fall} {
+                if {[crosses_zero [lmap slew $slews {dict get $stage [list $length $slew] delay_${pin}_$edge}]]} {
+                    set worst Inf
+                }
+            }
+        }
         dict set figures $length $worst
         dict set shares $length [expr {$worst / $path_bound}]
     }
+
+    # With no length that holds, the net is written nowhere and the window
+    # and its failing ends stay empty.
     set window [pi_window $lengths $shares]
-    if {[dict get $window low] eq ""} {
-        error "no dense length of [dict get $ctx net net] holds the path bound of $path_bound%"
-    }
     return [dict create lengths $lengths figures $figures \
         path_low [dict get $window low] path_high [dict get $window reach] \
         path_below [dict get $window last_fail] path_above [dict get $window first_fail]]
+}
+
+# True when a list of delays holds both signs, or a zero
+proc strandpi::refnet::crosses_zero {delays} {
+    if {![llength $delays]} {
+        error "strandpi::refnet::crosses_zero: no delays"
+    }
+    foreach delay $delays {
+        if {![Finite $delay]} {
+            error "strandpi::refnet::crosses_zero: delay \"$delay\" is not a finite number"
+        }
+    }
+    set least [tcl::mathfunc::min {*}$delays]
+    set most [tcl::mathfunc::max {*}$delays]
+    return [expr {$least <= 0 && $most >= 0}]
 }
 
 # Longest run of lengths whose figure is at most 1; the first such run wins a tie
@@ -857,7 +943,7 @@ proc strandpi::refnet::range_ends {known srefs low high} {
         }
     }
     if {![llength $inside]} {
-        error "$who: no known length lies inside $low to $high"
+        set inside [list [expr {sqrt(double($low) * $high)}]]
     }
     set inside [lsort -real $inside]
     set slews [lsort -real -unique [list [lindex $srefs 0] {*}[SlewMidpoints $srefs]]]
@@ -884,9 +970,11 @@ proc strandpi::refnet::freeze {file netFile corner command} {
     set unseen [concat \
         [unseen $lengths $slews $seed 6 $least $most [lindex $index 0] [lindex $index end]] \
         [short_end $lengths $slews 3] [lower_halves $lengths $slews]]
-    set top [expr {min([dict get $paths path_high], [dict get $scan reach])}]
-    set known [concat $lengths [lmap point $unseen {lindex $point 0}]]
-    lappend unseen {*}[range_ends $known $slews [dict get $paths path_low] $top]
+    if {[dict get $paths path_low] ne ""} {
+        set top [expr {min([dict get $paths path_high], [dict get $scan reach])}]
+        set known [concat $lengths [lmap point $unseen {lindex $point 0}]]
+        lappend unseen {*}[range_ends $known $slews [dict get $paths path_low] $top]
+    }
     set unseen [check_unseen $unseen $lengths $slews]
 
     set grid {}
@@ -909,8 +997,10 @@ proc strandpi::refnet::freeze {file netFile corner command} {
         "# at both end slews from low to reach; last_fail and first_fail bracket that" \
         "# window, and an empty value means the end of the length range. Stage and pad" \
         "# paths held 10% at both end slews from path_low to path_high, and missed at" \
-        "# path_below and path_above. Views are written from path_low up to the lesser" \
-        "# of path_high and reach. The unseen points are the midpoints, six draws" \
+        "# path_below and path_above; a path whose delay changes sign between the end" \
+        "# slews fails. Views are written from path_low up to the lesser of path_high" \
+        "# and reach, and nowhere when path_low is empty. The unseen points are the" \
+        "# midpoints, six draws" \
         "# with the seed, three short-end lengths in the lower half of the first" \
         "# interval, the middle of the lower half of every other interval, and one" \
         "# length inside each end of the written range." \
@@ -942,9 +1032,17 @@ proc strandpi::refnet::freeze {file netFile corner command} {
     dict for {length figure} [dict get $scan figures] {
         puts [format "pi figure at %8.1f um: %.3f" $length $figure]
     }
-    puts "path window [dict get $paths path_low] to [dict get $paths path_high] um, failing at\
-        [dict get $paths path_below] and [dict get $paths path_above] um"
+    if {[dict get $paths path_low] eq ""} {
+        puts "path window: no dense length holds $strandpi::refnet::path_bound%, so the net is written nowhere"
+    } else {
+        puts "path window [dict get $paths path_low] to [dict get $paths path_high] um, failing at\
+            [dict get $paths path_below] and [dict get $paths path_above] um"
+    }
     dict for {length figure} [dict get $paths figures] {
-        puts [format "path figure at %8.1f um: %.2f%%" $length $figure]
+        if {$figure == Inf} {
+            puts [format "path figure at %8.1f um: the path crosses zero delay inside the slew index" $length]
+        } else {
+            puts [format "path figure at %8.1f um: %.2f%%" $length $figure]
+        }
     }
 }

@@ -9,18 +9,6 @@ namespace eval strandpi::sta {
     variable build  [file join [file dirname [file normalize [info script]]] .. .. build sta]
     variable runs   0
 
-    # Pin roles of the cells a stage may hold. A sink is driven on its sink
-    # pin, the remaining pins are tied, left open or put on the pad port.
-    # cell                  driver          sink  tie                          open    pad
-    variable cells {
-        sg13g2_buf_1        {{A X}          A     {}                           X       {}}
-        sg13g2_buf_4        {{A X}          A     {}                           X       {}}
-        sg13g2_buf_8        {{A X}          A     {}                           X       {}}
-        sg13g2_dfrbp_1      {{}             D     {CLK 1'b0 RESET_B 1'b1}      {Q Q_N} {}}
-        sg13g2_IOPadOut4mA  {{}             c2p   {}                           {}      pad}
-        sg13g2_IOPadIn      {{pad p2c}      {}    {}                           {}      {}}
-    }
-
     variable edges {rise fall}
 
     # The route that strandpi routes found closest to ngspice on the slews
@@ -30,15 +18,6 @@ namespace eval strandpi::sta {
 # ---------------------------------------------------------------------------
 # Stage checks
 # ---------------------------------------------------------------------------
-
-proc strandpi::sta::cell {name} {
-    variable cells
-    if {![dict exists $cells $name]} {
-        error "cell $name is not supported (known: [dict keys $cells])"
-    }
-    lassign [dict get $cells $name] driver sink tie open pad
-    return [dict create driver $driver sink $sink tie $tie open $open pad $pad]
-}
 
 proc strandpi::sta::need {what value keys} {
     if {[catch {dict size $value}]} {
@@ -68,7 +47,7 @@ proc strandpi::sta::expand {stage} {
     set driver [dict get $stage driver]
     need "stage $id driver" $driver {instance cell input output}
     identifier "stage $id driver instance" [dict get $driver instance]
-    set roles [cell [dict get $driver cell]]
+    set roles [strandpi::kit::cell [dict get $driver cell]]
     if {[dict get $roles driver] ne [list [dict get $driver input] [dict get $driver output]]} {
         error "stage $id: [dict get $driver cell] cannot drive from\
                [dict get $driver input] to [dict get $driver output]"
@@ -87,8 +66,8 @@ proc strandpi::sta::expand {stage} {
     foreach sink $sinks {
         need "stage $id sink" $sink {instance cell pin}
         identifier "stage $id sink instance" [dict get $sink instance]
-        set roles [cell [dict get $sink cell]]
-        if {[dict get $sink pin] ne [dict get $roles sink] || [dict get $roles sink] eq ""} {
+        set roles [strandpi::kit::cell [dict get $sink cell]]
+        if {[dict get $sink pin] ni [dict get $roles sinks]} {
             error "stage $id: [dict get $sink cell] pin [dict get $sink pin] cannot be a sink"
         }
         set instance ${id}_[dict get $sink instance]
@@ -103,7 +82,11 @@ proc strandpi::sta::expand {stage} {
             }
             set padPort ${id}_pad
             set padCell [dict get $sink cell]
-            set padArc [list $instance/[dict get $sink pin] $instance/[dict get $roles pad]]
+            set padSink [dict get $sink pin]
+            set padPin [strandpi::kit::pad_pin $padCell $padSink]
+            if {$padPin ne ""} {
+                set padArc [list $instance/$padSink $instance/$padPin]
+            }
         }
     }
     lappend pins {*}$sinkPins
@@ -118,15 +101,16 @@ proc strandpi::sta::expand {stage} {
         }
         set pad [dict get $stage pad]
         need "stage $id pad" $pad {cell pin load_pf}
-        if {[dict get $pad cell] ne $padCell || [dict get $pad pin] ne [dict get [cell $padCell] sink]} {
+        if {[dict get $pad cell] ne $padCell || [dict get $pad pin] ne $padSink} {
             error "stage $id: pad entry [dict get $pad cell]/[dict get $pad pin] is not its pad sink $padCell"
         }
         set load [dict get $pad load_pf]
         if {![string is double -strict $load] || $load < 0} {
             error "stage $id: pad load_pf '$load' is not a non-negative number"
         }
-    } elseif {[dict exists $stage pad] && [llength [dict get $stage pad]]} {
-        error "stage $id has a pad entry but no pad sink"
+    } elseif {[dict exists $stage pad] && [llength [dict get $stage pad]]
+              && [dict get $stage pad cell] ne [dict get $driver cell]} {
+        error "stage $id has a pad entry but no pad sink or pad driver"
     }
 
     return [dict create id $id port ${id}_a net ${id}_net \
@@ -208,15 +192,16 @@ proc strandpi::sta::verilog {stages} {
         lappend declarations "  wire   $net;"
 
         set driver [dict get $stage driver]
-        lappend body "  [dict get $driver cell] ${id}_[dict get $driver instance] ([connections [list \
-            [dict get $driver input] [dict get $entry port] [dict get $driver output] $net]]);"
+        set pairs [list [dict get $driver input] [dict get $entry port] [dict get $driver output] $net]
+        lassign [strandpi::kit::role [dict get $driver cell] [dict get $driver output]] ties open
+        lappend pairs {*}$ties
+        lappend body "  [dict get $driver cell] ${id}_[dict get $driver instance] ([connections $pairs]);"
         foreach sink [dict get $stage sinks] {
-            set roles [cell [dict get $sink cell]]
+            set roles [strandpi::kit::cell [dict get $sink cell]]
             set pairs [list [dict get $sink pin] $net]
-            foreach {pin value} [dict get $roles tie] {
-                lappend pairs $pin $value
-            }
-            foreach pin [dict get $roles open] {
+            lassign [strandpi::kit::role [dict get $sink cell] [dict get $sink pin]] ties open
+            lappend pairs {*}$ties
+            foreach pin $open {
                 lappend pairs $pin ""
             }
             if {[dict get $roles pad] ne ""} {
@@ -241,10 +226,21 @@ proc strandpi::sta::verilog {stages} {
 # it with the last one read, so the project's own driver library is read
 # last. Port slews follow the first library's thresholds, the stdcell ones.
 # The pads are timed with the project's own pad Liberty only; the kit's
-# sg13g2_io Liberty is never read beside it.
-proc strandpi::sta::liberty_files {corner} {
-    set files [list [strandpi::kit::stdcell_lib $corner] [strandpi::kit::own_io_lib $corner] \
-        [strandpi::kit::own_lib $corner]]
+# sg13g2_io Liberty is never read beside it. A stage driven by a pad reads
+# the pad Liberty first, so its port slew is a 10/90 slew at the pad pin.
+proc strandpi::sta::liberty_files {corner {first stdcell}} {
+    switch -- $first {
+        stdcell {
+            set files [list [strandpi::kit::stdcell_lib $corner] [strandpi::kit::own_io_lib $corner]]
+        }
+        io {
+            set files [list [strandpi::kit::own_io_lib $corner] [strandpi::kit::stdcell_lib $corner]]
+        }
+        default {
+            error "first library is stdcell or io, not '$first'"
+        }
+    }
+    lappend files [strandpi::kit::own_lib $corner]
     foreach file $files {
         if {![file readable $file]} {
             error "$file: Liberty file not readable"

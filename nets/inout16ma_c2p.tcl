@@ -1,0 +1,20 @@
+# ---------------------------------------------------------------------------
+# inout16ma_c2p.tcl  buf_4 to sg13g2_IOPadInOut16mA c2p, driver enabled
+# ---------------------------------------------------------------------------
+# The trunk runs on Metal3 at its 0.20 um minimum width, with no side branch.
+# c2p_en is held high, so the pad drives its pad pin.
+
+net      inout16ma_c2p
+pad      {cell sg13g2_IOPadInOut16mA pin c2p load_pf 0.5}
+driver   {instance drv cell sg13g2_buf_4 input A output X}
+lengths  {20 5000}
+
+pieces {
+    {from drv:X   to drv_m2   via Via1 cuts 2}
+    {from drv_m2  to drv_m3   via Via2 cuts 2}
+    {from drv_m3  to pad0:c2p layer Metal3 width 0.20 length L}
+}
+
+sinks {
+    {instance pad0 cell sg13g2_IOPadInOut16mA pin c2p}
+}

@@ -11,27 +11,40 @@ driving buffer. Every figure comes from the project's own ngspice runs on the
 kit's transistor netlists, and every model is compared with direct ngspice
 runs at points that no fit saw.
 
-The first net built is sg13g2_buf_4 driving Metal3 (0.20 um) to the c2p pin of
-sg13g2_IOPadOut4mA, with a 50 um branch to an sg13g2_dfrbp_1 D pin near the
-driver, at typ_1p2V_3p3V_25C. The design is described in doc/datasheet.rst and
-its review in doc/design_review.rst.
+The six core-side nets of the four pads are built at typ_1p2V_3p3V_25C, each
+on Metal3 at 0.20 um from 20 um to 5000 um (nets/*.tcl). The table below
+lists them.
+
+| Net | Driver | Sinks |
+|-----|--------|-------|
+| out4ma_c2p | sg13g2_buf_4 X | sg13g2_IOPadOut4mA c2p, and sg13g2_dfrbp_1 D on a 50 um branch near the driver |
+| out30ma_c2p | sg13g2_buf_8 X | sg13g2_IOPadOut30mA c2p, and sg13g2_dfrbp_1 D on a 50 um branch near the driver |
+| inout16ma_c2p | sg13g2_buf_4 X | sg13g2_IOPadInOut16mA c2p, with c2p_en high |
+| inout16ma_c2p_en | sg13g2_buf_4 X | sg13g2_IOPadInOut16mA c2p_en, with c2p low |
+| in_p2c | sg13g2_IOPadIn p2c, its pad pin driven | sg13g2_dfrbp_1 D, and sg13g2_buf_1 A on a 50 um branch near the pad |
+| inout16ma_p2c | sg13g2_IOPadInOut16mA p2c, driver off | sg13g2_dfrbp_1 D, and sg13g2_buf_1 A on a 50 um branch near the pad |
+
+The design is described in doc/datasheet.rst and its review in
+doc/design_review.rst.
 
 ## Commands
 
-Both commands install what they use (Debian packages tcl, tcllib
-and make) and need the tools that come with the machine: ngspice 45, OpenSTA
-(`sta`), Yosys, the ihp-sg13g2 kit in `$PDK_ROOT`, and `signoff`.
+Both commands install what they use (Debian packages tcl, tcllib, make and
+gnuplot-nox, the gnuplot build without X) and need the tools that come with the
+machine: ngspice 45, OpenSTA (`sta`), Yosys, the ihp-sg13g2 kit in
+`$PDK_ROOT`, and `signoff`.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make build` | The main job: pad netlists, smoke runs of every pad arc, the buffer and pad Liberty, the proof and the SPEF views of the shipped nets at every corner that sign-off judges, into build/ |
-| `make test`  | Builds what sign-off reads, runs the unit tests, runs `signoff run signoff/strand_pi.toml` whole, checks the pending list, and ends with "N passed, N failed" |
+| `make build` | The main job: pad netlists, smoke runs of every pad arc, the buffer and pad Liberty, the proof of every net with its histograms, and the SPEF views, at every corner that sign-off judges, into build/; then `signoff run signoff/strand_pi.toml` with `STRANDPI_NETS=all`, so that each pad's bench proves every net of its pad |
+| `make test`  | Builds what sign-off reads, runs the unit tests, runs `signoff run signoff/strand_pi.toml` whole on the CI sample (nets/ci_sample.tcl), checks the pending list, and ends with "N passed, N failed" |
 
 Other commands of `tclsh bin/strandpi` are listed in the table below.
 
 | Command | What it does |
 |---------|--------------|
-| `grid --net nets/out4ma_c2p.tcl --corner typ_1p2V_3p3V_25C` | Picks the reference grid, scans the pi and the stage and pad paths over the dense lengths, and writes nets/ci_grid.tcl, which CI reads as it stands |
+| `grid --net nets/NET.tcl --corner typ_1p2V_3p3V_25C` | Picks the reference grid of the net, scans the pi and the stage and pad paths over the dense lengths, and writes its entry in nets/ci_grid.tcl, which CI reads as it stands |
+| `proof --pad PAD ?--nets sample\|all?` | Proves the pad's nets of the CI sample (or all of them) against ngspice, prints the figures over the pad and per net, and writes the error histograms build/report/PAD.CORNER.hist.txt and .png |
 | `refine ?--pads PADS? ?--most N?` | Adds index points to each pad arc until bilinear interpolation at every midpoint is within half of max(5%, 2 ps), and prints the rows of the record in lib/strandpi/padlib.tcl |
 | `kitref` | Compares the pad Liberty with the kit's sg13g2_io tables, arc by arc |
 | `routes --pad sg13g2_IOPadOut4mA` | Compares OpenSTA's slews under each of its delay calculators, and with the project's CCS driver tables, against stage.sp at the unseen points of the written range |
