@@ -42,7 +42,7 @@ Each stage is one Tcl file under lib/strandpi. The table below lists them.
    * - pool.tcl
      - ngspice job pool with a content-hash cache
    * - charlib.tcl
-     - Liberty of the driver cell from the project's own runs
+     - Liberty of the driver cells from the project's own runs
    * - padlib.tcl, kitref.tcl
      - Liberty of the four pads, and its comparison with the kit's tables
    * - sta.tcl
@@ -50,40 +50,65 @@ Each stage is one Tcl file under lib/strandpi. The table below lists them.
    * - refnet.tcl, interp.tcl
      - trend, reference grid, pi window, interpolant
    * - proof.tcl
-     - figures, histograms, written views
+     - figures and written views
+   * - histogram.tcl
+     - error histograms as text and as gnuplot PNG
 
-2. Shipped net
-==============
+2. Shipped nets
+===============
 
-The net out4ma_c2p (nets/out4ma_c2p.tcl) is driven by sg13g2_buf_4 and ends at
-the c2p pin of sg13g2_IOPadOut4mA, whose pad pin carries 0.5 pF. Its pieces are
-given in the table below. L runs from 20 um to 5000 um and the driver input
-slew over the buf_4 index, 0.0186 ns to 2.5074 ns.
+Six nets cover the core-side pins of the four pads, one file each under
+nets/. Every trunk runs on Metal3 at its 0.20 um minimum width, L runs from 20
+um to 5000 um, and each stdcell pin is reached through Via1 and Via2 of two
+cuts each. A pad pin that is a sink carries 0.5 pF. The table below lists the
+nets.
 
 .. list-table::
    :header-rows: 1
 
-   * - From
-     - To
-     - Layer
-     - Length
-   * - drv:X
-     - tap
-     - Via1 and Via2, 2 cuts each, then Metal3 0.20 um
-     - 10 um
-   * - tap
-     - pad0:c2p
-     - Metal3 0.20 um
-     - L - 10 um
-   * - tap
-     - ff:D
-     - Metal3 0.20 um, then Via2 and Via1, 2 cuts each
-     - 50 um
+   * - Net
+     - Driver and input slew index
+     - Trunk end
+     - Side branch
+   * - out4ma_c2p
+     - sg13g2_buf_4 X, 0.0186 to 2.5074 ns
+     - sg13g2_IOPadOut4mA c2p
+     - 50 um to sg13g2_dfrbp_1 D, 10 um from the driver
+   * - out30ma_c2p
+     - sg13g2_buf_8 X, 0.0186 to 2.5074 ns
+     - sg13g2_IOPadOut30mA c2p
+     - 50 um to sg13g2_dfrbp_1 D, 10 um from the driver
+   * - inout16ma_c2p
+     - sg13g2_buf_4 X, 0.0186 to 2.5074 ns
+     - sg13g2_IOPadInOut16mA c2p, c2p_en high
+     - none
+   * - inout16ma_c2p_en
+     - sg13g2_buf_4 X, 0.0186 to 2.5074 ns
+     - sg13g2_IOPadInOut16mA c2p_en, c2p low
+     - none
+   * - in_p2c
+     - sg13g2_IOPadIn p2c, pad pin 0.12 to 3.5 ns
+     - sg13g2_dfrbp_1 D
+     - 50 um to sg13g2_buf_1 A, 10 um from the pad
+   * - inout16ma_p2c
+     - sg13g2_IOPadInOut16mA p2c, pad pin 0.12 to 3.5 ns, c2p_en and c2p low
+     - sg13g2_dfrbp_1 D
+     - 50 um to sg13g2_buf_1 A, 10 um from the pad
+
+A net file names the pad, the driver, the length range, the pieces and the
+sinks. Pieces whose length is L or L-N scale with the trunk. The reader
+fails with the file and line when the driver's pins are not an input and the
+output it drives, when a sink pin is not an input of its cell, or when a sink
+is the driver itself (tests/ladder.test, ladder-2.10 to ladder-2.13). The
+held pins of each pad role come from one table in lib/strandpi/kit.tcl, which
+the decks, the pin capacitance runs and the OpenSTA netlists all read.
 
 Metal3 at 0.20 um gives 0.515 ohm/um and 0.0920 fF/um, Via1 and Via2 20 ohm a
 cut. The ladder cuts each piece into sections of at most 10 um and at least
 four; halving the section length on the 5 mm net moves the far-end delay by
-under 0.1% (tests/flow.test, flow-1.1).
+under 0.1% (tests/flow.test, flow-1.1). On in_p2c at 1000 um the Elmore delay
+to the flip-flop is 24.648 ps and to the buffer 0.706 ps, as the hand
+calculation from these figures gives (ladder-3.1).
 
 3. Pin capacitance
 ==================
@@ -91,9 +116,12 @@ under 0.1% (tests/flow.test, flow-1.1).
 Pin capacitance is measured in ngspice as the charge drawn from a 200 ps
 ramp over the whole swing, divided by the swing, with a 5 ps maximum step
 (at 20 ps the rising c2p charge came out 3.8% low). Sink pins of the ladders
-take the mean of both edges. The table below gives the sink pins at
-typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad
-sg13g2_IOPadOut4mA``, pool stage pincap).
+take the mean of both edges, with the other pins of a pad held as in the
+net. A released pad pin (the c2p_en sink) is pulled to ground by 0.25 mS as in
+the pad Liberty's three-state arcs, because with it floating the operating
+point does not converge. The table below gives the sink pins at
+typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD --nets all``,
+pool stage pincap).
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +130,16 @@ sg13g2_IOPadOut4mA``, pool stage pincap).
      - Capacitance (fF)
    * - sg13g2_IOPadOut4mA/c2p
      - 40.37
+   * - sg13g2_IOPadOut30mA/c2p
+     - 40.37
+   * - sg13g2_IOPadInOut16mA/c2p, c2p_en high
+     - 33.16
+   * - sg13g2_IOPadInOut16mA/c2p_en, c2p low
+     - 27.13
    * - sg13g2_dfrbp_1/D
      - 1.72
+   * - sg13g2_buf_1/A
+     - 2.80
 
 The pad Liberty (section 8) holds every pad input pin, rise and fall apart.
 The other pins of the pad are held as the table below gives, with the pad
@@ -190,10 +226,57 @@ pi's window and the ladder view below it. ``strandpi grid`` runs OpenSTA on
 the view that would be written at each of the 48 dense lengths up to the
 pi's reach, at both end slews, against the stage.sp runs of the pi scan, and
 takes the longest run of lengths where every stage and pad path holds 10%.
-For out4ma_c2p at typ_1p2V_3p3V_25C that is 236 um to 1953 um, frozen in
-nets/ci_grid.tcl as path_low and path_high. The table below gives the worst
-path error of the scan at the lengths around it (run: ``tclsh bin/strandpi
-grid --net nets/out4ma_c2p.tcl --corner typ_1p2V_3p3V_25C``).
+A path whose ngspice delay changes sign between the end slews fails its
+length, because it passes zero delay in between, where no nonzero error is
+within 10% of it. The range is frozen in nets/ci_grid.tcl as path_low and
+path_high. The table below gives each net's written range at
+typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi grid --net nets/NET.tcl --corner
+typ_1p2V_3p3V_25C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - pi window (um)
+     - Written range (um)
+     - What ends it
+   * - out4ma_c2p
+     - 1373 to 3125
+     - 236 to 1953
+     - c2p path below, pad pin path above
+   * - out30ma_c2p
+     - 1373 to 1737
+     - 58 to 1737
+     - c2p path below (10.03% at 51 um), the pi's reach above
+   * - inout16ma_c2p
+     - 1221 to 3125
+     - 20 to 3125
+     - the pi's reach
+   * - inout16ma_c2p_en
+     - 424 to 3125
+     - 20 to 3125
+     - the pi's reach
+   * - in_p2c
+     - 20 to 5000
+     - none
+     - every path passes zero delay inside the pad-slew index
+   * - inout16ma_p2c
+     - 20 to 5000
+     - none
+     - every path passes zero delay inside the pad-slew index
+
+The p2c paths start at 50% of the pad pin's swing. The receiver trips well
+below that on the rise, so the rise delay to the flip-flop goes from +61 ps
+at a 0.12 ns pad slew to -811 ps at 3.5 ns at 20 um, and from +731 ps to
+-113 ps at 5000 um (stage.sp runs of in_p2c at those points).
+Every length therefore has a pad slew where the path delay is zero. OpenSTA
+is 1 to 12 ps off there (in_p2c: 3.3 ps at 20 um and 0.6 ns, 10.4 ps at
+2064 um and 0.79 ns), so no p2c view is written, and both nets stand in
+signoff/pending with their measured errors. Their interpolant and pi are
+still proved (section 9).
+
+The table below gives the worst path error of out4ma_c2p's scan at the
+lengths around its range.
 
 .. list-table::
    :header-rows: 1
@@ -235,46 +318,74 @@ of each other on both edges at 20 um and at the reach (flow-2).
 
 Delays are taken at 50% of the switching node's supply. Slews are taken at
 20/80 for sg13g2_stdcell pins and 10/90 for sg13g2_io pins, as Liberty slews.
-The input is a linear ramp of full swing slew / 0.6. Every stage and pi deck
-uses a 5 ps maximum step, because a 50 ps step misread a 55 ps driver slew as
-70 ps; a 2 ps step moves no measure by more than 0.5 ps (flow-1.2). Each edge
-settles for 3 ns, the ramp and five times the tree's total RC.
+A buffer driver's input is a linear ramp of full swing slew / 0.6 to vdd. A
+pad driver's pad pin is a ramp to iovdd of slew / 0.8, its delays run from 50%
+of iovdd at the pad pin, and its p2c slew is read at 10/90, as the pad
+Liberty reads it. Stage and pi decks of a buffer driver use a 5 ps maximum
+step, because a 50 ps step misread a 55 ps driver slew as 70 ps; a 2 ps step
+moves no measure by more than 0.5 ps (flow-1.2). A pad driver's p2c edges are
+as short as 32 ps, so its decks step at 2.5 ps, as the pad Liberty's p2c arcs
+do. Each edge settles for 3 ns, the ramp and five times the tree's total RC.
+A pad output left open (p2c of a c2p sink) carries 0.02 pF, and a released
+pad pin the 0.25 mS pull of section 3.
 
 The pi (pi.sp) was run against the full ladder at all 48 dense lengths and at
-both end slews (run: ``strandpi grid``). It meets max(5%, 2 ps) on driver
-delay and slew, both edges, from 1373 um to 3125 um, and misses at 1221 um and
-at 3515 um. Below the window the c2p pin's late charge costs up to 2.39 times
-the allowance at 20 um, and above it the pi's slew falls away, 3.70 times at
-5000 um.
+both end slews (run: ``strandpi grid``). For out4ma_c2p it meets max(5%, 2 ps)
+on driver delay and slew, both edges, from 1373 um to 3125 um, and misses at
+1221 um and at 3515 um. Below the window the c2p pin's late charge costs up to
+2.39 times the allowance at 20 um, and above it the pi's slew falls away,
+3.70 times at 5000 um. The other nets' windows are given in section 4; the
+stronger sg13g2_buf_8 ends its window at 1737 um (1.24 at 1953 um), and the
+p2c nets' pi holds over the whole length range.
 
 6. Reference grid
 =================
 
 The trend is OpenSTA on the reduced view at 48 log-spaced lengths and the
-seven index slews. Its second difference picks lengths and slews, and where it
-shows fewer bends than the limit, the widest gap takes the grid point nearest
-its middle. The frozen grid (nets/ci_grid.tcl) is given in the table below.
+index slews of the driver (seven for the buffers, twelve pad slews for the
+pads). Its second difference picks lengths and slews, and where it shows fewer
+bends than the limit of seven lengths and four slews, the widest gap takes the
+grid point nearest its middle. A reference interval wider than a factor of 10
+then takes the dense length nearest its log middle, past the limit if need
+be: the trend picked 20 um and 477 um for out30ma_c2p and nothing between,
+and interp_excess missed at 97.7 um (1.23) before the split. The frozen grids
+(nets/ci_grid.tcl) are given in the table below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Axis
-     - Points
-   * - L (um)
-     - 20, 377, 763, 1221, 1953, 3125, 5000
-   * - S (ns)
+   * - Net
+     - L (um)
+     - S (ns)
+   * - out4ma_c2p
+     - 20, 92, 377, 763, 1221, 1953, 3125, 5000
      - 0.0186, 0.0966, 0.6408, 2.5074
+   * - out30ma_c2p
+     - 20, 92, 477, 763, 1221, 1953, 3125, 5000
+     - 0.0186, 0.0966, 0.6408, 2.5074
+   * - inout16ma_c2p
+     - 20, 58, 166, 335, 603, 1737, 5000
+     - 0.0186, 0.174, 0.6408, 2.5074
+   * - inout16ma_c2p_en
+     - 20, 65, 117, 210, 679, 1737, 5000
+     - 0.0186, 0.174, 0.6408, 2.5074
+   * - in_p2c, inout16ma_p2c
+     - 20, 104, 424, 1221, 1953, 3125, 5000
+     - 0.12, 0.24, 0.48, 3.5
 
 The ratio of ngspice to the trend is interpolated in log L by monotone cubic
 (Fritsch and Carlson) and linearly in S, and multiplied back onto the trend.
-Nothing is extrapolated. The 59 proof points are the 18 midpoints between
-reference points, six points drawn with seed 1, three short-end lengths in
-the lower half of the first interval at the fastest reference slew and at
-every slew midpoint, the log-middle of the lower half of every other interval
-at every slew midpoint, and one length inside each end of the written range
-(298 um and 1777 um) at the fastest reference slew and every slew midpoint. The trend now reads the project's pad
-Liberty, and the grid moved from 477 um and 0.174 ns to 377 um and 0.0966 ns
-when it was frozen again.
+A quantity whose trend is not positive at every reference point (a p2c rise
+delay) takes the difference of ngspice and trend instead, because the ratio
+has a pole where the trend crosses zero; the ratio gave in_p2c an
+interp_excess of 11.87, the difference 0.52. Nothing is extrapolated. The
+proof points are the midpoints between reference points, six points drawn
+with seed 1, three short-end lengths in the lower half of the first interval
+at the fastest reference slew and at every slew midpoint, the log-middle of
+the lower half of every other interval at every slew midpoint, and one length
+inside each end of the written range at the fastest reference slew and every
+slew midpoint. That makes 65 points for the nets with eight lengths, 59 for
+the others and 51 for the p2c nets, which have no written range.
 
 7. Driver Liberty
 =================
@@ -284,11 +395,16 @@ on the kit netlist along the whole stage, so strand-pi characterises the
 driver itself into build/lib/CORNER/strand_pi_sg13g2_stdcell_CORNER.lib. The
 grid is the kit's index with points added until bilinear interpolation at
 every midpoint was within half of max(5%, 2 ps): 8 input slews (1.885 ns
-added) by 10 loads (12.58, 24.15 and 47.3 fF added). The library holds delay,
+added) by 10 loads (12.58, 24.15 and 47.3 fF added) for sg13g2_buf_4, and the
+kit's 7 input slews by 10 loads (24.28, 47.55 and 94.1 fF added) for
+sg13g2_buf_8, whose worst midpoint is 0.908 of that margin and whose input
+capacitance is 9.69 fF. The library holds delay,
 slew and input capacitance, and no power or leakage. OpenSTA 3.1.0 links a
 cell to the first library that holds it but times it with the last one read,
 so the project library is read last (tests/sta.test, run-own-1). Sign-off's
-reference check gives a median error of 5.5% against the kit's tables.
+reference check gives a median error of 5.98% against the kit's tables over
+600 entries of both buffers, sg13g2_buf_8 furthest at 6.22% (CI, commit
+fe878f7).
 
 Every characterisation run also samples the current into the load capacitor
 at 27 output levels from 0.5% to 99.5% of vdd on both edges, and charlib can
@@ -405,10 +521,12 @@ measured. One typ grid is 444 runs and 24.4 CPU minutes of ngspice, about
 half of it in the three-state arc's settling after the disable edge. On a
 fresh clone on 2 cores the pad Liberty took 617 s and its smoke runs 62 s of
 CI's 16 min 22 s (run: ``bash .ci/run`` with ``taskset -c 0,1``, commit
-814fda7).
+814fda7), when out4ma_c2p was the only net in the CI sample. With the five
+sample nets and sg13g2_buf_8, CI took 31 min 47 s (same run, commit fe878f7).
 
 Sign-off's arcs check re-simulates every table it can reach at one grid point
-and one point between, and all 45 of its pad and buffer items pass. It does
+and one point between, and all 54 of its pad and buffer items pass (CI,
+commit fe878f7). It does
 not simulate the three-state arcs, the sg13g2_IOPadInOut16mA pad to p2c arc
 or the c2p_en capacitance. The project compares those with decks written by
 hand (tests/padhand.test), and the c2p to pad delay of sg13g2_IOPadOut4mA at
@@ -466,60 +584,134 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi kitref``).
 9. Proof figures
 ================
 
-The table below gives the figures at typ_1p2V_3p3V_25C (run:
-``tclsh bin/strandpi proof --pad sg13g2_IOPadOut4mA``). Each allowance is
-max(5% of the reference, 2 ps); an excess is the worst error over its
-allowance. The path rows judge the 30 unseen points of the written range, 236
-um to 1953 um.
+Each pad has one bench, ``tclsh bin/strandpi proof --pad PAD``, which proves
+the pad's nets of the CI sample (nets/ci_sample.tcl); with ``--nets all``, and
+in the main job, it proves every net of the pad. Each allowance is max(5% of
+the reference, 2 ps); an excess is the worst error over its allowance. The
+path figures are plain percent of the ngspice path delay and judge the unseen
+points of the written range. The table below gives each net's figures at
+typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD --nets all``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-     - Bound
+   * - Net
+     - interp_excess
+     - pi_excess
+     - stage_path_pct
+     - pad_path_pct
+     - sta_slew_excess, not gated
+     - ngspice runs, dense grid
+   * - out4ma_c2p
+     - 0.579
+     - 0.888
+     - 9.47%
+     - 9.11%
+     - 4.25
+     - 118, 336
+   * - out30ma_c2p
+     - 0.976
+     - 0.715
+     - 9.93%
+     - 6.13%
+     - 4.91
+     - 109, 336
+   * - inout16ma_c2p
+     - 0.762
+     - 0.691
+     - 8.86%
+     - 2.77%
+     - 5.23
+     - 101, 336
+   * - inout16ma_c2p_en
+     - 0.797
+     - 0.744
+     - 5.65%
+     - none, judged to c2p_en
+     - 4.94
+     - 109, 336
+   * - in_p2c
+     - 0.520
+     - 0.707
+     - not written
+     - none
+     - not written
+     - 132, 576
+   * - inout16ma_p2c
+     - 0.520
+     - 0.707
+     - not written
+     - none
+     - not written
+     - 132, 576
+
+The worst points are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Figure
      - Worst point
-   * - interp_excess
-     - 0.761 (3.80%, 4.01 ps)
-     - 1
-     - flip-flop fall slew, 87 um, 1.57 ns
-   * - pi_excess
-     - 0.888 (4.44%, 9.01 ps)
-     - 1
-     - driver rise slew, 1544 um, 0.058 ns
-   * - stage_path_pct
-     - 9.47% (10.60 ps)
-     - 10%
-     - c2p rise, 298 um, 0.0186 ns
-   * - pad_path_pct
-     - 9.11% (152.6 ps)
-     - 10%
-     - pad pin rise, 1777 um, 0.0186 ns
-   * - pad_kit_median_pct
-     - 6.49%
-     - 25%
-     - section 8
-   * - sta_slew_excess
-     - 4.25 (21.3%)
-     - none, listed
-     - c2p rise, 536 um, 1.57 ns
+   * - out4ma_c2p
+     - interp_excess
+     - flip-flop fall slew, 186 um, 1.57 ns (2.90%, 3.14 ps)
+   * - out4ma_c2p
+     - stage_path_pct
+     - c2p rise, 298 um, 0.0186 ns (10.60 ps)
+   * - out4ma_c2p
+     - pad_path_pct
+     - pad pin rise, 1777 um, 0.0186 ns (152.6 ps)
+   * - out30ma_c2p
+     - interp_excess
+     - flip-flop rise slew, 210 um, 1.57 ns (4.88%, 4.76 ps)
+   * - out30ma_c2p
+     - stage_path_pct
+     - c2p rise, 72.8 um, 0.0186 ns (6.21 ps)
+   * - inout16ma_c2p
+     - stage_path_pct
+     - c2p rise, 21.4 um, 0.0186 ns (7.38 ps)
+   * - inout16ma_c2p_en
+     - interp_excess
+     - c2p_en fall slew, 858 um, 1.57 ns (3.99%, 8.61 ps)
+   * - in_p2c
+     - pi_excess
+     - driver rise delay, 24.6 um, 0.36 ns (4.66%, 1.41 ps)
+
+The out4ma bench also prints pi_delay_excess, the pi's driver delay alone,
+0.343 (driver rise, 2471 um, 0.058 ns). Both planted faults must fail it: on
+patched copies of the project the bench gave 14.10 under pi_swap and 7.51
+under r_times_1000 (run: ``tclsh bin/strandpi proof --pad
+sg13g2_IOPadOut4mA`` on each copy), and sign-off's faults check runs the same.
 
 pad_path_pct times the whole path from the buffer's input through the written
-view and sg13g2_IOPadOut4mA to its pad pin at 0.5 pF, with the project's pad
-Liberty, against the stage.sp run of the same point, which holds the pad and
-its load. OpenSTA's pad delay is short on the rise, by up to 153 ps, because
-the pad's table was made with a straight ramp and the c2p waveform has a slow
-tail (section 4). OpenSTA's pad pin slew is within 0.03% of stage.sp at every
-written point.
+view and the pad to its pad pin at 0.5 pF, with the project's pad Liberty,
+against the stage.sp run of the same point, which holds the pad and its load.
+OpenSTA's pad delay is short on the rise, by up to 153 ps on out4ma_c2p,
+because the pad's table was made with a straight ramp and the c2p waveform
+has a slow tail (section 4). The c2p_en net is judged up to the c2p_en pin;
+its whole path through the three-state arcs has no ngspice run yet.
 
-The points outside the written range are judged and listed, not gated. Below
-it the worst stage path is 12.08% (c2p rise, 28.9 um, 0.0186 ns), and above it
-13.49% (flip-flop fall, 3953 um, 0.058 ns). The bench also runs the failing
-lengths beside the range again at both end slews: 10.16% at 210 um (c2p rise)
-and 10.14% at 2197 um (pad pin rise), both at 0.0186 ns. The proof ran 108
-ngspice decks (2 pin capacitance, 28 reference, 59 stage, 15 pi and 4 decks
-beside the range) against 336 stage decks for the dense 48 x 7 grid. Its error histograms are
-written to build/report/PAD.CORNER.hist.txt.
+The points outside the written range are judged and listed, not gated. For
+out4ma_c2p the worst stage path below the range is 12.15% (c2p rise, 24.2 um,
+0.0186 ns), and above it 13.49% (flip-flop fall, 3953 um, 0.058 ns). The bench
+also runs the failing lengths beside the range again at both end slews: 10.16%
+at 210 um (c2p rise) and 10.14% at 2197 um (pad pin rise), both at 0.0186 ns.
+For out30ma_c2p they are 10.17% at 24.2 um and 19.09% at 3953 um, with the
+failing length 51 um at 10.03%. For both p2c nets every path point is left
+out; the worst is 61.1% (flip-flop rise, 3515 um, 1.99 ns), where the path
+delay is near zero. The bench prints the critical sink, the one with the
+largest Elmore delay, at every reference length: the pad pin for the c2p nets,
+and for the p2c nets sg13g2_buf_1 at 20 um and the flip-flop from 104 um on.
+
+Every bench writes the error histograms of its pad, build/report/PAD.CORNER.hist.txt
+and build/report/PAD.CORNER.hist.png (gnuplot, pngcairo). They hold the
+absolute error of every judged figure at every unseen point, over all the
+nets the bench proves: interp and pi as multiples of max(5%, 2 ps) with the
+bound at 1, the paths in percent with the bound at 10, and OpenSTA's slews,
+which gate nothing. Each bin holds its upper edge, so a figure at the bound
+is counted left of the bound mark, and the last bin holds everything above
+twice the bound.
 
 10. OpenSTA slews
 =================
@@ -606,8 +798,9 @@ OpenSTA's slews are not claimed, and no slew row gates the written views.
 ==============
 
 signoff/pending lists every part of the specification not built yet and every
-measured miss: the other five nets, the other five corners, pruning, the
-Elmore bound row, SDF, strandpi net, crosstalk and the second metal stack, the
-short and long ends of the written range, the pad to p2c grids that stop just
-over the half bound, OpenSTA's slews, the unbounded ngspice crawl, and
-sign-off's logic check of the released bidirectional pad.
+measured miss: the other five corners, pruning, the Elmore bound row, SDF,
+strandpi net, crosstalk and the second metal stack, the short and long ends of
+the written ranges, the two p2c nets that are written nowhere, the c2p_en
+path through the three-state arcs, the pad to p2c grids that stop just over
+the half bound, OpenSTA's slews, the unbounded ngspice crawl, and sign-off's
+logic check of the released bidirectional pad.

@@ -45,12 +45,14 @@ the fix, the new fix is given with the run that shows it.
        OpenSTA reads in place of the shipped sg13g2_io Liberty. The whole path
        to the pad pin is the spec row pad_path_pct.
      - pad_path_pct and stage_path_pct in sign-off. Sign-off's liberty, arcs
-       and logic checks judge the pad Liberty (45 of 45 arcs items pass).
+       and logic checks judge the pad Liberty (54 of 54 arcs items pass with
+       sg13g2_buf_8 added).
    * - DR-4
      - major
      - A 5 pF pad load exceeded max_capacitance and hid the pi_swap fault.
      - The pad pin carries 0.5 pF.
-     - Sign-off faults pi_swap and r_times_1000, both caught by pi_excess.
+     - Sign-off faults pi_swap and r_times_1000, both caught on delay by
+       pi_delay_excess (14.10 and 7.51).
    * - DR-5
      - critical
      - The pi misses the driver slew on long lines.
@@ -513,7 +515,9 @@ ngspice and OpenSTA on the kit's own files. The table below lists the findings
      - major
      - The plan's CI budget does not hold 59 proof points a net.
      - CI was measured on a fresh clone on 2 cores with the five sample
-       nets (README, Figures).
+       nets: 31 min 47 s (commit fe878f7). The 59 points are the plan's 24
+       and the short-end, lower-half and range-end points that AR-13 and
+       CR-12 added.
      - ``.ci/run`` with its wall time in the closing line.
    * - NR-9
      - minor

@@ -2,7 +2,7 @@
 # ci_grid.tcl  Frozen reference grid, proof points and pi reach
 # ---------------------------------------------------------------------------
 # Generated file. Each entry was written by strandpi::refnet::freeze, the last by:
-#   tclsh bin/strandpi grid --net nets/inout16ma_p2c.tcl --corner typ_1p2V_3p3V_25C
+#   tclsh bin/strandpi grid --net nets/inout16ma_c2p_en.tcl --corner typ_1p2V_3p3V_25C
 # Lengths in um, slews in ns. The pi met max(5%, 2 ps) on driver delay and slew
 # at both end slews from low to reach; last_fail and first_fail bracket that
 # window, and an empty value means the end of the length range. Stage and pad

@@ -233,6 +233,16 @@ test path-6 {a garbled reference fails} -body {
     strandpi::proof::path_pct 1 NaN
 } -returnCodes error -match glob -result {*reference*not a finite number*}
 
+test delay-1 {pi_delay_excess takes the delay items only, the worst in either order} -body {
+    set slew {name {n drv_slew_rise L=100 S=0.1} model 150 reference 100}
+    set small {name {n drv_delay_rise L=100 S=0.1} model 103 reference 100}
+    set large {name {n drv_delay_fall L=100 S=0.1} model 110 reference 100}
+    list [lmap item [strandpi::proof::delay_items [list $slew $small $large]] {lindex [dict get $item name] 1}] \
+        [dict get [strandpi::proof::worst [strandpi::proof::delay_items [list $large $slew $small]]] figure] \
+        [dict get [strandpi::proof::worst [strandpi::proof::delay_items [list $small $slew $large]]] figure] \
+        [strandpi::proof::delay_items [list $slew]]
+} -result {{drv_delay_rise drv_delay_fall} 2.0 2.0 {}}
+
 test worstpct-1 {larger percent second} -body {
     set a {name a model 530 reference 500}
     set b {name b model 45 reference 50}

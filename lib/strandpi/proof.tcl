@@ -376,6 +376,13 @@ proc strandpi::proof::slew_items {name points views model reference pins} {
     return $items
 }
 
+# The driver delay items of a pi item list, by the drv_delay_ quantity in their names
+proc strandpi::proof::delay_items {items} {
+    return [lmap item $items {
+        expr {[lsearch -glob [dict get $item name] drv_delay_*] >= 0 ? $item : [continue]}
+    }]
+}
+
 # Absolute errors of the items, as excess over max(5%, 2 ps) or as whole-path percent
 proc strandpi::proof::errors {items figure} {
     return [lmap item $items {$figure [dict get $item model] [dict get $item reference]}]
@@ -447,6 +454,13 @@ proc strandpi::proof::run {pad corner args} {
         puts [format "%s_worst_pct = %.3f" $base [expr {abs([dict get $worst error_pct])}]]
         puts [format "%s_worst_ps = %.3f" $base [expr {abs([dict get $worst error_ps])}]]
         puts "$base worst: [dict get $worst name]"
+    }
+    # the pi's driver delay alone, which both planted faults must move
+    set piDelay [delay_items $all(pi)]
+    if {[llength $piDelay]} {
+        set worst [worst $piDelay]
+        puts [format "pi_delay_excess = %.4f" [dict get $worst figure]]
+        puts "pi delay worst: [dict get $worst name]"
     }
     if {[llength $all(path)]} {
         set worstPath [worst_pct $all(path)]

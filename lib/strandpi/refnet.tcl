@@ -674,34 +674,40 @@ proc strandpi::refnet::pick_grid {ctxVar} {
     return [list $lengthPicks $slewPicks]
 }
 
+# Adds to PICKED the axis point nearest the log middle of the widest of
+# GAPS ({a b} pairs) that has one keeping both new neighbours RATIO apart;
+# returns the empty list when no gap has such a point
+proc strandpi::refnet::SplitWidest {xs picked gaps ratio} {
+    foreach gap [lsort -real -decreasing -index 0 [lmap gap $gaps {
+            lassign $gap a b
+            list [expr {double($b) / $a}] $a $b
+        }]] {
+        lassign $gap width a b
+        set middle [expr {sqrt(double($a) * $b)}]
+        set best {}
+        foreach x $xs {
+            if {double($x) / $a >= $ratio - 1e-9 && double($b) / $x >= $ratio - 1e-9
+                && (![llength $best] || abs(log($x / $middle)) < abs(log($best / $middle)))} {
+                set best $x
+            }
+        }
+        if {[llength $best]} {
+            return [lsort -real [list {*}$picked $best]]
+        }
+    }
+    return {}
+}
+
 # Where the trend shows fewer bends than the limit allows, the widest gap in
 # log X takes the axis point nearest its middle, as long as both new
 # neighbours stay RATIO apart, until the limit is reached.
 proc strandpi::refnet::fill_axis {xs picked limit {ratio 1.5}} {
     set picked [lsort -real $picked]
     while {[llength $picked] < $limit} {
-        set gaps {}
-        foreach a [lrange $picked 0 end-1] b [lrange $picked 1 end] {
-            lappend gaps [list [expr {log($b / $a)}] $a $b]
-        }
-        set added 0
-        foreach gap [lsort -real -decreasing -index 0 $gaps] {
-            lassign $gap width a b
-            set middle [expr {sqrt(double($a) * $b)}]
-            set best {}
-            foreach x $xs {
-                if {double($x) / $a >= $ratio - 1e-9 && double($b) / $x >= $ratio - 1e-9
-                    && (![llength $best] || abs(log($x / $middle)) < abs(log($best / $middle)))} {
-                    set best $x
-                }
-            }
-            if {[llength $best]} {
-                set picked [lsort -real [list {*}$picked $best]]
-                set added 1
-                break
-            }
-        }
-        if {!$added} break
+        set gaps [lmap a [lrange $picked 0 end-1] b [lrange $picked 1 end] {list $a $b}]
+        set more [SplitWidest $xs $picked $gaps $ratio]
+        if {![llength $more]} break
+        set picked $more
     }
     return $picked
 }
@@ -717,29 +723,14 @@ proc strandpi::refnet::split_gaps {xs picked factor {ratio 1.5}} {
         set gaps {}
         foreach a [lrange $picked 0 end-1] b [lrange $picked 1 end] {
             if {double($b) / $a > $factor * (1.0 + 1e-9)} {
-                lappend gaps [list [expr {double($b) / $a}] $a $b]
+                lappend gaps [list $a $b]
             }
         }
-        set added 0
-        foreach gap [lsort -real -decreasing -index 0 $gaps] {
-            lassign $gap width a b
-            set middle [expr {sqrt(double($a) * $b)}]
-            set best {}
-            foreach x $xs {
-                if {double($x) / $a >= $ratio - 1e-9 && double($b) / $x >= $ratio - 1e-9
-                    && (![llength $best] || abs(log($x / $middle)) < abs(log($best / $middle)))} {
-                    set best $x
-                }
-            }
-            if {[llength $best]} {
-                set picked [lsort -real [list {*}$picked $best]]
-                set added 1
-                break
-            }
-        }
-        if {!$added} {
+        set more [SplitWidest $xs $picked $gaps $ratio]
+        if {![llength $more]} {
             return $picked
         }
+        set picked $more
     }
 }
 

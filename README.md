@@ -7,7 +7,7 @@ capacitance of the kit's technology LEF, reduced to Elmore delays and an
 O'Brien-Savarino pi, and written as SPEF. OpenSTA reads it beside the
 project's own Liberty of the four pads of the first release (sg13g2_IOPadIn,
 sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA and sg13g2_IOPadInOut16mA) and of the
-driving buffer. Every figure comes from the project's own ngspice runs on the
+driving buffers. Every figure comes from the project's own ngspice runs on the
 kit's transistor netlists, and every model is compared with direct ngspice
 runs at points that no fit saw.
 
@@ -60,11 +60,25 @@ signoff/pending as plan:sta_slew.
 
 ## Written range
 
-SPEF is written for out4ma_c2p from 236 um to 1953 um. Below that OpenSTA
-takes the c2p pin as a linear capacitance and is about 10 ps slow at the
-fastest input slew, and above it the pad's table misses the slow tail of the
-c2p waveform on the whole path to the pad pin. Both ends stand in
-signoff/pending with their errors (doc/datasheet.rst, section 4).
+SPEF is written only over each net's written range, where every stage and
+pad path held 10% at both end slews of a dense scan, and up to the pi's
+reach. The table below gives the ranges at typ_1p2V_3p3V_25C (run:
+`tclsh bin/strandpi grid --net nets/NET.tcl --corner typ_1p2V_3p3V_25C`).
+
+| Net | Written range | What ends it |
+|-----|---------------|--------------|
+| out4ma_c2p | 236 to 1953 um | OpenSTA's linear c2p pin below, the pad table's straight ramp above |
+| out30ma_c2p | 58 to 1737 um | OpenSTA's linear c2p pin below, the pi's reach above |
+| inout16ma_c2p | 20 to 3125 um | the pi's reach |
+| inout16ma_c2p_en | 20 to 3125 um | the pi's reach |
+| in_p2c | none | the path delay passes zero inside the pad-slew index |
+| inout16ma_p2c | none | the path delay passes zero inside the pad-slew index |
+
+A p2c path is timed from 50% of the pad pin's swing. The pad's receiver trips
+well below that on the rise, so at every length the path delay goes from
+positive at a 0.12 ns pad slew to negative at 3.5 ns, and no model holds 10%
+of a path near zero delay. Every end and both p2c nets stand in
+signoff/pending with their measured errors (doc/datasheet.rst, section 4).
 
 ## Sign-off
 
@@ -90,33 +104,45 @@ of the kit's tt moves them by at most 0.015 ps from tt = 0 (run:
 run stops with "Timestep too small" at the antenna diode and the falling run
 crawls.
 
+## Histograms
+
+Each proof bench writes the error histograms of its pad, as text and as a PNG
+drawn by gnuplot, to build/report/PAD.CORNER.hist.txt and .png, with the bound
+marked. `tclsh bin/strandpi proof --pad sg13g2_IOPadIn --nets all` makes
+them for one pad, and `make build` for every pad. The PNGs are not committed.
+
 ## Figures
 
-The table below gives the figures of the first net at typ_1p2V_3p3V_25C and
-the run that made each. The sign-off figures are those of `make test` on a
-fresh clone (build/signoff/strand_pi/report.json), which `tclsh bin/strandpi
-proof --pad sg13g2_IOPadOut4mA` prints as well.
+The table below gives the figures of each net at typ_1p2V_3p3V_25C (run:
+`tclsh bin/strandpi proof --pad PAD --nets all`; sign-off's own figures come
+from `make test` on a fresh clone, build/signoff/strand_pi/report.json).
+interp and pi are worst errors over max(5%, 2 ps), so 1 is the bound; the
+paths are percent of the path delay, bound 10%.
+
+| Net | interp_excess | pi_excess | stage_path_pct | pad_path_pct | ngspice runs (dense grid) |
+|-----|---------------|-----------|----------------|--------------|---------------------------|
+| out4ma_c2p | 0.579 | 0.888 | 9.47% | 9.11% | 118 (336) |
+| out30ma_c2p | 0.976 | 0.715 | 9.93% | 6.13% | 109 (336) |
+| inout16ma_c2p | 0.762 | 0.691 | 8.86% | 2.77% | 101 (336) |
+| inout16ma_c2p_en | 0.797 | 0.744 | 5.65% | judged to the c2p_en pin | 109 (336) |
+| in_p2c | 0.520 | 0.707 | not written | none | 132 (576) |
+| inout16ma_p2c | 0.520 | 0.707 | not written | none | 132 (576) |
+
+Other figures are given in the table below.
 
 | Figure | Value | Bound | Run |
 |--------|-------|-------|-----|
-| interp_excess | 0.761 (3.80%, 4.01 ps) | at most 1 | `make test`, check spec |
-| pi_excess | 0.888 (4.44%, 9.01 ps) | at most 1 | `make test`, check spec |
-| stage_path_pct | 9.47% | at most 10% | `make test`, check spec |
-| pad_path_pct | 9.11% (153 ps) | at most 10% | `make test`, check spec |
 | pad_kit_median_pct, the kit's sg13g2_io tables against the pad Liberty | 6.49% over 1248 points, the disable arc apart | at most 25% | `make test`, check spec |
-| buffer and pad Liberty tables against sign-off's own runs | 45 of 45 items pass | max(5%, 2 ps) | `make test`, check arcs |
-| pi_swap and r_times_1000 | pi_excess 14.1 and 15.8 | caught above 1 | `make test`, check faults |
-| kit median error of the buf_4 Liberty | 5.5% | at most 25% (plain netlists) | `make test`, check reference |
-| pi window | 1373 to 3125 um | | `strandpi grid` on nets/out4ma_c2p.tcl |
-| written range | 236 to 1953 um | stage and pad paths within 10% at both end slews | `strandpi grid` on nets/out4ma_c2p.tcl |
-| ngspice runs of the proof | 108 | 336 stage decks for the dense 48 x 7 grid | the proof |
-| ngspice runs of the pad Liberty at typ | 444, 24.4 CPU minutes | | ngspice times of the typ grid's runs, summed |
-| OpenSTA slews against ngspice | 21.3% worst (sta_slew_excess 4.25), 2.96 at the best point | none; listed in signoff/pending | the proof and `strandpi routes` |
+| buffer and pad Liberty tables against sign-off's own runs | 54 of 54 items pass | max(5%, 2 ps) | `make test`, check arcs |
+| pi_swap and r_times_1000 | caught on delay by pi_delay_excess on the out4ma bench, 14.10 and 7.51 | above 1 | `make test`, check faults |
+| kit median error of the buffer Liberty (buf_4 and buf_8) | 5.98% over 600 entries, buf_8 furthest at 6.22% | at most 25% (plain netlists) | `make test`, check reference |
+| OpenSTA slews against ngspice | sta_slew_excess 4.25 to 5.23 over the four written nets | none; listed in signoff/pending | the proof |
 | c2p waveform 10/90 over 20/80 | 1.415 to 1.553, where OpenSTA scales by 80/60 | | `strandpi routes` |
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
-| path below the written range | 12.1% at 28.9 um, 10.2% at the failing length 210 um | left out; listed in signoff/pending | the proof |
-| path above the written range | 10.1% at the failing length 2197 um, 13.5% at 3953 um | left out; listed in signoff/pending | the proof |
-| CI on 2 cores | 16 min 22 s (the pad Liberty 617 s, its smoke runs 62 s) | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME, commit 814fda7 |
+| worst path left out of out4ma_c2p | 12.15% at 24.2 um, 13.49% at 3953 um | listed in signoff/pending | the proof |
+| worst path left out of the p2c nets | 61.1% at 3515 um, 1.99 ns | listed in signoff/pending | the proof |
+| CI on 2 cores | 31 min 47 s, 574 passed, 0 failed, commit fe878f7 | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME |
 
-The allowance of each error is max(5% of the reference, 2 ps), and an excess
-figure is the worst error over its allowance.
+The CI sample (nets/ci_sample.tcl) holds one bench a pad: out4ma_c2p,
+out30ma_c2p, inout16ma_c2p with inout16ma_c2p_en, and in_p2c. inout16ma_p2c,
+which has the same receiver path as in_p2c, is proved by the main job only.
