@@ -462,19 +462,16 @@ proc strandpi::proof::run {pad corner args} {
         puts [format "pi_delay_excess = %.4f" [dict get $worst figure]]
         puts "pi delay worst: [dict get $worst name]"
     }
-    if {[llength $all(path)]} {
-        set worstPath [worst_pct $all(path)]
-        puts [format "stage_path_pct = %.3f" [dict get $worstPath figure]]
-        puts [format "stage_path_worst_ps = %.3f" [expr {abs([dict get $worstPath error_ps])}]]
-        puts "stage path worst: [dict get $worstPath name]"
-    } else {
+    if {![llength $all(path)]} {
         puts "stage paths: no net of $pad is written at $corner, so none is judged"
     }
-    if {[llength $all(pad)]} {
-        set worstPad [worst_pct $all(pad)]
-        puts [format "pad_path_pct = %.3f" [dict get $worstPad figure]]
-        puts [format "pad_path_worst_ps = %.3f" [expr {abs([dict get $worstPad error_ps])}]]
-        puts "pad path worst: [dict get $worstPad name]"
+    foreach {figure base} {path stage_path pad pad_path} {
+        if {[llength $all($figure)]} {
+            set worst [worst_pct $all($figure)]
+            puts [format "%s_pct = %.3f" $base [dict get $worst figure]]
+            puts [format "%s_worst_ps = %.3f" $base [expr {abs([dict get $worst error_ps])}]]
+            puts "[string map {_ { }} $base] worst: [dict get $worst name]"
+        }
     }
     puts [format "pi_reach_um = %.1f" [tcl::mathfunc::min {*}[lmap result $nets {dict get $result reach}]]]
     set written [lmap result $nets {expr {[dict get $result floor] == Inf ? [continue] : $result}}]
