@@ -472,6 +472,22 @@ Pad-pin arcs step at 10 ps and p2c arcs at 2.5 ps; halving either moved no
 measure by more than 0.51 of max(0.5%, 0.5 ps) at the smallest point of any
 arc at the three sign-off corners.
 
+OpenSTA adds a bidirectional pin's own capacitance to the load of its own
+driver. With a 0.5 pF pad load on sg13g2_IOPadInOut16mA, report_dcalc from
+c2p to pad gives a total output net capacitance of 0.6779 pF, the pad pin's
+0.1779 pF (the mean of rise and fall, measured with the driver off)
+included. Every arc into a bidirectional pin, the c2p to pad arc and both
+c2p_en to pad arcs of sg13g2_IOPadInOut16mA, is therefore characterised with
+its load index as the total net capacitance. Each run loads the pad with the
+index less the pin's own capacitance, and an index below that capacitance is
+an error (tests/padlib.test, padlib-load-1 to padlib-load-3). Before this, the
+runs loaded the pad with the whole index, and OpenSTA's pad pin slew at the
+end of the inout16ma_c2p path was 12.2% (43.3 ps) above ngspice (pad pin
+rise, 33.9 um, 0.0963 ns). With the index as the total it is 1.27% (4.5 ps)
+off (runs: ``tclsh bin/strandpi proof --pad sg13g2_IOPadInOut16mA`` on each
+Liberty). At 0.5 pF and a 0.1 ns input the c2p to pad rise transition went
+from 354.5 ps to 303.1 ps and the delay from 1299.3 ps to 1251.5 ps.
+
 Each arc is on the kit's index, with 0.5 pF added to every pad-pin load axis
 (the load of the project's nets, below the kit's first 1 pF), the kit's p2c
 max_capacitance added to the p2c load axis, and midpoints added until
@@ -501,11 +517,11 @@ refine``, recorded in padlib.tcl).
    * - sg13g2_IOPadInOut16mA c2p to pad
      - 7 x 7
      - 0.5 pF
-     - 0.270
+     - 0.498
    * - sg13g2_IOPadInOut16mA c2p_en to pad
      - 7 x 7
      - 0.5 pF
-     - 0.219
+     - 0.371
    * - sg13g2_IOPadInOut16mA pad to p2c
      - 12 x 8
      - 0.36, 0.75, 0.9, 1.5, 1.8 ns; 0.5275 pF
@@ -525,13 +541,18 @@ CI's 16 min 22 s (run: ``bash .ci/run`` with ``taskset -c 0,1``, commit
 sample nets and sg13g2_buf_8, CI took 31 min 47 s (same run, commit fe878f7).
 
 Sign-off's arcs check re-simulates every table it can reach at one grid point
-and one point between, and all 54 of its pad and buffer items pass (CI,
-commit fe878f7). It does
-not simulate the three-state arcs, the sg13g2_IOPadInOut16mA pad to p2c arc
-or the c2p_en capacitance. The project compares those with decks written by
-hand (tests/padhand.test), and the c2p to pad delay of sg13g2_IOPadOut4mA at
-one grid point came within 0.07% of a hand deck on both edges, which differ
-by 15% (tests/padlib.test).
+and one point between, and all 54 of its pad and buffer items pass (run:
+``signoff run signoff/strand_pi.toml --only arcs``). It puts the index on the
+pad pin as an external capacitor, so on the sg13g2_IOPadInOut16mA c2p to pad
+arc its runs carry the pin's own 0.178 pF more than the table's. Its items
+there still pass, the nearest being the fall slew at 1 pF, 528.9 ps against
+553.8 ps (4.5%). It does not simulate the three-state arcs, the
+sg13g2_IOPadInOut16mA pad to p2c arc or the c2p_en capacitance. The project
+compares those, and the c2p to pad arc of sg13g2_IOPadInOut16mA at 0.1 ns and
+1 pF with the pin's own capacitance counted, with decks written by hand
+(tests/padhand.test), each within 1% or 1 ps of the table, and the c2p to pad
+delay of sg13g2_IOPadOut4mA at one grid point came within 0.07% of a hand
+deck on both edges, which differ by 15% (tests/padlib.test).
 
 Sign-off's reference check does not compare the pads, so the project compares
 every delay and slew table with the kit's at each of its grid points inside
@@ -561,15 +582,15 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi kitref``).
      -
    * - sg13g2_IOPadInOut16mA c2p to pad
      - 168
-     - 7.52%
-     -
+     - 10.49%
+     - 7.52% with the index taken as the external load
    * - sg13g2_IOPadInOut16mA enable
      - 168
-     - 9.54%
-     -
+     - 12.03%
+     - 9.54% with the index taken as the external load
    * - sg13g2_IOPadInOut16mA disable
      - 168
-     - 50.76%
+     - 50.48%
      - printed, not in the total: the kit's disable tables do not vary with
        load and repeat their delays as transitions
    * - sg13g2_IOPadInOut16mA pad to p2c
@@ -578,7 +599,7 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi kitref``).
      - cell_rise as sg13g2_IOPadIn
    * - all but disable
      - 1248
-     - 6.49%
+     - 6.94%
      - 332 grid points lie outside the kit's index
 
 9. Proof figures
@@ -600,49 +621,49 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD --nets all``).
      - pi_excess
      - stage_path_pct
      - pad_path_pct
-     - sta_slew_excess, not gated
+     - pad_slew_excess
      - ngspice runs, dense grid
    * - out4ma_c2p
      - 0.579
      - 0.888
      - 9.47%
      - 9.11%
-     - 4.25
+     - 0.005
      - 118, 336
    * - out30ma_c2p
      - 0.976
      - 0.715
      - 9.93%
      - 6.13%
-     - 4.91
+     - 0.864
      - 109, 336
    * - inout16ma_c2p
      - 0.762
      - 0.691
      - 8.86%
-     - 2.77%
-     - 5.23
+     - 1.74%
+     - 0.254
      - 101, 336
    * - inout16ma_c2p_en
      - 0.797
      - 0.744
      - 5.65%
      - none, judged to c2p_en
-     - 4.94
+     - none
      - 109, 336
    * - in_p2c
      - 0.520
      - 0.707
      - not written
      - none
-     - not written
+     - none
      - 132, 576
    * - inout16ma_p2c
      - 0.520
      - 0.707
      - not written
      - none
-     - not written
+     - none
      - 132, 576
 
 The worst points are given in the table below.
@@ -708,75 +729,136 @@ Every bench writes the error histograms of its pad, build/report/PAD.CORNER.hist
 and build/report/PAD.CORNER.hist.png (gnuplot, pngcairo). They hold the
 absolute error of every judged figure at every unseen point, over all the
 nets the bench proves: interp and pi as multiples of max(5%, 2 ps) with the
-bound at 1, the paths in percent with the bound at 10, and OpenSTA's slews,
-which gate nothing. Each bin holds its upper edge, so a figure at the bound
+bound at 1, the paths in percent with the bound at 10, the pad pin slew
+against max(5%, 2 ps), and OpenSTA's slews at the net's pins, which gate
+nothing. Each bin holds its upper edge, so a figure at the bound
 is counted left of the bound mark, and the last bin holds everything above
 twice the bound.
 
-10. OpenSTA slews
-=================
+10. What is claimed through OpenSTA
+===================================
 
-OpenSTA's slews from the written views were compared with stage.sp at the 30
-unseen points of the written range (236 um to 1953 um), under every delay
-calculator of OpenSTA 3.1.0 on the NLDM libraries, and under the two
-calculators that read CCS on a library with the project's CCS driver tables.
-Each pin's slew is taken at its own library's thresholds on both sides. The
-table below gives the worst slew error of each route (run:
-``tclsh bin/strandpi routes --pad sg13g2_IOPadOut4mA``).
+The kit claims OpenSTA's delays through its written views, and the slew at
+the pad pin where a whole path ends. The table below lists each claim and
+the row that judges it against ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Claim
+     - Row
+     - Bound
+   * - Delay from the driver's input to every sink pin, both edges
+     - stage_path_pct
+     - 10% of the path delay
+   * - Delay from the driver's input through the view and the pad to its pad
+       pin, both edges
+     - pad_path_pct
+     - 10% of the path delay
+   * - Slew at the pad pin at the end of that path, both edges, at 10/90
+     - pad_slew_excess
+     - max(5%, 2 ps)
+
+The pad pin's slew is the pad arc's own table value at a load inside its
+index (0.5 pF external), reached through OpenSTA's c2p slew. The table below
+gives pad_slew_excess of each net that ends at a pad pin, at
+typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - pad_slew_excess
+     - Worst point
+   * - out4ma_c2p
+     - 0.005
+     - pad pin rise, 1616 um, 1.264 ns (0.02%, 0.14 ps)
+   * - out30ma_c2p
+     - 0.864
+     - pad pin fall, 72.8 um, 0.0186 ns (4.32%, 37.9 ps)
+   * - inout16ma_c2p
+     - 0.254
+     - pad pin rise, 2947 um, 0.0963 ns (1.27%, 4.5 ps)
+
+OpenSTA's own slews at a net's driver pin and sink pins are not claimed.
+They are a property of OpenSTA 3.1.0's delay calculators, not of the kit's
+models, whose own slews are claimed and gated in ngspice (interp_excess and
+pi_excess). A sink slew matters to timing only through the cell that reads
+it, and whole paths through each sink's own cell are not judged yet
+(plan:path:through_sink in signoff/pending).
+
+OpenSTA's slews from the written views were compared with stage.sp at the
+unseen points of each written range, under every delay calculator of OpenSTA
+3.1.0 on the NLDM libraries, and under the two calculators that read CCS on a
+library with the project's CCS driver tables. Each pin's slew is taken at its
+own library's thresholds on both sides. The table below gives the worst slew
+error of each route as sta_slew_excess, over max(5%, 2 ps) (run: ``tclsh
+bin/strandpi routes --pad PAD``).
 
 .. list-table::
    :header-rows: 1
 
    * - Libraries
      - Calculator
-     - sta_slew_excess
-     - Worst error
-     - Worst point
+     - out4ma_c2p
+     - out30ma_c2p
+     - inout16ma_c2p
+     - inout16ma_c2p_en
    * - NLDM
      - dmp_ceff_elmore
      - 4.25
-     - -21.3% (-49.7 ps)
-     - c2p rise, 536 um, 1.57 ns
+     - 4.91
+     - 5.23
+     - 4.94
    * - NLDM
      - ccs_ceff, prima
      - 4.25
-     - -21.3% (-49.7 ps)
-     - as dmp_ceff_elmore, to which both fall back without CCS tables
+     - 4.91
+     - 5.23
+     - 4.94
    * - NLDM
      - dmp_ceff_two_pole
      - 7.35
-     - -36.7% (-170.1 ps)
-     - c2p rise, 1777 um, 0.369 ns
+     - 8.36
+     - 8.33
+     - 8.20
    * - NLDM
      - arnoldi
      - 7.45
-     - +37.3% (+55.7 ps)
-     - driver fall, 1777 um, 0.058 ns
+     - 9.83
+     - 12.33
+     - 11.99
    * - NLDM
      - lumped_cap
      - 7.46
-     - -37.3% (-131.8 ps)
-     - c2p fall, 1777 um, 0.0186 ns
+     - 11.00
+     - 10.79
+     - 10.62
    * - CCS
      - ccs_ceff
      - 3.04
-     - -15.2% (-30.6 ps)
-     - c2p rise, 298 um, 1.57 ns
+     - 4.38
+     - 5.13
+     - 4.94
    * - CCS
      - prima
      - 12.92
-     - +64.6% (+106.9 ps)
-     - driver fall, 1544 um, 1.57 ns
+     - 32.04
+     - 13.88
+     - 11.07
 
-No route meets max(5%, 2 ps) at any of the 30 points. Under dmp_ceff_elmore the
-best point still misses by 2.96 times its allowance. Three causes were
-measured.
+ccs_ceff and prima fall back to dmp_ceff_elmore without CCS tables. Under
+dmp_ceff_elmore the worst point of every net is the rising slew at the pad's
+core pin (out4ma_c2p -21.3% at 536 um and 1.57 ns), and the best point of
+each net still misses by 2.25 (inout16ma_c2p) to 2.96 (out4ma_c2p) times its
+allowance. Three causes were measured on out4ma_c2p.
 
 * OpenSTA hands a slew to a library with other thresholds as a ramp. Under
   every calculator the c2p slew is the 20/80 slew times exactly 80/60
   (tests/sta.test, run-16), where the c2p waveform of stage.sp gives 1.415 to
-  1.553 at the same points. That alone puts the c2p slew 6% to 14% low. No
-  calculator measures a load pin at its own thresholds.
+  1.553 at the same points (1.389 to 1.682 over the other three nets). That
+  alone puts the c2p slew 6% to 14% low. No calculator measures a load pin at
+  its own thresholds.
 * dmp_ceff_elmore gives the buffer's rising slew -11.0% to -4.1% off the
   same ladder with linear sink pin capacitors, where the falling slew holds
   within 4.7%. Against those linear pins the route's worst is still the c2p
@@ -787,12 +869,10 @@ measured.
   groups change no result of any calculator, in the pin or in the timing group
   (tests/sta.test, run-19).
 
-The kit's OpenSTA script (sta/stages.tcl) sets dmp_ceff_elmore. On the range
-written before (20 um to 3125 um) it had the lowest worst error of all routes,
-4.18 against 4.45 for ccs_ceff with CCS tables. On the present range ccs_ceff
-with CCS tables does better, 3.04, but it still misses at every point and
-needs the renamed library copy of section 7, so the route is left as it is.
-OpenSTA's slews are not claimed, and no slew row gates the written views.
+The kit's OpenSTA script (sta/stages.tcl) sets dmp_ceff_elmore. ccs_ceff with
+the CCS tables does better on out4ma_c2p and out30ma_c2p, but it misses at
+every point of every net and needs the renamed library copy of section 7, so
+the route is left as it is.
 
 11. Open items
 ==============
@@ -802,5 +882,5 @@ measured miss: the other five corners, pruning, the Elmore bound row, SDF,
 strandpi net, crosstalk and the second metal stack, the short and long ends of
 the written ranges, the two p2c nets that are written nowhere, the c2p_en
 path through the three-state arcs, the pad to p2c grids that stop just over
-the half bound, OpenSTA's slews, the unbounded ngspice crawl, and sign-off's
-logic check of the released bidirectional pad.
+the half bound, the whole paths through each sink's own cell, the unbounded
+ngspice crawl, and sign-off's logic check of the released bidirectional pad.

@@ -155,10 +155,12 @@ The table below lists them and what was done.
      - Every delay calculator of OpenSTA 3.1.0 was measured on the written
        views, on NLDM and on the project's own CCS driver tables, and none
        holds the slews at any unseen point (datasheet section 10). The kit
-       sets dmp_ceff_elmore, claims OpenSTA's delays and not its slews, and
-       the miss stands in signoff/pending (plan:sta_slew). On the present
-       written range ccs_ceff with CCS tables gives 3.04 against 4.25, and
-       still misses at every point.
+       sets dmp_ceff_elmore and claims OpenSTA's delays and the pad pin's
+       slew at the end of a path, and not OpenSTA's slews at the net's
+       pins, which the plan's revision 3 takes as a measured property of the
+       tool (RR-3). On the present written range ccs_ceff with CCS tables
+       gives 3.04 against 4.25 on out4ma_c2p, and still misses at every
+       point.
      - ``strandpi routes`` prints each route's worst slew. The proof bench
        prints sta_slew_excess at every run.
    * - AR-3
@@ -312,12 +314,13 @@ the outcome of each.
        signoff/pending (plan:net_command).
    * - 4
      - Beyond the pi's reach, no row judges the slew that the SPEF gives.
-     - still open (and listed)
+     - not claimed
      - No view is written past the reach. OpenSTA's slews from the written
        views still miss stage.sp by up to 21.3% under the kit's route, at
        every unseen point, from its driver model, its 80/60 conversion and the
-       c2p pin's late charge (AR-2, AR-3, AR-12); the figure is printed and
-       the miss is listed (plan:sta_slew).
+       c2p pin's late charge (AR-2, AR-3, AR-12). The figure is printed and
+       not claimed, and the paths through the cell that reads it are listed
+       (plan:path:through_sink).
 
 4. Review of the pad Liberty changes
 ====================================
@@ -553,3 +556,66 @@ factor of 10 now takes the dense length nearest its log middle, which adds
 92.1 um to out30ma_c2p and to out4ma_c2p (tests/refnet.test split-1 to
 split-4).
 
+
+6. Second round of the plan review
+==================================
+
+Revision 3 of the plan settled what the kit claims through OpenSTA once the
+first release's pads and nets were built at the typical corner. One reviewer
+that had no part in it got the specification and the whole plan, and worked
+cases by reading. The table below lists the findings (RR for revision
+review) as this project has met them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - RR-1
+     - critical
+     - Sign-off's arcs check puts the index on the pad pin as an external
+       capacitor, while OpenSTA adds the bidirectional pad pin's own
+       0.178 pF to the load of its own driver. Tables made with the index as
+       external load put OpenSTA's pad pin rise slew of
+       sg13g2_IOPadInOut16mA about 12% above ngspice at 0.5 pF.
+     - Every arc into a bidirectional pin is characterised with the index
+       as the total net capacitance: each run loads the pin with the index
+       less its own capacitance, and an index below that fails. Sign-off's
+       arcs items of those arcs then stand as 'tool:' rows in
+       signoff/pending, with what was seen.
+     - tests/padlib.test padlib-load-1 to padlib-load-3; tests/padhand.test
+       padhand-drive-1 to padhand-drive-3 and the enable and disable hand
+       decks, each at one grid point with the pin's capacitance counted.
+   * - RR-2
+     - major
+     - A p2c path judged against 10% of the sum of its arc delays'
+       magnitudes widens the bound per point with no cap.
+     - Not built yet. Both p2c nets stay written nowhere, and stand in
+       signoff/pending with their measured errors.
+     - signoff/pending plan:net:in_p2c and plan:net:inout16ma_p2c.
+   * - RR-3
+     - major
+     - With OpenSTA's sink slews unclaimed, no row times the arc that reads
+       them (sg13g2_buf_1 moves about 14 ps for a 20% slew error).
+     - Not built yet. Whole paths through each sink's own cell stand in
+       signoff/pending.
+     - signoff/pending plan:path:through_sink.
+   * - RR-4
+     - major
+     - Three CI corners do not fit in 60 minutes on 2 cores.
+     - Not built yet. The other corners stand in signoff/pending.
+     - signoff/pending plan:corner rows.
+   * - RR-5
+     - major
+     - The kit's pad load index starts at 1 pF, above the benches' 0.5 pF,
+       so OpenSTA would extrapolate where only the 10% path row looks.
+     - The pad Liberty's indexes start at 0.5 pF on every pad pin arc and
+       reach the kit's p2c max_capacitance. Each pad path row also judges
+       OpenSTA's slew at the pad pin within max(5%, 2 ps)
+       (pad_slew_excess).
+     - The pad_slew_excess rows of the out4ma, out30ma and inout16ma
+       benches, and tests/proof.test pad-slew-1 to pad-slew-4.

@@ -319,6 +319,13 @@ test charlib-check-4 {an output within 0.2% of the rails has settled} -body {
     }
 } -result {0 0 0}
 
+# 6.0 fC and 4.8 fC over 1.2 V are 0.005 pF and 0.004 pF
+test charlib-check-7 {each edge's pin capacitance comes from its own charge} -body {
+    set values [strandpi::charlib::Check $cell $corner {0.1 0.1} 1.2 \
+        [measures charge_rise -6.0e-15 charge_fall 4.8e-15]]
+    lmap name {rise_capacitance fall_capacitance} {format %.4g [dict get $values $name]}
+} -result {0.005 0.004}
+
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
@@ -408,6 +415,25 @@ test charlib-text-3 {OpenSTA and Yosys read the text cleanly; a cut file fails} 
     list [staRead [list $file [strandpi::kit::io_lib $corner]]] [yosysRead $file] \
         [expr {[llength [staRead [list $cut]]] > 0}] [expr {[llength [yosysRead $cut]] > 0}]
 } -result {{} {} 1 1}
+
+# buf_4 is 3.84 x 3.78 um in the kit LEF and buf_8 6.24 x 3.78 um, so
+# 14.5152 um2 and 23.5872 um2
+test charlib-text-4 {the written area is the LEF width times height of each cell} -setup {
+    rename strandpi::charlib::measure strandpi::charlib::MeasureKept
+    proc strandpi::charlib::measure {cell corner args} {
+        made_up $cell {0.02 0.1} {0.001 0.1}
+    }
+} -body {
+    set file [file join $scratch area.lib]
+    strandpi::charlib::write {sg13g2_buf_4 sg13g2_buf_8} $corner $file
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    lmap {line area} [regexp -all -inline -line {^\s*area : ([^;]+);} $text] {set area}
+} -cleanup {
+    rename strandpi::charlib::measure {}
+    rename strandpi::charlib::MeasureKept strandpi::charlib::measure
+} -result {14.5152 23.5872}
 
 test charlib-ccs-1 {CCS text: voltage map, template and one vector a point and edge, only when asked} -body {
     set cell4 [with_currents [made_up sg13g2_buf_4 {0.02 0.1} {0.001 0.05 0.1}]]

@@ -122,12 +122,23 @@ proc pinValue {file cell pin name} {
 # Hand decks
 # ---------------------------------------------------------------------------
 
+# External load of the hand decks into the pad pin: the index of the hand
+# point less the pin's own capacitance, which OpenSTA adds to it
+proc padLoad {} {
+    set pin [pinValue $::liberty $::pad pad capacitance]
+    return [format %.6gp [expr {[lindex $::enablePoint 1] - $pin}]]
+}
+
 proc handDeck {name} {
     set file [file join $::cases $name.sp]
     if {![file readable $file]} {
         error "$file: cannot be read"
     }
-    set text [string map [list @HEADER@ $::header @NETLIST@ $::netlist] [slurp $file]]
+    set text [slurp $file]
+    if {[string first @PAD_LOAD@ $text] >= 0} {
+        set text [string map [list @PAD_LOAD@ [padLoad]] $text]
+    }
+    set text [string map [list @HEADER@ $::header @NETLIST@ $::netlist] $text]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -211,7 +222,8 @@ test padhand-grid-1 {each hand point is a grid point of its tables and not a cor
     foreach {pin related type point} [list \
             p2c pad combinational $p2cPoint \
             pad c2p_en three_state_enable $enablePoint \
-            pad c2p_en three_state_disable $enablePoint] {
+            pad c2p_en three_state_disable $enablePoint \
+            pad c2p combinational $enablePoint] {
         foreach name {cell_rise rise_transition cell_fall fall_transition} {
             lassign [strandpi::liberty::arc_table $liberty $pad $pin $related $type $name] slews loads
             lassign $point slew load
@@ -284,7 +296,7 @@ test padhand-deck-2 {a run whose measure never triggers fails} -body {
 # ngspice runs: one interior point of each table
 # ---------------------------------------------------------------------------
 
-set decks {p2c_off enable disable c2p_en_cap}
+set decks {p2c_off enable disable drive c2p_en_cap}
 if {[catch {written [list $liberty $header $netlist]; runHand $decks} runs]} {
     set runError $runs
     set runs {}
@@ -324,6 +336,26 @@ test padhand-p2c-2 {pad to p2c with the driver off: transitions within 1% or 1 p
     set values [figures p2c_off p2c pad combinational $p2cPoint]
     pairs p2c_off $values rise_transition fall_transition
 } -result {rise 1 fall 1 swap_fails 1}
+
+test padhand-drive-1 {c2p to pad with the pin's own capacitance counted: delays within 1% of the hand deck, swap fails} -body {
+    set values [figures drive pad c2p combinational $enablePoint]
+    dict merge [pairs drive $values cell_rise cell_fall] [dict create rails \
+        [atRails $runs drive [list hand_before_rise 0 hand_before_fall $iovdd hand_end 0] $iovdd]]
+} -result {rise 1 fall 1 swap_fails 1 rails 1}
+
+test padhand-drive-2 {c2p to pad with the pin's own capacitance counted: transitions within 1% of the hand deck, swap fails} -body {
+    set values [figures drive pad c2p combinational $enablePoint]
+    pairs drive $values rise_transition fall_transition
+} -result {rise 1 fall 1 swap_fails 1}
+
+test padhand-drive-3 {the hand decks load the pad with the index less the pin's own capacitance} -body {
+    written [list $liberty]
+    set pin [pinValue $liberty $pad pad capacitance]
+    set text [handDeck drive]
+    regexp -line {^cpad pad 0 (\S+)p$} $text -> load
+    list [expr {abs($load + $pin - [lindex $enablePoint 1]) < 1e-5}] [expr {$pin > 0.1 && $pin < 0.3}] \
+        [regexp -all -line {^cpad_(high|low) pad_\1 0 } [handDeck enable]]
+} -result {1 1 2}
 
 test padhand-enable-1 {three_state_enable: delays within 1% of the hand deck, swap fails} -body {
     set values [figures enable pad c2p_en three_state_enable $enablePoint]

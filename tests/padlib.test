@@ -181,7 +181,7 @@ test padlib-ports-3 {a subcircuit line with a port no deck connects, or one name
 } -match glob -result {{1 {*extra.sp:1: .subckt sg13g2_IOPadIn has port ie, which no deck connects}} {1 {*twice.sp:2: .subckt sg13g2_IOPadIn names port pad twice}}}
 
 test padlib-ports-4 {no deck is written from a netlist that lacks a pin of the arc} -body {
-    outcome {strandpi::padlib::deck sg13g2_IOPadInOut16mA c2p_pad $corner 0.02 0.5 -header $header \
+    outcome {strandpi::padlib::deck sg13g2_IOPadInOut16mA c2p_pad $corner 0.02 0.5 -pin_pf 0.178 -header $header \
         -netlist [file join $cases no_c2p_en.sp]}
 } -match glob -result {1 {*no_c2p_en.sp:6: .subckt sg13g2_IOPadInOut16mA has no port c2p_en}}
 
@@ -194,12 +194,12 @@ proc deckOf {pad arc args} {
 }
 
 test padlib-deck-1 {a 10/90 slew of 0.02 ns is a 25 ps ramp on c2p, with both edges and c2p_en held high} -body {
-    set text [deckOf sg13g2_IOPadInOut16mA c2p_pad 0.02 0.5]
+    set text [deckOf sg13g2_IOPadInOut16mA c2p_pad 0.02 0.5 -pin_pf 0.178]
     list [regexp -line {^vc2p c2p 0 pwl\(0 0 200p 0 225p \{vdd\} (\d+)p \{vdd\} (\d+)p 0\)$} $text -> fallStart fallEnd] \
         [expr {$fallEnd - $fallStart}] \
         [regexp -line {^vc2p_en c2p_en 0 \{vdd\}$} $text] \
         [regexp -line {^xpad 0 vdd 0 iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut16mA$} $text] \
-        [regexp -line {^cload pad 0 0.5p$} $text] [regexp -line {^cp2c p2c 0 0.02p$} $text] \
+        [regexp -line {^cload pad 0 0.322p$} $text] [regexp -line {^cp2c p2c 0 0.02p$} $text] \
         [regexp -all -line {^\.meas tran (cell|rise|fall)_} $text] \
         [regexp -line {^\.meas tran cell_fall trig v\(c2p\) val=\{0.5\*vdd\} td=\d+p fall=1 targ v\(pad\) val=\{0.5\*iovdd\} td=\d+p fall=1$} $text]
 } -result {1 25 1 1 1 1 4 1}
@@ -213,8 +213,8 @@ test padlib-deck-2 {the pad to p2c arc ramps the pad pin with the driver off, at
 } -result {1 1 1 1 1 1}
 
 test padlib-deck-3 {three-state decks: c2p held, pull off from enable to disable, disable at a 10% move and its slew} -body {
-    set high [deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.5 -side high]
-    set low [deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.5 -side low]
+    set high [deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.5 -side high -pin_pf 0.178]
+    set low [deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.5 -side low -pin_pf 0.178]
     regexp -line {^vc2p_en c2p_en 0 pwl\(0 0 200p 0 225p \{vdd\} (\d+)p } $high -> disable
     list [regexp -line {^vc2p c2p 0 \{vdd\}$} $high] [regexp -line {^vc2p c2p 0 0$} $low] \
         [regexp -line "^vgpull gpull 0 pwl\\(0 0.00025 200p 0.00025 201p 0 ${disable}p 0 [expr {$disable + 1}]p 0.00025\\)$" $high] \
@@ -227,7 +227,7 @@ test padlib-deck-3 {three-state decks: c2p held, pull off from enable to disable
 } -result {1 1 1 1 1 1 1 1 1}
 
 test padlib-deck-4 {a disable edge settles seven pull time constants, every stop sits off the step grid} -body {
-    set text [deckOf sg13g2_IOPadInOut16mA c2p_en_pad 2.5 10 -side high]
+    set text [deckOf sg13g2_IOPadInOut16mA c2p_en_pad 2.5 10 -side high -pin_pf 0.178]
     regexp -line {^\.meas tran level_before_fall find v\(pad\) at=(\d+)p$} $text -> disable
     regexp -line {^\.meas tran level_settled find v\(pad\) at=(\d+)p$} $text -> settled
     regexp -line {^\.tran 1p ([0-9.]+)p 0 10p$} $text -> stop
@@ -235,12 +235,47 @@ test padlib-deck-4 {a disable edge settles seven pull time constants, every stop
 } -result {300000 0.370}
 
 test padlib-deck-5 {wrong side, slew, load or option fails} -body {
-    list [outcome {deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.5}] \
+    list [outcome {deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.5 -pin_pf 0.178}] \
         [outcome {deckOf sg13g2_IOPadOut4mA c2p_pad 0.02 0.5 -side high}] \
         [outcome {deckOf sg13g2_IOPadOut4mA c2p_pad 0 0.5}] \
         [outcome {deckOf sg13g2_IOPadOut4mA c2p_pad 0.02 -1}] \
         [outcome {deckOf sg13g2_IOPadOut4mA c2p_pad 0.02 0.5 -load 1}]
 } -match glob -result {{1 {padlib sg13g2_IOPadInOut16mA c2p_en_pad: -side is high or low, not ''}} {1 {padlib sg13g2_IOPadOut4mA c2p_pad: a combinational arc takes no -side}} {1 {input slew must be a positive number: '0'}} {1 {load must be a positive number: '-1'}} {1 {unknown option -load*}}}
+
+test padlib-load-1 {an arc into the bidirectional pad pin loads its index less the pin's own capacitance} -body {
+    set loads {}
+    foreach {arc side} {c2p_pad "" c2p_en_pad high c2p_en_pad low} {
+        set sideOption [expr {$side eq "" ? {} : [list -side $side]}]
+        foreach {load pin} {0.5 0.178 1.0 0.1779 0.1779 0.1779 0.17791 0.1779} {
+            set text [deckOf sg13g2_IOPadInOut16mA $arc 0.02 $load -pin_pf $pin {*}$sideOption]
+            regexp -line {^cload pad 0 (\S+)p$} $text -> external
+            lappend loads $external
+        }
+    }
+    set out4ma [deckOf sg13g2_IOPadOut4mA c2p_pad 0.02 0.5]
+    list [lsort -unique $loads] [llength $loads] [regexp -line {^cload pad 0 0.5p$} $out4ma]
+} -result {{0 0.322 0.8221 1e-05} 12 1}
+
+test padlib-load-2 {an index just below the pin's own capacitance, a missing or garbled one, or one on a plain output fails} -body {
+    list [outcome {deckOf sg13g2_IOPadInOut16mA c2p_pad 0.02 0.17789 -pin_pf 0.1779}] \
+        [outcome {deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.17789 -side low -pin_pf 0.1779}] \
+        [outcome {deckOf sg13g2_IOPadInOut16mA c2p_pad 0.02 0.5}] \
+        [outcome {deckOf sg13g2_IOPadInOut16mA c2p_pad 0.02 0.5 -pin_pf x}] \
+        [outcome {deckOf sg13g2_IOPadInOut16mA c2p_pad 0.02 0.5 -pin_pf -0.1}] \
+        [outcome {deckOf sg13g2_IOPadOut4mA c2p_pad 0.02 0.5 -pin_pf 0.04}] \
+        [outcome {deckOf sg13g2_IOPadIn pad_p2c 0.12 0.024 -pin_pf 0.11}]
+} -result {{1 {padlib sg13g2_IOPadInOut16mA c2p_pad: load index 0.17789 pF is below the own capacitance 0.1779 pF of the bidirectional pin pad}} {1 {padlib sg13g2_IOPadInOut16mA c2p_en_pad: load index 0.17789 pF is below the own capacitance 0.1779 pF of the bidirectional pin pad}} {1 {padlib sg13g2_IOPadInOut16mA c2p_pad: pad is bidirectional, so -pin_pf must give its own capacitance}} {1 {padlib sg13g2_IOPadInOut16mA c2p_pad: -pin_pf must be a capacitance in pF, not 'x'}} {1 {padlib sg13g2_IOPadInOut16mA c2p_pad: -pin_pf must be a capacitance in pF, not '-0.1'}} {1 {padlib sg13g2_IOPadOut4mA c2p_pad: pad is not bidirectional, so it takes no -pin_pf}} {1 {padlib sg13g2_IOPadIn pad_p2c: p2c is not bidirectional, so it takes no -pin_pf}}}
+
+test padlib-load-3 {the own capacitance is the mean of the pin's rise and fall, only for arcs into a bidirectional pin} -body {
+    set inout [strandpi::padlib::Capacitances $caps sg13g2_IOPadInOut16mA]
+    list [lmap pad $pads {
+            lmap arc [strandpi::padlib::arcs $pad] {
+                strandpi::padlib::pin_options $pad $arc [strandpi::padlib::Capacitances $caps $pad]
+            }
+        }] \
+        [outcome {strandpi::padlib::pin_options sg13g2_IOPadInOut16mA c2p_pad [dict remove $inout pad]}] \
+        [outcome {strandpi::padlib::pin_options sg13g2_IOPadInOut16mA c2p_en_pad garbled}]
+} -result {{{{}} {{}} {{}} {{-pin_pf 0.26} {-pin_pf 0.26} {}}} {1 {padlib sg13g2_IOPadInOut16mA c2p_pad: no own capacitance of the bidirectional pin pad}} {1 {padlib sg13g2_IOPadInOut16mA c2p_en_pad: no own capacitance of the bidirectional pin pad}}}
 
 # ---------------------------------------------------------------------------
 # Run checks

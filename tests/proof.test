@@ -324,9 +324,216 @@ test pad-6 {only delay or slew is asked for} -body {
     strandpi::proof::pad_items net {} {} {} {} {pad0_pad} arrival
 } -returnCodes error -result {strandpi::proof::pad_items: what is delay or slew, not 'arrival'}
 
+# Two points, the pad pin slews of two pads BASE ps as model and as
+# reference, but for the entries given
+proc pad_slew_case {model reference {base 600.0}} {
+    set views [dict create 100 ladder 2000 reduced]
+    set points {{100 0.1} {2000 0.1}}
+    set pins {pad0_pad pad1_pad}
+    set values {}
+    foreach which {model reference} table [list $model $reference] {
+        set filled {}
+        foreach point $points {
+            foreach edge {rise fall} {
+                foreach pin $pins {
+                    dict set filled $point slew_${pin}_$edge $base
+                }
+            }
+        }
+        foreach {point quantity value} $table {
+            if {$value eq "-unset"} {
+                dict unset filled $point $quantity
+            } else {
+                dict set filled $point $quantity $value
+            }
+        }
+        dict set values $which $filled
+    }
+    strandpi::proof::pad_items net $points $views [dict get $values model] [dict get $values reference] $pins slew
+}
+
+test pad-slew-1 {pad pin slew just past and just inside 5% of a 600 ps reference, above and below} -body {
+    lmap model {630.3 629.7 569.7 570.3} {
+        format %.3f [dict get [strandpi::proof::worst [pad_slew_case [list {2000 0.1} slew_pad1_pad_fall $model] {}]] figure]
+    }
+} -result {1.010 0.990 1.010 0.990}
+
+test pad-slew-2 {pad pin slew just past and just inside 2 ps of a 30 ps reference, above and below} -body {
+    lmap model {32.02 31.98 27.98 28.02} {
+        format %.3f [dict get [strandpi::proof::worst [pad_slew_case [list {100 0.1} slew_pad0_pad_rise $model] {} 30.0]] figure]
+    }
+} -result {1.010 0.990 1.010 0.990}
+
+test pad-slew-3 {the worse pad pin slew of two pads wins, in both orders} -body {
+    set first [strandpi::proof::worst [pad_slew_case {{100 0.1} slew_pad0_pad_rise 640.0 {100 0.1} slew_pad1_pad_rise 635.0} {}]]
+    set second [strandpi::proof::worst [pad_slew_case {{100 0.1} slew_pad0_pad_rise 635.0 {100 0.1} slew_pad1_pad_rise 640.0} {}]]
+    list [dict get $first name] [format %.3f [dict get $first figure]] \
+        [dict get $second name] [format %.3f [dict get $second figure]]
+} -result {{net slew_pad0_pad_rise L=100 S=0.1 ladder} 1.333 {net slew_pad1_pad_rise L=100 S=0.1 ladder} 1.333}
+
+test pad-slew-4 {a missing pad pin slew fails, on the model side or the reference side; a garbled one fails} -body {
+    list [catch {pad_slew_case {{2000 0.1} slew_pad1_pad_fall -unset} {}} one] $one \
+        [catch {pad_slew_case {} {{100 0.1} slew_pad0_pad_rise -unset}} two] $two \
+        [catch {strandpi::proof::worst [pad_slew_case {{100 0.1} slew_pad0_pad_fall 6e2ps} {}]} three] \
+        [string match {*model of net slew_pad0_pad_fall L=100 S=0.1 ladder*not a finite number*} $three]
+} -result {1 {net: no model slew_pad1_pad_fall at L=2000 S=0.1} 1 {net: no reference slew_pad0_pad_rise at L=100 S=0.1} 1 1}
+
 test options-1 {an unknown or unpaired proof option fails} -body {
     list [catch {strandpi::proof::Options who {-libraries x}} one] $one \
         [catch {strandpi::proof::Options who {-liberty}} two] $two
 } -result {1 {who: unknown option -libraries (known: -liberty)} 1 {who: option -liberty has no value}}
+
+# ---------------------------------------------------------------------------
+# One net and the routes, with OpenSTA and ngspice stood in for
+# ---------------------------------------------------------------------------
+
+foreach stage {reduce interp refnet sta charlib} {
+    source [file join [file dirname [file normalize [info script]]] .. lib strandpi $stage.tcl]
+}
+
+# BODY takes the place of the proc NAME until stand_back puts it back
+proc stand_in {name arguments body} {
+    rename $name ${name}_kept
+    proc $name $arguments $body
+}
+
+proc stand_back {args} {
+    foreach name $args {
+        rename $name {}
+        rename ${name}_kept $name
+    }
+}
+
+# Driver drv, a flip-flop sink ff and the c2p pin of the pad pad0
+set standCtx [dict create corner typ_1p2V_3p3V_25C slew_index {0.1 0.5} \
+    pin_caps {sg13g2_dfrbp_1 {D 1.7} sg13g2_IOPadOut4mA {c2p 39.5}} \
+    net [dict create net n driver {instance drv cell sg13g2_buf_4 input A output X} pad {} \
+        sinks {{instance ff cell sg13g2_dfrbp_1 pin D} {instance pad0 cell sg13g2_IOPadOut4mA pin c2p}}]]
+
+# Every delay and slew of the net at each point, all DELAY and SLEW ps
+proc net_values {points delay slew} {
+    set values {}
+    foreach point $points {
+        foreach edge {rise fall} {
+            dict set values $point drv_delay_$edge $delay
+            dict set values $point drv_slew_$edge $slew
+            foreach pin {ff_d pad0_c2p pad0_pad} {
+                dict set values $point delay_${pin}_$edge $delay
+                dict set values $point slew_${pin}_$edge $slew
+            }
+        }
+    }
+    return $values
+}
+
+# Reduced view inside WINDOW, ladder outside
+proc net_views {points window} {
+    lassign $window low reach
+    set views {}
+    foreach point $points {
+        set length [lindex $point 0]
+        dict set views $length [expr {$length >= $low && $length <= $reach ? "reduced" : "ladder"}]
+    }
+    return $views
+}
+
+# Written from 100 to 1000 um and failing at 80 um below, with one unseen
+# point below, one inside and one above that range. 14 runs: 2 pin
+# capacitances, 4 references, 3 unseen, 3 pi and the 2 beside. Two sink
+# pins and the pad pin on both edges give 6 items a point, 4 at sink pins.
+test net-1 {a failing length below the written range is measured again at both end slews} -setup {
+    stand_in strandpi::proof::judged_net {netFile corner} {
+        list $::standCtx [dict create lengths {20 2000} slews {0.1 0.5} \
+            unseen {{50 0.3} {300 0.3} {1500 0.3}} low 20 reach 2000 \
+            path_low 100 path_high 1000 path_below 80 path_above {} seed 1]
+    }
+    stand_in strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
+        dict create values [net_values $points 100.0 50.0] views [net_views $points $window]
+    }
+    stand_in strandpi::refnet::simulate {ctxVar points kind label args} {
+        net_values $points 104.0 50.0
+    }
+    stand_in strandpi::refnet::tree {ctxVar length {coarse 0}} {
+        dict create net n corner typ_1p2V_3p3V_25C length $length root w0 order {w0 w1} \
+            parent {w1 {w0 100.0}} cap {w0 0.0 w1 1.0} sinks {{name ff_D node w1 pin_cap_ff 1.7}}
+    }
+} -body {
+    set result [strandpi::proof::net n.tcl typ_1p2V_3p3V_25C]
+    set beside [dict get $result beside]
+    list [dict get $result runs] [llength $beside] \
+        [lsort -unique [lmap item $beside {dict get $item side}]] \
+        [lsort -unique [lmap item $beside {lrange [dict get $item name] 2 3}]] \
+        [llength [dict get $result short_out]] [llength [dict get $result path]] \
+        [llength [dict get $result pad]] [llength [dict get $result left_out]]
+} -cleanup {
+    stand_back strandpi::proof::judged_net strandpi::refnet::trend strandpi::refnet::simulate \
+        strandpi::refnet::tree
+} -result {14 12 below {{L=80 S=0.1} {L=80 S=0.5}} 6 4 2 6}
+
+test routes-4 {signed percent of the reference, on a negative reference too} -body {
+    lmap item {{model 110.0 reference 100.0} {model 90.0 reference 100.0} {model -838.2 reference -762.0}} {
+        format %.3f [strandpi::proof::Percent $item]
+    }
+} -result {10.000 -10.000 -10.000}
+
+# Two unseen points in the written range. The flip-flop's rising slew is
+# 55 ps at 300 um and 48 ps at 700 um against 50 ps, which is +10 % and
+# -4 %, or 2.0 and 0.8 of the 2.5 ps allowance. The pad pin's 10/90 slew
+# is 150 ps and 160 ps on a 20/80 slew of 100 ps.
+test routes-5 {route figures: threshold ratio span, percent span by quantity and best point} -setup {
+    stand_in strandpi::proof::sample_nets {pad} {
+        return n.tcl
+    }
+    stand_in strandpi::proof::judged_net {netFile corner} {
+        list $::standCtx [dict create lengths {20 2000} slews {0.1 0.5} \
+            unseen {{50 0.3} {300 0.1} {700 0.5}} low 20 reach 2000 \
+            path_low 100 path_high 1000 path_below 80 path_above {} seed 1]
+    }
+    stand_in strandpi::proof::route_libraries {set corner} {
+        return {}
+    }
+    stand_in strandpi::refnet::simulate {ctxVar points kind label args} {
+        set values [net_values $points 104.0 50.0]
+        if {$label eq "routes"} {
+            foreach point $points slew {150.0 160.0} {
+                dict set values $point slew_pad0_pad_rise $slew
+                dict set values $point slew2080_pad0_pad_rise 100.0
+            }
+        }
+        return $values
+    }
+    stand_in strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
+        set values [net_values $points 100.0 50.0]
+        foreach point $points slew {55.0 48.0} {
+            dict set values $point slew_ff_d_rise $slew
+        }
+        dict create values $values views [net_views $points $window]
+    }
+    set printed {}
+    proc strandpi::proof::puts {line} {
+        lappend ::printed [regsub -all { +} [string trim $line] " "]
+    }
+} -body {
+    set results [strandpi::proof::routes sg13g2_IOPadOut4mA typ_1p2V_3p3V_25C]
+    list [dict size $results] [lindex $printed 0] \
+        [lsearch -inline $printed "dmp_ceff_elmore against stage.sp slew_ff_d_rise *"] \
+        [lsearch -inline $printed "dmp_ceff_elmore best point*"]
+} -cleanup {
+    rename strandpi::proof::puts {}
+    stand_back strandpi::proof::sample_nets strandpi::proof::judged_net strandpi::proof::route_libraries \
+        strandpi::refnet::simulate strandpi::refnet::trend
+} -result {8 {n pad pin slew 10/90 over 20/80 on stage.sp: 1.500 to 1.600 at 2 points} {dmp_ceff_elmore against stage.sp slew_ff_d_rise -4.0% to 10.0%} {dmp_ceff_elmore best point's worst slew excess 0.80}}
+
+test routes-6 {the CCS set writes the buffer library with CCS tables twice, the link copy read first} -setup {
+    set calls {}
+    stand_in strandpi::charlib::write {cells corner file args} {
+        lappend ::calls [list [file tail $file] {*}$args]
+    }
+} -body {
+    set files [strandpi::proof::route_libraries ccs typ_1p2V_3p3V_25C]
+    list $calls [file tail [lindex $files 0]] [file tail [lindex $files end]]
+} -cleanup {
+    stand_back strandpi::charlib::write
+} -result {{{strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs.lib -ccs 1} {strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs_link.lib -ccs 1 -library strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs_link}} strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs_link.lib strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs.lib}
 
 cleanupTests

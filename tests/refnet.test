@@ -202,6 +202,20 @@ test pick-27 {zero on the axis fails} -body {
     strandpi::refnet::pick_axis {0 2 3} {{1 2 3}} 3 -log 0
 } -returnCodes error -match glob -result {*not positive*}
 
+test pick-28 {two axis points give both ends} -body {
+    strandpi::refnet::pick_axis {1 10} {{0.0 1.0}} 4
+} -result {1 10}
+
+# pick-15's curve in seconds rather than ps, and on an axis in ps rather
+# than ns. The floor scales with the values over the squared spacing, so
+# the bends stay above it in both.
+test pick-29 {picks follow the shape, whatever the units of the values and of a linear axis} -body {
+    set xs {10 30 60 75 90 200 400}
+    set y [integrate $xs {0 1 9 1 5 1 0} 0]
+    list [strandpi::refnet::pick_axis $xs [list [lmap value $y {expr {$value * 1e-12}}]] 10 -log 0] \
+        [strandpi::refnet::pick_axis [lmap x $xs {expr {$x * 1000}}] [list $y] 10 -log 0]
+} -result {{10 60 90 400} {10000 60000 90000 400000}}
+
 # ---------------------------------------------------------------------------
 # unseen
 # ---------------------------------------------------------------------------
@@ -319,6 +333,14 @@ test ends-4 {with no known length inside, the points sit inside each end of the 
         lmap value $point {format %.4g $value}
     }
 } -result {{489.9 0.1} {489.9 0.2} {734.8 0.1} {734.8 0.2}}
+
+# No known length inside, so the log middle is sqrt(0.5 x 2) = 1 um
+test ends-5 {range ends below 1 um are taken, a zero end fails} -body {
+    list [lmap point [strandpi::refnet::range_ends {} {0.1 0.3} 0.5 2] {
+            lmap value $point {format %.4g $value}
+        }] \
+        [catch {strandpi::refnet::range_ends {} {0.1 0.3} 0 2} message] $message
+} -result {{{0.7071 0.1} {0.7071 0.2} {1.414 0.1} {1.414 0.2}} 1 {strandpi::refnet::range_ends: range end "0" is not a positive number}}
 
 test fill-1 {the widest gap takes the point nearest its middle} -body {
     strandpi::refnet::fill_axis {1 2 4 8 16 32 64} {1 4 64} 4
@@ -509,5 +531,115 @@ test zero-1 {delays through zero, in either order, and a zero itself count as cr
 test zero-2 {no delays, or a garbled one, fail} -body {
     list [catch {strandpi::refnet::crosses_zero {}} a] $a [catch {strandpi::refnet::crosses_zero {1.0 x}} b] $b
 } -result {1 {strandpi::refnet::crosses_zero: no delays} 1 {strandpi::refnet::crosses_zero: delay "x" is not a finite number}}
+
+# ---------------------------------------------------------------------------
+# Trend views and the frozen grid
+# ---------------------------------------------------------------------------
+
+foreach stage {kit reduce spef sta} {
+    source [file join [file dirname [file normalize [info script]]] .. lib strandpi $stage.tcl]
+}
+set tmp     [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set scratch [file join $tmp strandpi-refnet-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+set chainNet [dict create net chain driver {instance drv cell sg13g2_buf_4 input A output X} \
+    sinks {{instance ff cell sg13g2_dfrbp_1 pin D}} pad {} lengths {10 1000}]
+
+# SECTIONS equal RC sections, 100 ohm and 10 fF in all, from drv/X to ff/D
+proc chain {length sections} {
+    set order w0
+    set parent {}
+    set cap {w0 0.0}
+    for {set k 1} {$k <= $sections} {incr k} {
+        lappend order w$k
+        dict set parent w$k [list w[expr {$k - 1}] [expr {100.0 / $sections}]]
+        dict set cap w$k [expr {10.0 / $sections}]
+    }
+    dict create net chain corner typ_1p2V_3p3V_25C length $length root w0 order $order \
+        parent $parent cap $cap driver [dict get $::chainNet driver] \
+        sinks [list [dict create name ff_D node w$sections instance ff pin D cell sg13g2_dfrbp_1 pin_cap_ff 1.7]]
+}
+
+# OpenSTA stand-in: 10 ps and 20 ps at every pin of every stage
+proc fixed_timing {stages spef corner slews args} {
+    set result {}
+    foreach stage $stages {
+        set id [dict get $stage id]
+        foreach slew $slews {
+            foreach edge {rise fall} {
+                foreach pin {drv/X ff/D} {
+                    dict set result $id $slew $edge ${id}_$pin {arrival 10.0 slew 20.0}
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# The fine tree has 5 sections and the coarse one 2, so the resistor count
+# of the written D_NET tells them apart.
+test trend-1 {outside the pi's window the coarse ladder is written and timed} -setup {
+    rename strandpi::refnet::tree strandpi::refnet::tree_kept
+    proc strandpi::refnet::tree {ctxVar length {coarse 0}} {
+        chain $length [expr {$coarse ? 2 : 5}]
+    }
+    rename strandpi::sta::run strandpi::sta::run_kept
+    interp alias {} strandpi::sta::run {} fixed_timing
+    set rootKept $strandpi::refnet::root
+    set strandpi::refnet::root $scratch
+} -body {
+    set ctx [dict create net $chainNet corner typ_1p2V_3p3V_25C]
+    set trend [strandpi::refnet::trend ctx {{100 0.1}} {200 1000} coarse]
+    set channel [open [file join $scratch build sta chain_typ_1p2V_3p3V_25C_coarse views.spef]]
+    set text [read $channel]
+    close $channel
+    list [dict get $trend views] [regexp -all -line {^\d+ s1_\S+ s1_\S+ \S+$} $text] \
+        [dict get $trend values {100 0.1} delay_ff_d_rise]
+} -cleanup {
+    set strandpi::refnet::root $rootKept
+    interp alias {} strandpi::sta::run {}
+    rename strandpi::sta::run_kept strandpi::sta::run
+    rename strandpi::refnet::tree {}
+    rename strandpi::refnet::tree_kept strandpi::refnet::tree
+} -result {{100 ladder} 2 10.0}
+
+# The first draw of seed 1 lies 0.509407 of the way along the slew span
+# (unseen-4 puts it at 60.7526 between 20 and 100), so over the index 0.1
+# to 0.9 ns it is 0.1 + 0.8 x 0.509407 = 0.507526 ns. Its length is that of
+# unseen-4, because the span is again 10 to 1000 um. 13 points in all: one
+# midpoint, six draws, three short-end lengths at 0.1 and 0.5 ns.
+test freeze-1 {the frozen draws span the whole slew index} -setup {
+    foreach name {context pick_grid scan_pi scan_paths} {
+        rename strandpi::refnet::$name strandpi::refnet::${name}_kept
+    }
+    proc strandpi::refnet::context {netFile corner args} {
+        dict create net $::chainNet corner $corner slew_index {0.1 0.5 0.9}
+    }
+    proc strandpi::refnet::pick_grid {ctxVar} {
+        list {10 1000} {0.1 0.9}
+    }
+    proc strandpi::refnet::scan_pi {ctxVar} {
+        dict create lengths {10 1000} figures {10 0.5 1000 0.5} low 10 reach 1000 last_fail {} first_fail {}
+    }
+    proc strandpi::refnet::scan_paths {ctxVar scan} {
+        dict create lengths {10 1000} figures {10 20.0 1000 20.0} \
+            path_low {} path_high {} path_below {} path_above {}
+    }
+} -body {
+    set file [file join $scratch ci_grid.tcl]
+    strandpi::refnet::freeze $file chain.tcl typ_1p2V_3p3V_25C "freeze chain"
+    set unseen [dict get [strandpi::refnet::grid_entry $file chain typ_1p2V_3p3V_25C] unseen]
+    list [llength $unseen] [lindex $unseen 0] [lindex $unseen 1]
+} -cleanup {
+    foreach name {context pick_grid scan_pi scan_paths} {
+        rename strandpi::refnet::$name {}
+        rename strandpi::refnet::${name}_kept strandpi::refnet::$name
+    }
+} -match glob -output "grid chain.tcl typ_1p2V_3p3V_25C: lengths 10 1000 slews 0.1 0.9\n*" \
+    -result {13 {100 0.5} {70.2131 0.507526}}
+
+file delete -force $scratch
 
 cleanupTests

@@ -92,17 +92,17 @@ namespace eval strandpi::padlib {
 
     # Points added to the kit's index by refine, and the worst midpoint there
     # as a share of max(2.5 %, 1 ps), as printed by
-    #   strandpi::padlib::refine_pads typ_1p2V_3p3V_25C
-    # in tclsh with lib/strandpi/strandpi.tcl sourced. Both pad to p2c arcs
-    # miss with the slew axis full at 12 points, at the p2c rise near zero
-    # delay (2.95 ns, the last load).
+    #   tclsh bin/strandpi refine --corner typ_1p2V_3p3V_25C
+    # and for the two InOut16mA arcs into the pad pin by padlib::refine alone.
+    # Both pad to p2c arcs miss with the slew axis full at 12 points, at the
+    # p2c rise near zero delay (2.95 ns, the last load).
     # pad                  arc        corner            slews ns                loads pF  worst
     variable added {
         sg13g2_IOPadIn        pad_p2c    typ_1p2V_3p3V_25C {0.36 0.75 0.9 1.5 1.8} {0.5268}  1.038
         sg13g2_IOPadOut4mA    c2p_pad    typ_1p2V_3p3V_25C {}                      {}        0.087
         sg13g2_IOPadOut30mA   c2p_pad    typ_1p2V_3p3V_25C {}                      {1.25}    0.663
-        sg13g2_IOPadInOut16mA c2p_pad    typ_1p2V_3p3V_25C {}                      {}        0.270
-        sg13g2_IOPadInOut16mA c2p_en_pad typ_1p2V_3p3V_25C {}                      {}        0.219
+        sg13g2_IOPadInOut16mA c2p_pad    typ_1p2V_3p3V_25C {}                      {}        0.498
+        sg13g2_IOPadInOut16mA c2p_en_pad typ_1p2V_3p3V_25C {}                      {}        0.371
         sg13g2_IOPadInOut16mA pad_p2c    typ_1p2V_3p3V_25C {0.36 0.75 0.9 1.5 1.8} {0.5275}  1.050
     }
 }
@@ -151,6 +151,28 @@ proc strandpi::padlib::input_pins {pad} {
         }
     }
     return $pins
+}
+
+# A pad pin that drives an arc and is also an input of the pad
+proc strandpi::padlib::bidirectional {pad pin} {
+    set outputs [lmap {arc info} [dict get [Pad $pad] arcs] {dict get $info output}]
+    return [expr {$pin in $outputs && $pin in [input_pins $pad]}]
+}
+
+# Deck options for the own capacitance of ARC's output pin, from a dict
+# PIN -> {RISE FALL} in pF as Capacitances returns it. OpenSTA adds a
+# bidirectional pin's own capacitance to the load of its own driver, so such
+# an arc's load index is the total net capacitance.
+proc strandpi::padlib::pin_options {pad arc capacitances} {
+    set output [dict get [Arc $pad $arc] output]
+    if {![bidirectional $pad $output]} {
+        return {}
+    }
+    if {[catch {dict exists $capacitances $output} found] || !$found} {
+        error "padlib $pad $arc: no own capacitance of the bidirectional pin $output"
+    }
+    lassign [dict get $capacitances $output] rise fall
+    return [list -pin_pf [expr {($rise + $fall) / 2.0}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -231,6 +253,29 @@ proc strandpi::padlib::ps {value} {
     return [format %.10gp $value]
 }
 
+# Load on the output beside the pad: the index less a bidirectional pin's
+# own capacitance PIN_PF, which such an arc must be given
+proc strandpi::padlib::ExternalLoad {pad arc load pin_pf} {
+    set output [dict get [Arc $pad $arc] output]
+    if {![bidirectional $pad $output]} {
+        if {$pin_pf ne ""} {
+            error "padlib $pad $arc: $output is not bidirectional, so it takes no -pin_pf"
+        }
+        return $load
+    }
+    if {$pin_pf eq ""} {
+        error "padlib $pad $arc: $output is bidirectional, so -pin_pf must give its own capacitance"
+    }
+    if {![string is double -strict $pin_pf] || !($pin_pf >= 0) || !($pin_pf < Inf)} {
+        error "padlib $pad $arc: -pin_pf must be a capacitance in pF, not '$pin_pf'"
+    }
+    if {$load < $pin_pf} {
+        error "padlib $pad $arc: load index [format %.6g $load] pF is below the own capacitance\
+            [format %.6g $pin_pf] pF of the bidirectional pin $output"
+    }
+    return [expr {$load - $pin_pf}]
+}
+
 # Edge times in ps: a rising ramp, settling, a falling ramp, settling
 proc strandpi::padlib::edges {ramp_ps first_ps second_ps} {
     variable start_ps
@@ -274,10 +319,11 @@ proc strandpi::padlib::deck {pad arc corner slew_ns load_pf args} {
     variable pull_siemens
     set info [Arc $pad $arc]
     set options [strandpi::deck::Options [dict create -header "" -netlist "" \
-        -step_ps [dict get $info step_ps] -side ""] $args]
+        -step_ps [dict get $info step_ps] -side "" -pin_pf ""] $args]
     strandpi::kit::corner $corner
     set slew [strandpi::charlib::Positive "input slew" $slew_ns]
     set load [strandpi::charlib::Positive "load" $load_pf]
+    set external [ExternalLoad $pad $arc $load [dict get $options -pin_pf]]
     set step [strandpi::charlib::Positive "-step_ps" [dict get $options -step_ps]]
     set side [dict get $options -side]
     set threeState [expr {[dict get $info type] eq "three_state"}]
@@ -314,7 +360,10 @@ proc strandpi::padlib::deck {pad arc corner slew_ns load_pf args} {
     set nodes [lmap port $order {
         expr {$port in {vss iovss} ? 0 : $port}
     }]
-    set body [list "xpad [join $nodes] $pad" "cload $output 0 [format %.12g $load]p"]
+    set body [list "xpad [join $nodes] $pad" "cload $output 0 [format %.12g $external]p"]
+    if {$external != $load} {
+        lappend body "* the pin's own [format %.6g [dict get $options -pin_pf]] pF counted in the load"
+    }
     dict for {pin pf} [dict get $info loads] {
         lappend body "c$pin $pin 0 [format %.12g $pf]p"
     }
@@ -529,6 +578,14 @@ proc strandpi::padlib::lef_size {pad} {
 # Grid
 # ---------------------------------------------------------------------------
 
+proc strandpi::padlib::DeckOptions {options} {
+    set deckOptions [strandpi::charlib::DeckOptions $options]
+    if {[dict exists $options -pin_pf] && [dict get $options -pin_pf] ne ""} {
+        lappend deckOptions -pin_pf [dict get $options -pin_pf]
+    }
+    return $deckOptions
+}
+
 proc strandpi::padlib::SimulateAt {pad arc corner options points} {
     return [simulate $pad $arc $corner $points {*}$options]
 }
@@ -537,9 +594,9 @@ proc strandpi::padlib::SimulateAt {pad arc corner options points} {
 # every table is within max(PCT %, FLOOR ps) of ngspice, at most MOST
 # points an axis
 proc strandpi::padlib::refine {pad arc corner args} {
-    set options [strandpi::deck::Options [dict create -header "" -netlist "" -step_ps "" \
+    set options [strandpi::deck::Options [dict create -header "" -netlist "" -step_ps "" -pin_pf "" \
         -pct 2.5 -floor_ps 1.0 -most 12] $args]
-    set deckOptions [strandpi::charlib::DeckOptions $options]
+    set deckOptions [DeckOptions $options]
     set pct [strandpi::charlib::Positive -pct [dict get $options -pct]]
     set floor [expr {[strandpi::charlib::Positive -floor_ps [dict get $options -floor_ps]] / 1000.0}]
     set most [strandpi::charlib::Positive -most [dict get $options -most]]
@@ -550,15 +607,18 @@ proc strandpi::padlib::refine {pad arc corner args} {
 
 # Refines every arc of PADS at CORNER and prints the rows of the added
 # record, one an arc, with the worst midpoint; this is the command behind
-# the record.
+# the record. -capacitance is write's.
 proc strandpi::padlib::refine_pads {corner {pads ""} args} {
     if {![llength $pads]} {
         set pads [dict keys $::strandpi::padlib::pads]
     }
+    set options [strandpi::deck::Options [dict create -capacitance "" -most 12] $args]
     set rows {}
     foreach pad $pads {
+        set capacitances [Capacitances [dict get $options -capacitance] $pad]
         foreach arc [arcs $pad] {
-            set result [refine $pad $arc $corner {*}$args]
+            set result [refine $pad $arc $corner -most [dict get $options -most] \
+                {*}[pin_options $pad $arc $capacitances]]
             set worst [dict get $result worst]
             set row [format "%-22s %-10s %s {%s} {%s} %.3f" $pad $arc $corner \
                 [join [lmap value [dict get $result added_slews] {format %g $value}]] \
@@ -602,10 +662,12 @@ proc strandpi::padlib::grid {pad arc corner args} {
 # ---------------------------------------------------------------------------
 
 # Tables of every arc of PAD in ns, rows over slew and columns over load;
-# -grids {ARC {slews loads} ...} replaces the grid of the grid proc.
+# -grids {ARC {slews loads} ...} replaces the grid of the grid proc, and
+# -capacitance {PIN {RISE FALL} ...} gives the pad's pin capacitances.
 proc strandpi::padlib::measure {pad corner args} {
-    set options [strandpi::deck::Options [dict create -header "" -netlist "" -step_ps "" -grids ""] $args]
-    set deckOptions [strandpi::charlib::DeckOptions $options]
+    set options [strandpi::deck::Options [dict create -header "" -netlist "" -step_ps "" -grids "" \
+        -capacitance ""] $args]
+    set padOptions [strandpi::charlib::DeckOptions $options]
     set grids [dict get $options -grids]
     if {[llength $grids] % 2} {
         error "padlib: -grids is a dict of arc and {slews loads}: '$grids'"
@@ -615,6 +677,7 @@ proc strandpi::padlib::measure {pad corner args} {
     }
     set answer [dict create pad $pad corner $corner arcs {}]
     foreach arc [arcs $pad] {
+        set deckOptions [concat $padOptions [pin_options $pad $arc [dict get $options -capacitance]]]
         if {[dict exists $grids $arc]} {
             lassign [strandpi::charlib::CheckGrid [dict get $grids $arc]] slews loads
         } else {
@@ -652,7 +715,8 @@ proc strandpi::padlib::write {pads corner file args} {
     set characterised {}
     foreach pad $pads {
         set padGrids [expr {[dict exists $grids $pad] ? [dict get $grids $pad] : ""}]
-        set result [measure $pad $corner {*}$measureOptions -grids $padGrids]
+        set result [measure $pad $corner {*}$measureOptions -grids $padGrids \
+            -capacitance [Capacitances $capacitance $pad]]
         set size [lef_size $pad]
         dict set result area [expr {[lindex $size 0] * [lindex $size 1]}]
         lappend characterised $result

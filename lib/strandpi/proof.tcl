@@ -433,6 +433,7 @@ proc strandpi::proof::run {pad corner args} {
         sta_slew_excess slew     excess   1  "multiples of max(5%, 2 ps), not gated"
         stage_path_pct  path     path_pct 10 "% of the path delay"
         pad_path_pct    pad      path_pct 10 "% of the path delay"
+        pad_slew_excess pad_slew excess   1  "multiples of max(5%, 2 ps)"
     } {
         if {[llength $all($figure)]} {
             lappend panels [dict create title "$pad $title" values [errors $all($figure) $measure] \
@@ -443,10 +444,13 @@ proc strandpi::proof::run {pad corner args} {
         puts "histogram $file"
     }
 
-    # figures over every net
-    foreach {figure base} {interp interp pi pi slew sta_slew} {
+    # figures over every net; a pad whose nets end at no pad pin has no
+    # pad pin slew
+    foreach {figure base} {interp interp pi pi slew sta_slew pad_slew pad_slew} {
         if {![llength $all($figure)]} {
-            puts "$base: no point of $pad is written at $corner, so none is compared"
+            if {$figure ne "pad_slew"} {
+                puts "$base: no point of $pad is written at $corner, so none is compared"
+            }
             continue
         }
         set worst [worst $all($figure)]
@@ -503,7 +507,7 @@ proc strandpi::proof::run {pad corner args} {
     # figures of each net
     foreach result $nets {
         set name [dict get $result net]
-        foreach {figure base} {interp interp pi pi slew sta_slew} {
+        foreach {figure base} {interp interp pi pi slew sta_slew pad_slew pad_slew} {
             if {[llength [dict get $result $figure]]} {
                 puts [format "%s_excess_%s = %.4f" $base $name [dict get [worst [dict get $result $figure]] figure]]
             }
@@ -732,10 +736,12 @@ proc strandpi::proof::write_views {netFile corner folder} {
 
 # Every arc of every pad through both edges at the four corners of its
 # index; padlib fails the call if a run misses a measure or an output does
-# not settle.
-proc strandpi::proof::smoke {pads corner} {
+# not settle. CAPACITANCE is padlib::write's.
+proc strandpi::proof::smoke {pads corner capacitance} {
     foreach pad $pads {
+        set capacitances [strandpi::padlib::Capacitances $capacitance $pad]
         foreach arc [strandpi::padlib::arcs $pad] {
+            set pinOptions [strandpi::padlib::pin_options $pad $arc $capacitances]
             lassign [strandpi::padlib::kit_grid $pad $arc $corner] slews loads
             set points {}
             foreach slew [list [lindex $slews 0] [lindex $slews end]] {
@@ -743,7 +749,7 @@ proc strandpi::proof::smoke {pads corner} {
                     lappend points [list $slew $load]
                 }
             }
-            set results [strandpi::padlib::simulate $pad $arc $corner $points]
+            set results [strandpi::padlib::simulate $pad $arc $corner $points {*}$pinOptions]
             dict for {key values} $results {
                 set delays {}
                 dict for {name value} $values {

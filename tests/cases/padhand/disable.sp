@@ -1,9 +1,10 @@
-* hand deck: sg13g2_IOPadInOut16mA c2p_en to pad disable, typ_1p2V_3p3V_25C, 0.1 ns, 1 pF
+* hand deck: sg13g2_IOPadInOut16mA c2p_en to pad disable, typ_1p2V_3p3V_25C, 0.1 ns, 1 pF total on the pad net
 * ---------------------------------------------------------------------------
 * disable.sp  Both three-state disable edges of the bidirectional pad
 * ---------------------------------------------------------------------------
 
-* The test fills in the header and netlist paths. Two enabled pads share
+* The test fills in the header and netlist paths and the pad load, the
+* 1 pF index less the pad pin's own capacitance from the Liberty. Two enabled pads share
 * the c2p_en ramp: xhigh drives its pad to 3.3 V from c2p high, xlow to
 * 0 V from c2p low. At the start of the ramp a 4 kohm pull (0.25 mS) to
 * the far rail switches on at each pad, while its driver still holds it.
@@ -21,14 +22,14 @@ vc2p_en c2p_en 0 pwl(0 1.2 1n 1.2 1.125n 0)
 
 * pad falling
 xhigh 0 vdd 0 iovdd p2c_high vdd c2p_en pad_high sg13g2_IOPadInOut16mA
-cpad_high pad_high 0 1p
+cpad_high pad_high 0 @PAD_LOAD@
 cp2c_high p2c_high 0 0.02p
 spull_high pad_high pulled_high pullon 0 pullswitch
 rpull_high pulled_high 0 4k
 
 * pad rising
 xlow 0 vdd 0 iovdd p2c_low 0 c2p_en pad_low sg13g2_IOPadInOut16mA
-cpad_low pad_low 0 1p
+cpad_low pad_low 0 @PAD_LOAD@
 cp2c_low p2c_low 0 0.02p
 spull_low pad_low pulled_low pullon 0 pullswitch
 rpull_low pulled_low iovdd 4k

@@ -52,11 +52,30 @@ Other commands of `tclsh bin/strandpi` are listed in the table below.
 ## OpenSTA route
 
 The kit's OpenSTA script, sta/stages.tcl, sets the delay calculator
-dmp_ceff_elmore and reads the project's buffer and pad Liberty. No route of
-OpenSTA 3.1.0 holds its slews within max(5%, 2 ps) at any unseen point of
-the written range (doc/datasheet.rst, section 10), so the kit claims OpenSTA's
-delays through its views and not its slews. The miss stands in
-signoff/pending as plan:sta_slew.
+dmp_ceff_elmore and reads the project's buffer and pad Liberty beside the
+written SPEF. The table below lists what the kit claims through OpenSTA and
+the sign-off row that judges each claim against ngspice.
+
+| Claim | Row | Bound |
+|-------|-----|-------|
+| Delay from the driver's input to every sink pin, through the written view | stage_path_pct | 10% of the path delay |
+| Delay from the driver's input through the view and the pad to its pad pin | pad_path_pct | 10% of the path delay |
+| Slew at the pad pin at the end of that path, both edges | pad_slew_excess | max(5%, 2 ps) |
+
+OpenSTA's own slews at a net's driver pin and sink pins are not claimed. They
+are a property of OpenSTA 3.1.0's delay calculators, not of the kit's models:
+no calculator holds them within max(5%, 2 ps) at any unseen point of the
+written range, and doc/datasheet.rst (section 10) gives each route's
+measured error. The models' own slews are claimed and gated in ngspice
+(interp_excess and pi_excess). A sink slew matters to timing only through the
+cell that reads it, and whole paths through each sink's own cell are not
+judged yet (plan:path:through_sink in signoff/pending).
+
+An arc into a bidirectional pin, such as c2p to pad of
+sg13g2_IOPadInOut16mA, is characterised with its load index as the total net
+capacitance, because OpenSTA adds the pin's own capacitance (0.178 pF, measured
+with the driver off) to the load of its own driver. Each run loads the pad
+with the index less that capacitance.
 
 ## Written range
 
@@ -116,28 +135,28 @@ them for one pad, and `make build` for every pad. The PNGs are not committed.
 The table below gives the figures of each net at typ_1p2V_3p3V_25C (run:
 `tclsh bin/strandpi proof --pad PAD --nets all`; sign-off's own figures come
 from `make test` on a fresh clone, build/signoff/strand_pi/report.json).
-interp and pi are worst errors over max(5%, 2 ps), so 1 is the bound; the
-paths are percent of the path delay, bound 10%.
+interp, pi and the pad pin slew are worst errors over max(5%, 2 ps), so 1 is
+the bound; the paths are percent of the path delay, bound 10%.
 
-| Net | interp_excess | pi_excess | stage_path_pct | pad_path_pct | ngspice runs (dense grid) |
-|-----|---------------|-----------|----------------|--------------|---------------------------|
-| out4ma_c2p | 0.579 | 0.888 | 9.47% | 9.11% | 118 (336) |
-| out30ma_c2p | 0.976 | 0.715 | 9.93% | 6.13% | 109 (336) |
-| inout16ma_c2p | 0.762 | 0.691 | 8.86% | 2.77% | 101 (336) |
-| inout16ma_c2p_en | 0.797 | 0.744 | 5.65% | judged to the c2p_en pin | 109 (336) |
-| in_p2c | 0.520 | 0.707 | not written | none | 132 (576) |
-| inout16ma_p2c | 0.520 | 0.707 | not written | none | 132 (576) |
+| Net | interp_excess | pi_excess | stage_path_pct | pad_path_pct | pad_slew_excess | ngspice runs (dense grid) |
+|-----|---------------|-----------|----------------|--------------|-----------------|---------------------------|
+| out4ma_c2p | 0.579 | 0.888 | 9.47% | 9.11% | 0.005 | 118 (336) |
+| out30ma_c2p | 0.976 | 0.715 | 9.93% | 6.13% | 0.864 | 109 (336) |
+| inout16ma_c2p | 0.762 | 0.691 | 8.86% | 1.74% | 0.254 | 101 (336) |
+| inout16ma_c2p_en | 0.797 | 0.744 | 5.65% | judged to the c2p_en pin | none | 109 (336) |
+| in_p2c | 0.520 | 0.707 | not written | none | none | 132 (576) |
+| inout16ma_p2c | 0.520 | 0.707 | not written | none | none | 132 (576) |
 
 Other figures are given in the table below.
 
 | Figure | Value | Bound | Run |
 |--------|-------|-------|-----|
-| pad_kit_median_pct, the kit's sg13g2_io tables against the pad Liberty | 6.49% over 1248 points, the disable arc apart | at most 25% | `make test`, check spec |
-| buffer and pad Liberty tables against sign-off's own runs | 54 of 54 items pass | max(5%, 2 ps) | `make test`, check arcs |
-| pi_swap and r_times_1000 | caught on delay by pi_delay_excess on the out4ma bench, 14.10 and 7.51 | above 1 | `make test`, check faults |
+| pad_kit_median_pct, the kit's sg13g2_io tables against the pad Liberty | 6.94% over 1248 points, the disable arc apart | at most 25% | `signoff run signoff/strand_pi.toml`, check spec |
+| buffer and pad Liberty tables against sign-off's own runs | 54 of 54 items pass | max(5%, 2 ps) | `signoff run signoff/strand_pi.toml`, check arcs |
+| pi_swap and r_times_1000 | caught on delay by pi_delay_excess on the out4ma bench, 14.10 and 7.51 | above 1 | `signoff run signoff/strand_pi.toml`, check faults |
 | kit median error of the buffer Liberty (buf_4 and buf_8) | 5.98% over 600 entries, buf_8 furthest at 6.22% | at most 25% (plain netlists) | `make test`, check reference |
-| OpenSTA slews against ngspice | sta_slew_excess 4.25 to 5.23 over the four written nets | none; listed in signoff/pending | the proof |
-| c2p waveform 10/90 over 20/80 | 1.415 to 1.553, where OpenSTA scales by 80/60 | | `strandpi routes` |
+| OpenSTA's slews at the nets' pins against ngspice, under dmp_ceff_elmore | sta_slew_excess 4.25 to 5.23 over the four written nets | not claimed | the proof |
+| c2p waveform 10/90 over 20/80 | 1.389 to 1.682 over the four written nets, where OpenSTA scales by 80/60 | | `strandpi routes` |
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
 | worst path left out of out4ma_c2p | 12.15% at 24.2 um, 13.49% at 3953 um | listed in signoff/pending | the proof |
 | worst path left out of the p2c nets | 61.1% at 3515 um, 1.99 ns | listed in signoff/pending | the proof |
