@@ -538,7 +538,8 @@ half of it in the three-state arc's settling after the disable edge. On a
 fresh clone on 2 cores the pad Liberty took 617 s and its smoke runs 62 s of
 CI's 16 min 22 s (run: ``bash .ci/run`` with ``taskset -c 0,1``, commit
 814fda7), when out4ma_c2p was the only net in the CI sample. With the five
-sample nets and sg13g2_buf_8, CI took 31 min 47 s (same run, commit fe878f7).
+sample nets and sg13g2_buf_8, CI took 31 min 47 s (same run, commit fe878f7),
+and with the pad pin slew rows 34 min 5 s (commit 8ffbf10).
 
 Sign-off's arcs check re-simulates every table it can reach at one grid point
 and one point between, and all 54 of its pad and buffer items pass (run:
@@ -779,6 +780,13 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD``).
    * - inout16ma_c2p
      - 0.254
      - pad pin rise, 2947 um, 0.0963 ns (1.27%, 4.5 ps)
+
+tests/padslew.test works the figure by hand at the first unseen point of
+the inout16ma_c2p written range. There OpenSTA's pad pin slew equals the
+pad table interpolated at OpenSTA's own c2p slew and 0.6779 pF (350.15 ps
+rise, 482.89 ps fall), and misses the table at the 0.5 pF external load
+alone. stage.sp's pad pin slew lies within 1.3% of the table at the c2p slew
+that ngspice measured (354.33 ps against 350.02 ps rise).
 
 OpenSTA's own slews at a net's driver pin and sink pins are not claimed.
 They are a property of OpenSTA 3.1.0's delay calculators, not of the kit's

@@ -160,7 +160,7 @@ Other figures are given in the table below.
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
 | worst path left out of out4ma_c2p | 12.15% at 24.2 um, 13.49% at 3953 um | listed in signoff/pending | the proof |
 | worst path left out of the p2c nets | 61.1% at 3515 um, 1.99 ns | listed in signoff/pending | the proof |
-| CI on 2 cores | 31 min 47 s, 574 passed, 0 failed, commit fe878f7 | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME |
+| CI on 2 cores | 34 min 5 s, 600 passed, 0 failed, commit 8ffbf10 | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME |
 
 The CI sample (nets/ci_sample.tcl) holds one bench a pad: out4ma_c2p,
 out30ma_c2p, inout16ma_c2p with inout16ma_c2p_en, and in_p2c. inout16ma_p2c,
