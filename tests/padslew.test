@@ -31,12 +31,9 @@ proc agrees {value hand share} {
 
 # A plain attribute of a pin, outside its groups, as a number
 proc pinNumber {file cell pin name} {
-    lassign [strandpi::liberty::pin_body $file $cell $pin] text start end
-    set own [string range $text [expr {$start + 1}] [expr {$end - 1}]]
-    while {[regsub -all {\{[^{}]*\}} $own {} own]} {}
-    if {![regexp "(?:^|\[\\s;\])$name\\s*:\\s*(\[^;\\s\]+)\\s*;" $own -> value]
-            || ![string is double -strict $value]} {
-        error "$file: $cell/$pin has no number $name"
+    set value [strandpi::padlib::PinAttribute $file $cell $pin $name]
+    if {![string is double -strict $value]} {
+        error "$file: $cell/$pin $name '$value' is not a number"
     }
     return $value
 }
