@@ -9,7 +9,7 @@ setup:
 
 build: setup
 	tclsh bin/strandpi build
-	STRANDPI_NETS=all signoff run signoff/strand_pi.toml
+	STRANDPI_NETS=all signoff run signoff/strand_pi_release.toml
 
 test: setup
 	bash tests/run

@@ -226,6 +226,7 @@ pi's window and the ladder view below it. ``strandpi grid`` runs OpenSTA on
 the view that would be written at each of the 48 dense lengths up to the
 pi's reach, at both end slews, against the stage.sp runs of the pi scan, and
 takes the longest run of lengths where every stage and pad path holds 10%.
+Each path runs on through the arc that reads its sink's slew (section 9).
 A path whose ngspice delay changes sign between the end slews fails its
 length, because it passes zero delay in between, where no nonzero error is
 within 10% of it. The range is frozen in nets/ci_grid.tcl as path_low and
@@ -258,22 +259,53 @@ typ_1p2V_3p3V_25C``).
      - the pi's reach
    * - in_p2c
      - 20 to 5000
-     - none
-     - every path passes zero delay inside the pad-slew index
+     - 20 to 763
+     - wire stage to the flip-flop above (1.12 at 858 um)
    * - inout16ma_p2c
      - 20 to 5000
-     - none
-     - every path passes zero delay inside the pad-slew index
+     - 20 to 763
+     - wire stage to the flip-flop above (1.12 at 858 um)
 
 The p2c paths start at 50% of the pad pin's swing. The receiver trips well
-below that on the rise, so the rise delay to the flip-flop goes from +61 ps
-at a 0.12 ns pad slew to -811 ps at 3.5 ns at 20 um, and from +731 ps to
--113 ps at 5000 um (stage.sp runs of in_p2c at those points).
-Every length therefore has a pad slew where the path delay is zero. OpenSTA
-is 1 to 12 ps off there (in_p2c: 3.3 ps at 20 um and 0.6 ns, 10.4 ps at
-2064 um and 0.79 ns), so no p2c view is written, and both nets stand in
-signoff/pending with their measured errors. Their interpolant and pi are
-still proved (section 9).
+below that on the rise, so the rise delay to the flip-flop pin goes from
++61 ps at a 0.12 ns pad slew to -811 ps at 3.5 ns at 20 um, and from +731 ps
+to -113 ps at 5000 um (stage.sp runs of in_p2c at those points). Every length
+therefore has a pad slew where the path delay is zero, and OpenSTA's few ps
+of error exceed 10% of the path around it. The grid scans a p2c net at all
+twelve slews of the pad-slew index at every dense length. A length holds when
+the wire stage, OpenSTA's delay from the p2c pin to each sink pin, is within
+max(5%, 2 ps) of stage.sp at every slew, and each whole path misses 10% only
+in a band around its own zero crossing. Such a band runs from the last slew
+that holds before the misses to the first one after them, so its ends are
+index slews at which every path held. A miss whose delay keeps its sign
+fails the length. The band of a length is the hull over its paths, and it is
+frozen per length in nets/ci_grid.tcl. The bench takes the hull of the two
+neighbouring scanned lengths at an unseen point between them. The table below
+gives the band of both p2c nets (run: ``tclsh bin/strandpi grid --net
+nets/in_p2c.tcl --corner typ_1p2V_3p3V_25C``, and the same for
+inout16ma_p2c, whose bands came out equal).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length (um)
+     - Left-out pad slews (ns)
+   * - 20 to 45
+     - 0.6 to 1.5
+   * - 45 to 186
+     - 0.75 to 1.5
+   * - 186 to 265
+     - 0.9 to 1.5
+   * - 265 to 763
+     - 0.9 to 1.8
+
+Above 763 um the wire stage to the flip-flop misses on the fall under the
+reduced view: at 858 um it is 1.12 of its allowance, and the excess reaches
+3.41 at 2471 um. At 1953 um and 0.12 ns, for instance, stage.sp gives a wire
+stage of 98.3 ps on the rise and 88.0 ps on the fall, where OpenSTA gives
+82.3 ps and 91.1 ps on the reduced view and 83.3 ps on both edges on the
+ladder view. Which part of OpenSTA's wire delay causes it was not isolated.
+The band also widens to the end of the index past 1737 um.
 
 The table below gives the worst path error of out4ma_c2p's scan at the
 lengths around its range.
@@ -608,7 +640,12 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi kitref``).
 
 Each pad has one bench, ``tclsh bin/strandpi proof --pad PAD``, which proves
 the pad's nets of the CI sample (nets/ci_sample.tcl); with ``--nets all``, and
-in the main job, it proves every net of the pad. Each allowance is max(5% of
+in the main job, it proves every net of the pad. The main job runs
+signoff/strand_pi_release.toml, which includes the CI configuration and adds
+the rows of inout16ma_p2c. The CI sample leaves that net out for its cost:
+its unseen and pi runs alone took 106 s of wall time on 8 cores against 38 s
+for in_p2c (run: ``tclsh bin/strandpi proof --pad PAD --nets all`` with the
+references cached). Each allowance is max(5% of
 the reference, 2 ps); an excess is the worst error over its allowance. The
 path figures are plain percent of the ngspice path delay and judge the unseen
 points of the written range. The table below gives each net's figures at
@@ -621,8 +658,8 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD --nets all``).
      - interp_excess
      - pi_excess
      - stage_path_pct
-     - pad_path_pct
-     - pad_slew_excess
+     - pad_path_pct or p2c_path_pct
+     - pad_slew_excess or wire_stage_excess
      - ngspice runs, dense grid
    * - out4ma_c2p
      - 0.579
@@ -654,18 +691,18 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD --nets all``).
      - 109, 336
    * - in_p2c
      - 0.520
-     - 0.707
-     - not written
-     - none
-     - none
-     - 132, 576
+     - 0.711
+     - none, the paths start at the pad pin
+     - 5.98%
+     - 0.872
+     - 150, 576
    * - inout16ma_p2c
      - 0.520
-     - 0.707
-     - not written
-     - none
-     - none
-     - 132, 576
+     - 0.711
+     - none, the paths start at the pad pin
+     - 5.97%
+     - 0.872
+     - 150, 576
 
 The worst points are given in the table below.
 
@@ -698,13 +735,82 @@ The worst points are given in the table below.
      - c2p_en fall slew, 858 um, 1.57 ns (3.99%, 8.61 ps)
    * - in_p2c
      - pi_excess
-     - driver rise delay, 24.6 um, 0.36 ns (4.66%, 1.41 ps)
+     - driver rise delay, 22.2 um, 0.36 ns (4.73%, 1.42 ps)
+   * - in_p2c
+     - p2c_path_pct
+     - sg13g2_buf_1 X rise, 741 um, 1.99 ns (9.73 ps)
+   * - in_p2c
+     - wire_stage_excess
+     - flip-flop fall, 741 um, 1.99 ns (12.98%, 1.74 ps)
 
 The out4ma bench also prints pi_delay_excess, the pi's driver delay alone,
 0.343 (driver rise, 2471 um, 0.058 ns). Both planted faults must fail it: on
 patched copies of the project the bench gave 14.10 under pi_swap and 7.51
 under r_times_1000 (run: ``tclsh bin/strandpi proof --pad
 sg13g2_IOPadOut4mA`` on each copy), and sign-off's faults check runs the same.
+
+Every whole path runs on through the arc that reads its sink's slew, each
+side at its own slews. A sg13g2_buf_1 sink is followed to its output X,
+loaded with 23.4 fF, the second point of the cell's load index. At a
+sg13g2_dfrbp_1 D the path ends at the arrival plus the setup requirement
+(setup_rising, related pin CLK) that the kit's stdcell Liberty gives at the D
+slew, with the clock pin's slew held at 18.6 ps, the first point of the
+table's related-pin index. OpenSTA's side takes its own arrival and slew at
+D, and the ngspice side the arrival and the 20/80 slew that stage.sp
+measured there. The setup value itself is read from the library, so only its
+change with the D slew enters the error. A D slew outside the table's index
+leaves that path unjudged: its row prints inf, which sign-off takes as no
+value and fails, while the other rows are still printed. A path through the
+pad ends at the pad pin, and the path to the pad's c2p pin is judged at that
+pin. OpenSTA times both sink cells with the kit's stdcell Liberty. The table
+below gives the worst whole path of each sink pin (run: ``tclsh
+bin/strandpi proof --pad PAD --nets all``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Sink pin
+     - Worst path error
+     - Worst point
+   * - out4ma_c2p
+     - sg13g2_dfrbp_1 D, with setup
+     - 3.37%
+     - fall, 298 um, 0.0186 ns (7.58 ps)
+   * - out30ma_c2p
+     - sg13g2_dfrbp_1 D, with setup
+     - 3.20%
+     - rise, 72.8 um, 0.0186 ns (5.74 ps)
+   * - in_p2c
+     - sg13g2_dfrbp_1 D, with setup
+     - 3.60%
+     - rise, 741 um, 1.99 ns (5.59 ps)
+   * - in_p2c
+     - sg13g2_buf_1 A, to X
+     - 5.98%
+     - rise, 741 um, 1.99 ns (9.73 ps)
+
+The setup term was checked once against OpenSTA's own setup check
+(tests/setup.test). A lone flip-flop with its data port at 300 ps and its
+ideal clock at 18.6 ps gives OpenSTA's library setup time of 202.55 ps on
+the rise and 216.31 ps on the fall, and the kit's lookup gives the same
+within 0.01 ps. The other edge's table and swapped axes both miss by more
+than 5 ps.
+
+The p2c paths start at the pad pin, so they are judged as p2c_path_pct, at
+10% of their own delay, at every unseen point of the written range outside
+the left-out band (section 4). The points inside the band are listed, not
+gated: the worst is 75.2% (5.79 ps, flip-flop rise, 717 um, 1.41 ns). The
+wire stage, OpenSTA's delay from the p2c pin to each sink pin against
+stage.sp, is judged at every point of the written range, the band included,
+as wire_stage_excess within max(5%, 2 ps). OpenSTA's arrivals at the sink
+pins themselves, from the pad pin, are within 0.0 to 9.9 ps of stage.sp over
+path delays from -369 ps to +1469 ps at the 152 items of the written range
+(run: ``tclsh bin/strandpi proof --pad sg13g2_IOPadIn``). A second
+simulation written apart from the project's decks found OpenSTA with a 5 um
+ladder of in_p2c within 0.1 to 8.5 ps of ngspice over path delays from
+-351 ps to +1596 ps. inout16ma_p2c gives the same figures within 0.01 ps
+under the main job.
 
 pad_path_pct times the whole path from the buffer's input through the written
 view and the pad to its pad pin at 0.5 pF, with the project's pad Liberty,
@@ -720,9 +826,9 @@ out4ma_c2p the worst stage path below the range is 12.15% (c2p rise, 24.2 um,
 also runs the failing lengths beside the range again at both end slews: 10.16%
 at 210 um (c2p rise) and 10.14% at 2197 um (pad pin rise), both at 0.0186 ns.
 For out30ma_c2p they are 10.17% at 24.2 um and 19.09% at 3953 um, with the
-failing length 51 um at 10.03%. For both p2c nets every path point is left
-out; the worst is 61.1% (flip-flop rise, 3515 um, 1.99 ns), where the path
-delay is near zero. The bench prints the critical sink, the one with the
+failing length 51 um at 10.03%. For both p2c nets the worst path above the
+range is 162% (flip-flop rise, 1616 um, 1.81 ns), where the path delay is
+near zero, and the failing length 858 um misses on the wire stage (1.12). The bench prints the critical sink, the one with the
 largest Elmore delay, at every reference length: the pad pin for the c2p nets,
 and for the p2c nets sg13g2_buf_1 at 20 um and the flip-flop from 104 um on.
 
@@ -730,9 +836,9 @@ Every bench writes the error histograms of its pad, build/report/PAD.CORNER.hist
 and build/report/PAD.CORNER.hist.png (gnuplot, pngcairo). They hold the
 absolute error of every judged figure at every unseen point, over all the
 nets the bench proves: interp and pi as multiples of max(5%, 2 ps) with the
-bound at 1, the paths in percent with the bound at 10, the pad pin slew
-against max(5%, 2 ps), and OpenSTA's slews at the net's pins, which gate
-nothing. Each bin holds its upper edge, so a figure at the bound
+bound at 1, the paths in percent with the bound at 10, the pad pin slew and
+the p2c wire stage against max(5%, 2 ps), and OpenSTA's slews at the net's
+pins, which gate nothing. Each bin holds its upper edge, so a figure at the bound
 is counted left of the bound mark, and the last bin holds everything above
 twice the bound.
 
@@ -749,7 +855,8 @@ the row that judges it against ngspice.
    * - Claim
      - Row
      - Bound
-   * - Delay from the driver's input to every sink pin, both edges
+   * - Delay from the driver's input to every sink, on through the sink's
+       reading arc, both edges
      - stage_path_pct
      - 10% of the path delay
    * - Delay from the driver's input through the view and the pad to its pad
@@ -758,6 +865,13 @@ the row that judges it against ngspice.
      - 10% of the path delay
    * - Slew at the pad pin at the end of that path, both edges, at 10/90
      - pad_slew_excess
+     - max(5%, 2 ps)
+   * - Delay from the pad pin through the receiver and the view to every sink,
+       on through its reading arc, outside the left-out band of pad slews
+     - p2c_path_pct
+     - 10% of the path delay
+   * - Delay from the p2c pin to every sink pin, at every pad slew
+     - wire_stage_excess
      - max(5%, 2 ps)
 
 The pad pin's slew is the pad arc's own table value at a load inside its
@@ -791,9 +905,8 @@ that ngspice measured (354.33 ps against 350.02 ps rise).
 OpenSTA's own slews at a net's driver pin and sink pins are not claimed.
 They are a property of OpenSTA 3.1.0's delay calculators, not of the kit's
 models, whose own slews are claimed and gated in ngspice (interp_excess and
-pi_excess). A sink slew matters to timing only through the cell that reads
-it, and whole paths through each sink's own cell are not judged yet
-(plan:path:through_sink in signoff/pending).
+pi_excess). A sink slew matters to timing only through the arc that reads
+it, and every whole path runs on through that arc (section 9).
 
 OpenSTA's slews from the written views were compared with stage.sp at the
 unseen points of each written range, under every delay calculator of OpenSTA
@@ -888,7 +1001,7 @@ the route is left as it is.
 signoff/pending lists every part of the specification not built yet and every
 measured miss: the other five corners, pruning, the Elmore bound row, SDF,
 strandpi net, crosstalk and the second metal stack, the short and long ends of
-the written ranges, the two p2c nets that are written nowhere, the c2p_en
-path through the three-state arcs, the pad to p2c grids that stop just over
-the half bound, the whole paths through each sink's own cell, the unbounded
-ngspice crawl, and sign-off's logic check of the released bidirectional pad.
+the written ranges, the left-out bands of pad slews of the two p2c nets, the
+c2p_en path through the three-state arcs, the pad to p2c grids that stop just
+over the half bound, the unbounded ngspice crawl, and sign-off's logic check
+of the released bidirectional pad.

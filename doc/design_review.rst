@@ -594,16 +594,33 @@ review) as this project has met them.
      - major
      - A p2c path judged against 10% of the sum of its arc delays'
        magnitudes widens the bound per point with no cap.
-     - Not built yet. Both p2c nets stay written nowhere, and stand in
-       signoff/pending with their measured errors.
-     - signoff/pending plan:net:in_p2c and plan:net:inout16ma_p2c.
+     - p2c paths are judged at 10% of their own delay (p2c_path_pct). The
+       grid scans each p2c net at every pad-slew index point and freezes,
+       per length, the band of pad slews around the zero crossing where a
+       path misses; points in the band are listed, not gated. The wire
+       stage from p2c to each sink is judged at every point, the band
+       included, within max(5%, 2 ps) (wire_stage_excess). Both p2c nets
+       are written from 20 to 763 um.
+     - The in bench in CI and the inout16ma bench of the main job
+       (p2c_path_pct 5.98% and 5.97%, wire_stage_excess 0.872); the bands
+       and the long ends in signoff/pending; tests/refnet.test band-1 to
+       band-7, tests/proof.test net-2, band-at-1 to band-at-5, in-band-1,
+       in-band-2, wire-1 and wire-2.
    * - RR-3
      - major
      - With OpenSTA's sink slews unclaimed, no row times the arc that reads
        them (sg13g2_buf_1 moves about 14 ps for a 20% slew error).
-     - Not built yet. Whole paths through each sink's own cell stand in
-       signoff/pending.
-     - signoff/pending plan:path:through_sink.
+     - Every stage and p2c path runs on through its sink's reading arc: to
+       a sg13g2_buf_1 output at 23.4 fF, and at a sg13g2_dfrbp_1 D to the
+       arrival plus the kit Liberty's setup at each side's own D slew. A D
+       slew outside the setup index leaves the path unjudged, which fails
+       its row.
+     - The stage and p2c path rows of every bench (flip-flop paths 3.37%
+       on out4ma_c2p, 3.20% on out30ma_c2p, 3.60% on in_p2c; sg13g2_buf_1
+       paths 5.98%); tests/setup.test against OpenSTA's own setup check;
+       tests/proof.test setup-ps-1 to setup-ps-4, setup-table-1 to
+       setup-table-3, path-value-1 to path-value-4 and path-items-1 to
+       path-items-3.
    * - RR-4
      - major
      - Three CI corners do not fit in 60 minutes on 2 cores.

@@ -27,8 +27,8 @@ proc check_annotation {stages} {
     }
 }
 
-# Pin edges are reported as the stage input edge, so every driver arc and
-# every pad arc must be non-inverting. A bidirectional pad pin has a load
+# Pin edges are reported as the stage input edge, so every driver arc, pad
+# arc and reading arc of a sink must be non-inverting. A bidirectional pad pin has a load
 # and a driver vertex, so its arc to p2c comes as two edges; OpenSTA
 # disables the driver one as a bidirect instance path.
 proc check_arc {id from to} {
@@ -47,10 +47,13 @@ proc check_arc {id from to} {
 
 proc check_sense {stages} {
     foreach stage $stages {
-        lassign $stage id port input output sinks pad load padArc
+        lassign $stage id port input output sinks pad load padArc reads
         check_arc $id $input $output
         if {[llength $padArc]} {
             check_arc $id {*}$padArc
+        }
+        foreach read $reads {
+            check_arc $id {*}[lrange $read 0 1]
         }
     }
 }
@@ -80,10 +83,14 @@ set_cmd_units -time ps -capacitance pF
 
 set ports {}
 foreach stage $stages {
-    lassign $stage id port input output sinks pad load
+    lassign $stage id port input output sinks pad load padArc reads
     lappend ports $port
     if {$pad ne ""} {
         set_load -pin_load $load [get_ports $pad]
+    }
+    # the fixed load on the output of each sink's reading arc
+    foreach read $reads {
+        set_load -pin_load [lindex $read 3] [get_ports [lindex $read 2]]
     }
 }
 check_sense $stages
@@ -99,9 +106,9 @@ foreach slew $slews_ns {
     set_input_transition [expr {$slew * 1000.0}] [get_ports $ports]
     sta::find_timing
     foreach stage $stages {
-        lassign $stage id port input output sinks pad load padArc
+        lassign $stage id port input output sinks pad load padArc reads
         foreach edge {rise fall} {
-            foreach pin [list $output {*}$sinks {*}[lrange $padArc 1 1]] {
+            foreach pin [list $output {*}$sinks {*}[lmap read $reads {lindex $read 1}] {*}[lrange $padArc 1 1]] {
                 set object [get_pins $pin]
                 puts [format "result %s %s %s %s arrival %s slew %s" $id $slew $edge $pin \
                           [get_property $object arrival_max_$edge] [get_property $object slew_max_$edge]]

@@ -231,6 +231,18 @@ test deck-2.8 {default include paths are under build/ and must exist} -body {
     strandpi::deck::stage [dict replace $tree corner typ_1p5V_3p3V_25C] 100
 } -returnCodes error -match glob -result {*/build/headers/typ_1p5V_3p3V_25C.sp: cannot be read}
 
+# The flip-flop's place on w4 taken by a buffer
+set buffered [dict replace $tree sinks [list \
+    {name buf_A instance buf cell sg13g2_buf_1 pin A node w4 pin_cap_ff 1.9 kind cell} \
+    [lindex [dict get $tree sinks] 1]]]
+
+test deck-2.9 {a buffer sink loads its X with 0.0234 pF and measures both edges from the driver input to X, a flip-flop sink loads nothing} -body {
+    set deck [strandpi::deck::stage $buffered 100 -header $header -netlist $out4]
+    list [regexp -inline -line {^xbuf .*$} $deck] [regexp -all -inline -line {^cread.*$} $deck] \
+        [meas_line $deck delay_buf_x_rise] [meas_line $deck delay_buf_x_fall] \
+        [regexp -all -line {^cread} $stage]
+} -result {{{xbuf n_buf_x w4 vdd 0 sg13g2_buf_1}} {{cread_buf n_buf_x 0 0.0234p}} {.meas tran delay_buf_x_rise trig v(a) val={0.5*vdd} td=100p rise=1 targ v(n_buf_x) val={0.5*vdd} td=100p rise=1} {.meas tran delay_buf_x_fall trig v(a) val={0.5*vdd} td=3617.023333p fall=1 targ v(n_buf_x) val={0.5*vdd} td=3617.023333p fall=1} 0}
+
 # ---------------------------------------------------------------------------
 # Inputs that must fail
 # ---------------------------------------------------------------------------

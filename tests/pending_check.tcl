@@ -57,7 +57,7 @@ proc accuracy_rows {toml pending} {
             error "$pending:$number: a row needs a key and a reason"
         }
         lassign [split $key :] name check
-        set hit [expr {$name eq $config && $check in {spec goals}}]
+        set hit [expr {[string match $name $config] && $check in {spec goals}}]
         foreach figure $figures {
             if {[string first $figure $key] >= 0} {
                 set hit 1

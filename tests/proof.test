@@ -387,7 +387,7 @@ test options-1 {an unknown or unpaired proof option fails} -body {
 # One net and the routes, with OpenSTA and ngspice stood in for
 # ---------------------------------------------------------------------------
 
-foreach stage {reduce interp refnet sta charlib} {
+foreach stage {liberty reduce interp refnet sta charlib} {
     source [file join [file dirname [file normalize [info script]]] .. lib strandpi $stage.tcl]
 }
 
@@ -407,7 +407,8 @@ proc stand_back {args} {
 # Driver drv, a flip-flop sink ff and the c2p pin of the pad pad0
 set standCtx [dict create corner typ_1p2V_3p3V_25C slew_index {0.1 0.5} \
     pin_caps {sg13g2_dfrbp_1 {D 1.7} sg13g2_IOPadOut4mA {c2p 39.5}} \
-    net [dict create net n driver {instance drv cell sg13g2_buf_4 input A output X} pad {} \
+    net [dict create net n driver {instance drv cell sg13g2_buf_4 input A output X} \
+        pad {cell sg13g2_IOPadOut4mA pin c2p} \
         sinks {{instance ff cell sg13g2_dfrbp_1 pin D} {instance pad0 cell sg13g2_IOPadOut4mA pin c2p}}]]
 
 # Every delay and slew of the net at each point, all DELAY and SLEW ps
@@ -535,5 +536,284 @@ test routes-6 {the CCS set writes the buffer library with CCS tables twice, the 
 } -cleanup {
     stand_back strandpi::charlib::write
 } -result {{{strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs.lib -ccs 1} {strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs_link.lib -ccs 1 -library strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs_link}} strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs_link.lib strand_pi_sg13g2_stdcell_typ_1p2V_3p3V_25C_ccs.lib}
+
+# Driver pad0 of the input pad, a flip-flop sink ff and a buffer sink buf
+set padCtx [dict create corner typ_1p2V_3p3V_25C slew_index {0.1 0.5} \
+    pin_caps {sg13g2_dfrbp_1 {D 1.7} sg13g2_buf_1 {A 2.1}} \
+    net [dict create net p driver {instance pad0 cell sg13g2_IOPadIn input pad output p2c} \
+        pad {cell sg13g2_IOPadIn pin p2c} \
+        sinks {{instance ff cell sg13g2_dfrbp_1 pin D} {instance buf cell sg13g2_buf_1 pin A}}]]
+
+# Every delay and slew of the pad net at each point, the buffer's X 100 ps
+# after its A
+proc pad_net_values {points delay slew} {
+    set values {}
+    foreach point $points {
+        foreach edge {rise fall} {
+            dict set values $point drv_delay_$edge $delay
+            dict set values $point drv_slew_$edge $slew
+            foreach pin {ff_d buf_a} {
+                dict set values $point delay_${pin}_$edge $delay
+                dict set values $point slew_${pin}_$edge $slew
+            }
+            dict set values $point delay_buf_x_$edge [expr {$delay + 100.0}]
+        }
+    }
+    return $values
+}
+
+# Band 0.1 to 0.25 ns at 100 um and none at 1000 um, so 300 um takes the
+# band of 100 um. The point at 0.25 ns sits on its edge and is left out,
+# the one at 0.3 ns is judged. 16 runs: 2 pin capacitances, 4 references,
+# 4 unseen, 4 pi and the 2 beside. Two sink pins on both edges give 4
+# path items and 4 wire items a point.
+test net-2 {a pad-driven net splits its written points at the frozen band of pad slews} -setup {
+    stand_in strandpi::proof::judged_net {netFile corner} {
+        list $::padCtx [dict create lengths {20 2000} slews {0.1 0.5} \
+            unseen {{50 0.3} {300 0.25} {300 0.3} {1500 0.3}} low 20 reach 2000 \
+            path_low 100 path_high 1000 path_below 80 path_above {} band {100 {0.1 0.25} 1000 {}} seed 1]
+    }
+    stand_in strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
+        dict create values [pad_net_values $points 100.0 50.0] views [net_views $points $window]
+    }
+    stand_in strandpi::refnet::simulate {ctxVar points kind label args} {
+        pad_net_values $points 104.0 50.0
+    }
+    stand_in strandpi::refnet::tree {ctxVar length {coarse 0}} {
+        dict create net p corner typ_1p2V_3p3V_25C length $length root w0 order {w0 w1} \
+            parent {w1 {w0 100.0}} cap {w0 0.0 w1 1.0} sinks {{name ff_D node w1 pin_cap_ff 1.7}}
+    }
+} -body {
+    set result [strandpi::proof::net p.tcl typ_1p2V_3p3V_25C]
+    set points {}
+    foreach key {band p2c} {
+        lappend points [lsort -unique [lmap item [dict get $result $key] {lrange [dict get $item name] 2 3}]]
+    }
+    list [dict get $result runs] [llength [dict get $result band]] [llength [dict get $result p2c]] \
+        [llength [dict get $result pad]] [llength [dict get $result path]] [llength [dict get $result wire]] {*}$points \
+        [lsort -unique [lmap item [dict get $result p2c] {lindex [dict get $item name] 1}]] \
+        [lindex [dict get $result pin_span] end] [llength [dict get $result beside]]
+} -cleanup {
+    stand_back strandpi::proof::judged_net strandpi::refnet::trend strandpi::refnet::simulate \
+        strandpi::refnet::tree
+} -result {16 4 4 0 0 8 {{L=300 S=0.25}} {{L=300 S=0.3}} {path_buf_a_fall path_buf_a_rise path_ff_d_fall path_ff_d_rise} 8 16}
+
+# ---------------------------------------------------------------------------
+# Setup requirement of the flip-flop's data pin
+# ---------------------------------------------------------------------------
+
+proc outcome {body} {
+    list [catch {uplevel 1 $body} message] $message
+}
+
+# Data slews 10, 20, 40 ps by clock slews 5, 15, 35 ps, all corners unequal
+set setupRise {{10 20 40} {5 15 35} {{1 2 4} {3 5 8} {6 9 15}}}
+set setupFall {{10 20 40} {5 15 35} {{2 3 5} {4 6 9} {7 10 16}}}
+
+proc flat {table} {
+    return [concat [lindex $table 0] [lindex $table 1] {*}[lindex $table 2]]
+}
+
+# At (35, 20) u = 3/4, v = 1/4 in the last cell, so 0.1875 x 5 + 0.0625 x 8
+# + 0.5625 x 9 + 0.1875 x 15; at (15, 10) the mean of the first cell.
+test setup-ps-1 {off the grid in both axes, in the last and the first interval, and on the first and last corners} -body {
+    lmap point {{35 20} {15 10} {40 35} {10 5}} {
+        strandpi::proof::setup_ps $setupRise {*}$point
+    }
+} -match approx -result {9.3125 2.75 15.0 1.0}
+
+test setup-ps-2 {a data slew just past either end of its index fails with its value} -body {
+    list [outcome {strandpi::proof::setup_ps $setupRise 40.01 20}] \
+        [outcome {strandpi::proof::setup_ps $setupRise 9.99 20}]
+} -result {{1 {strandpi::proof::setup_ps: data slew 40.01 ps lies outside the setup table's index, 10 to 40 ps}} {1 {strandpi::proof::setup_ps: data slew 9.99 ps lies outside the setup table's index, 10 to 40 ps}}}
+
+test setup-ps-3 {a clock slew just past either end of its index fails} -body {
+    list [outcome {strandpi::proof::setup_ps $setupRise 20 35.01}] \
+        [outcome {strandpi::proof::setup_ps $setupRise 20 4.99}]
+} -result {{1 {strandpi::proof::setup_ps: clock slew 35.01 ps lies outside the setup table's index, 5 to 35 ps}} {1 {strandpi::proof::setup_ps: clock slew 4.99 ps lies outside the setup table's index, 5 to 35 ps}}}
+
+test setup-ps-4 {a garbled or empty slew fails} -body {
+    list [outcome {strandpi::proof::setup_ps $setupRise 2O 20}] \
+        [outcome {strandpi::proof::setup_ps $setupRise 20 {}}]
+} -result {{1 {strandpi::proof::setup_ps: data slew "2O" is not a finite number}} {1 {strandpi::proof::setup_ps: clock slew "" is not a finite number}}}
+
+set setupLib [file join [file dirname [file normalize [info script]]] cases liberty setup.lib]
+set setupRead [dict create kind setup related CLK type setup_rising clock_ns 0.0186]
+
+# ff_a's rise table runs data by clock, its fall table clock by data
+test setup-table-1 {both axis orders come back as data by clock, in ps} -body {
+    lmap edge {rise fall} {
+        flat [strandpi::proof::setup_table $setupLib ff_a D $setupRead $edge]
+    }
+} -result {{10.0 50.0 200.0 20.0 100.0 31.0 22.0 45.0 37.0 81.0 66.0} {10.0 50.0 200.0 20.0 100.0 33.0 24.0 47.0 39.0 83.0 68.0}}
+
+test setup-table-2 {a library in 1ps is taken as it stands} -setup {
+    set picoFile [file join [temporaryDirectory] strandpi-setup-[pid].lib]
+    set channel [open $setupLib]
+    set text [read $channel]
+    close $channel
+    set channel [open $picoFile w]
+    puts -nonewline $channel [string map {{"1ns"} {"1ps"}} $text]
+    close $channel
+} -body {
+    flat [strandpi::proof::setup_table $picoFile ff_a D $setupRead fall]
+} -cleanup {
+    file delete $picoFile
+} -match approx -result {0.01 0.05 0.2 0.02 0.1 0.033 0.024 0.047 0.039 0.083 0.068}
+
+test setup-table-3 {a table over other variables or an unknown edge fails} -body {
+    list [outcome {strandpi::proof::setup_table $setupLib ff_b D $setupRead rise}] \
+        [outcome {strandpi::proof::setup_table $setupLib ff_a D $setupRead high}]
+} -match glob -result {{1 {*setup.lib:59: ff_b/D rise_constraint runs over 'input_net_transition total_output_net_capacitance', not the data and clock pin transitions}} {1 {strandpi::proof::setup_table: edge is rise or fall, not 'high'}}}
+
+# ---------------------------------------------------------------------------
+# Whole paths through the reading arc
+# ---------------------------------------------------------------------------
+
+set pinRead   {kind pin}
+set arcRead   {kind arc to X load_pf 0.0234 quantity buf_x}
+set setupHeld [dict create kind setup clock_ns 0.025 tables [dict create rise $setupRise fall $setupFall]]
+
+# At a 35 ps data slew and the 25 ps clock slew u = 3/4 and v = 1/2, so
+# the setup term is 10.625 ps on the rise table and 11.625 ps on the fall one.
+test path-value-1 {a pin path ends at the pin, an arc path at the output, a setup path adds the edge's own setup} -body {
+    list [strandpi::proof::path_value $pinRead {delay_ff_d_rise 100.0} ff_d rise] \
+        [strandpi::proof::path_value $arcRead {delay_buf_x_fall 180.0} buf_a fall] \
+        [strandpi::proof::path_value $setupHeld {delay_ff_d_rise 100.0 slew_ff_d_rise 35.0} ff_d rise] \
+        [strandpi::proof::path_value $setupHeld {delay_ff_d_fall 100.0 slew_ff_d_fall 35.0} ff_d fall]
+} -match approx -result {100.0 180.0 110.625 111.625}
+
+# Equal arrivals on both sides, so only the setup term differs: 6.5 ps at
+# 20 ps against 9.25 ps at 30 ps
+test path-value-2 {a D slew below the reference's lowers the model path, one above raises it} -body {
+    set low {delay_ff_d_rise 100.0 slew_ff_d_rise 20.0}
+    set high {delay_ff_d_rise 100.0 slew_ff_d_rise 30.0}
+    list [expr {[strandpi::proof::path_value $setupHeld $low ff_d rise] \
+            - [strandpi::proof::path_value $setupHeld $high ff_d rise]}] \
+        [expr {[strandpi::proof::path_value $setupHeld $high ff_d rise] \
+            - [strandpi::proof::path_value $setupHeld $low ff_d rise]}]
+} -match approx -result {-2.75 2.75}
+
+test path-value-3 {a D slew outside the setup table's index fails} -body {
+    outcome {strandpi::proof::path_value $setupHeld {delay_ff_d_rise 100.0 slew_ff_d_rise 40.01} ff_d rise}
+} -result {1 {strandpi::proof::setup_ps: data slew 40.01 ps lies outside the setup table's index, 10 to 40 ps}}
+
+test path-value-4 {a missing or garbled quantity or an unknown kind fails} -body {
+    list [outcome {strandpi::proof::path_value $setupHeld {delay_ff_d_rise 100.0} ff_d rise}] \
+        [outcome {strandpi::proof::path_value $arcRead {delay_buf_a_rise 100.0} buf_a rise}] \
+        [outcome {strandpi::proof::path_value $setupHeld {delay_ff_d_rise 100.0 slew_ff_d_rise 3O} ff_d rise}] \
+        [outcome {strandpi::proof::path_value {kind hold} {delay_ff_d_rise 100.0} ff_d rise}]
+} -result {{1 {strandpi::proof::path_value: no slew_ff_d_rise}} {1 {strandpi::proof::path_value: no delay_buf_x_rise}} {1 {strandpi::proof::path_value: slew_ff_d_rise "3O" is not a finite number}} {1 {strandpi::proof::path_value: reading arc kind 'hold' is not pin, arc or setup}}}
+
+set onePoint {{100 0.3}}
+set oneView  {100 reduced}
+
+proc arc_values {rise fall} {
+    dict create {100 0.3} [dict create delay_buf_x_rise $rise delay_buf_x_fall $fall]
+}
+
+test path-items-1 {a buffer path just inside and just past 10 % of its own delay, the worse in both orders} -body {
+    set reference [arc_values 200.0 200.0]
+    set items [strandpi::proof::path_items n $onePoint $oneView [list buf_a $arcRead] \
+        [arc_values 219.98 220.02] $reference]
+    set swapped [strandpi::proof::path_items n $onePoint $oneView [list buf_a $arcRead] \
+        [arc_values 220.02 219.98] $reference]
+    list [lmap item $items {format %.3f [strandpi::proof::path_pct [dict get $item model] [dict get $item reference]]}] \
+        [dict get [strandpi::proof::worst_pct $items] name] [dict get [strandpi::proof::worst_pct $swapped] name]
+} -result {{9.990 10.010} {n path_buf_a_fall L=100 S=0.3 reduced} {n path_buf_a_rise L=100 S=0.3 reduced}}
+
+test path-items-2 {a missing point, a missing arc delay or a garbled one fails} -body {
+    set readings [list buf_a $arcRead]
+    set reference [arc_values 200.0 200.0]
+    list [outcome {strandpi::proof::path_items n $onePoint $oneView $readings {} $reference}] \
+        [outcome {strandpi::proof::path_items n $onePoint $oneView $readings \
+            [dict create {100 0.3} {delay_buf_x_rise 200.0}] $reference}] \
+        [outcome {strandpi::proof::path_items n $onePoint $oneView $readings [arc_values 2l9.98 200.0] $reference}]
+} -result {{1 {n: no model values at L=100 S=0.3}} {1 {strandpi::proof::path_value: no delay_buf_x_fall}} {1 {strandpi::proof::path_value: delay_buf_x_rise "2l9.98" is not a finite number}}}
+
+# OpenSTA's data slew of 41 ps lies past the table's 40 ps end, so the
+# path has no setup term on that side
+test path-items-3 {a data slew outside the setup index leaves the path unjudged, and its figure is never a pass} -body {
+    set readings [list ff_d $setupHeld]
+    set model [dict create {100 0.3} {delay_ff_d_rise 100.0 slew_ff_d_rise 41.0 delay_ff_d_fall 100.0 slew_ff_d_fall 20.0}]
+    set reference [dict create {100 0.3} {delay_ff_d_rise 100.0 slew_ff_d_rise 20.0 delay_ff_d_fall 100.0 slew_ff_d_fall 20.0}]
+    set items [strandpi::proof::path_items n $onePoint $oneView $readings $model $reference]
+    set worst [strandpi::proof::worst_pct $items]
+    list [lmap item $items {dict exists $item unjudged}] [dict get $worst figure] \
+        [string match "n path_ff_d_rise L=100 S=0.3 reduced, not judged: model: *data slew 41 ps lies outside*" \
+            [dict get $worst name]] \
+        [llength [strandpi::proof::errors $items strandpi::proof::path_pct]] \
+        [dict get [strandpi::proof::worst_pct [lreverse $items]] figure]
+} -result {{1 0} Inf 1 1 Inf}
+
+# Driver pin at 40 ps on both sides, so the wire stage is the sink's
+# arrival less 40 ps
+proc wire_values {rise fall} {
+    dict create {100 0.3} [dict create drv_delay_rise 40.0 drv_delay_fall 40.0 \
+        delay_buf_a_rise $rise delay_buf_a_fall $fall]
+}
+
+test wire-1 {a 10 ps wire stage 2.01 ps off fails and 1.99 ps off holds, the worse in both orders} -body {
+    set reference [wire_values 50.0 50.0]
+    set items [strandpi::proof::wire_items n $onePoint $oneView buf_a [wire_values 52.01 51.99] $reference]
+    set swapped [strandpi::proof::wire_items n $onePoint $oneView buf_a [wire_values 51.99 52.01] $reference]
+    list [lmap item $items {format %.4f [strandpi::proof::excess [dict get $item model] [dict get $item reference]]}] \
+        [dict get [strandpi::proof::worst $items] name] [dict get [strandpi::proof::worst $swapped] name]
+} -result {{1.0050 0.9950} {n wire_buf_a_rise L=100 S=0.3 reduced} {n wire_buf_a_fall L=100 S=0.3 reduced}}
+
+test wire-2 {a missing driver or sink arrival on either side, or a garbled one, fails} -body {
+    set reference [wire_values 50.0 50.0]
+    list [outcome {strandpi::proof::wire_items n $onePoint $oneView buf_a \
+            [dict create {100 0.3} [dict remove [dict get [wire_values 52.0 52.0] {100 0.3}] drv_delay_fall]] \
+            $reference}] \
+        [outcome {strandpi::proof::wire_items n $onePoint $oneView buf_a [wire_values 52.0 52.0] \
+            [dict create {100 0.3} [dict remove [dict get $reference {100 0.3}] delay_buf_a_rise]]}] \
+        [outcome {strandpi::proof::wire_items n $onePoint $oneView buf_a [wire_values 5z 52.0] $reference}]
+} -result {{1 {n: no model drv_delay_fall at L=100 S=0.3}} {1 {n: no reference delay_buf_a_rise at L=100 S=0.3}} {1 {n: model delay_buf_a_rise "5z" is not a finite number}}}
+
+# ---------------------------------------------------------------------------
+# Band of pad slews left out around zero delay
+# ---------------------------------------------------------------------------
+
+set band {100 {0.2 0.4} 300 {0.3 0.5} 1000 {}}
+
+test band-at-1 {a scanned length takes its own band, one between two the hull of both} -body {
+    list [strandpi::proof::band_at $band 100] [strandpi::proof::band_at $band 300] \
+        [strandpi::proof::band_at $band 200]
+} -result {{0.2 0.4} {0.3 0.5} {0.2 0.5}}
+
+test band-at-2 {the hull is the same whichever neighbour starts lower or reaches higher} -body {
+    list [strandpi::proof::band_at {100 {0.3 0.5} 300 {0.2 0.4}} 200] \
+        [strandpi::proof::band_at {100 {0.1 0.6} 300 {0.3 0.4}} 200] \
+        [strandpi::proof::band_at {100 {0.3 0.4} 300 {0.1 0.6}} 200]
+} -result {{0.2 0.5} {0.1 0.6} {0.1 0.6}}
+
+test band-at-3 {beside a length with no band the other one's band holds, with none on either side none} -body {
+    list [strandpi::proof::band_at $band 500] [strandpi::proof::band_at $band 1000] \
+        [strandpi::proof::band_at {100 {} 300 {}} 200]
+} -result {{0.3 0.5} {} {}}
+
+test band-at-4 {a length just outside the scanned ones fails, as does no scanned length} -body {
+    list [outcome {strandpi::proof::band_at $band 99.99}] [outcome {strandpi::proof::band_at $band 1000.01}] \
+        [outcome {strandpi::proof::band_at {} 100}]
+} -match glob -result {{1 {strandpi::proof::band_at: 99.99 um lies outside the scanned lengths, 100 to 1000 um}} {1 {strandpi::proof::band_at: * um lies outside the scanned lengths, 100 to 1000 um}} {1 {strandpi::proof::band_at: no scanned lengths}}}
+
+test band-at-5 {a garbled band or length fails} -body {
+    list [outcome {strandpi::proof::band_at {100 {0.2} 300 {}} 100}] \
+        [outcome {strandpi::proof::band_at {100 {0.2 O.4} 300 {}} 100}] \
+        [outcome {strandpi::proof::band_at {100 {0.4 0.2} 300 {}} 100}] \
+        [outcome {strandpi::proof::band_at {100 {0.2 0.4} 300} 100}] \
+        [outcome {strandpi::proof::band_at $band 2OO}]
+} -result {{1 {strandpi::proof::band_at: band at 100 um is not {low high}: 0.2}} {1 {strandpi::proof::band_at: band end at 100 um "O.4" is not a finite number}} {1 {strandpi::proof::band_at: band at 100 um runs backwards: 0.4 0.2}} {1 {strandpi::proof::band_at: no scanned lengths}} {1 {strandpi::proof::band_at: length "2OO" is not a finite number}}}
+
+test in-band-1 {a slew on either edge of the band is inside, one just past is outside} -body {
+    lmap point {{100 0.2} {100 0.4} {100 0.19999} {100 0.40001} {200 0.45} {1000 0.3}} {
+        strandpi::proof::in_band $band $point
+    }
+} -result {1 1 0 0 1 0}
+
+test in-band-2 {a garbled slew or a length outside the scanned ones fails} -body {
+    list [outcome {strandpi::proof::in_band $band {100 fast}}] [outcome {strandpi::proof::in_band $band {50 0.3}}]
+} -result {{1 {strandpi::proof::in_band: slew "fast" is not a finite number}} {1 {strandpi::proof::band_at: 50 um lies outside the scanned lengths, 100 to 1000 um}}}
 
 cleanupTests

@@ -428,7 +428,7 @@ test frozen-1 {the frozen proof points of every net are those the generator make
         lappend counts $net [llength [dict get $entry unseen]] $same
     }
     set counts
-} -result {out4ma_c2p 65 1 in_p2c 51 1 inout16ma_c2p 59 1 inout16ma_c2p_en 59 1 out30ma_c2p 65 1 inout16ma_p2c 51 1}
+} -result {out4ma_c2p 65 1 in_p2c 59 1 inout16ma_c2p 59 1 inout16ma_c2p_en 59 1 out30ma_c2p 65 1 inout16ma_p2c 59 1}
 
 # ---------------------------------------------------------------------------
 # Interpolant: ratio or difference
@@ -533,6 +533,49 @@ test zero-2 {no delays, or a garbled one, fail} -body {
 } -result {1 {strandpi::refnet::crosses_zero: no delays} 1 {strandpi::refnet::crosses_zero: delay "x" is not a finite number}}
 
 # ---------------------------------------------------------------------------
+# Band of slews around a path's zero crossing
+# ---------------------------------------------------------------------------
+
+set sixSlews {0.1 0.2 0.4 0.8 1.6 3.2}
+
+# Outcome of zero_band on the six slews with a 10 % bound
+proc band_of {delays figures} {
+    list [catch {strandpi::refnet::zero_band $::sixSlews $delays $figures 10} result] $result
+}
+
+test band-1 {no miss and no sign change give no band, and a figure at exactly 10 % is no miss} -body {
+    list [band_of {10 20 30 40 50 60} {1 2 3 4 5 6}] [band_of {10 20 30 40 50 60} {1 10 3 4 5 6}]
+} -result {{0 {}} {0 {}}}
+
+test band-2 {a sign change between two passing slews gives that interval} -body {
+    band_of {-20 -5 10 30 50 60} {1 2 3 4 5 6}
+} -result {0 {0.2 0.4}}
+
+test band-3 {misses around a sign change widen the band to the passing slews on either side} -body {
+    band_of {-30 -20 -1 2 30 60} {2 3 40 30 1 1}
+} -result {0 {0.2 1.6}}
+
+test band-4 {a miss at the last slew carries the band to the end of the index} -body {
+    band_of {-30 -20 -10 -2 3 60} {2 3 4 5 40 12}
+} -result {0 {0.8 3.2}}
+
+test band-5 {a miss just past 10 % where the delay keeps its sign fails, with the run's greatest miss in either order} -body {
+    list [band_of {10 20 30 40 50 60} {1 2 10.01 4 5 6}] \
+        [band_of {-10 5 20 30 40 50} {1 1 1 12 11 1}] [band_of {-10 5 20 30 40 50} {1 1 1 11 12 1}]
+} -result {{1 {misses 10.01% of its delay between 0.2 and 0.8 ns, where the delay keeps its sign}} {1 {misses 12% of its delay between 0.4 and 3.2 ns, where the delay keeps its sign}} {1 {misses 12% of its delay between 0.4 and 3.2 ns, where the delay keeps its sign}}}
+
+test band-6 {two sign changes apart give the hull of both intervals} -body {
+    band_of {30 10 -5 -20 5 20} {1 1 1 1 1 1}
+} -result {0 {0.2 1.6}}
+
+test band-7 {lists of another length, a garbled value or slews out of order fail} -body {
+    list [band_of {10 20 30 40 50} {1 2 3 4 5 6}] [band_of {10 20 30 40 50 60} {1 2 3 4 5}] \
+        [band_of {10 20 3O 40 50 60} {1 2 3 4 5 6}] [band_of {10 20 30 40 50 60} {1 2 3 4 5 Inf}] \
+        [list [catch {strandpi::refnet::zero_band {0.1 0.4 0.2} {1 2 3} {1 2 3} 10} result] $result] \
+        [list [catch {strandpi::refnet::zero_band {0.1 0.2} {1 2} {1 2} ten} result] $result]
+} -result {{1 {strandpi::refnet::zero_band: 5 delays and 6 figures for 6 slews}} {1 {strandpi::refnet::zero_band: 6 delays and 5 figures for 6 slews}} {1 {strandpi::refnet::zero_band: "3O" is not a finite number}} {1 {strandpi::refnet::zero_band: "Inf" is not a finite number}} {1 {strandpi::refnet::zero_band: slew not strictly increasing at 0.2}} {1 {strandpi::refnet::zero_band: "ten" is not a finite number}}}
+
+# ---------------------------------------------------------------------------
 # Trend views and the frozen grid
 # ---------------------------------------------------------------------------
 
@@ -624,7 +667,7 @@ test freeze-1 {the frozen draws span the whole slew index} -setup {
         dict create lengths {10 1000} figures {10 0.5 1000 0.5} low 10 reach 1000 last_fail {} first_fail {}
     }
     proc strandpi::refnet::scan_paths {ctxVar scan} {
-        dict create lengths {10 1000} figures {10 20.0 1000 20.0} \
+        dict create lengths {10 1000} figures {10 20.0 1000 20.0} bands {10 {} 1000 {}} from_pad 0 \
             path_low {} path_high {} path_below {} path_above {}
     }
 } -body {
@@ -639,6 +682,36 @@ test freeze-1 {the frozen draws span the whole slew index} -setup {
     }
 } -match glob -output "grid chain.tcl typ_1p2V_3p3V_25C: lengths 10 1000 slews 0.1 0.9\n*" \
     -result {13 {100 0.5} {70.2131 0.507526}}
+
+test freeze-2 {a pad-driven net writes its band at every scanned length and reads it back} -setup {
+    foreach name {context pick_grid scan_pi scan_paths} {
+        rename strandpi::refnet::$name strandpi::refnet::${name}_kept
+    }
+    proc strandpi::refnet::context {netFile corner args} {
+        dict create net $::chainNet corner $corner slew_index {0.1 0.5 0.9}
+    }
+    proc strandpi::refnet::pick_grid {ctxVar} {
+        list {10 1000} {0.1 0.9}
+    }
+    proc strandpi::refnet::scan_pi {ctxVar} {
+        dict create lengths {10 1000} figures {10 0.5 1000 0.5} low 10 reach 1000 last_fail {} first_fail {}
+    }
+    proc strandpi::refnet::scan_paths {ctxVar scan} {
+        dict create lengths {10 1000} from_pad 1 bands {10 {0.1 0.5} 1000 {}} \
+            figures {10 {wire 0.5 band {0.1 0.5} away {}} 1000 {wire 0.25 band {} away {}}} \
+            path_low 10 path_high 1000 path_below {} path_above {}
+    }
+} -body {
+    set file [file join $scratch ci_grid_band.tcl]
+    strandpi::refnet::freeze $file chain.tcl typ_1p2V_3p3V_25C "freeze chain"
+    dict merge {} [dict get [strandpi::refnet::grid_entry $file chain typ_1p2V_3p3V_25C] band]
+} -cleanup {
+    foreach name {context pick_grid scan_pi scan_paths} {
+        rename strandpi::refnet::$name {}
+        rename strandpi::refnet::${name}_kept strandpi::refnet::$name
+    }
+} -match glob -output "*path figure at     10.0 um: wire stage 0.500, band 0.1 to 0.5 ns\npath figure at   1000.0 um: wire stage 0.250, band none\n*" \
+    -result {10 {0.1 0.5} 1000 {}}
 
 file delete -force $scratch
 

@@ -142,6 +142,53 @@ test verilog-15 {a pad stage reports its pad pin last and names the pad arc, a p
 } -result {{{s0_drv/X s0_ff/D s0_pad0/c2p s0_pad0/pad} {s0_ff/D s0_pad0/c2p} {s0_pad0/c2p s0_pad0/pad}} {{s1_drv/X s1_ff/D s1_buf/A} {s1_ff/D s1_buf/A} {}}}
 
 # ---------------------------------------------------------------------------
+# Reading arcs of the sinks
+# ---------------------------------------------------------------------------
+
+test reads-1 {a buffer input reads through X, a flip-flop data pin through setup, a pad pin through nothing} -body {
+    list [strandpi::kit::reads sg13g2_buf_1 A] [strandpi::kit::reads sg13g2_dfrbp_1 D] \
+        [strandpi::kit::reads sg13g2_IOPadOut4mA c2p]
+} -result {{kind arc to X load_pf 0.0234} {kind setup related CLK type setup_rising clock_ns 0.0186} {}}
+
+test reads-2 {an unknown cell fails} -body {
+    outcome {strandpi::kit::reads nokit_buf A}
+} -match glob -result {1 {cell nokit_buf is not supported (known: *)}}
+
+# Stage s0 with a buffer sink between the flip-flop and the pad
+set buffered [dict replace [lindex $stages 0] sinks {
+    {instance ff   cell sg13g2_dfrbp_1     pin D}
+    {instance buf  cell sg13g2_buf_1       pin A}
+    {instance pad0 cell sg13g2_IOPadOut4mA pin c2p}
+}]
+
+test verilog-16 {a buffer sink drives an output port of its own from X} -body {
+    set lines [split [strandpi::sta::verilog [list $buffered]] \n]
+    lmap line {
+        "module strandpi_stages (s0_a, s0_pad, s0_buf_x);"
+        "  output s0_buf_x;"
+        "  sg13g2_buf_1 s0_buf (.A(s0_net), .X(s0_buf_x));"
+    } {
+        expr {[lsearch -exact $lines $line] >= 0}
+    }
+} -result {1 1 1}
+
+test verilog-17 {the read output comes after the sink pins and before the pad pin} -body {
+    set entry [strandpi::sta::expand $buffered]
+    list [dict get $entry pins] [dict get $entry reads]
+} -result {{s0_drv/X s0_ff/D s0_buf/A s0_pad0/c2p s0_buf/X s0_pad0/pad} {{s0_buf/A s0_buf/X s0_buf_x 0.0234}}}
+
+test verilog-18 {a read port named like an instance fails, in one stage or across two} -body {
+    set driver {instance drv cell sg13g2_buf_4 input A output X}
+    set clash [dict create id s0 driver $driver sinks {
+        {instance buf   cell sg13g2_buf_1   pin A}
+        {instance buf_x cell sg13g2_dfrbp_1 pin D}
+    }]
+    set one [dict create id s0 driver $driver sinks {{instance buf cell sg13g2_buf_1 pin A}}]
+    set two [dict create id s0_buf driver $driver sinks {{instance x cell sg13g2_dfrbp_1 pin D}}]
+    list [outcome {strandpi::sta::verilog [list $clash]}] [outcome {strandpi::sta::verilog [list $one $two]}]
+} -result {{1 {name s0_buf_x is made by stage s0 and stage s0}} {1 {name s0_buf_x is made by stage s0 and stage s0_buf}}}
+
+# ---------------------------------------------------------------------------
 # Input slews
 # ---------------------------------------------------------------------------
 
@@ -484,6 +531,44 @@ test run-20 {an inverting pad arc fails} -body {
     outcome {strandpi::sta::run $stages [case nowire.spef] $corner 0.1 \
         -liberty [list [strandpi::kit::stdcell_lib $corner] [case inverting_pad.lib]] -dir [file join $scratch inverting]}
 } -match glob -result {1 *sta.log: sta exited with status 1 (*: Error: stage s0: arc s0_pad0/c2p to s0_pad0/pad is negative_unate)*}
+
+# One stage, a buffer driving a buffer sink with no wire between them. The
+# SPEF is written here because the repository ignores *.spef files.
+set bufferStage [dict create id s0 driver {instance drv cell sg13g2_buf_4 input A output X} \
+    sinks {{instance buf cell sg13g2_buf_1 pin A}}]
+set channel [open [case nowire.spef]]
+set text [read $channel]
+close $channel
+file mkdir $scratch
+set bufferSpef [file join $scratch buffer.spef]
+set channel [open $bufferSpef w]
+puts -nonewline $channel [string range $text 0 [string first "*D_NET" $text]-1]
+puts -nonewline $channel [join [list "*D_NET s0_net 0" "" "*CONN" \
+    "*I s0_drv:X O *D sg13g2_buf_4" "*I s0_buf:A I *D sg13g2_buf_1" "" \
+    "*RES" "1 s0_drv:X s0_buf:A 0" "*END" ""] \n]
+close $channel
+
+# 0.0234 pF is a point of the kit's load index, so the X slew is the
+# table's own column at the A slew
+test run-21 {the read port carries 0.0234 pF, so the X slew is the kit table's at the A slew} -body {
+    source [file join $here .. lib strandpi liberty.tcl]
+    source [file join $here .. lib strandpi charlib.tcl]
+    set timing [strandpi::sta::run [list $bufferStage] $bufferSpef $corner 0.1 \
+        -liberty [list [strandpi::kit::stdcell_lib $corner]] -dir [file join $scratch buffer]]
+    lmap edge {rise fall} {
+        lassign [strandpi::liberty::arc_table [strandpi::kit::stdcell_lib $corner] sg13g2_buf_1 X A \
+            combinational ${edge}_transition] slews loads rows
+        set input [expr {[dict get $timing s0 0.1 $edge s0_buf/A slew] / 1000.0}]
+        set table [expr {1000.0 * [strandpi::charlib::bilinear $slews $loads $rows $input 0.0234]}]
+        expr {abs([dict get $timing s0 0.1 $edge s0_buf/X slew] - $table) < 0.01
+              && [dict get $timing s0 0.1 $edge s0_buf/X arrival] > [dict get $timing s0 0.1 $edge s0_buf/A arrival]}
+    }
+} -result {1 1}
+
+test run-22 {an inverting reading arc fails} -body {
+    outcome {strandpi::sta::run [list $bufferStage] $bufferSpef $corner 0.1 \
+        -liberty [case inverting_buffer.lib] -dir [file join $scratch inverting_buffer]}
+} -match glob -result {1 *sta.log: sta exited with status 1 (*: Error: stage s0: arc s0_buf/A to s0_buf/X is negative_unate)*}
 
 # The project root moves to a scratch folder, where the project's Liberty
 # files are made one at a time.

@@ -564,6 +564,18 @@ proc strandpi::deck::stage {tree slew_ps args} {
                 set padPin [strandpi::kit::pad_pin $cell $pin]
             }
             lappend body [Instance $instance $cell $pins $ties] {*}[SideLoads $instance $cell $pins $ties]
+
+            # the fixed load on the output of the sink's reading arc, and
+            # the whole path from the driver input to that output
+            set read [strandpi::kit::reads $cell $pin]
+            if {[llength $read] && [dict get $read kind] eq "arc"} {
+                set out [string tolower n_${instance}_[dict get $read to]]
+                lappend body "cread_$instance $out 0 [format %.12g [dict get $read load_pf]]p"
+                foreach edge {rise fall} {
+                    lappend measures [Measure delay_[string tolower ${instance}_[dict get $read to]]_$edge \
+                        a 0.5*$supply $out 0.5*vdd $edge [dict get $times ${edge}_start]]
+                }
+            }
             if {[dict get $sink kind] eq "pad"} {
                 lappend body "cload_$instance pad_$instance 0 [format %.12g [dict get $tree pad load_pf]]p"
                 if {$padPin eq ""} {

@@ -34,6 +34,19 @@ namespace eval strandpi::kit {
                                ties {p2c {c2p 1'b0 c2p_en 1'b0} c2p {c2p_en 1'b1} c2p_en {c2p 1'b0}}
                                open {c2p p2c c2p_en p2c}}
     }
+
+    # The arc of a sink cell that reads the net's slew at its sink pin. A
+    # whole path runs on through it: through an arc to the output pin, which
+    # carries a fixed load (the second point of sg13g2_buf_1's load index,
+    # so OpenSTA reads that column of the table), or at a flip-flop's data
+    # pin to the arrival plus the setup requirement of its Liberty at the
+    # pin's slew, with the clock pin's slew held at the first point of the
+    # table's related-pin index.
+    # cell         sink pin  reading arc
+    variable reads {
+        sg13g2_buf_1   {A {kind arc to X load_pf 0.0234}}
+        sg13g2_dfrbp_1 {D {kind setup related CLK type setup_rising clock_ns 0.0186}}
+    }
 }
 
 proc strandpi::kit::root {} {
@@ -159,6 +172,17 @@ proc strandpi::kit::role {name pin} {
         set open [dict get $roles open $pin]
     }
     return [list $ties $open]
+}
+
+# The reading arc of a sink pin as a dict (kind arc or setup), or an empty
+# dict for a sink pin whose path ends at it or at a pad pin
+proc strandpi::kit::reads {name pin} {
+    variable reads
+    cell $name
+    if {[dict exists $reads $name $pin]} {
+        return [dict get $reads $name $pin]
+    }
+    return {}
 }
 
 # The pad pin that a sink pin is timed on to, or an empty string

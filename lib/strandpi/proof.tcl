@@ -62,6 +62,16 @@ proc strandpi::proof::Worst {who figure items} {
             }
         }
         set name [dict get $item name]
+
+        # an unjudged item is the worst, as a figure that is never a pass
+        if {[dict exists $item unjudged]} {
+            if {$best eq {} || [dict get $best figure] < Inf} {
+                set best [dict create figure Inf name "$name, not judged: [dict get $item unjudged]" \
+                    model {} reference {} error_ps Inf error_pct Inf]
+            }
+            incr index
+            continue
+        }
         set model [Number $who "model of $name" [dict get $item model]]
         set reference [Number $who "reference of $name" [dict get $item reference]]
         set value [$figure $model $reference]
@@ -82,6 +92,242 @@ proc strandpi::proof::worst {items} {
 
 proc strandpi::proof::worst_pct {items} {
     return [Worst strandpi::proof::worst_pct path_pct $items]
+}
+
+# ---------------------------------------------------------------------------
+# Paths through the sink's own cell
+# ---------------------------------------------------------------------------
+
+# Setup table of a flip-flop's data pin for one edge of the data, from its
+# Liberty, as {data clock rows} in ps with rows by data slew. The table's
+# axes may come in either order.
+proc strandpi::proof::setup_table {file cell pin read edge} {
+    if {$edge ni {rise fall}} {
+        error "strandpi::proof::setup_table: edge is rise or fall, not '$edge'"
+    }
+    set table [strandpi::liberty::arc_group $file $cell $pin [dict get $read related] \
+        [dict get $read type] ${edge}_constraint]
+    set ps [expr {1000.0 * [strandpi::liberty::time_ns $file]}]
+    set index_1 [lmap value [dict get $table index_1] {expr {$value * $ps}}]
+    set index_2 [lmap value [dict get $table index_2] {expr {$value * $ps}}]
+    set rows [lmap row [dict get $table rows] {lmap value $row {expr {$value * $ps}}}]
+    switch -- [dict get $table variables] {
+        {constrained_pin_transition related_pin_transition} {
+            return [list $index_1 $index_2 $rows]
+        }
+        {related_pin_transition constrained_pin_transition} {
+            set columns {}
+            for {set j 0} {$j < [llength $index_2]} {incr j} {
+                lappend columns [lmap row $rows {lindex $row $j}]
+            }
+            return [list $index_2 $index_1 $columns]
+        }
+        default {
+            error "$file:[dict get $table line]: $cell/$pin ${edge}_constraint runs over\
+                '[dict get $table variables]', not the data and clock pin transitions"
+        }
+    }
+}
+
+# Setup requirement in ps at a data slew and a clock slew, both in ps, by
+# bilinear lookup as OpenSTA does it. A slew outside the table's index is
+# an error, never an extrapolation.
+proc strandpi::proof::setup_ps {table slew clock} {
+    set who strandpi::proof::setup_ps
+    lassign $table data clocks rows
+    foreach {what value axis} [list "data slew" $slew $data "clock slew" $clock $clocks] {
+        # a slew on an index end may differ from it in the last bit after
+        # the unit scaling, so the ends take 1e-6 ps of rounding
+        set value [Number $who $what $value]
+        if {$value < [lindex $axis 0] - 1e-6 || $value > [lindex $axis end] + 1e-6} {
+            error [format "%s: %s %.6g ps lies outside the setup table's index, %.6g to %.6g ps" \
+                $who $what $value [lindex $axis 0] [lindex $axis end]]
+        }
+    }
+    return [strandpi::charlib::bilinear $data $clocks $rows $slew $clock]
+}
+
+# The reading arc of every sink pin of a net, by pin name, with the setup
+# tables of a flip-flop's data pin read from the kit's stdcell Liberty
+proc strandpi::proof::readings {ctx} {
+    set readings {}
+    foreach sink [dict get $ctx net sinks] {
+        set cell [dict get $sink cell]
+        set pin [dict get $sink pin]
+        set name [string tolower "[dict get $sink instance]_$pin"]
+        set read [strandpi::kit::reads $cell $pin]
+        if {[llength $read] && [dict get $read kind] eq "arc"} {
+            dict set read quantity [string tolower "[dict get $sink instance]_[dict get $read to]"]
+        } elseif {[llength $read] && [dict get $read kind] eq "setup"} {
+            set file [strandpi::kit::stdcell_lib [dict get $ctx corner]]
+            foreach edge {rise fall} {
+                dict set read tables $edge [setup_table $file $cell $pin $read $edge]
+            }
+        } else {
+            set read [dict create kind pin]
+        }
+        dict set readings $name $read
+    }
+    return $readings
+}
+
+# The whole path to a sink pin and on through its reading arc, on one side:
+# VALUES holds that side's quantities at one point, in ps. A flip-flop's
+# path adds the setup requirement at that side's own data slew.
+proc strandpi::proof::path_value {read values pin edge} {
+    set who strandpi::proof::path_value
+    switch -- [dict get $read kind] {
+        pin {
+            set keys [list delay_${pin}_$edge]
+        }
+        arc {
+            set keys [list delay_[dict get $read quantity]_$edge]
+        }
+        setup {
+            set keys [list delay_${pin}_$edge slew_${pin}_$edge]
+        }
+        default {
+            error "$who: reading arc kind '[dict get $read kind]' is not pin, arc or setup"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "$who: no $key"
+        }
+    }
+    set value [Number $who [lindex $keys 0] [dict get $values [lindex $keys 0]]]
+    if {[dict get $read kind] eq "setup"} {
+        set slew [Number $who [lindex $keys 1] [dict get $values [lindex $keys 1]]]
+        set value [expr {$value + [setup_ps [dict get $read tables $edge] $slew \
+            [expr {1000.0 * [dict get $read clock_ns]}]]}]
+    }
+    return $value
+}
+
+# Whole-path items at POINTS, both edges, every sink pin: OpenSTA's MODEL
+# against ngspice's REFERENCE, each through the reading arc at its own slews
+proc strandpi::proof::path_items {name points views readings model reference} {
+    set items {}
+    foreach point $points {
+        set view [dict get $views [lindex $point 0]]
+        foreach edge {rise fall} {
+            dict for {pin read} $readings {
+                set item [dict create name "$name path_${pin}_$edge [label $point] $view"]
+                foreach {side table} [list model $model reference $reference] {
+                    if {![dict exists $table $point]} {
+                        error "$name: no $side values at [label $point]"
+                    }
+
+                    # A data slew outside the setup index leaves the path
+                    # unjudged, which fails its row without voiding the others.
+                    if {[catch {path_value $read [dict get $table $point] $pin $edge} value options]} {
+                        if {![string match "*outside the setup table's index*" $value]} {
+                            return -options $options $value
+                        }
+                        dict set item unjudged "$side: $value"
+                        set value {}
+                    }
+                    dict set item $side $value
+                }
+                lappend items $item
+            }
+        }
+    }
+    return $items
+}
+
+# ---------------------------------------------------------------------------
+# Paths from the pad pin through the pad's receiver
+# ---------------------------------------------------------------------------
+
+# True when the net is driven by its pad through the pad's receiver
+proc strandpi::proof::from_pad {ctx} {
+    return [expr {[dict get $ctx net driver cell] eq [dict get $ctx net pad cell]}]
+}
+
+# The left-out band of pad slews {low high} in ns at LENGTH, from the frozen
+# BAND {length {low high} ...} of the scanned lengths: at a scanned length
+# its own band, between two the hull of both, and {} where neither has one.
+# A length outside the scanned ones is an error.
+proc strandpi::proof::band_at {band length} {
+    set who strandpi::proof::band_at
+    set length [Number $who length $length]
+    if {[catch {dict size $band} size] || $size == 0} {
+        error "$who: no scanned lengths"
+    }
+    set lengths [lsort -real [dict keys $band]]
+    if {$length < [lindex $lengths 0] || $length > [lindex $lengths end]} {
+        error [format "%s: %.6g um lies outside the scanned lengths, %.6g to %.6g um" $who $length \
+            [lindex $lengths 0] [lindex $lengths end]]
+    }
+    set near {}
+    foreach scanned $lengths {
+        if {$scanned == $length} {
+            set near [list $scanned]
+            break
+        }
+        if {$scanned < $length} {
+            set near [list $scanned]
+        } else {
+            lappend near $scanned
+            break
+        }
+    }
+    set low {}
+    set high {}
+    foreach scanned $near {
+        set range [dict get $band $scanned]
+        if {![llength $range]} {
+            continue
+        }
+        if {[llength $range] != 2} {
+            error "$who: band at $scanned um is not {low high}: $range"
+        }
+        lassign $range from to
+        set from [Number $who "band start at $scanned um" $from]
+        set to [Number $who "band end at $scanned um" $to]
+        if {$to < $from} {
+            error "$who: band at $scanned um runs backwards: $range"
+        }
+        set low [expr {$low eq {} ? $from : min($low, $from)}]
+        set high [expr {$high eq {} ? $to : max($high, $to)}]
+    }
+    return [expr {$low eq {} ? {} : [list $low $high]}]
+}
+
+# True when POINT {L S} lies inside the left-out band at its length
+proc strandpi::proof::in_band {band point} {
+    set range [band_at $band [lindex $point 0]]
+    if {![llength $range]} {
+        return 0
+    }
+    set slew [Number strandpi::proof::in_band slew [lindex $point 1]]
+    return [expr {$slew >= [lindex $range 0] && $slew <= [lindex $range 1]}]
+}
+
+# OpenSTA's wire stage, from the driver pin to every sink pin, against
+# ngspice's, both edges, at every point
+proc strandpi::proof::wire_items {name points views pins model reference} {
+    set items {}
+    foreach point $points {
+        set view [dict get $views [lindex $point 0]]
+        foreach edge {rise fall} {
+            foreach pin $pins {
+                foreach {side table} [list model $model reference $reference] {
+                    foreach key [list delay_${pin}_$edge drv_delay_$edge] {
+                        if {![dict exists $table $point $key]} {
+                            error "$name: no $side $key at [label $point]"
+                        }
+                        set value($key) [Number $name "$side $key" [dict get $table $point $key]]
+                    }
+                    set stage($side) [expr {$value(delay_${pin}_$edge) - $value(drv_delay_$edge)}]
+                }
+                lappend items [dict create name "$name wire_${pin}_$edge [label $point] $view" \
+                    model $stage(model) reference $stage(reference)]
+            }
+        }
+    }
+    return $items
 }
 
 # ---------------------------------------------------------------------------
@@ -216,48 +462,54 @@ proc strandpi::proof::net {netFile corner args} {
     } else {
         set top [expr {min([dict get $entry path_high], $reach)}]
     }
-    set pathItems {}
-    set leftOut {}
-    set shortOut {}
     set views [dict get $writtenTrend views]
     set written {}
     set short {}
-    foreach point $unseen {
-        set length [lindex $point 0]
-        set view [dict get $views $length]
-        if {$length < $floor} {
-            lappend short $point
-        } elseif {$length <= $top} {
-            lappend written $point
-        }
-        foreach edge {rise fall} {
-            foreach pin [sink_pins $ctx] {
-                set item [dict create name "$name delay_${pin}_$edge [label $point] $view" \
-                    model [dict get $writtenValues $point delay_${pin}_$edge] \
-                    reference [dict get $stageUnseen $point delay_${pin}_$edge]]
-                if {$floor == Inf} {
-                    lappend leftOut $item
-                } elseif {$length < $floor} {
-                    lappend shortOut $item
-                } elseif {$length <= $top} {
-                    lappend pathItems $item
-                } else {
-                    lappend leftOut $item
-                }
-            }
-        }
-    }
     set long {}
     foreach point $unseen {
-        if {[lindex $point 0] > $top || $floor == Inf} {
+        set length [lindex $point 0]
+        if {$floor == Inf || $length > $top} {
             lappend long $point
+        } elseif {$length < $floor} {
+            lappend short $point
+        } else {
+            lappend written $point
         }
     }
-    if {$floor == Inf} {
-        set short {}
+
+    # Whole paths run on through each sink's reading arc, each side at its
+    # own slews. A net driven through the pad's receiver starts at the pad
+    # pin, so its paths are pad paths; the ones inside the frozen band of
+    # pad slews around their zero crossing are left out, and the wire stage
+    # is judged at every point of the written range.
+    set readings [readings $ctx]
+    set pads [pad_pins $ctx]
+    set shortOut [concat [path_items $name $short $views $readings $writtenValues $stageUnseen] \
+        [pad_items $name $short $views $writtenValues $stageUnseen $pads delay]]
+    set leftOut [concat [path_items $name $long $views $readings $writtenValues $stageUnseen] \
+        [pad_items $name $long $views $writtenValues $stageUnseen $pads delay]]
+    set pathItems {}
+    set padItems {}
+    set p2cItems {}
+    set bandItems {}
+    set wireItems {}
+    if {[from_pad $ctx]} {
+        set inBand {}
+        set outside {}
+        foreach point $written {
+            if {[in_band [dict get $entry band] $point]} {
+                lappend inBand $point
+            } else {
+                lappend outside $point
+            }
+        }
+        set p2cItems [path_items $name $outside $views $readings $writtenValues $stageUnseen]
+        set bandItems [path_items $name $inBand $views $readings $writtenValues $stageUnseen]
+        set wireItems [wire_items $name $written $views [sink_pins $ctx] $writtenValues $stageUnseen]
+    } else {
+        set pathItems [path_items $name $written $views $readings $writtenValues $stageUnseen]
+        set padItems [pad_items $name $written $views $writtenValues $stageUnseen $pads delay]
     }
-    lappend shortOut {*}[pad_items $name $short $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
-    lappend leftOut {*}[pad_items $name $long $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
 
     # the failing lengths beside the written range, measured again at both
     # end slews, so the listed errors follow the build
@@ -276,22 +528,42 @@ proc strandpi::proof::net {netFile corner args} {
     if {[llength $beside]} {
         set besideTrend [strandpi::refnet::trend ctx $beside [list $low $reach] beside]
         set besideStage [strandpi::refnet::simulate ctx $beside stage beside]
+        set besideViews [dict get $besideTrend views]
+        set besideValues [dict get $besideTrend values]
         foreach point $beside {
-            set view [dict get $besideTrend views [lindex $point 0]]
-            foreach edge {rise fall} {
-                foreach pin [concat [sink_pins $ctx] [pad_pins $ctx]] {
-                    set quantity delay_${pin}_$edge
-                    lappend besideItems [dict create side [dict get $sides [lindex $point 0]] \
-                        name "$name $quantity [label $point] $view" \
-                        model [dict get $besideTrend values $point $quantity] \
-                        reference [dict get $besideStage $point $quantity]]
-                }
+            set items [concat [path_items $name [list $point] $besideViews $readings $besideValues $besideStage] \
+                [pad_items $name [list $point] $besideViews $besideValues $besideStage $pads delay]]
+            if {[from_pad $ctx]} {
+                lappend items {*}[wire_items $name [list $point] $besideViews [sink_pins $ctx] \
+                    $besideValues $besideStage]
+            }
+            foreach item $items {
+                lappend besideItems [dict set item side [dict get $sides [lindex $point 0]]]
             }
         }
     }
     set slewItems [slew_items $name $written $views $writtenValues $stageUnseen [sink_pins $ctx]]
-    set padItems [pad_items $name $written $views $writtenValues $stageUnseen [pad_pins $ctx] delay]
-    set padSlewItems [pad_items $name $written $views $writtenValues $stageUnseen [pad_pins $ctx] slew]
+    set padSlewItems [pad_items $name $written $views $writtenValues $stageUnseen $pads slew]
+
+    # OpenSTA against ngspice at the sink pins themselves, from the pad pin,
+    # at every unseen point of the written range, as the error's span in ps
+    # over the delays' span
+    set pinSpan {}
+    if {[from_pad $ctx] && [llength $written]} {
+        set errors {}
+        set delays {}
+        foreach point $written {
+            foreach edge {rise fall} {
+                foreach pin [sink_pins $ctx] {
+                    set reference [dict get $stageUnseen $point delay_${pin}_$edge]
+                    lappend errors [expr {abs([dict get $writtenValues $point delay_${pin}_$edge] - $reference)}]
+                    lappend delays $reference
+                }
+            }
+        }
+        set pinSpan [list [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors] \
+            [tcl::mathfunc::min {*}$delays] [tcl::mathfunc::max {*}$delays] [llength $errors]]
+    }
 
     set pinRuns 0
     dict for {cell pins} [dict get $ctx pin_caps] {
@@ -306,6 +578,7 @@ proc strandpi::proof::net {netFile corner args} {
     return [dict create net $name low $low reach $reach floor $floor top $top runs $runs critical $critical \
         dense [expr {48 * [llength [dict get $ctx slew_index]]}] \
         interp $interpItems pi $piItems path $pathItems slew $slewItems pad $padItems pad_slew $padSlewItems \
+        p2c $p2cItems band $bandItems wire $wireItems pin_span $pinSpan \
         left_out $leftOut short_out $shortOut beside $besideItems views $views]
 }
 
@@ -383,9 +656,12 @@ proc strandpi::proof::delay_items {items} {
     }]
 }
 
-# Absolute errors of the items, as excess over max(5%, 2 ps) or as whole-path percent
+# Absolute errors of the judged items, as excess over max(5%, 2 ps) or as
+# whole-path percent; an unjudged item shows in its figure's line instead
 proc strandpi::proof::errors {items figure} {
-    return [lmap item $items {$figure [dict get $item model] [dict get $item reference]}]
+    return [lmap item $items {
+        expr {[dict exists $item unjudged] ? [continue] : [$figure [dict get $item model] [dict get $item reference]]}
+    }]
 }
 
 # Text and PNG histograms of every judged figure at the unseen points
@@ -412,7 +688,7 @@ proc strandpi::proof::histograms {pad corner panels} {
 # figures over all of them and per net
 proc strandpi::proof::run {pad corner args} {
     set options [strandpi::deck::Options [dict create -nets sample -liberty {}] $args]
-    set figures {interp pi slew path pad pad_slew left_out short_out beside}
+    set figures {interp pi slew path pad p2c pad_slew band wire left_out short_out beside}
     foreach figure $figures {
         set all($figure) {}
     }
@@ -433,7 +709,9 @@ proc strandpi::proof::run {pad corner args} {
         sta_slew_excess slew     excess   1  "multiples of max(5%, 2 ps), not gated"
         stage_path_pct  path     path_pct 10 "% of the path delay"
         pad_path_pct    pad      path_pct 10 "% of the path delay"
+        p2c_path_pct    p2c      path_pct 10 "% of the path delay, outside the band"
         pad_slew_excess pad_slew excess   1  "multiples of max(5%, 2 ps)"
+        wire_stage_excess wire   excess   1  "multiples of max(5%, 2 ps)"
     } {
         if {[llength $all($figure)]} {
             lappend panels [dict create title "$pad $title" values [errors $all($figure) $measure] \
@@ -446,9 +724,9 @@ proc strandpi::proof::run {pad corner args} {
 
     # figures over every net; a pad whose nets end at no pad pin has no
     # pad pin slew
-    foreach {figure base} {interp interp pi pi slew sta_slew pad_slew pad_slew} {
+    foreach {figure base} {interp interp pi pi slew sta_slew pad_slew pad_slew wire wire_stage} {
         if {![llength $all($figure)]} {
-            if {$figure ne "pad_slew"} {
+            if {$figure ni {pad_slew wire}} {
                 puts "$base: no point of $pad is written at $corner, so none is compared"
             }
             continue
@@ -466,10 +744,10 @@ proc strandpi::proof::run {pad corner args} {
         puts [format "pi_delay_excess = %.4f" [dict get $worst figure]]
         puts "pi delay worst: [dict get $worst name]"
     }
-    if {![llength $all(path)]} {
-        puts "stage paths: no net of $pad is written at $corner, so none is judged"
+    if {![llength $all(path)] && ![llength $all(pad)] && ![llength $all(p2c)]} {
+        puts "paths: no net of $pad is written at $corner, so none is judged"
     }
-    foreach {figure base} {path stage_path pad pad_path} {
+    foreach {figure base} {path stage_path pad pad_path p2c p2c_path} {
         if {[llength $all($figure)]} {
             set worst [worst_pct $all($figure)]
             puts [format "%s_pct = %.3f" $base [dict get $worst figure]]
@@ -483,6 +761,12 @@ proc strandpi::proof::run {pad corner args} {
         puts [format "written_from_um = %.1f" [tcl::mathfunc::max {*}[lmap result $written {dict get $result floor}]]]
         puts [format "written_to_um = %.1f" [tcl::mathfunc::min {*}[lmap result $written {dict get $result top}]]]
     }
+    if {[llength $all(band)]} {
+        set worstBand [worst_pct $all(band)]
+        puts [format "band_path_pct = %.3f" [dict get $worstBand figure]]
+        puts [format "band_path_worst_ps = %.3f" [expr {abs([dict get $worstBand error_ps])}]]
+        puts "left out inside the band of pad slews around zero delay: [dict get $worstBand name]"
+    }
     if {[llength $all(left_out)]} {
         set worstOut [worst_pct $all(left_out)]
         puts [format "left_out_path_pct = %.3f" [dict get $worstOut figure]]
@@ -495,10 +779,17 @@ proc strandpi::proof::run {pad corner args} {
     }
     foreach side {below above} {
         set items [lmap item $all(beside) {expr {[dict get $item side] eq $side ? $item : [continue]}}]
-        if {[llength $items]} {
-            set worstBeside [worst_pct $items]
+        set paths [lmap item $items {expr {[string match "* wire_*" [dict get $item name]] ? [continue] : $item}}]
+        if {[llength $paths]} {
+            set worstBeside [worst_pct $paths]
             puts [format "failing_${side}_path_pct = %.3f" [dict get $worstBeside figure]]
             puts "failing length $side the written range: [dict get $worstBeside name]"
+            set wires [lmap item $items {expr {[string match "* wire_*" [dict get $item name]] ? $item : [continue]}}]
+            if {[llength $wires]} {
+                set worstWire [worst $wires]
+                puts [format "failing_${side}_wire_stage_excess = %.4f" [dict get $worstWire figure]]
+                puts "failing length $side the written range, wire stage: [dict get $worstWire name]"
+            }
         }
     }
     puts "ngspice_runs = [tcl::mathop::+ {*}[lmap result $nets {dict get $result runs}]]"
@@ -507,13 +798,25 @@ proc strandpi::proof::run {pad corner args} {
     # figures of each net
     foreach result $nets {
         set name [dict get $result net]
-        foreach {figure base} {interp interp pi pi slew sta_slew pad_slew pad_slew} {
+        foreach {figure base} {interp interp pi pi slew sta_slew pad_slew pad_slew wire wire_stage} {
             if {[llength [dict get $result $figure]]} {
                 puts [format "%s_excess_%s = %.4f" $base $name [dict get [worst [dict get $result $figure]] figure]]
             }
         }
+        if {[llength [dict get $result band]]} {
+            set worstBand [worst_pct [dict get $result band]]
+            puts [format "band_path_pct_%s = %.3f" $name [dict get $worstBand figure]]
+            puts [format "band_path_worst_ps_%s = %.3f" $name [expr {abs([dict get $worstBand error_ps])}]]
+        }
+        if {[llength [dict get $result pin_span]]} {
+            lassign [dict get $result pin_span] least most from to count
+            puts [format "net %s sink pins from the pad pin, OpenSTA against ngspice: %.1f to %.1f ps over\
+                delays from %.0f to %.0f ps, %d items at the unseen points of the written range" $name $least $most $from $to $count]
+        }
         if {[llength [dict get $result path]]} {
             puts [format "stage_path_pct_%s = %.3f" $name [dict get [worst_pct [dict get $result path]] figure]]
+        }
+        if {[dict get $result floor] != Inf} {
             set range [format "written %.0f to %.0f um" [dict get $result floor] [dict get $result top]]
         } else {
             set range "written nowhere"
@@ -525,8 +828,24 @@ proc strandpi::proof::run {pad corner args} {
                 puts "left out $label, worst: [dict get $worstOut name]"
             }
         }
-        if {[llength [dict get $result pad]]} {
-            puts [format "pad_path_pct_%s = %.3f" $name [dict get [worst_pct [dict get $result pad]] figure]]
+        foreach {key base} {pad pad_path p2c p2c_path} {
+            if {[llength [dict get $result $key]]} {
+                puts [format "%s_pct_%s = %.3f" $base $name [dict get [worst_pct [dict get $result $key]] figure]]
+            }
+        }
+
+        # the whole paths of each sink pin, through its reading arc
+        set bySink {}
+        foreach item [concat [dict get $result path] [dict get $result p2c]] {
+            if {[regexp {^path_(.+)_(rise|fall)$} [lindex [dict get $item name] 1] -> pin]} {
+                dict lappend bySink $pin $item
+            }
+        }
+        dict for {pin items} $bySink {
+            set worst [worst_pct $items]
+            puts [format "sink_path_pct_%s_%s = %.3f" $name $pin [dict get $worst figure]]
+            puts [format "sink path %s %s worst: %s (%.2f ps)" $name $pin [dict get $worst name] \
+                [expr {abs([dict get $worst error_ps])}]]
         }
         puts [format "net %s: pi window %.0f to %.0f um, %s, %d ngspice runs against %d on the dense grid" \
             $name [dict get $result low] [dict get $result reach] $range [dict get $result runs] [dict get $result dense]]

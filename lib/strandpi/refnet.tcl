@@ -540,6 +540,14 @@ proc strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
                 dict set values $point delay_${name}_$edge [dict get $at arrival]
                 dict set values $point slew_${name}_$edge [dict get $at slew]
 
+                # the output of the sink's reading arc
+                set read [strandpi::kit::reads [dict get $sink cell] [dict get $sink pin]]
+                if {[llength $read] && [dict get $read kind] eq "arc"} {
+                    set at [dict get $timing $edge "${id}_[dict get $sink instance]/[dict get $read to]"]
+                    dict set values $point [string tolower "delay_[dict get $sink instance]_[dict get $read to]_$edge"] \
+                        [dict get $at arrival]
+                }
+
                 # the pad cell's own pad pin, at the end of the whole path
                 set padPin [strandpi::kit::pad_pin [dict get $sink cell] [dict get $sink pin]]
                 if {$padPin ne ""} {
@@ -773,12 +781,19 @@ proc strandpi::refnet::scan_pi {ctxVar} {
 }
 
 # Stage and pad paths through the view that would be written at each dense
-# length up to the reach, at both end slews, against the scan's stage runs.
-# Views are written only over the longest run of lengths that holds the path
-# bound. At short lengths OpenSTA takes the c2p pin as a linear capacitance
-# of its whole-swing charge and is slow by about 10 ps at the fastest input
-# slew. At long lengths the pad's table, made with a straight input ramp,
-# misses the c2p waveform's slow tail.
+# length up to the reach, against the scan's stage runs, each path run on
+# through the reading arc of its sink. Views are written only over the
+# longest run of lengths that holds the path bound. At short lengths OpenSTA
+# takes the c2p pin as a linear capacitance of its whole-swing charge and is
+# slow by about 10 ps at the fastest input slew. At long lengths the pad's
+# table, made with a straight input ramp, misses the c2p waveform's slow
+# tail.
+#
+# A net driven through the pad's receiver is scanned at every slew of the
+# pad-slew index, because its paths pass through zero delay inside it. A
+# length holds when the wire stage (driver pin to each sink pin) holds
+# max(5%, 2 ps) at every slew and every path misses 10% only in a band
+# around its zero crossing; the band at each length is kept for the bench.
 proc strandpi::refnet::scan_paths {ctxVar scan} {
     upvar 1 $ctxVar ctx
     variable path_bound
@@ -790,54 +805,142 @@ proc strandpi::refnet::scan_paths {ctxVar scan} {
         }
     }
     set index [dict get $ctx slew_index]
-    set slews [list [lindex $index 0] [lindex $index end]]
+    set fromPad [strandpi::proof::from_pad $ctx]
+    set slews [expr {$fromPad ? $index : [list [lindex $index 0] [lindex $index end]]}]
 
     set points [cross $lengths $slews]
     set stage [simulate ctx $points stage scan]
-    set model [dict get [trend ctx $points [list [dict get $scan low] $reach] paths] values]
-    set pins [concat [strandpi::proof::sink_pins $ctx] [strandpi::proof::pad_pins $ctx]]
+    set trend [trend ctx $points [list [dict get $scan low] $reach] paths]
+    set model [dict get $trend values]
+    set views [dict get $trend views]
+    set readings [strandpi::proof::readings $ctx]
+    set pads [strandpi::proof::pad_pins $ctx]
 
     set figures {}
     set shares {}
+    set bands {}
     foreach length $lengths {
-        set worst 0.0
-        foreach slew $slews {
-            set point [list $length $slew]
-            foreach pin $pins {
-                foreach edge {rise fall} {
-                    set quantity delay_${pin}_$edge
-                    foreach {side table} [list OpenSTA $model stage.sp $stage] {
-                        if {![dict exists $table $point $quantity]} {
-                            error "path scan: no $side $quantity at $length um, $slew ns"
-                        }
-                    }
-                    set pct [strandpi::proof::path_pct [dict get $model $point $quantity] \
-                        [dict get $stage $point $quantity]]
-                    set worst [expr {max($worst, $pct)}]
-                }
-            }
-        }
+        set here [lmap slew $slews {list $length $slew}]
+        set items [concat [strandpi::proof::path_items scan $here $views $readings $model $stage] \
+            [strandpi::proof::pad_items scan $here $views $model $stage $pads delay]]
 
-        # A path whose ngspice delay changes sign between two scanned slews
-        # passes zero delay between them, where no nonzero error is within
-        # 10% of it.
-        foreach pin $pins {
-            foreach edge {rise fall} {
-                if {[crosses_zero [lmap slew $slews {dict get $stage [list $length $slew] delay_${pin}_$edge}]]} {
+        # each path's ngspice delays and errors along the slews, by quantity
+        set series {}
+        set unjudged ""
+        foreach item $items {
+            lassign [dict get $item name] - quantity
+            if {[dict exists $item unjudged]} {
+                set unjudged "$quantity, not judged: [dict get $item unjudged]"
+                continue
+            }
+            dict lappend series $quantity [list [dict get $item reference] \
+                [strandpi::proof::path_pct [dict get $item model] [dict get $item reference]]]
+        }
+        if {!$fromPad} {
+            # A path whose ngspice delay changes sign between two scanned
+            # slews passes zero delay between them, where no nonzero error
+            # is within 10% of it.
+            set worst 0.0
+            dict for {quantity pairs} $series {
+                foreach pair $pairs {
+                    set worst [expr {max($worst, [lindex $pair 1])}]
+                }
+                if {[crosses_zero [lmap pair $pairs {lindex $pair 0}]]} {
                     set worst Inf
                 }
             }
+            if {$unjudged ne ""} {
+                set worst Inf
+            }
+            dict set figures $length $worst
+            dict set shares $length [expr {$worst / $path_bound}]
+            continue
         }
-        dict set figures $length $worst
-        dict set shares $length [expr {$worst / $path_bound}]
+
+        set wire [strandpi::proof::worst [strandpi::proof::wire_items scan $here $views \
+            [strandpi::proof::sink_pins $ctx] $model $stage]]
+        set band {}
+        set away $unjudged
+        dict for {quantity pairs} $series {
+            if {$away ne ""} {
+                break
+            }
+            if {[catch {zero_band $slews [lmap pair $pairs {lindex $pair 0}] \
+                    [lmap pair $pairs {lindex $pair 1}] $path_bound} range options]} {
+                if {![string match "misses *where the delay keeps its sign" $range]} {
+                    return -options $options $range
+                }
+                set away "$quantity: $range"
+                break
+            }
+            if {[llength $range]} {
+                set band [expr {[llength $band] ? [list [expr {min([lindex $band 0], [lindex $range 0])}] \
+                    [expr {max([lindex $band 1], [lindex $range 1])}]] : $range}]
+            }
+        }
+        dict set bands $length $band
+        dict set figures $length [dict create wire [dict get $wire figure] band $band away $away]
+        dict set shares $length [expr {$away ne "" ? Inf : [dict get $wire figure]}]
     }
 
     # With no length that holds, the net is written nowhere and the window
     # and its failing ends stay empty.
     set window [pi_window $lengths $shares]
-    return [dict create lengths $lengths figures $figures \
+    return [dict create lengths $lengths figures $figures bands $bands from_pad $fromPad \
         path_low [dict get $window low] path_high [dict get $window reach] \
         path_below [dict get $window last_fail] path_above [dict get $window first_fail]]
+}
+
+# The band of slews around a path's zero crossing in which it misses its
+# bound. SLEWS rise; DELAYS are the path's ngspice delays and FIGURES its
+# errors in percent at each. Every interval between two neighbouring slews
+# that has a miss at either end, or a sign change of the delay inside it,
+# is in the band, and the band is the hull of them all. Returns {} when no
+# interval is, {low high} otherwise, and fails when a run of such intervals
+# holds no sign change, because that miss lies away from zero delay.
+proc strandpi::refnet::zero_band {slews delays figures bound} {
+    set who strandpi::refnet::zero_band
+    CheckAxis $who slew $slews
+    set count [llength $slews]
+    if {[llength $delays] != $count || [llength $figures] != $count} {
+        error "$who: [llength $delays] delays and [llength $figures] figures for $count slews"
+    }
+    foreach value [concat $delays $figures [list $bound]] {
+        if {![Finite $value]} {
+            error "$who: \"$value\" is not a finite number"
+        }
+    }
+    set runs {}
+    set start -1
+    for {set k 0} {$k < $count} {incr k} {
+        set bad 0
+        set crosses 0
+        if {$k < $count - 1} {
+            set crosses [expr {[lindex $delays $k] * [lindex $delays $k+1] <= 0}]
+            set bad [expr {$crosses || [lindex $figures $k] > $bound || [lindex $figures $k+1] > $bound}]
+        }
+        if {$bad && $start < 0} {
+            set start $k
+            set zero 0
+        }
+        if {$bad} {
+            set zero [expr {$zero || $crosses}]
+        } elseif {$start >= 0} {
+            lappend runs [list $start $k $zero]
+            set start -1
+        }
+    }
+    if {![llength $runs]} {
+        return {}
+    }
+    foreach run $runs {
+        lassign $run from to zero
+        if {!$zero} {
+            error [format "misses %.4g%% of its delay between %.4g and %.4g ns, where the delay keeps its sign" \
+                [tcl::mathfunc::max {*}[lrange $figures $from $to]] [lindex $slews $from] [lindex $slews $to]]
+        }
+    }
+    return [list [lindex $slews [lindex $runs 0 0]] [lindex $slews [lindex $runs end 1]]]
 }
 
 # True when a list of delays holds both signs, or a zero
@@ -903,7 +1006,7 @@ proc strandpi::refnet::grid_entry {file net corner} {
         error "$file: no frozen grid for $net at $corner"
     }
     set entry [dict get $grid $net $corner]
-    foreach key {lengths slews unseen low reach path_low path_high seed} {
+    foreach key {lengths slews unseen low reach path_low path_high band seed} {
         if {![dict exists $entry $key]} {
             error "$file: grid of $net at $corner has no $key"
         }
@@ -976,7 +1079,8 @@ proc strandpi::refnet::freeze {file netFile corner command} {
         unseen $unseen low [dict get $scan low] reach [dict get $scan reach] \
         last_fail [dict get $scan last_fail] first_fail [dict get $scan first_fail] \
         path_low [dict get $paths path_low] path_high [dict get $paths path_high] \
-        path_below [dict get $paths path_below] path_above [dict get $paths path_above] seed $seed]
+        path_below [dict get $paths path_below] path_above [dict get $paths path_above] \
+        band [dict get $paths bands] seed $seed]
 
     set lines [list \
         "# ---------------------------------------------------------------------------" \
@@ -989,7 +1093,12 @@ proc strandpi::refnet::freeze {file netFile corner command} {
         "# window, and an empty value means the end of the length range. Stage and pad" \
         "# paths held 10% at both end slews from path_low to path_high, and missed at" \
         "# path_below and path_above; a path whose delay changes sign between the end" \
-        "# slews fails. Views are written from path_low up to the lesser of path_high" \
+        "# slews fails. A net driven through its pad's receiver is scanned at every" \
+        "# slew of the pad-slew index instead: a length holds when the wire stage holds" \
+        "# max(5%, 2 ps) at every slew and each path misses 10% only around its zero" \
+        "# crossing, and band gives at each scanned length the slews {low high} in ns" \
+        "# between which a path missed, left out of the claim ({} where none did)." \
+        "# Views are written from path_low up to the lesser of path_high" \
         "# and reach, and nowhere when path_low is empty. The unseen points are the" \
         "# midpoints, six draws" \
         "# with the seed, three short-end lengths in the lower half of the first" \
@@ -1005,6 +1114,12 @@ proc strandpi::refnet::freeze {file netFile corner command} {
                     lappend lines "        unseen \{"
                     foreach point $value {
                         lappend lines "            \{[format %.6g [lindex $point 0]] [format %.6g [lindex $point 1]]\}"
+                    }
+                    lappend lines "        \}"
+                } elseif {$key eq "band" && [llength $value]} {
+                    lappend lines "        band \{"
+                    dict for {length range} $value {
+                        lappend lines "            [format %-16s $length] [list $range]"
                     }
                     lappend lines "        \}"
                 } else {
@@ -1030,7 +1145,12 @@ proc strandpi::refnet::freeze {file netFile corner command} {
             [dict get $paths path_below] and [dict get $paths path_above] um"
     }
     dict for {length figure} [dict get $paths figures] {
-        if {$figure == Inf} {
+        if {[dict get $paths from_pad]} {
+            set band [dict get $figure band]
+            puts [format "path figure at %8.1f um: wire stage %.3f, band %s%s" $length [dict get $figure wire] \
+                [expr {[llength $band] ? "[lindex $band 0] to [lindex $band 1] ns" : "none"}] \
+                [expr {[dict get $figure away] ne "" ? ", missing away from zero delay: [dict get $figure away]" : ""}]]
+        } elseif {$figure == Inf} {
             puts [format "path figure at %8.1f um: the path crosses zero delay inside the slew index" $length]
         } else {
             puts [format "path figure at %8.1f um: %.2f%%" $length $figure]

@@ -37,8 +37,10 @@ proc strandpi::sta::identifier {what name} {
 }
 
 # Returns the stage with its generated names: input port, net, driver pins,
-# every reported pin (driver output first, the pad cell's pad pin last), the
-# sink pins, the pad arc and the pad port with its load
+# every reported pin (driver output first, then the sink pins, the outputs
+# of the sinks' reading arcs and the pad cell's pad pin last), the sink
+# pins, the pad arc, the pad port with its load, and the reading arcs as
+# {from to port load_pf}, each output on a port of its own
 proc strandpi::sta::expand {stage} {
     need "stage" $stage {id driver sinks}
     set id [dict get $stage id]
@@ -59,6 +61,7 @@ proc strandpi::sta::expand {stage} {
     set padPort {}
     set padArc {}
     set sinkPins {}
+    set reads {}
     set sinks [dict get $stage sinks]
     if {![llength $sinks]} {
         error "stage $id has no sinks"
@@ -76,6 +79,11 @@ proc strandpi::sta::expand {stage} {
         }
         lappend instances $instance
         lappend sinkPins $instance/[dict get $sink pin]
+        set read [strandpi::kit::reads [dict get $sink cell] [dict get $sink pin]]
+        if {[llength $read] && [dict get $read kind] eq "arc"} {
+            lappend reads [list $instance/[dict get $sink pin] $instance/[dict get $read to] \
+                ${instance}_[string tolower [dict get $read to]] [dict get $read load_pf]]
+        }
         if {[dict get $roles pad] ne ""} {
             if {$padPort ne ""} {
                 error "stage $id has more than one pad sink"
@@ -89,7 +97,7 @@ proc strandpi::sta::expand {stage} {
             }
         }
     }
-    lappend pins {*}$sinkPins
+    lappend pins {*}$sinkPins {*}[lmap read $reads {lindex $read 1}]
     if {[llength $padArc]} {
         lappend pins [lindex $padArc 1]
     }
@@ -117,7 +125,7 @@ proc strandpi::sta::expand {stage} {
                 driver_input $driverInstance/[dict get $driver input] \
                 driver_output $driverInstance/[dict get $driver output] \
                 instances $instances pins $pins sinks $sinkPins pad_arc $padArc \
-                pad_port $padPort load_pf $load]
+                pad_port $padPort load_pf $load reads $reads]
 }
 
 proc strandpi::sta::expand_all {stages} {
@@ -129,7 +137,7 @@ proc strandpi::sta::expand_all {stages} {
     foreach stage $stages {
         set entry [expand $stage]
         foreach name [list [dict get $entry port] [dict get $entry net] [dict get $entry pad_port] \
-                          {*}[dict get $entry instances]] {
+                          {*}[dict get $entry instances] {*}[lmap read [dict get $entry reads] {lindex $read 2}]] {
             if {$name eq ""} continue
             if {[dict exists $names $name]} {
                 error "name $name is made by stage [dict get $names $name] and stage [dict get $entry id]"
@@ -189,6 +197,10 @@ proc strandpi::sta::verilog {stages} {
             lappend ports [dict get $entry pad_port]
             lappend declarations "  inout  [dict get $entry pad_port];"
         }
+        foreach read [dict get $entry reads] {
+            lappend ports [lindex $read 2]
+            lappend declarations "  output [lindex $read 2];"
+        }
         lappend declarations "  wire   $net;"
 
         set driver [dict get $stage driver]
@@ -201,8 +213,16 @@ proc strandpi::sta::verilog {stages} {
             set pairs [list [dict get $sink pin] $net]
             lassign [strandpi::kit::role [dict get $sink cell] [dict get $sink pin]] ties open
             lappend pairs {*}$ties
+            set read [strandpi::kit::reads [dict get $sink cell] [dict get $sink pin]]
+            set loaded {}
+            if {[llength $read] && [dict get $read kind] eq "arc"} {
+                set loaded [dict get $read to]
+                lappend pairs $loaded ${id}_[dict get $sink instance]_[string tolower $loaded]
+            }
             foreach pin $open {
-                lappend pairs $pin ""
+                if {$pin ne $loaded} {
+                    lappend pairs $pin ""
+                }
             }
             if {[dict get $roles pad] ne ""} {
                 lappend pairs [dict get $roles pad] [dict get $entry pad_port]
@@ -272,7 +292,7 @@ proc strandpi::sta::input_text {expanded libraries verilogFile spefFile slews ca
     foreach entry $expanded {
         lappend rows "    [list [list [dict get $entry id] [dict get $entry port] [dict get $entry driver_input] \
                                [dict get $entry driver_output] [dict get $entry sinks] [dict get $entry pad_port] \
-                               [dict get $entry load_pf] [dict get $entry pad_arc]]]"
+                               [dict get $entry load_pf] [dict get $entry pad_arc] [dict get $entry reads]]]"
     }
     return [join [list \
         "set liberty_files [list $libraries]" \

@@ -36,7 +36,7 @@ machine: ngspice 45, OpenSTA (`sta`), Yosys, the ihp-sg13g2 kit in
 
 | Command     | What it does |
 |-------------|--------------|
-| `make build` | The main job: pad netlists, smoke runs of every pad arc, the buffer and pad Liberty, the proof of every net with its histograms, and the SPEF views, at every corner that sign-off judges, into build/; then `signoff run signoff/strand_pi.toml` with `STRANDPI_NETS=all`, so that each pad's bench proves every net of its pad |
+| `make build` | The main job: pad netlists, smoke runs of every pad arc, the buffer and pad Liberty, the proof of every net with its histograms, and the SPEF views, at every corner that sign-off judges, into build/; then `signoff run signoff/strand_pi_release.toml` with `STRANDPI_NETS=all`, so that each pad's bench proves every net of its pad and the rows of the nets outside the CI sample are judged |
 | `make test`  | Builds what sign-off reads, runs the unit tests, runs `signoff run signoff/strand_pi.toml` whole on the CI sample (nets/ci_sample.tcl), checks the pending list, and ends with "N passed, N failed" |
 
 Other commands of `tclsh bin/strandpi` are listed in the table below.
@@ -58,9 +58,11 @@ the sign-off row that judges each claim against ngspice.
 
 | Claim | Row | Bound |
 |-------|-----|-------|
-| Delay from the driver's input to every sink pin, through the written view | stage_path_pct | 10% of the path delay |
+| Delay from the driver's input through the written view to every sink, and on through the sink's reading arc | stage_path_pct | 10% of the path delay |
 | Delay from the driver's input through the view and the pad to its pad pin | pad_path_pct | 10% of the path delay |
 | Slew at the pad pin at the end of that path, both edges | pad_slew_excess | max(5%, 2 ps) |
+| Delay from the pad pin through the pad's receiver and the view to every sink, and on through the sink's reading arc, outside the left-out band of pad slews | p2c_path_pct | 10% of the path delay |
+| Delay from the p2c pin to every sink pin (the wire stage), at every pad slew | wire_stage_excess | max(5%, 2 ps) |
 
 OpenSTA's own slews at a net's driver pin and sink pins are not claimed. They
 are a property of OpenSTA 3.1.0's delay calculators, not of the kit's models:
@@ -68,8 +70,13 @@ no calculator holds them within max(5%, 2 ps) at any unseen point of the
 written range, and doc/datasheet.rst (section 10) gives each route's
 measured error. The models' own slews are claimed and gated in ngspice
 (interp_excess and pi_excess). A sink slew matters to timing only through the
-cell that reads it, and whole paths through each sink's own cell are not
-judged yet (plan:path:through_sink in signoff/pending).
+arc that reads it, so every path runs on through it, each side at its own
+slews. At a sg13g2_buf_1 sink the path ends at its output X, loaded with
+23.4 fF. At a sg13g2_dfrbp_1 D it ends at the arrival plus the setup
+requirement of the kit's stdcell Liberty at the D slew, with the clock pin's
+slew held at 18.6 ps. The setup value is read from the library, so only its
+change with the D slew enters the error. OpenSTA times both sink cells with
+the kit's stdcell Liberty.
 
 An arc into a bidirectional pin, such as c2p to pad of
 sg13g2_IOPadInOut16mA, is characterised with its load index as the total net
@@ -81,7 +88,8 @@ with the index less that capacitance.
 
 SPEF is written only over each net's written range, where every stage and
 pad path held 10% at both end slews of a dense scan, and up to the pi's
-reach. The table below gives the ranges at typ_1p2V_3p3V_25C (run:
+reach. The p2c nets are scanned at every slew of the pad-slew index instead
+(see below). The table below gives the ranges at typ_1p2V_3p3V_25C (run:
 `tclsh bin/strandpi grid --net nets/NET.tcl --corner typ_1p2V_3p3V_25C`).
 
 | Net | Written range | What ends it |
@@ -90,14 +98,26 @@ reach. The table below gives the ranges at typ_1p2V_3p3V_25C (run:
 | out30ma_c2p | 58 to 1737 um | OpenSTA's linear c2p pin below, the pi's reach above |
 | inout16ma_c2p | 20 to 3125 um | the pi's reach |
 | inout16ma_c2p_en | 20 to 3125 um | the pi's reach |
-| in_p2c | none | the path delay passes zero inside the pad-slew index |
-| inout16ma_p2c | none | the path delay passes zero inside the pad-slew index |
+| in_p2c | 20 to 763 um | OpenSTA's wire stage to the flip-flop above (1.12 of max(5%, 2 ps) at 858 um) |
+| inout16ma_p2c | 20 to 763 um | the same as in_p2c |
 
 A p2c path is timed from 50% of the pad pin's swing. The pad's receiver trips
-well below that on the rise, so at every length the path delay goes from
-positive at a 0.12 ns pad slew to negative at 3.5 ns, and no model holds 10%
-of a path near zero delay. Every end and both p2c nets stand in
-signoff/pending with their measured errors (doc/datasheet.rst, section 4).
+well below that on the rise, so the rising path delay goes from positive at a
+0.12 ns pad slew to negative at 3.5 ns and passes zero in between, where no
+model holds 10% of it. That band of pad slews is left out of the claim. The
+table below gives it for both p2c nets, as frozen in nets/ci_grid.tcl. A
+length between two rows takes the wider band. Inside the band only the wire
+stage, the part that the view decides, is claimed.
+
+| Length (um) | Left-out pad slews (ns) |
+|-------------|-------------------------|
+| 20 to 45 | 0.6 to 1.5 |
+| 45 to 186 | 0.75 to 1.5 |
+| 186 to 265 | 0.9 to 1.5 |
+| 265 to 763 | 0.9 to 1.8 |
+
+Every end and both bands stand in signoff/pending with their measured errors
+(doc/datasheet.rst, section 4).
 
 ## Sign-off
 
@@ -135,17 +155,18 @@ them for one pad, and `make build` for every pad. The PNGs are not committed.
 The table below gives the figures of each net at typ_1p2V_3p3V_25C (run:
 `tclsh bin/strandpi proof --pad PAD --nets all`; sign-off's own figures come
 from `make test` on a fresh clone, build/signoff/strand_pi/report.json).
-interp, pi and the pad pin slew are worst errors over max(5%, 2 ps), so 1 is
-the bound; the paths are percent of the path delay, bound 10%.
+interp, pi, the pad pin slew and the wire stage are worst errors over
+max(5%, 2 ps), so 1 is the bound; the paths are percent of the path delay,
+bound 10%, and every path runs on through its sink's reading arc.
 
-| Net | interp_excess | pi_excess | stage_path_pct | pad_path_pct | pad_slew_excess | ngspice runs (dense grid) |
-|-----|---------------|-----------|----------------|--------------|-----------------|---------------------------|
+| Net | interp_excess | pi_excess | stage_path_pct | pad_path_pct or p2c_path_pct | pad_slew_excess or wire_stage_excess | ngspice runs (dense grid) |
+|-----|---------------|-----------|----------------|------------------------------|--------------------------------------|---------------------------|
 | out4ma_c2p | 0.579 | 0.888 | 9.47% | 9.11% | 0.005 | 118 (336) |
 | out30ma_c2p | 0.976 | 0.715 | 9.93% | 6.13% | 0.864 | 109 (336) |
 | inout16ma_c2p | 0.762 | 0.691 | 8.86% | 1.74% | 0.254 | 101 (336) |
 | inout16ma_c2p_en | 0.797 | 0.744 | 5.65% | judged to the c2p_en pin | none | 109 (336) |
-| in_p2c | 0.520 | 0.707 | not written | none | none | 132 (576) |
-| inout16ma_p2c | 0.520 | 0.707 | not written | none | none | 132 (576) |
+| in_p2c | 0.520 | 0.711 | none | 5.98% | 0.872 | 150 (576) |
+| inout16ma_p2c | 0.520 | 0.711 | none | 5.97% | 0.872 | 150 (576) |
 
 Other figures are given in the table below.
 
@@ -159,9 +180,14 @@ Other figures are given in the table below.
 | c2p waveform 10/90 over 20/80 | 1.389 to 1.682 over the four written nets, where OpenSTA scales by 80/60 | | `strandpi routes` |
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
 | worst path left out of out4ma_c2p | 12.15% at 24.2 um, 13.49% at 3953 um | listed in signoff/pending | the proof |
-| worst path left out of the p2c nets | 61.1% at 3515 um, 1.99 ns | listed in signoff/pending | the proof |
+| worst path inside the left-out band of the p2c nets | 75.2% (5.79 ps) at 717 um, 1.41 ns | listed in signoff/pending | the proof |
+| worst whole path through a flip-flop's setup, c2p nets | 3.37% (out4ma_c2p) and 3.20% (out30ma_c2p) | 10% | the proof |
+| OpenSTA's arrivals at the p2c sink pins from the pad pin | 0.0 to 9.9 ps over delays from -369 to +1469 ps, in_p2c written range | printed, not gated | `strandpi proof --pad sg13g2_IOPadIn` |
+| setup term of the kit's sg13g2_dfrbp_1 table at a 300 ps D slew | within 0.01 ps of OpenSTA's own setup check, both edges | | tests/setup.test |
 | CI on 2 cores | 34 min 5 s, 600 passed, 0 failed, commit 8ffbf10 | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME |
 
-The CI sample (nets/ci_sample.tcl) holds one bench a pad: out4ma_c2p,
-out30ma_c2p, inout16ma_c2p with inout16ma_c2p_en, and in_p2c. inout16ma_p2c,
-which has the same receiver path as in_p2c, is proved by the main job only.
+The CI sample (nets/ci_sample.tcl) holds one bench a pad, and CI proves five
+nets: out4ma_c2p, out30ma_c2p, inout16ma_c2p with inout16ma_c2p_en, and
+in_p2c. inout16ma_p2c, which has the same receiver path as in_p2c, is proved
+by the main job only, whose signoff/strand_pi_release.toml adds its rows;
+its runs take about three times those of in_p2c.
