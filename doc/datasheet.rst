@@ -277,27 +277,43 @@ the wire stage, OpenSTA's delay from the p2c pin to each sink pin, is within
 max(5%, 2 ps) of stage.sp at every slew, and each whole path misses 10% only
 in a band around its own zero crossing. Such a band runs from the last slew
 that holds before the misses to the first one after them, so its ends are
-index slews at which every path held. A miss whose delay keeps its sign
-fails the length. The band of a length is the hull over its paths, and it is
-frozen per length in nets/ci_grid.tcl. The bench takes the hull of the two
-neighbouring scanned lengths at an unseen point between them. The table below
-gives the band of both p2c nets (run: ``tclsh bin/strandpi grid --net
-nets/in_p2c.tcl --corner typ_1p2V_3p3V_25C``, and the same for
-inout16ma_p2c, whose bands came out equal).
+index slews at which the path held. A miss whose delay keeps its sign fails
+the length. Each path's band is frozen per length in nets/ci_grid.tcl, and
+the bench takes the hull of the two neighbouring scanned lengths at an unseen
+point between them, leaving out only the paths whose own band holds the
+point's slew. Only the rising paths have a band. The table below gives the
+bands of both p2c nets, equal on the two (run: ``tclsh bin/strandpi grid
+--net nets/in_p2c.tcl --corner typ_1p2V_3p3V_25C``, and the same for
+inout16ma_p2c). A length between two rows takes the wider band of both.
 
 .. list-table::
    :header-rows: 1
 
    * - Length (um)
-     - Left-out pad slews (ns)
-   * - 20 to 45
+     - Flip-flop D path, rise (ns)
+     - sg13g2_buf_1 X path, rise (ns)
+   * - 20 to 40.5
+     - 0.75 to 1.5
      - 0.6 to 1.5
-   * - 45 to 186
+   * - 45.5 to 51.2
+     - 0.75 to 1.5
+     - 0.75 to 1.5
+   * - 57.6 to 166
+     - 0.9 to 1.5
      - 0.75 to 1.5
    * - 186 to 265
      - 0.9 to 1.5
-   * - 265 to 763
+     - 0.9 to 1.5
+   * - 298 to 537
+     - 0.9 to 1.5
      - 0.9 to 1.8
+   * - 603 to 763
+     - 0.9 to 1.8
+     - 0.9 to 1.8
+
+The grid also prints the largest scanned error inside the bands: over the
+written range it is 11.04 ps (9.9%, sg13g2_buf_1 rise, 20 um, 1.5 ns, a band
+end).
 
 Above 763 um the wire stage to the flip-flop misses on the fall under the
 reduced view: at 858 um it is 1.12 of its allowance, and the excess reaches
@@ -799,7 +815,7 @@ than 5 ps.
 
 The p2c paths start at the pad pin, so they are judged as p2c_path_pct, at
 10% of their own delay, at every unseen point of the written range outside
-the left-out band (section 4). The points inside the band are listed, not
+their own left-out band (section 4). The points inside the band are listed, not
 gated: the worst is 75.2% (5.79 ps, flip-flop rise, 717 um, 1.41 ns). The
 wire stage, OpenSTA's delay from the p2c pin to each sink pin against
 stage.sp, is judged at every point of the written range, the band included,
@@ -821,14 +837,18 @@ has a slow tail (section 4). The c2p_en net is judged up to the c2p_en pin;
 its whole path through the three-state arcs has no ngspice run yet.
 
 The points outside the written range are judged and listed, not gated. For
-out4ma_c2p the worst stage path below the range is 12.15% (c2p rise, 24.2 um,
-0.0186 ns), and above it 13.49% (flip-flop fall, 3953 um, 0.058 ns). The bench
+out4ma_c2p the worst path below the range is 12.15% (c2p rise, 24.2 um,
+0.0186 ns), and above it 11.45% (pad pin rise, 3953 um, 0.058 ns). The bench
 also runs the failing lengths beside the range again at both end slews: 10.16%
 at 210 um (c2p rise) and 10.14% at 2197 um (pad pin rise), both at 0.0186 ns.
-For out30ma_c2p they are 10.17% at 24.2 um and 19.09% at 3953 um, with the
-failing length 51 um at 10.03%. For both p2c nets the worst path above the
-range is 162% (flip-flop rise, 1616 um, 1.81 ns), where the path delay is
-near zero, and the failing length 858 um misses on the wire stage (1.12). The bench prints the critical sink, the one with the
+For out30ma_c2p they are 10.17% at 24.2 um and 9.16% at 3953 um, with the
+failing length 51 um at 10.03%. Above both ranges the flip-flop path was the
+worst (13.49% and 19.09%) before it ran on through the setup term, which adds
+the setup requirement to both sides and so to the delay that 10% is taken of.
+For both p2c
+nets the worst path above the range is 162% (flip-flop rise, 1616 um, 1.81
+ns), where the path delay is near zero, and the failing length 858 um misses
+on the wire stage (1.12). The bench prints the critical sink, the one with the
 largest Elmore delay, at every reference length: the pad pin for the c2p nets,
 and for the p2c nets sg13g2_buf_1 at 20 um and the flip-flop from 104 um on.
 

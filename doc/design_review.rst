@@ -636,3 +636,94 @@ review) as this project has met them.
        (pad_slew_excess).
      - The pad_slew_excess rows of the out4ma, out30ma and inout16ma
        benches, and tests/proof.test pad-slew-1 to pad-slew-4.
+
+
+7. Review of the whole-path and p2c changes
+===========================================
+
+Building RR-2 and RR-3 changed the plan in six places: whole paths through
+each sink's reading arc, an unjudged path that fails its row without voiding
+the bench, stage paths to a pad's c2p pin, the scan and frozen band of the p2c
+nets, their written ranges, and a release configuration for the main job. The
+changes went through the same review, by one reviewer that had only the
+specification, the plan and the list of changes. It ran OpenSTA's own setup
+check on a lone flip-flop, two ngspice runs of sg13g2_buf_1 at 23.4 fF, and a
+sign-off configuration whose bench prints inf, and worked the rest by reading
+the code, the frozen grid and the bench logs. The table below lists the
+findings (TR for through-path review) and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - TR-1
+     - major
+     - One band a length, the hull over all paths, left every path of an
+       in-band point ungated, the fall paths too, which never cross zero.
+     - The band is frozen per path (sink pin and edge), and an unseen point
+       leaves out only the paths whose own band holds its slew. Only the
+       rise paths have a band.
+     - tests/proof.test net-2 and band-at-1 to band-at-6; ``strandpi grid``
+       on both p2c nets.
+   * - TR-2
+     - major
+     - A run of misses is accepted if it holds a sign change, however far
+       it reaches, and nothing in the band is gated; the one unseen point in
+       a band gave 5.79 ps where the scan reaches more.
+     - The grid prints the largest scanned error in ps inside each band and
+       over the written range, 11.04 ps (9.9%, sg13g2_buf_1 rise, 20 um,
+       1.5 ns, a band end), and signoff/pending lists it. The band stays
+       ungated, as the plan leaves it out of the claim; a bound in ps for it
+       would be a wider bound with no measured reason yet. No unseen points
+       were added inside the bands.
+     - tests/refnet.test band-worst-1 and band-worst-2, freeze-2; the grid
+       runs.
+   * - TR-3
+     - major
+     - OpenSTA times the sg13g2_buf_1 arc with the kit's table, which is 4.0
+       to 5.1% above ngspice on the plain netlist at 23.4 fF, so that bias
+       rides on every buffer path and widens its band.
+     - None. The sink cells are the integrator's and are timed with the
+       kit's stdcell Liberty as an integrator times them; the bias is inside
+       the specification's 25% for plain netlists against the kit's tables,
+       and the buffer paths hold 10% (5.98%). Characterising sg13g2_buf_1
+       into the project's Liberty would change every sg13g2_buf_1 of an
+       integrator's design.
+     - The in bench, sink_path_pct_in_p2c_buf_a.
+   * - TR-4
+     - minor
+     - The setup term enters the path delay that 10% is taken of, so a
+       flip-flop path tolerates a larger error of its arrival; the pending
+       reasons of the c2p long ends still quoted the flip-flop paths.
+     - The path stays as the plan defines it, and the datasheet says so
+       (section 9). The pending reasons now quote the bench's present
+       worst points.
+     - signoff/pending; the out4ma and out30ma benches.
+   * - TR-5
+     - major
+     - CI wrote the views of inout16ma_p2c, which no CI bench judges.
+     - ``strandpi views`` writes the views of the nets that sign-off's
+       benches prove, the CI sample unless STRANDPI_NETS is all; the main
+       job writes every net's.
+     - The build step of .ci/run lists the views it wrote.
+   * - TR-6
+     - minor
+     - Under the main job the combined interp and pi rows of the inout16ma
+       bench also cover inout16ma_p2c, while their locked text names two
+       nets.
+     - signoff/strand_pi_release.toml adds rows on inout16ma_p2c's own
+       interp and pi figures and says which nets the combined rows cover.
+     - tests/pending.test release-1 and pending-1.7; ``make build``.
+   * - TR-7
+     - minor
+     - The pad to p2c arcs start their load index at 0.024 pF, and the
+       written p2c nets load p2c with less up to about 170 um, where OpenSTA
+       extrapolates them.
+     - Listed as plan:pad_grid:p2c_low_load; the whole paths and the wire
+       stage are judged there and hold.
+     - signoff/pending.

@@ -2,7 +2,7 @@
 # ci_grid.tcl  Frozen reference grid, proof points and pi reach
 # ---------------------------------------------------------------------------
 # Generated file. Each entry was written by strandpi::refnet::freeze, the last by:
-#   tclsh bin/strandpi grid --net nets/inout16ma_c2p_en.tcl --corner typ_1p2V_3p3V_25C
+#   tclsh bin/strandpi grid --net nets/inout16ma_p2c.tcl --corner typ_1p2V_3p3V_25C
 # Lengths in um, slews in ns. The pi met max(5%, 2 ps) on driver delay and slew
 # at both end slews from low to reach; last_fail and first_fail bracket that
 # window, and an empty value means the end of the length range. Stage and pad
@@ -12,7 +12,7 @@
 # slew of the pad-slew index instead: a length holds when the wire stage holds
 # max(5%, 2 ps) at every slew and each path misses 10% only around its zero
 # crossing, and band gives at each scanned length the slews {low high} in ns
-# between which a path missed, left out of the claim ({} where none did).
+# of each path between which it missed, left out of the claim.
 # Views are written from path_low up to the lesser of path_high
 # and reach, and nowhere when path_low is empty. The unseen points are the
 # midpoints, six draws
@@ -177,54 +177,54 @@ in_p2c {
         path_below {}
         path_above 858.361048459
         band {
-            20               {0.6 1.5}
-            22.4931353122    {0.6 1.5}
-            25.2970568087    {0.6 1.5}
-            28.4505060899    {0.6 1.5}
-            31.997054159     {0.6 1.5}
-            35.9857034395    {0.6 1.5}
-            40.4715648385    {0.6 1.5}
-            45.5166192105    {0.75 1.5}
-            51.1905737428    {0.75 1.5}
-            57.5718250953    {0.75 1.5}
-            64.7485426019    {0.75 1.5}
-            72.8198865007    {0.75 1.5}
-            81.8973780239    {0.75 1.5}
-            92.1064402804    {0.75 1.5}
-            103.588131218    {0.75 1.5}
-            116.501092611    {0.75 1.5}
-            131.023742006    {0.75 1.5}
-            147.356737902    {0.75 1.5}
-            165.72575224     {0.75 1.5}
-            186.384588493    {0.9 1.5}
-            209.618688454    {0.9 1.5}
-            235.749076168    {0.9 1.5}
-            265.136793499    {0.9 1.5}
-            298.18788862     {0.9 1.8}
-            335.35902636     {0.9 1.8}
-            377.163797904    {0.9 1.8}
-            424.179817056    {0.9 1.8}
-            477.056701087    {0.9 1.8}
-            536.525046458    {0.9 1.8}
-            603.406523418    {0.9 1.8}
-            678.625228975    {0.9 1.8}
-            763.220455081    {0.9 1.8}
-            858.361048459    {0.9 2.4}
-            965.361560486    {0.9 2.4}
-            1085.70041026    {0.9 2.4}
-            1221.04031182    {0.9 2.4}
-            1373.25124778    {0.9 2.4}
-            1544.43630669    {0.9 2.4}
-            1736.96074138    {0.9 3.5}
-            1953.48464939    {0.9 3.5}
-            2196.99972745    {0.9 3.5}
-            2470.87060752    {0.75 3.5}
-            2778.8813457     {0.6 3.5}
-            3125.28770627    {0.36 3.5}
-            3514.87596333    {0.12 3.5}
-            3953.02903244    {0.12 3.5}
-            4445.80084599    {0.12 3.5}
-            5000             {0.12 3.5}
+            20               {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            22.4931353122    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            25.2970568087    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            28.4505060899    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            31.997054159     {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            35.9857034395    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            40.4715648385    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            45.5166192105    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.75 1.5}}
+            51.1905737428    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.75 1.5}}
+            57.5718250953    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            64.7485426019    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            72.8198865007    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            81.8973780239    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            92.1064402804    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            103.588131218    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            116.501092611    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            131.023742006    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            147.356737902    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            165.72575224     {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            186.384588493    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.5}}
+            209.618688454    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.5}}
+            235.749076168    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.5}}
+            265.136793499    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.5}}
+            298.18788862     {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            335.35902636     {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            377.163797904    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            424.179817056    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            477.056701087    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            536.525046458    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            603.406523418    {path_ff_d_rise {0.9 1.8} path_buf_a_rise {0.9 1.8}}
+            678.625228975    {path_ff_d_rise {0.9 1.8} path_buf_a_rise {0.9 1.8}}
+            763.220455081    {path_ff_d_rise {0.9 1.8} path_buf_a_rise {0.9 1.8}}
+            858.361048459    {path_ff_d_rise {0.9 1.8} path_buf_a_rise {0.9 2.4}}
+            965.361560486    {path_ff_d_rise {0.9 2.4} path_buf_a_rise {0.9 2.4}}
+            1085.70041026    {path_ff_d_rise {0.9 2.4} path_buf_a_rise {0.9 2.4}}
+            1221.04031182    {path_ff_d_rise {1.2 2.4} path_buf_a_rise {0.9 2.4}}
+            1373.25124778    {path_ff_d_rise {1.2 2.4} path_buf_a_rise {0.9 2.4}}
+            1544.43630669    {path_ff_d_rise {1.2 2.4} path_buf_a_rise {0.9 2.4}}
+            1736.96074138    {path_ff_d_rise {1.2 3.5} path_buf_a_rise {0.9 2.4}}
+            1953.48464939    {path_ff_d_rise {1.5 3.5} path_buf_a_rise {0.9 2.4}}
+            2196.99972745    {path_ff_d_rise {1.5 3.5} path_buf_a_rise {0.9 3.5}}
+            2470.87060752    {path_ff_d_rise {1.5 3.5} path_buf_a_rise {0.75 3.5}}
+            2778.8813457     {path_ff_d_rise {1.8 3.5} path_buf_a_rise {0.6 3.5}}
+            3125.28770627    {path_ff_d_rise {2.4 3.5} path_buf_a_rise {0.36 3.5}}
+            3514.87596333    {path_ff_d_rise {2.4 3.5} path_buf_a_rise {0.12 3.5}}
+            3953.02903244    {path_ff_d_rise {2.4 3.5} path_buf_a_rise {0.12 3.5}}
+            4445.80084599    {path_buf_a_rise {0.12 3.5}}
+            5000             {path_buf_a_rise {0.12 3.5}}
         }
         seed       1
     }
@@ -540,54 +540,54 @@ inout16ma_p2c {
         path_below {}
         path_above 858.361048459
         band {
-            20               {0.6 1.5}
-            22.4931353122    {0.6 1.5}
-            25.2970568087    {0.6 1.5}
-            28.4505060899    {0.6 1.5}
-            31.997054159     {0.6 1.5}
-            35.9857034395    {0.6 1.5}
-            40.4715648385    {0.6 1.5}
-            45.5166192105    {0.75 1.5}
-            51.1905737428    {0.75 1.5}
-            57.5718250953    {0.75 1.5}
-            64.7485426019    {0.75 1.5}
-            72.8198865007    {0.75 1.5}
-            81.8973780239    {0.75 1.5}
-            92.1064402804    {0.75 1.5}
-            103.588131218    {0.75 1.5}
-            116.501092611    {0.75 1.5}
-            131.023742006    {0.75 1.5}
-            147.356737902    {0.75 1.5}
-            165.72575224     {0.75 1.5}
-            186.384588493    {0.9 1.5}
-            209.618688454    {0.9 1.5}
-            235.749076168    {0.9 1.5}
-            265.136793499    {0.9 1.5}
-            298.18788862     {0.9 1.8}
-            335.35902636     {0.9 1.8}
-            377.163797904    {0.9 1.8}
-            424.179817056    {0.9 1.8}
-            477.056701087    {0.9 1.8}
-            536.525046458    {0.9 1.8}
-            603.406523418    {0.9 1.8}
-            678.625228975    {0.9 1.8}
-            763.220455081    {0.9 1.8}
-            858.361048459    {0.9 2.4}
-            965.361560486    {0.9 2.4}
-            1085.70041026    {0.9 2.4}
-            1221.04031182    {0.9 2.4}
-            1373.25124778    {0.9 2.4}
-            1544.43630669    {0.9 2.4}
-            1736.96074138    {0.9 3.5}
-            1953.48464939    {0.9 3.5}
-            2196.99972745    {0.9 3.5}
-            2470.87060752    {0.75 3.5}
-            2778.8813457     {0.6 3.5}
-            3125.28770627    {0.36 3.5}
-            3514.87596333    {0.12 3.5}
-            3953.02903244    {0.12 3.5}
-            4445.80084599    {0.12 3.5}
-            5000             {0.12 3.5}
+            20               {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            22.4931353122    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            25.2970568087    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            28.4505060899    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            31.997054159     {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            35.9857034395    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            40.4715648385    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.6 1.5}}
+            45.5166192105    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.75 1.5}}
+            51.1905737428    {path_ff_d_rise {0.75 1.5} path_buf_a_rise {0.75 1.5}}
+            57.5718250953    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            64.7485426019    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            72.8198865007    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            81.8973780239    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            92.1064402804    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            103.588131218    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            116.501092611    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            131.023742006    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            147.356737902    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            165.72575224     {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.75 1.5}}
+            186.384588493    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.5}}
+            209.618688454    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.5}}
+            235.749076168    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.5}}
+            265.136793499    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.5}}
+            298.18788862     {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            335.35902636     {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            377.163797904    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            424.179817056    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            477.056701087    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            536.525046458    {path_ff_d_rise {0.9 1.5} path_buf_a_rise {0.9 1.8}}
+            603.406523418    {path_ff_d_rise {0.9 1.8} path_buf_a_rise {0.9 1.8}}
+            678.625228975    {path_ff_d_rise {0.9 1.8} path_buf_a_rise {0.9 1.8}}
+            763.220455081    {path_ff_d_rise {0.9 1.8} path_buf_a_rise {0.9 1.8}}
+            858.361048459    {path_ff_d_rise {0.9 1.8} path_buf_a_rise {0.9 2.4}}
+            965.361560486    {path_ff_d_rise {0.9 2.4} path_buf_a_rise {0.9 2.4}}
+            1085.70041026    {path_ff_d_rise {0.9 2.4} path_buf_a_rise {0.9 2.4}}
+            1221.04031182    {path_ff_d_rise {1.2 2.4} path_buf_a_rise {0.9 2.4}}
+            1373.25124778    {path_ff_d_rise {1.2 2.4} path_buf_a_rise {0.9 2.4}}
+            1544.43630669    {path_ff_d_rise {1.2 2.4} path_buf_a_rise {0.9 2.4}}
+            1736.96074138    {path_ff_d_rise {1.2 3.5} path_buf_a_rise {0.9 2.4}}
+            1953.48464939    {path_ff_d_rise {1.5 3.5} path_buf_a_rise {0.9 2.4}}
+            2196.99972745    {path_ff_d_rise {1.5 3.5} path_buf_a_rise {0.9 3.5}}
+            2470.87060752    {path_ff_d_rise {1.5 3.5} path_buf_a_rise {0.75 3.5}}
+            2778.8813457     {path_ff_d_rise {1.8 3.5} path_buf_a_rise {0.6 3.5}}
+            3125.28770627    {path_ff_d_rise {2.4 3.5} path_buf_a_rise {0.36 3.5}}
+            3514.87596333    {path_ff_d_rise {2.4 3.5} path_buf_a_rise {0.12 3.5}}
+            3953.02903244    {path_ff_d_rise {2.4 3.5} path_buf_a_rise {0.12 3.5}}
+            4445.80084599    {path_buf_a_rise {0.12 3.5}}
+            5000             {path_buf_a_rise {0.12 3.5}}
         }
         seed       1
     }

@@ -567,11 +567,12 @@ proc pad_net_values {points delay slew} {
 # the one at 0.3 ns is judged. 16 runs: 2 pin capacitances, 4 references,
 # 4 unseen, 4 pi and the 2 beside. Two sink pins on both edges give 4
 # path items and 4 wire items a point.
-test net-2 {a pad-driven net splits its written points at the frozen band of pad slews} -setup {
+test net-2 {a pad-driven net leaves out only the paths whose own band holds the point's slew} -setup {
     stand_in strandpi::proof::judged_net {netFile corner} {
         list $::padCtx [dict create lengths {20 2000} slews {0.1 0.5} \
             unseen {{50 0.3} {300 0.25} {300 0.3} {1500 0.3}} low 20 reach 2000 \
-            path_low 100 path_high 1000 path_below 80 path_above {} band {100 {0.1 0.25} 1000 {}} seed 1]
+            path_low 100 path_high 1000 path_below 80 path_above {} \
+            band {100 {path_ff_d_rise {0.1 0.25} path_buf_a_rise {0.1 0.25}} 1000 {}} seed 1]
     }
     stand_in strandpi::refnet::trend {ctxVar points {window {0 Inf}} {label trend}} {
         dict create values [pad_net_values $points 100.0 50.0] views [net_views $points $window]
@@ -596,7 +597,7 @@ test net-2 {a pad-driven net splits its written points at the frozen band of pad
 } -cleanup {
     stand_back strandpi::proof::judged_net strandpi::refnet::trend strandpi::refnet::simulate \
         strandpi::refnet::tree
-} -result {16 4 4 0 0 8 {{L=300 S=0.25}} {{L=300 S=0.3}} {path_buf_a_fall path_buf_a_rise path_ff_d_fall path_ff_d_rise} 8 16}
+} -result {16 2 6 0 0 8 {{L=300 S=0.25}} {{L=300 S=0.25} {L=300 S=0.3}} {path_buf_a_fall path_buf_a_rise path_ff_d_fall path_ff_d_rise} 8 16}
 
 # ---------------------------------------------------------------------------
 # Setup requirement of the flip-flop's data pin
@@ -775,45 +776,51 @@ test wire-2 {a missing driver or sink arrival on either side, or a garbled one, 
 # Band of pad slews left out around zero delay
 # ---------------------------------------------------------------------------
 
-set band {100 {0.2 0.4} 300 {0.3 0.5} 1000 {}}
+set band {100 {q {0.2 0.4}} 300 {q {0.3 0.5} r {0.6 0.7}} 1000 {}}
 
 test band-at-1 {a scanned length takes its own band, one between two the hull of both} -body {
-    list [strandpi::proof::band_at $band 100] [strandpi::proof::band_at $band 300] \
-        [strandpi::proof::band_at $band 200]
+    list [strandpi::proof::band_at $band 100 q] [strandpi::proof::band_at $band 300 q] \
+        [strandpi::proof::band_at $band 200 q]
 } -result {{0.2 0.4} {0.3 0.5} {0.2 0.5}}
 
 test band-at-2 {the hull is the same whichever neighbour starts lower or reaches higher} -body {
-    list [strandpi::proof::band_at {100 {0.3 0.5} 300 {0.2 0.4}} 200] \
-        [strandpi::proof::band_at {100 {0.1 0.6} 300 {0.3 0.4}} 200] \
-        [strandpi::proof::band_at {100 {0.3 0.4} 300 {0.1 0.6}} 200]
+    list [strandpi::proof::band_at {100 {q {0.3 0.5}} 300 {q {0.2 0.4}}} 200 q] \
+        [strandpi::proof::band_at {100 {q {0.1 0.6}} 300 {q {0.3 0.4}}} 200 q] \
+        [strandpi::proof::band_at {100 {q {0.3 0.4}} 300 {q {0.1 0.6}}} 200 q]
 } -result {{0.2 0.5} {0.1 0.6} {0.1 0.6}}
 
 test band-at-3 {beside a length with no band the other one's band holds, with none on either side none} -body {
-    list [strandpi::proof::band_at $band 500] [strandpi::proof::band_at $band 1000] \
-        [strandpi::proof::band_at {100 {} 300 {}} 200]
+    list [strandpi::proof::band_at $band 500 q] [strandpi::proof::band_at $band 1000 q] \
+        [strandpi::proof::band_at {100 {} 300 {}} 200 q]
 } -result {{0.3 0.5} {} {}}
 
-test band-at-4 {a length just outside the scanned ones fails, as does no scanned length} -body {
-    list [outcome {strandpi::proof::band_at $band 99.99}] [outcome {strandpi::proof::band_at $band 1000.01}] \
-        [outcome {strandpi::proof::band_at {} 100}]
-} -match glob -result {{1 {strandpi::proof::band_at: 99.99 um lies outside the scanned lengths, 100 to 1000 um}} {1 {strandpi::proof::band_at: * um lies outside the scanned lengths, 100 to 1000 um}} {1 {strandpi::proof::band_at: no scanned lengths}}}
+test band-at-4 {each path keeps its own band, and a path with none has none} -body {
+    list [strandpi::proof::band_at $band 200 r] [strandpi::proof::band_at $band 300 r] \
+        [strandpi::proof::band_at $band 100 r] [strandpi::proof::band_at $band 200 s]
+} -result {{0.6 0.7} {0.6 0.7} {} {}}
 
-test band-at-5 {a garbled band or length fails} -body {
-    list [outcome {strandpi::proof::band_at {100 {0.2} 300 {}} 100}] \
-        [outcome {strandpi::proof::band_at {100 {0.2 O.4} 300 {}} 100}] \
-        [outcome {strandpi::proof::band_at {100 {0.4 0.2} 300 {}} 100}] \
-        [outcome {strandpi::proof::band_at {100 {0.2 0.4} 300} 100}] \
-        [outcome {strandpi::proof::band_at $band 2OO}]
-} -result {{1 {strandpi::proof::band_at: band at 100 um is not {low high}: 0.2}} {1 {strandpi::proof::band_at: band end at 100 um "O.4" is not a finite number}} {1 {strandpi::proof::band_at: band at 100 um runs backwards: 0.4 0.2}} {1 {strandpi::proof::band_at: no scanned lengths}} {1 {strandpi::proof::band_at: length "2OO" is not a finite number}}}
+test band-at-5 {a length just outside the scanned ones fails, as does no scanned length} -body {
+    list [outcome {strandpi::proof::band_at $band 99.99 q}] [outcome {strandpi::proof::band_at $band 1000.01 q}] \
+        [outcome {strandpi::proof::band_at {} 100 q}]
+} -result {{1 {strandpi::proof::band_at: 99.99 um lies outside the scanned lengths, 100 to 1000 um}} {1 {strandpi::proof::band_at: 1000.01 um lies outside the scanned lengths, 100 to 1000 um}} {1 {strandpi::proof::band_at: no scanned lengths}}}
+
+test band-at-6 {a garbled band or length fails} -body {
+    list [outcome {strandpi::proof::band_at {100 {q {0.2}} 300 {}} 100 q}] \
+        [outcome {strandpi::proof::band_at {100 {q {0.2 O.4}} 300 {}} 100 q}] \
+        [outcome {strandpi::proof::band_at {100 {q {0.4 0.2}} 300 {}} 100 q}] \
+        [outcome {strandpi::proof::band_at {100 {q {0.2 0.4}} 300} 100 q}] \
+        [outcome {strandpi::proof::band_at {100 {q} 300 {}} 100 q}] \
+        [outcome {strandpi::proof::band_at $band 2OO q}]
+} -result {{1 {strandpi::proof::band_at: band of q at 100 um is not {low high}: 0.2}} {1 {strandpi::proof::band_at: band end of q at 100 um "O.4" is not a finite number}} {1 {strandpi::proof::band_at: band of q at 100 um runs backwards: 0.4 0.2}} {1 {strandpi::proof::band_at: no scanned lengths}} {1 {strandpi::proof::band_at: band at 100 um is not a dict of paths: q}} {1 {strandpi::proof::band_at: length "2OO" is not a finite number}}}
 
 test in-band-1 {a slew on either edge of the band is inside, one just past is outside} -body {
     lmap point {{100 0.2} {100 0.4} {100 0.19999} {100 0.40001} {200 0.45} {1000 0.3}} {
-        strandpi::proof::in_band $band $point
+        strandpi::proof::in_band $band $point q
     }
 } -result {1 1 0 0 1 0}
 
 test in-band-2 {a garbled slew or a length outside the scanned ones fails} -body {
-    list [outcome {strandpi::proof::in_band $band {100 fast}}] [outcome {strandpi::proof::in_band $band {50 0.3}}]
+    list [outcome {strandpi::proof::in_band $band {100 fast} q}] [outcome {strandpi::proof::in_band $band {50 0.3} q}]
 } -result {{1 {strandpi::proof::in_band: slew "fast" is not a finite number}} {1 {strandpi::proof::band_at: 50 um lies outside the scanned lengths, 100 to 1000 um}}}
 
 cleanupTests

@@ -568,6 +568,23 @@ test band-6 {two sign changes apart give the hull of both intervals} -body {
     band_of {30 10 -5 -20 5 20} {1 1 1 1 1 1}
 } -result {0 {0.2 1.6}}
 
+test band-worst-1 {the largest scanned miss in ps inside the band, in both orders} -body {
+    set slews {0.1 0.2 0.3 0.4}
+    list [strandpi::refnet::band_worst $slews {{50 2} {20 30} {-10 70} {-40 1}} {0.2 0.4}] \
+        [strandpi::refnet::band_worst $slews {{50 2} {20 70} {-10 30} {-40 1}} {0.2 0.4}] \
+        [strandpi::refnet::band_worst $slews {{50 90} {20 30} {-10 70} {-40 1}} {0.2 0.3}]
+} -result {{pct 70 ps 7.0 slew 0.3} {pct 70 ps 14.0 slew 0.2} {pct 70 ps 7.0 slew 0.3}}
+
+test band-worst-2 {a band with no scanned slew, a short list or a garbled value fails} -body {
+    lmap call {
+        {strandpi::refnet::band_worst {0.1 0.2} {{5 1} {4 1}} {0.12 0.18}}
+        {strandpi::refnet::band_worst {0.1 0.2} {{5 1}} {0.1 0.2}}
+        {strandpi::refnet::band_worst {0.1 0.2} {{5 1} {4 x}} {0.1 0.2}}
+    } {
+        list [catch $call result] $result
+    }
+} -result {{1 {strandpi::refnet::band_worst: no scanned slew inside the band 0.12 0.18}} {1 {strandpi::refnet::band_worst: 1 delay and error pairs for 2 slews}} {1 {strandpi::refnet::band_worst: "x" is not a finite number}}}
+
 test band-7 {lists of another length, a garbled value or slews out of order fail} -body {
     list [band_of {10 20 30 40 50} {1 2 3 4 5 6}] [band_of {10 20 30 40 50 60} {1 2 3 4 5}] \
         [band_of {10 20 3O 40 50 60} {1 2 3 4 5 6}] [band_of {10 20 30 40 50 60} {1 2 3 4 5 Inf}] \
@@ -697,8 +714,10 @@ test freeze-2 {a pad-driven net writes its band at every scanned length and read
         dict create lengths {10 1000} figures {10 0.5 1000 0.5} low 10 reach 1000 last_fail {} first_fail {}
     }
     proc strandpi::refnet::scan_paths {ctxVar scan} {
-        dict create lengths {10 1000} from_pad 1 bands {10 {0.1 0.5} 1000 {}} \
-            figures {10 {wire 0.5 band {0.1 0.5} away {}} 1000 {wire 0.25 band {} away {}}} \
+        dict create lengths {10 1000} from_pad 1 bands {10 {path_ff_d_rise {0.1 0.5}} 1000 {}} \
+            figures {10 {wire 0.5 band {path_ff_d_rise {0.1 0.5}} away {}
+                         inside {pct 40.0 ps 4.0 slew 0.5 quantity path_ff_d_rise}}
+                     1000 {wire 0.25 band {} away {} inside {}}} \
             path_low 10 path_high 1000 path_below {} path_above {}
     }
 } -body {
@@ -710,8 +729,8 @@ test freeze-2 {a pad-driven net writes its band at every scanned length and read
         rename strandpi::refnet::$name {}
         rename strandpi::refnet::${name}_kept strandpi::refnet::$name
     }
-} -match glob -output "*path figure at     10.0 um: wire stage 0.500, band 0.1 to 0.5 ns\npath figure at   1000.0 um: wire stage 0.250, band none\n*" \
-    -result {10 {0.1 0.5} 1000 {}}
+} -match glob -output "*path figure at     10.0 um: wire stage 0.500, band path_ff_d_rise 0.1 to 0.5 ns, worst inside 40.0% (4.00 ps, path_ff_d_rise, 0.5 ns)\npath figure at   1000.0 um: wire stage 0.250, band none\nband worst in the written range: 40.0% (4.00 ps), path_ff_d_rise at 10.0 um and 0.5 ns\n" \
+    -result {10 {path_ff_d_rise {0.1 0.5}} 1000 {}}
 
 file delete -force $scratch
 

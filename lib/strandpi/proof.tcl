@@ -245,11 +245,12 @@ proc strandpi::proof::from_pad {ctx} {
     return [expr {[dict get $ctx net driver cell] eq [dict get $ctx net pad cell]}]
 }
 
-# The left-out band of pad slews {low high} in ns at LENGTH, from the frozen
-# BAND {length {low high} ...} of the scanned lengths: at a scanned length
-# its own band, between two the hull of both, and {} where neither has one.
-# A length outside the scanned ones is an error.
-proc strandpi::proof::band_at {band length} {
+# The left-out band of pad slews {low high} in ns of one path QUANTITY at
+# LENGTH, from the frozen BAND {length {quantity {low high} ...} ...} of the
+# scanned lengths: at a scanned length its own band, between two the hull of
+# both, and {} where neither has one for that path. A length outside the
+# scanned ones is an error.
+proc strandpi::proof::band_at {band length quantity} {
     set who strandpi::proof::band_at
     set length [Number $who length $length]
     if {[catch {dict size $band} size] || $size == 0} {
@@ -276,18 +277,22 @@ proc strandpi::proof::band_at {band length} {
     set low {}
     set high {}
     foreach scanned $near {
-        set range [dict get $band $scanned]
-        if {![llength $range]} {
+        set paths [dict get $band $scanned]
+        if {[catch {dict size $paths}]} {
+            error "$who: band at $scanned um is not a dict of paths: $paths"
+        }
+        if {![dict exists $paths $quantity]} {
             continue
         }
+        set range [dict get $paths $quantity]
         if {[llength $range] != 2} {
-            error "$who: band at $scanned um is not {low high}: $range"
+            error "$who: band of $quantity at $scanned um is not {low high}: $range"
         }
         lassign $range from to
-        set from [Number $who "band start at $scanned um" $from]
-        set to [Number $who "band end at $scanned um" $to]
+        set from [Number $who "band start of $quantity at $scanned um" $from]
+        set to [Number $who "band end of $quantity at $scanned um" $to]
         if {$to < $from} {
-            error "$who: band at $scanned um runs backwards: $range"
+            error "$who: band of $quantity at $scanned um runs backwards: $range"
         }
         set low [expr {$low eq {} ? $from : min($low, $from)}]
         set high [expr {$high eq {} ? $to : max($high, $to)}]
@@ -295,9 +300,9 @@ proc strandpi::proof::band_at {band length} {
     return [expr {$low eq {} ? {} : [list $low $high]}]
 }
 
-# True when POINT {L S} lies inside the left-out band at its length
-proc strandpi::proof::in_band {band point} {
-    set range [band_at $band [lindex $point 0]]
+# True when POINT {L S} lies inside the left-out band of path QUANTITY
+proc strandpi::proof::in_band {band point quantity} {
+    set range [band_at $band [lindex $point 0] $quantity]
     if {![llength $range]} {
         return 0
     }
@@ -494,17 +499,15 @@ proc strandpi::proof::net {netFile corner args} {
     set bandItems {}
     set wireItems {}
     if {[from_pad $ctx]} {
-        set inBand {}
-        set outside {}
         foreach point $written {
-            if {[in_band [dict get $entry band] $point]} {
-                lappend inBand $point
-            } else {
-                lappend outside $point
+            foreach item [path_items $name [list $point] $views $readings $writtenValues $stageUnseen] {
+                if {[in_band [dict get $entry band] $point [lindex [dict get $item name] 1]]} {
+                    lappend bandItems $item
+                } else {
+                    lappend p2cItems $item
+                }
             }
         }
-        set p2cItems [path_items $name $outside $views $readings $writtenValues $stageUnseen]
-        set bandItems [path_items $name $inBand $views $readings $writtenValues $stageUnseen]
         set wireItems [wire_items $name $written $views [sink_pins $ctx] $writtenValues $stageUnseen]
     } else {
         set pathItems [path_items $name $written $views $readings $writtenValues $stageUnseen]

@@ -861,6 +861,7 @@ proc strandpi::refnet::scan_paths {ctxVar scan} {
             [strandpi::proof::sink_pins $ctx] $model $stage]]
         set band {}
         set away $unjudged
+        set inside {}
         dict for {quantity pairs} $series {
             if {$away ne ""} {
                 break
@@ -873,13 +874,17 @@ proc strandpi::refnet::scan_paths {ctxVar scan} {
                 set away "$quantity: $range"
                 break
             }
-            if {[llength $range]} {
-                set band [expr {[llength $band] ? [list [expr {min([lindex $band 0], [lindex $range 0])}] \
-                    [expr {max([lindex $band 1], [lindex $range 1])}]] : $range}]
+            if {![llength $range]} {
+                continue
+            }
+            dict set band $quantity $range
+            set worst [band_worst $slews $pairs $range]
+            if {![llength $inside] || [dict get $worst ps] > [dict get $inside ps]} {
+                set inside [dict merge $worst [dict create quantity $quantity]]
             }
         }
         dict set bands $length $band
-        dict set figures $length [dict create wire [dict get $wire figure] band $band away $away]
+        dict set figures $length [dict create wire [dict get $wire figure] band $band away $away inside $inside]
         dict set shares $length [expr {$away ne "" ? Inf : [dict get $wire figure]}]
     }
 
@@ -889,6 +894,34 @@ proc strandpi::refnet::scan_paths {ctxVar scan} {
     return [dict create lengths $lengths figures $figures bands $bands from_pad $fromPad \
         path_low [dict get $window low] path_high [dict get $window reach] \
         path_below [dict get $window last_fail] path_above [dict get $window first_fail]]
+}
+
+# The scanned error inside a path's band RANGE that is largest in ps, from
+# its {delay pct} PAIRS along SLEWS, as pct, ps and slew; the first slew
+# wins a tie
+proc strandpi::refnet::band_worst {slews pairs range} {
+    set who strandpi::refnet::band_worst
+    if {[llength $pairs] != [llength $slews]} {
+        error "$who: [llength $pairs] delay and error pairs for [llength $slews] slews"
+    }
+    set worst {}
+    foreach slew $slews pair $pairs {
+        lassign $pair delay pct
+        foreach value [list $slew $delay $pct] {
+            if {![Finite $value]} {
+                error "$who: \"$value\" is not a finite number"
+            }
+        }
+        set ps [expr {$pct * abs($delay) / 100.0}]
+        if {$slew >= [lindex $range 0] && $slew <= [lindex $range 1]
+                && (![llength $worst] || $ps > [dict get $worst ps])} {
+            set worst [dict create pct $pct ps $ps slew $slew]
+        }
+    }
+    if {![llength $worst]} {
+        error "$who: no scanned slew inside the band $range"
+    }
+    return $worst
 }
 
 # The band of slews around a path's zero crossing in which it misses its
@@ -1097,7 +1130,7 @@ proc strandpi::refnet::freeze {file netFile corner command} {
         "# slew of the pad-slew index instead: a length holds when the wire stage holds" \
         "# max(5%, 2 ps) at every slew and each path misses 10% only around its zero" \
         "# crossing, and band gives at each scanned length the slews {low high} in ns" \
-        "# between which a path missed, left out of the claim ({} where none did)." \
+        "# of each path between which it missed, left out of the claim." \
         "# Views are written from path_low up to the lesser of path_high" \
         "# and reach, and nowhere when path_low is empty. The unseen points are the" \
         "# midpoints, six draws" \
@@ -1146,14 +1179,37 @@ proc strandpi::refnet::freeze {file netFile corner command} {
     }
     dict for {length figure} [dict get $paths figures] {
         if {[dict get $paths from_pad]} {
-            set band [dict get $figure band]
-            puts [format "path figure at %8.1f um: wire stage %.3f, band %s%s" $length [dict get $figure wire] \
-                [expr {[llength $band] ? "[lindex $band 0] to [lindex $band 1] ns" : "none"}] \
+            set bands [lmap {quantity range} [dict get $figure band] {
+                string cat "$quantity [lindex $range 0] to [lindex $range 1] ns"
+            }]
+            set inside [dict get $figure inside]
+            puts [format "path figure at %8.1f um: wire stage %.3f, band %s%s%s" $length [dict get $figure wire] \
+                [expr {[llength $bands] ? [join $bands {, }] : "none"}] \
+                [expr {[llength $inside] ? [format ", worst inside %.1f%% (%.2f ps, %s, %s ns)" \
+                    [dict get $inside pct] [dict get $inside ps] [dict get $inside quantity] \
+                    [dict get $inside slew]] : ""}] \
                 [expr {[dict get $figure away] ne "" ? ", missing away from zero delay: [dict get $figure away]" : ""}]]
         } elseif {$figure == Inf} {
             puts [format "path figure at %8.1f um: the path crosses zero delay inside the slew index" $length]
         } else {
             puts [format "path figure at %8.1f um: %.2f%%" $length $figure]
+        }
+    }
+
+    # the largest scanned miss in ps inside the bands of the written range
+    if {[dict get $paths from_pad] && [dict get $paths path_low] ne ""} {
+        set worst {}
+        dict for {length figure} [dict get $paths figures] {
+            set inside [dict get $figure inside]
+            if {$length >= [dict get $paths path_low] && $length <= [dict get $paths path_high]
+                    && [llength $inside] && (![llength $worst] || [dict get $inside ps] > [dict get $worst ps])} {
+                set worst [dict merge $inside [dict create length $length]]
+            }
+        }
+        if {[llength $worst]} {
+            puts [format "band worst in the written range: %.1f%% (%.2f ps), %s at %.1f um and %s ns" \
+                [dict get $worst pct] [dict get $worst ps] [dict get $worst quantity] \
+                [dict get $worst length] [dict get $worst slew]]
         }
     }
 }

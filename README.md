@@ -104,17 +104,20 @@ reach. The p2c nets are scanned at every slew of the pad-slew index instead
 A p2c path is timed from 50% of the pad pin's swing. The pad's receiver trips
 well below that on the rise, so the rising path delay goes from positive at a
 0.12 ns pad slew to negative at 3.5 ns and passes zero in between, where no
-model holds 10% of it. That band of pad slews is left out of the claim. The
-table below gives it for both p2c nets, as frozen in nets/ci_grid.tcl. A
-length between two rows takes the wider band. Inside the band only the wire
-stage, the part that the view decides, is claimed.
+model holds 10% of it. That band of pad slews is left out of the claim for
+the rising paths. The table below gives it for both p2c nets, as frozen in
+nets/ci_grid.tcl. A length between two rows takes the wider band of both.
+The falling paths have no band, and inside a band the wire stage, the part
+that the view decides, is still claimed.
 
-| Length (um) | Left-out pad slews (ns) |
-|-------------|-------------------------|
-| 20 to 45 | 0.6 to 1.5 |
-| 45 to 186 | 0.75 to 1.5 |
-| 186 to 265 | 0.9 to 1.5 |
-| 265 to 763 | 0.9 to 1.8 |
+| Length (um) | Flip-flop D path, rise (ns) | sg13g2_buf_1 X path, rise (ns) |
+|-------------|-----------------------------|--------------------------------|
+| 20 to 40.5 | 0.75 to 1.5 | 0.6 to 1.5 |
+| 45.5 to 51.2 | 0.75 to 1.5 | 0.75 to 1.5 |
+| 57.6 to 166 | 0.9 to 1.5 | 0.75 to 1.5 |
+| 186 to 265 | 0.9 to 1.5 | 0.9 to 1.5 |
+| 298 to 537 | 0.9 to 1.5 | 0.9 to 1.8 |
+| 603 to 763 | 0.9 to 1.8 | 0.9 to 1.8 |
 
 Every end and both bands stand in signoff/pending with their measured errors
 (doc/datasheet.rst, section 4).
@@ -179,8 +182,8 @@ Other figures are given in the table below.
 | OpenSTA's slews at the nets' pins against ngspice, under dmp_ceff_elmore | sta_slew_excess 4.25 to 5.23 over the four written nets | not claimed | the proof |
 | c2p waveform 10/90 over 20/80 | 1.389 to 1.682 over the four written nets, where OpenSTA scales by 80/60 | | `strandpi routes` |
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
-| worst path left out of out4ma_c2p | 12.15% at 24.2 um, 13.49% at 3953 um | listed in signoff/pending | the proof |
-| worst path inside the left-out band of the p2c nets | 75.2% (5.79 ps) at 717 um, 1.41 ns | listed in signoff/pending | the proof |
+| worst path left out of out4ma_c2p | 12.15% at 24.2 um, 11.45% at 3953 um | listed in signoff/pending | the proof |
+| worst path inside the left-out band of the p2c nets | 75.2% (5.79 ps) at 717 um, 1.41 ns; 11.04 ps (9.9%) at the grid scan's worst point | listed in signoff/pending | the proof; `strandpi grid` |
 | worst whole path through a flip-flop's setup, c2p nets | 3.37% (out4ma_c2p) and 3.20% (out30ma_c2p) | 10% | the proof |
 | OpenSTA's arrivals at the p2c sink pins from the pad pin | 0.0 to 9.9 ps over delays from -369 to +1469 ps, in_p2c written range | printed, not gated | `strandpi proof --pad sg13g2_IOPadIn` |
 | setup term of the kit's sg13g2_dfrbp_1 table at a 300 ps D slew | within 0.01 ps of OpenSTA's own setup check, both edges | | tests/setup.test |
