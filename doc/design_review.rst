@@ -319,8 +319,8 @@ the outcome of each.
        views still miss stage.sp by up to 21.3% under the kit's route, at
        every unseen point, from its driver model, its 80/60 conversion and the
        c2p pin's late charge (AR-2, AR-3, AR-12). The figure is printed and
-       not claimed, and the paths through the cell that reads it are listed
-       (plan:path:through_sink).
+       not claimed, and the paths run on through the arc that reads it
+       (section 6, RR-3).
 
 4. Review of the pad Liberty changes
 ====================================
@@ -401,7 +401,8 @@ findings and what was done.
      - Only the Out4mA path to its pad pin is timed; the p2c paths cross
        zero delay near a 0.49 ns pad slew.
      - Every c2p net is now timed to its pad pin. The p2c paths are judged
-       in plain percent and are written nowhere (section 5, NR-2).
+       in plain percent, and with their left-out bands they are written
+       from 20 to 763 um (section 6, RR-2).
      - The out30ma and inout16ma benches; ``strandpi grid`` on both p2c
        nets.
    * - CR-8
@@ -475,8 +476,9 @@ ngspice and OpenSTA on the kit's own files. The table below lists the findings
        path changes sign between the end slews at every length (+61 ps at
        0.12 ns, -810 ps at 3.5 ns at 20 um), so it passes zero inside the
        index, where no nonzero error holds 10%. The path scan fails such a
-       length, and in_p2c and inout16ma_p2c are written nowhere and listed
-       with their measured errors. Their interpolant and pi are still judged.
+       length. in_p2c and inout16ma_p2c were written nowhere until the p2c
+       scan of RR-2 (section 6) left the band around zero delay out per path.
+       Their interpolant and pi are judged throughout.
      - tests/refnet.test zero-1 and zero-2, tests/proof.test path-4 and
        path-5; ``strandpi grid`` on both p2c nets.
    * - NR-3

@@ -43,7 +43,7 @@ Other commands of `tclsh bin/strandpi` are listed in the table below.
 
 | Command | What it does |
 |---------|--------------|
-| `grid --net nets/NET.tcl --corner typ_1p2V_3p3V_25C` | Picks the reference grid of the net, scans the pi and the stage and pad paths over the dense lengths, and writes its entry in nets/ci_grid.tcl, which CI reads as it stands |
+| `grid --net nets/NET.tcl --corner typ_1p2V_3p3V_25C` | Picks the reference grid of the net, scans the pi and the stage and pad paths over the dense lengths (a p2c net at every pad slew, with its wire stage and the band of each path), and writes its entry in nets/ci_grid.tcl, which CI reads as it stands |
 | `proof --pad PAD ?--nets sample\|all?` | Proves the pad's nets of the CI sample (or all of them) against ngspice, prints the figures over the pad and per net, and writes the error histograms build/report/PAD.CORNER.hist.txt and .png |
 | `refine ?--pads PADS? ?--most N?` | Adds index points to each pad arc until bilinear interpolation at every midpoint is within half of max(5%, 2 ps), and prints the rows of the record in lib/strandpi/padlib.tcl |
 | `kitref` | Compares the pad Liberty with the kit's sg13g2_io tables, arc by arc |
