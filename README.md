@@ -187,7 +187,7 @@ Other figures are given in the table below.
 | worst whole path through a flip-flop's setup, c2p nets | 3.37% (out4ma_c2p) and 3.20% (out30ma_c2p) | 10% | the proof |
 | OpenSTA's arrivals at the p2c sink pins from the pad pin | 0.0 to 9.9 ps over delays from -369 to +1469 ps, in_p2c written range | printed, not gated | `strandpi proof --pad sg13g2_IOPadIn` |
 | setup term of the kit's sg13g2_dfrbp_1 table at a 300 ps D slew | within 0.01 ps of OpenSTA's own setup check, both edges | | tests/setup.test |
-| CI on 2 cores | 34 min 5 s, 600 passed, 0 failed, commit 8ffbf10 | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME |
+| CI on 2 cores | 40 min 52 s, 648 passed, 0 failed, commit 0a2bc7c | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME |
 
 The CI sample (nets/ci_sample.tcl) holds one bench a pad, and CI proves five
 nets: out4ma_c2p, out30ma_c2p, inout16ma_c2p with inout16ma_c2p_en, and
