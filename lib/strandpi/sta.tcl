@@ -213,11 +213,13 @@ proc strandpi::sta::verilog {stages} {
             set pairs [list [dict get $sink pin] $net]
             lassign [strandpi::kit::role [dict get $sink cell] [dict get $sink pin]] ties open
             lappend pairs {*}$ties
-            set read [strandpi::kit::reads [dict get $sink cell] [dict get $sink pin]]
             set loaded {}
-            if {[llength $read] && [dict get $read kind] eq "arc"} {
-                set loaded [dict get $read to]
-                lappend pairs $loaded ${id}_[dict get $sink instance]_[string tolower $loaded]
+            foreach read [dict get $entry reads] {
+                lassign $read from to port
+                if {$from eq "${id}_[dict get $sink instance]/[dict get $sink pin]"} {
+                    set loaded [lindex [split $to /] end]
+                    lappend pairs $loaded $port
+                }
             }
             foreach pin $open {
                 if {$pin ne $loaded} {
