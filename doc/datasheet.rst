@@ -361,6 +361,21 @@ their errors. Every D_NET omits pin capacitance (``*DESIGN_FLOW "PIN_CAP
 NONE"``). OpenSTA 3.1.0 gives the reduced and the full ladder D_NET within 1%
 of each other on both edges at 20 um and at the reach (flow-2).
 
+An integrator's own net is written by ``strandpi net`` from a design net
+file that follows one shipped net (README, Integrator's own nets). The
+command matches the design's driver, pad, sinks and every piece to the
+shipped net, takes the trunk length L from the pieces of length L or L-N, and
+refuses any other difference, an L outside the written range, a corner that
+sign-off does not judge and a net that no passing sign-off run has judged.
+Inside the range it builds and reduces the design's own ladder at L and
+writes the same form as above under the design's names, so the views between
+the reference lengths come from the same reduction as those at them. The
+run's rows and figures are quoted in a report beside the view. At 763.2 um
+the view under the names of tests/cases/net/tx_data.tcl gives OpenSTA
+arrivals identical to those of the bench's view in all six decimals of a ps
+that OpenSTA prints, at the driver pin, both sink pins and the pad pin, both
+edges (tests/net.test, net-5.1, which holds them within 0.01 ps).
+
 5. Decks and the pi window
 ==========================
 

@@ -308,10 +308,13 @@ the outcome of each.
        keep the moments (spef-1.1, spef-1.3, flow-2).
    * - 3
      - One length cannot select the model for an integrator's own net.
-     - not built
-     - Net files name the pieces that scale (L or L-N). strandpi net is not
-       built; its rule (refuse a net whose shape has no references) stands in
-       signoff/pending (plan:net_command).
+     - fixed
+     - Net files name the pieces that scale (L or L-N). ``strandpi net``
+       matches a design net file piece by piece to the shipped net it
+       follows, takes L from the scaled pieces, and refuses a net whose
+       driver, pad, sinks, layers, widths, vias or branch shape differ, an L
+       outside the written range and an unjudged corner (tests/net.test,
+       net-2 and net-3).
    * - 4
      - Beyond the pi's reach, no row judges the slew that the SPEF gives.
      - not claimed
@@ -729,3 +732,99 @@ findings (TR for through-path review) and what was done.
      - Listed as plan:pad_grid:p2c_low_load; the whole paths and the wire
        stage are judged there and hold.
      - signoff/pending.
+
+8. Review of the integrator's net command
+=========================================
+
+``strandpi net`` added the design net file, its matching and refusal rules,
+the sign-off evidence that a view rests on, the view at any length of the
+written range, and the integrator's OpenSTA script sta/read_views.tcl. The
+change went through the same review, by one reviewer that had only the
+specification, the plan and a description of the change. It ran short
+OpenSTA 3.1.0 cases on the example views and read the built views, reports
+and Liberty, and ran no ngspice. The table below lists the findings (NR for
+net-command review) and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - NR-1
+     - critical
+     - A second flip-flop on tx_data in the netlist only is timed with no
+       wire: read_spef is silent, and the script compared net names with a
+       report that lists driver and load pins.
+     - The script takes each view's driver pin from its connections and
+       stops when OpenSTA lists it as unannotated or lists a load of it as
+       left out.
+     - tests/net.test net-5.7.
+   * - NR-2
+     - critical
+     - A sink near the driver cannot sit behind R of the pi: at 1373 um the
+       floor R times c1 is 63.6 ps against the flip-flop's Elmore delay of
+       4.48 ps.
+     - No change. The reduced view hangs such a sink from the driver pin and
+       solves c2, R and c1 to keep the moments (case 2 of the second
+       review). At 1510 um the reduced view of tx_data (143.3 ohm from the
+       driver pin to D) and the full ladder D_NET gave OpenSTA arrivals
+       within 0.05 ps at D, c2p and the pad pin, both edges, in a one-off
+       run of tests/cases/net/chip.tcl on each.
+     - tests/spef.test spef-1.1 and spef-1.3, tests/flow.test flow-2, and
+       the stage path rows of the benches inside the pi window.
+   * - NR-3
+     - major
+     - The pad port's input transition is taken at 20/80 and becomes 4/3 of
+       it at the pad pin, so 0.6 ns entered lies inside a band given as
+       0.75 to 1.5 ns at 10/90.
+     - The report gives each band at the pad pin (10/90) and as the pad
+       port's input transition (20/80), and the README states the
+       conversion, measured as 600 ps to 800 ps.
+     - tests/net.test net-1.4.
+   * - NR-4
+     - major
+     - A library read before the script becomes the first library and sets
+       the port thresholds: a macro Liberty at 30/70 moved sg13g2_buf_4 by
+       -6.6% with no warning.
+     - The script stops when any library is read before it, and reads the
+       design's other Liberty files, named in strand_pi_extra_liberty, after
+       the kit's stdcell Liberty.
+     - tests/net.test net-5.8.
+   * - NR-5
+     - major
+     - Nothing ties a report to the code or the Liberty, and the release
+       report was taken before a later CI report.
+     - The latest report that judged the net is taken, and the digests of
+       the project Liberty in its inputs must equal the files that the
+       script will read. A code change with no new sign-off run is not
+       detected. The written range and pi window of the run must equal the
+       frozen grid.
+     - tests/net.test net-4.4, net-4.9 to net-4.11.
+   * - NR-6
+     - major
+     - The covering rows are whatever the bench log prints, so a missing
+       per-net figure drops its row silently.
+     - Each net needs its interp, pi and path figures (and the pad path and
+       pad slew where the pad pin has an arc) in the bench log, each judged
+       by a passing row. The pruning and Elmore rows judge the reference
+       runs and ladders, not the written view, and stand as plan:prune and
+       plan:elmore_bound.
+     - tests/net.test net-4.12 and net-4.8.
+   * - NR-7
+     - major
+     - A flat netlist's names (gpio_out[3], u_io.u_pad[3].pad) were refused.
+     - Flat names as OpenSTA gives them are accepted and escaped in the
+       SPEF, a trailing index kept as a bus bit. Hierarchical names stay
+       refused, so the netlist must be flattened.
+     - tests/net.test net-1.8 and net-5.6.
+   * - NR-8
+     - minor
+     - An extracted chip SPEF read after the script replaces a view with no
+       warning.
+     - The views are read by the proc strand_pi::read_views, which the
+       README says to call again after any other SPEF.
+     - tests/net.test net-5.9.

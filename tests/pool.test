@@ -338,6 +338,24 @@ test pool-3.2 {duplicate decks in one call run once} -setup clearMarks -body {
     list [lindex [markCount] 0] [lsort [dict keys $result]] [expr {[dict get $result a] eq [dict get $result b]}]
 } -output "pool twice: hits 0 misses 1 failures 0 wall * s\n" -match glob -result {1 {a b} 1}
 
+test pool-3.5 {with -simulate 0 a cached run hits and a missing one fails without ngspice} -setup clearMarks -body {
+    set cached [rcDeck 1.1k]
+    set missing [rcDeck 1.7k]
+    strandpi::pool::configure -simulate 0
+    set hit [catch {strandpi::pool::run offline [list [list a $cached]]}]
+    set miss [catch {strandpi::pool::run offline [list [list a $cached] [list b $missing]]} message]
+    list $hit $miss [lindex [markCount] 0] [string match "*job b: no cached run *, and ngspice is not run here*" $message] \
+        [string match "*job a:*" $message]
+} -cleanup {
+    strandpi::pool::configure -simulate 1
+} -output "pool offline: hits 1 misses 0 failures 0 wall * s
+pool offline: hits 1 misses 0 failures 1 wall * s
+" -match glob -result {0 1 0 1 0}
+
+test pool-3.6 {-simulate takes a boolean} -body {
+    strandpi::pool::configure -simulate maybe
+} -returnCodes error -result {configure: -simulate must be a boolean, got "maybe"}
+
 test pool-3.3 {run folder holds deck, kit .spiceinit, log and measures} -body {
     set deck [rcDeck 1.3k]
     strandpi::pool::run files [list [list a $deck]]

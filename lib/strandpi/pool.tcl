@@ -8,6 +8,7 @@ namespace eval strandpi::pool {
     variable root     {}
     variable memo     [dict create]
     variable tools    [dict create]
+    variable simulate 1
     variable live
     array set live    {}
 
@@ -59,6 +60,7 @@ namespace eval strandpi::pool {
 proc strandpi::pool::configure {args} {
     variable jobs
     variable root
+    variable simulate
     if {[llength $args] % 2} {
         error "configure: options come in pairs: $args"
     }
@@ -71,10 +73,16 @@ proc strandpi::pool::configure {args} {
                 set jobs $value
             }
             -root  { set root [file normalize $value] }
-            default { error "configure: unknown option \"$option\", must be -jobs or -root" }
+            -simulate {
+                if {![string is boolean -strict $value]} {
+                    error "configure: -simulate must be a boolean, got \"$value\""
+                }
+                set simulate [expr {!!$value}]
+            }
+            default { error "configure: unknown option \"$option\", must be -jobs, -root or -simulate" }
         }
     }
-    list -jobs [Jobs] -root [Root]
+    list -jobs [Jobs] -root [Root] -simulate $simulate
 }
 
 proc strandpi::pool::Jobs {} {
@@ -204,6 +212,7 @@ proc strandpi::pool::Hash {text} {
 proc strandpi::pool::run {stage jobs} {
     variable memo
     variable live
+    variable simulate
     if {[info exists live(waiting)]} {
         error "pool $stage: a run is already in progress"
     }
@@ -232,6 +241,16 @@ proc strandpi::pool::run {stage jobs} {
         } else {
             dict set cached $key $measures
         }
+    }
+
+    # With -simulate 0 a run missing from the cache fails its job
+    if {!$simulate} {
+        dict for {key deck} $decks {
+            foreach id [dict get $owners $key] {
+                lappend fails "job $id: no cached run [file join $root $key], and ngspice is not run here"
+            }
+        }
+        set decks [dict create]
     }
 
     # launch and reap

@@ -24,6 +24,16 @@ lists them.
 | in_p2c | sg13g2_IOPadIn p2c, its pad pin driven | sg13g2_dfrbp_1 D, and sg13g2_buf_1 A on a 50 um branch near the pad |
 | inout16ma_p2c | sg13g2_IOPadInOut16mA p2c, driver off | sg13g2_dfrbp_1 D, and sg13g2_buf_1 A on a 50 um branch near the pad |
 
+The compass below gives what the kit offers an integrator today, at
+typ_1p2V_3p3V_25C, the one corner that sign-off judges.
+
+| Model | Names and lengths | Written by |
+|-------|-------------------|------------|
+| Liberty of the four pads and of sg13g2_buf_4 and sg13g2_buf_8 | the cells' own | `make build`, into build/lib |
+| SPEF views of the shipped nets | the bench's names, at the reference lengths of each written range | `make build`, into build/views |
+| SPEF views of an integrator's own nets | own names, at any length of the written range | `tclsh bin/strandpi net FILE` |
+| SDF of the interpolant | not written | listed as plan:sdf |
+
 The design is described in doc/datasheet.rst and its review in
 doc/design_review.rst.
 
@@ -48,6 +58,7 @@ Other commands of `tclsh bin/strandpi` are listed in the table below.
 | `refine ?--pads PADS? ?--most N?` | Adds index points to each pad arc until bilinear interpolation at every midpoint is within half of max(5%, 2 ps), and prints the rows of the record in lib/strandpi/padlib.tcl |
 | `kitref` | Compares the pad Liberty with the kit's sg13g2_io tables, arc by arc |
 | `routes --pad sg13g2_IOPadOut4mA` | Compares OpenSTA's slews under each of its delay calculators, and with the project's CCS driver tables, against stage.sp at the unseen points of the written range |
+| `net FILE ?--out DIR? ?--signoff DIR?` | Writes the view of an integrator's own net, described in the design net file FILE, with its report, to DIR/NAME.spef and DIR/NAME.txt (default build/net), or refuses it (see below) |
 
 ## OpenSTA route
 
@@ -121,6 +132,123 @@ that the view decides, is still claimed.
 
 Every end and both bands stand in signoff/pending with their measured errors
 (doc/datasheet.rst, section 4).
+
+## Integrator's own nets
+
+An integrator describes each core-to-pad net of the chip in a design net
+file and runs `tclsh bin/strandpi net FILE`. The file names the shipped net
+that it follows and the corner, and gives the net, its driver, pad and sinks
+under the chip's own names, with every piece of wire and every via as routed.
+The command writes the view of that net at its own length, under those names,
+and a short report beside it. It runs no ngspice: the ladder is built and
+reduced at the exact length with the sink pin capacitances of the run cache,
+and the view is the reduced D_NET inside the net's pi window and the coarse
+ladder outside it, as the benches judge them. The example below
+(tests/cases/net/tx_data.tcl) follows out4ma_c2p at a trunk length of
+812.5 um.
+
+```tcl
+follows  out4ma_c2p
+corner   typ_1p2V_3p3V_25C
+net      tx_data
+driver   {instance u_tx_buf cell sg13g2_buf_4 input A output X}
+pad      {instance u_pad_tx cell sg13g2_IOPadOut4mA pin c2p}
+
+pieces {
+    {from u_tx_buf:X to tx_v1        via Via1 cuts 2}
+    {from tx_v1      to tx_v2        via Via2 cuts 2}
+    {from tx_v2      to tx_tap       layer Metal3 width 0.20 length 10}
+    {from tx_tap     to u_pad_tx:c2p layer Metal3 width 0.20 length 802.5}
+    {from tx_tap     to reg_m3       layer Metal3 width 0.20 length 50}
+    {from reg_m3     to reg_m2       via Via2 cuts 2}
+    {from reg_m2     to u_tx_reg:D   via Via1 cuts 2}
+}
+
+sinks {
+    {instance u_pad_tx cell sg13g2_IOPadOut4mA pin c2p}
+    {instance u_tx_reg cell sg13g2_dfrbp_1     pin D}
+}
+```
+
+Only the pieces whose length is L or L-N in the shipped net file follow the
+trunk (in out4ma_c2p, the piece from the tap to the pad, L-10), and every
+other piece must match the shipped one. The command refuses the net, names
+the file, the field and the reason, and writes nothing, in the cases below.
+An older output of the same name is deleted, so none is left behind as if
+new.
+
+- The driver cell or pins, the pad cell or pin, or the sink cells and pins differ from the shipped net, or a sink is missing or added.
+- A piece's layer, width, via or cut count, or a fixed length differs (by more than 0.001 um), or the branch shape differs. Each sink must be reached through the same chain of pieces, each pair of sinks must part after the same number of pieces, and no piece may lead to no sink.
+- The trunk length L lies outside the shipped net's written range at the corner (the message gives the range).
+- The corner is not a corner of the kit, or sign-off does not judge it (signoff/strand_pi_release.toml).
+- No sign-off run has judged the shipped net at that corner with the written range of nets/ci_grid.tcl and on the project Liberty as it stands, a figure of the net (interp, pi and its paths) is missing from the bench's output or judged by no row, or a row that covers it did not pass. The latest report that judged the net is taken, from build/signoff/strand_pi_release or build/signoff/strand_pi, so `make build` (or `make test`) must have run.
+- A field is missing, unknown or garbled, or a name is not a flat name as OpenSTA gives it (letters, digits, _, . and $, with [N] indices, such as `u_io.u_pad[3].pad` or `gpio_out[3]`). Such names are escaped in the SPEF, a trailing index kept as a bus bit. Hierarchical names (with /) are refused, so the netlist must be flattened.
+
+The report (DIR/NAME.txt) names the shipped net, L, the written range, the pi
+window and the form written, the sign-off rows that cover the net with this
+net's figures and the run that made them, and what is not claimed: OpenSTA's
+own slews, the left-out band of each rising p2c path at that length, pad
+paths at a pad-pin load other than the benches' 0.5 pF, and SDF.
+
+The views are read into OpenSTA by sta/read_views.tcl, which is sourced
+after read_verilog, before any library is read, with the settings below, as
+in tests/cases/net/chip.tcl.
+
+| Setting | Value |
+|---------|-------|
+| strand_pi_corner | the corner of the views, e.g. typ_1p2V_3p3V_25C |
+| strand_pi_top | the design's top module, which the script links |
+| strand_pi_views | the SPEF files written by `strandpi net` |
+| strand_pi_extra_liberty | the design's other Liberty files, if any |
+
+The script reads the kit's stdcell Liberty first, because OpenSTA takes input
+port slews at the thresholds of the first library read (20/80), and then the
+design's other Liberty files. It reads the project's pad Liberty next and the
+project's buffer Liberty last, because OpenSTA links a cell to the first
+library that holds it but times it with the last one read. The kit's
+sg13g2_io Liberty must not be read beside the project's pad Liberty. The
+script then links the top, reads each view after checking that it was
+written at the same corner, and sets dmp_ceff_elmore. Any OpenSTA line that
+begins with Warning or Error in these steps stops it with a Tcl error, so a
+view that does not match the design (OpenSTA's Warning 1650, net not found)
+is never dropped silently. It also stops when the design's net has a pin
+that the view leaves out, which OpenSTA would time with no wire. A SPEF read
+later (an extracted chip, for instance) replaces the views on the nets that
+it holds, so `strand_pi::read_views` must be called again after it.
+
+A pad port's input transition is taken at 20/80 and OpenSTA converts it to
+the pad Liberty's 10/90 at the pad pin, so 600 ps becomes 800 ps. The report
+gives each left-out band of a p2c net both as 10/90 slews at the pad pin and
+as the input transition on the pad port that leads to them.
+
+The worked example runs from the kit's folder after `make build`:
+
+```sh
+tclsh bin/strandpi net tests/cases/net/tx_data.tcl
+sta -no_init -exit tests/cases/net/chip.tcl
+```
+
+The first report of chip.tcl times the path from din through u_tx_buf, the
+view of tx_data and u_pad_tx to the pad port pad_tx (0.1 ns input
+transition, 0.5 pF on pad_tx), as below (CI runs the same steps after its
+sign-off run, `make test`).
+
+```
+     Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------
+   0.005    0.100    0.000    0.500 ^ din (in)
+            0.100    0.000    0.500 ^ u_tx_buf/A (sg13g2_buf_4)
+   0.121    0.130    0.169    0.669 ^ u_tx_buf/X (sg13g2_buf_4)
+            0.192    0.033    0.702 ^ u_pad_tx/c2p (sg13g2_IOPadOut4mA)
+   0.500    0.600    1.163    1.865 ^ u_pad_tx/pad (sg13g2_IOPadOut4mA)
+            0.450    0.000    1.865 ^ pad_tx (inout)
+                              1.865   data arrival time
+```
+
+At 763.2 um, a reference length, the same net under these names gives
+exactly the arrivals of the bench's own view under the bench's names at the
+driver pin, both sink pins and the pad pin, both edges (tests/net.test,
+net-5.1).
 
 ## Sign-off
 
