@@ -196,16 +196,93 @@ driver-off value by more than 0.21%, and halving the step by no more than
 
 The c2p pin is far from a linear capacitor. Up to its own 50% point it draws
 the charge of 27.4 fF on the rise and 29.6 fF on the fall, and the rest
-later. The Liberty holds the whole-swing value, which is also what sign-off's
-capacitance check measures (40.34 to 40.35 fF). OpenSTA therefore loads the
-buffer with 40.4 fF for delay, and is about 10 ps slow on the path to c2p at
-the fastest input slew and short lengths. That bounds the written range from
-below (section 4). The path scan of section 4 was also run on a copy of the
-pad Liberty holding the charge to the 50% point instead (27.38 fF rise,
-29.61 fF fall). It held from 20 um (3.25%), but the faster c2p edge left the
-pad path short by more than 10% from 1544 um on (10.35%), so the range would
-have been 20 um to 1373 um. Sign-off's capacitance check would also have had
-to be declared as differing for every cell. The whole-swing value was kept.
+later. OpenSTA takes the pin as one linear capacitor, so the value written
+sets both ends of the written ranges of out4ma_c2p and out30ma_c2p. With the
+whole-swing value OpenSTA is about 10 ps slow on the path to c2p at the
+fastest input slew on short nets, and with less charge the path through the
+pad to its pad pin comes out short on long ones. The pad Liberty therefore
+writes the c2p capacitance of sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA two
+thirds of the way from the charge to the 50% point to the whole-swing
+charge, 36.04 fF on the rise and 36.78 fF on the fall (share 0.667 in
+padlib.tcl). That is within the factor of 1.35 that sign-off's capacitance
+check allows against its own whole-swing run. sg13g2_IOPadInOut16mA keeps the
+whole-swing value, because its nets are written from 20 um up to the pi's
+reach with it.
+
+The table below gives the written range of each route (run: ``tclsh
+bin/strandpi grid --net nets/NET.tcl --corner typ_1p2V_3p3V_25C`` on a copy
+of the project with the pad Liberty as stated). The rows with a straight ramp
+and a fixed capacitance were run on the pad Liberty of 12 p2c slew points,
+the others on that of 13 (section 8). Compared entry by entry, the c2p to
+pad tables of the two differ by at most 0.22 ps (0.04%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - c2p capacitance, rise and fall (fF)
+     - Input edge of the c2p to pad arcs
+     - out4ma_c2p (um)
+     - out30ma_c2p (um)
+     - Ratio to the whole-swing charge
+   * - 40.36, 40.36 (whole swing, before)
+     - straight ramp
+     - 236 to 1953
+     - 58 to 1737
+     - 1.00
+   * - 36.0, 36.0
+     - straight ramp
+     - 20 to 1737
+     - 20 to 1737
+     - 1.12
+   * - 33.0, 33.0
+     - straight ramp
+     - 20 to 1544
+     - 20 to 1737
+     - 1.22
+   * - 30.0, 30.0
+     - straight ramp
+     - 20 to 1544
+     - 20 to 1737
+     - 1.345
+   * - 27.38, 29.61 (charge to 50%)
+     - straight ramp
+     - 20 to 1373
+     - 20 to 1737
+     - 1.47, outside sign-off's rule
+   * - 36.04, 36.78 (share 0.667, adopted)
+     - straight ramp
+     - 20 to 1737
+     - 20 to 1737
+     - 1.12, 1.10
+   * - 40.36, 40.36
+     - measured c2p edge
+     - 236 to 3125
+     - 58 to 1737
+     - 1.00
+   * - 36.0, 36.0
+     - measured c2p edge
+     - 20 to 3125
+     - 20 to 1737
+     - 1.12
+
+On out4ma_c2p the two ends pull against each other. At 20 um the worst path
+is the one to c2p on the rise (12.21% with the whole-swing value, 8.51% at
+36 fF), and at 1953 um the path to the pad pin on the rise (9.58% and
+10.31%). By linear interpolation between those runs no single rise
+capacitance holds both, so the adopted route writes 20 um to 1737 um, where
+the whole-swing value wrote 236 um to 1953 um. out30ma_c2p ends at the pi's
+reach on every route.
+
+The measured edge is the rising c2p waveform of out4ma_c2p at 763 um and a
+96.6 ps input slew in stage.sp, whose 10/90 time is 1.466 times its 20/80
+time, against 1.333 for a straight ramp. Only the c2p to pad arcs of the two
+pads were characterised with it, mirrored for the fall, and it carried the
+long end of out4ma_c2p to the pi's reach. It is not adopted, because
+sign-off's ``[models] waveform`` applies to every cell of the configuration.
+The buffers, the pad to p2c and c2p_en arcs and the stimulus of every bench
+would have to take the same edge, and that whole route has not been run. It
+stands in signoff/pending (plan:route:measured_edge).
+
 No lumped capacitance holds both the driver delay and its slew within 5% at
 short lengths either, which bounds the pi's window (section 5).
 
@@ -243,12 +320,12 @@ typ_1p2V_3p3V_25C``).
      - What ends it
    * - out4ma_c2p
      - 1373 to 3125
-     - 236 to 1953
-     - c2p path below, pad pin path above
+     - 20 to 1737
+     - pad pin path above (10.30% at 1953 um)
    * - out30ma_c2p
      - 1373 to 1737
-     - 58 to 1737
-     - c2p path below (10.03% at 51 um), the pi's reach above
+     - 20 to 1737
+     - the pi's reach
    * - inout16ma_c2p
      - 1221 to 3125
      - 20 to 3125
@@ -258,11 +335,11 @@ typ_1p2V_3p3V_25C``).
      - 20 to 3125
      - the pi's reach
    * - in_p2c
-     - 20 to 5000
+     - 20 to 2779
      - 20 to 763
      - wire stage to the flip-flop above (1.12 at 858 um)
    * - inout16ma_p2c
-     - 20 to 5000
+     - 20 to 2779
      - 20 to 763
      - wire stage to the flip-flop above (1.12 at 858 um)
 
@@ -272,7 +349,7 @@ below that on the rise, so the rise delay to the flip-flop pin goes from
 to -113 ps at 5000 um (stage.sp runs of in_p2c at those points). Every length
 therefore has a pad slew where the path delay is zero, and OpenSTA's few ps
 of error exceed 10% of the path around it. The grid scans a p2c net at all
-twelve slews of the pad-slew index at every dense length. A length holds when
+thirteen slews of the pad-slew index at every dense length. A length holds when
 the wire stage, OpenSTA's delay from the p2c pin to each sink pin, is within
 max(5%, 2 ps) of stage.sp at every slew, and each whole path misses 10% only
 in a band around its own zero crossing. Such a band runs from the last slew
@@ -312,7 +389,7 @@ inout16ma_p2c). A length between two rows takes the wider band of both.
      - 0.9 to 1.8
 
 The grid also prints the largest scanned error inside the bands: over the
-written range it is 11.04 ps (9.9%, sg13g2_buf_1 rise, 20 um, 1.5 ns, a band
+written range it is 11.03 ps (9.8%, sg13g2_buf_1 rise, 20 um, 1.5 ns, a band
 end).
 
 Above 763 um the wire stage to the flip-flop misses on the fall under the
@@ -370,7 +447,7 @@ sign-off does not judge and a net that no passing sign-off run has judged.
 Inside the range it builds and reduces the design's own ladder at L and
 writes the same form as above under the design's names, so the views between
 the reference lengths come from the same reduction as those at them. The
-run's rows and figures are quoted in a report beside the view. At 763.2 um
+run's rows and figures are quoted in a report beside the view. At 536.5 um
 the view under the names of tests/cases/net/tx_data.tcl gives OpenSTA
 arrivals identical to those of the bench's view in all six decimals of a ps
 that OpenSTA prints, at the driver pin, both sink pins and the pad pin, both
@@ -398,21 +475,30 @@ on driver delay and slew, both edges, from 1373 um to 3125 um, and misses at
 1221 um and at 3515 um. Below the window the c2p pin's late charge costs up to
 2.39 times the allowance at 20 um, and above it the pi's slew falls away,
 3.70 times at 5000 um. The other nets' windows are given in section 4; the
-stronger sg13g2_buf_8 ends its window at 1737 um (1.24 at 1953 um), and the
-p2c nets' pi holds over the whole length range.
+stronger sg13g2_buf_8 ends its window at 1737 um (1.24 at 1953 um). A pad's
+receiver delay passes zero between the end slews, where 2 ps is the whole
+allowance, so the p2c nets' pi is scanned at every pad slew of the index. It
+holds from 20 um to 2779 um and misses at 3125 um. At the end slews alone it
+held to 5000 um, and the bench then found 1.10 at 3515 um and 1.14 ns (the
+p2c rise delay, 2.49 ps off), a point kept in nets/ci_kept.tcl.
 
 6. Reference grid
 =================
 
 The trend is OpenSTA on the reduced view at 48 log-spaced lengths and the
-index slews of the driver (seven for the buffers, twelve pad slews for the
+index slews of the driver (seven for the buffers, thirteen pad slews for the
 pads). Its second difference picks lengths and slews, and where it shows fewer
 bends than the limit of seven lengths and four slews, the widest gap takes the
 grid point nearest its middle. A reference interval wider than a factor of 10
 then takes the dense length nearest its log middle, past the limit if need
 be: the trend picked 20 um and 477 um for out30ma_c2p and nothing between,
 and interp_excess missed at 97.7 um (1.23) before the split. The frozen grids
-(nets/ci_grid.tcl) are given in the table below.
+(nets/ci_grid.tcl) are given in the table below. The slew axis takes, beside
+its bends, the index point nearest the middle of its widest interval in S,
+because the interpolant is linear in S. With four slews out30ma_c2p missed
+interp_excess at 1544 um and 1.574 ns (1.12, the flip-flop's D slew on the
+rise) once the c2p capacitance of section 3 changed its trend (run:
+``signoff run signoff/strand_pi.toml``, bench out30ma).
 
 .. list-table::
    :header-rows: 1
@@ -421,20 +507,20 @@ and interp_excess missed at 97.7 um (1.23) before the split. The frozen grids
      - L (um)
      - S (ns)
    * - out4ma_c2p
-     - 20, 92, 377, 763, 1221, 1953, 3125, 5000
-     - 0.0186, 0.0966, 0.6408, 2.5074
+     - 20, 40, 147, 537, 1221, 1953, 3125, 5000
+     - 0.0186, 0.0966, 0.6408, 1.263, 2.5074
    * - out30ma_c2p
-     - 20, 92, 477, 763, 1221, 1953, 3125, 5000
-     - 0.0186, 0.0966, 0.6408, 2.5074
+     - 20, 82, 335, 537, 1221, 1953, 3125, 5000
+     - 0.0186, 0.0966, 0.6408, 1.263, 2.5074
    * - inout16ma_c2p
      - 20, 58, 166, 335, 603, 1737, 5000
-     - 0.0186, 0.174, 0.6408, 2.5074
+     - 0.0186, 0.174, 0.6408, 1.263, 2.5074
    * - inout16ma_c2p_en
      - 20, 65, 117, 210, 679, 1737, 5000
-     - 0.0186, 0.174, 0.6408, 2.5074
+     - 0.0186, 0.174, 0.6408, 1.263, 2.5074
    * - in_p2c, inout16ma_p2c
      - 20, 104, 424, 1221, 1953, 3125, 5000
-     - 0.12, 0.24, 0.48, 3.5
+     - 0.12, 0.24, 0.48, 1.8, 3.5
 
 The ratio of ngspice to the trend is interpolated in log L by monotone cubic
 (Fritsch and Carlson) and linearly in S, and multiplied back onto the trend.
@@ -556,7 +642,7 @@ Each arc is on the kit's index, with 0.5 pF added to every pad-pin load axis
 max_capacitance added to the p2c load axis, and midpoints added until
 bilinear interpolation at every midpoint is within half of max(5%, 2 ps). The
 table below gives the grids at typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi
-refine``, recorded in padlib.tcl).
+refine --most 13``, recorded in padlib.tcl).
 
 .. list-table::
    :header-rows: 1
@@ -566,9 +652,9 @@ refine``, recorded in padlib.tcl).
      - Points added to the kit's index
      - Worst midpoint, share of the half bound
    * - sg13g2_IOPadIn pad to p2c
-     - 12 x 8
-     - 0.36, 0.75, 0.9, 1.5, 1.8 ns; 0.5268 pF
-     - 1.038
+     - 13 x 8
+     - 0.36, 0.75, 0.9, 1.5, 1.8, 2.95 ns; 0.5268 pF
+     - 0.924
    * - sg13g2_IOPadOut4mA c2p to pad
      - 7 x 7
      - 0.5 pF
@@ -576,25 +662,35 @@ refine``, recorded in padlib.tcl).
    * - sg13g2_IOPadOut30mA c2p to pad
      - 7 x 8
      - 0.5, 1.25 pF
-     - 0.663
+     - 0.662
    * - sg13g2_IOPadInOut16mA c2p to pad
      - 7 x 7
      - 0.5 pF
-     - 0.498
+     - 0.497
    * - sg13g2_IOPadInOut16mA c2p_en to pad
      - 7 x 7
      - 0.5 pF
-     - 0.371
+     - 0.367
    * - sg13g2_IOPadInOut16mA pad to p2c
-     - 12 x 8
-     - 0.36, 0.75, 0.9, 1.5, 1.8 ns; 0.5275 pF
-     - 1.050
+     - 13 x 8
+     - 0.36, 0.75, 0.9, 1.5, 1.8, 2.95 ns; 0.5275 pF
+     - 0.927
 
-The two pad to p2c arcs stop at 12 slew points just over half the bound, at
-the p2c rise at 2.95 ns and the last load (-76 ps). A 13th point was refused
-because ngspice 45 stops three of its midpoint runs with "Timestep too small"
-at the end of the falling pad ramp (2.675 ns and 3.225 ns). Against the full
-bound that sign-off applies the worst midpoint is 0.52. The p2c rise delay is
+The two pad to p2c arcs need a 13th slew point, 2.95 ns, for the p2c rise
+near zero delay. With 12 they stopped at 1.04 and 1.05 of half the bound,
+and the 13th was first out of reach, because ngspice 45 stopped three of its
+midpoint runs with "Timestep too small" at the end of the falling pad ramp
+(2.675 ns and 3.225 ns). Those ramps last 1337.5 and 1612.5 steps of 2.5 ps,
+so their end lay a whole number of half steps after their start, and a trial
+that moved every breakpoint off the step grid counted from zero failed a run
+whose falling ramp began 3664.5 steps after the rising one ended. Each pad
+deck therefore keeps every gap between breakpoints, and from the last one to
+the stop, at least a tenth of a step away from whole and half steps. The
+free gaps are lengthened by less than a step, and each ramp takes one more
+point on its own line, which leaves the stimulus unchanged
+(tests/padlib.test, padlib-deck-6 and padlib-deck-7). The refine to 13 points
+then ran all 375 runs of its last round and every earlier one with no
+failure. The p2c rise delay is
 negative at slow pad slews, -789 ps at 3.5 ns and 0.024 pF, and is kept as
 measured. One typ grid is 444 runs and 24.4 CPU minutes of ngspice, about
 half of it in the three-state arc's settling after the disable edge. On a
@@ -612,13 +708,58 @@ and one point between, and all 54 of its pad and buffer items pass (run:
 pad pin as an external capacitor, so on the sg13g2_IOPadInOut16mA c2p to pad
 arc its runs carry the pin's own 0.178 pF more than the table's. Its items
 there still pass, the nearest being the fall slew at 1 pF, 528.9 ps against
-553.8 ps (4.5%). It does not simulate the three-state arcs, the
-sg13g2_IOPadInOut16mA pad to p2c arc or the c2p_en capacitance. The project
-compares those, and the c2p to pad arc of sg13g2_IOPadInOut16mA at 0.1 ns and
-1 pF with the pin's own capacitance counted, with decks written by hand
-(tests/padhand.test), each within 1% or 1 ps of the table, and the c2p to pad
-delay of sg13g2_IOPadOut4mA at one grid point came within 0.07% of a hand
-deck on both edges, which differ by 15% (tests/padlib.test).
+553.8 ps (4.5%). It does not simulate the three_state_disable tables, the
+c2p_en to pad enable tables, the pad to p2c arc of sg13g2_IOPadInOut16mA with
+c2p_en low or the c2p_en capacitance, and it notes that the library has no
+arc from c2p to p2c. The bench padcheck checks each of them under sign-off
+with decks of its own (decks/padcheck.sp), written apart from the
+characterisation deck. Its enable runs hold the pad at its rail with a
+4 kohm pull through a switch that opens 200 ps before the edge, its disable
+runs pull with a plain resistor, and its receiver runs take the falling edge
+first. Each table is compared at one grid point and one point between grid
+points in both axes, interpolated bilinearly as OpenSTA does. The table
+below gives the figures at typ_1p2V_3p3V_25C (run: ``signoff run
+signoff/strand_pi.toml``, bench padcheck).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Compared
+     - Value
+     - Bound
+   * - padcheck_excess
+     - 24 table values at 0.33 ns and 3 pF and at 0.25 ns and 2.5 pF (the
+       three-state arcs), and at 0.9 ns and 0.192 pF and at 0.825 ns and
+       0.168 pF (pad to p2c)
+     - 0.088 (pad to p2c cell_rise between points, 53.4 ps against 53.7 ps)
+     - 1, of max(5%, 2 ps)
+   * - padcheck_cap_ratio
+     - c2p_en rise, fall and mean against the charge over swing
+     - 1.0006
+     - 1.35
+   * - padcheck_cap_pct
+     - the same, each edge against its own charge
+     - 0.063%
+     - 1%
+   * - chain_path_pct
+     - OpenSTA's c2p to pad to p2c at 0.25 ns, 2.5 pF on the pad net and
+       0.05 pF on p2c, against the pad with its driver on
+     - 3.12% (fall), 2.03% (rise)
+     - 10%
+
+OpenSTA times c2p to p2c only as the chain through the bidirectional pin,
+and only once ``sta::set_bidirect_inst_paths_enabled 1`` is set, so the chain
+stands for the arc that the library leaves out. The disable group's
+transition tables are written as the enable transitions, because the pad's
+own slew under the 0.25 mS pull lies tens of ns past every slew index, so
+padcheck compares them with its enable runs. A path from c2p_en through the
+disable arc on to p2c is not claimed (signoff/pending). The hand decks of
+tests/padhand.test also compare the c2p to pad arc of sg13g2_IOPadInOut16mA
+at 0.1 ns and 1 pF, with the pin's own capacitance counted, within 1% or
+1 ps of the table, and the c2p to pad delay of sg13g2_IOPadOut4mA at one
+grid point came within 0.07% of a hand deck on both edges, which differ by
+15% (tests/padlib.test).
 
 Sign-off's reference check does not compare the pads, so the project compares
 every delay and slew table with the kit's at each of its grid points inside
@@ -695,47 +836,47 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD --nets all``).
      - pad_slew_excess or wire_stage_excess
      - ngspice runs, dense grid
    * - out4ma_c2p
-     - 0.579
+     - 0.707
      - 0.888
-     - 9.47%
-     - 9.11%
+     - 8.53%
+     - 9.50%
      - 0.005
-     - 118, 336
+     - 146, 336
    * - out30ma_c2p
-     - 0.976
+     - 0.981
      - 0.715
-     - 9.93%
-     - 6.13%
-     - 0.864
-     - 109, 336
+     - 7.28%
+     - 6.64%
+     - 0.876
+     - 137, 336
    * - inout16ma_c2p
-     - 0.762
+     - 0.729
      - 0.691
      - 8.86%
      - 1.74%
      - 0.254
-     - 101, 336
+     - 127, 336
    * - inout16ma_c2p_en
-     - 0.797
+     - 0.769
      - 0.744
      - 5.65%
      - none, judged to c2p_en
      - none
-     - 109, 336
+     - 137, 336
    * - in_p2c
-     - 0.520
+     - 0.564
      - 0.711
      - none, the paths start at the pad pin
-     - 5.98%
-     - 0.872
-     - 150, 576
+     - 4.31%
+     - 0.874
+     - 181, 624
    * - inout16ma_p2c
-     - 0.520
+     - 0.565
      - 0.711
      - none, the paths start at the pad pin
-     - 5.97%
-     - 0.872
-     - 150, 576
+     - 4.31%
+     - 0.874
+     - 181, 624
 
 The worst points are given in the table below.
 
@@ -747,38 +888,38 @@ The worst points are given in the table below.
      - Worst point
    * - out4ma_c2p
      - interp_excess
-     - flip-flop fall slew, 186 um, 1.57 ns (2.90%, 3.14 ps)
+     - flip-flop rise slew, 659 um, 1.89 ns (3.53%, 6.01 ps)
    * - out4ma_c2p
      - stage_path_pct
-     - c2p rise, 298 um, 0.0186 ns (10.60 ps)
+     - c2p rise, 20.9 um, 0.0186 ns (7.65 ps)
    * - out4ma_c2p
      - pad_path_pct
-     - pad pin rise, 1777 um, 0.0186 ns (152.6 ps)
+     - pad pin rise, 1675 um, 0.0186 ns (156.1 ps)
    * - out30ma_c2p
      - interp_excess
-     - flip-flop rise slew, 210 um, 1.57 ns (4.88%, 4.76 ps)
+     - flip-flop rise slew, 1544 um, 1.89 ns (4.91%, 6.91 ps)
    * - out30ma_c2p
      - stage_path_pct
-     - c2p rise, 72.8 um, 0.0186 ns (6.21 ps)
+     - c2p rise, 21.8 um, 0.0186 ns (4.39 ps)
    * - inout16ma_c2p
      - stage_path_pct
      - c2p rise, 21.4 um, 0.0186 ns (7.38 ps)
    * - inout16ma_c2p_en
      - interp_excess
-     - c2p_en fall slew, 858 um, 1.57 ns (3.99%, 8.61 ps)
+     - c2p_en fall slew, 858 um, 1.89 ns (3.85%, 8.72 ps)
    * - in_p2c
      - pi_excess
      - driver rise delay, 22.2 um, 0.36 ns (4.73%, 1.42 ps)
    * - in_p2c
      - p2c_path_pct
-     - sg13g2_buf_1 X rise, 741 um, 1.99 ns (9.73 ps)
+     - sg13g2_buf_1 X rise, 207 um, 1.84 ns (7.62 ps)
    * - in_p2c
      - wire_stage_excess
-     - flip-flop fall, 741 um, 1.99 ns (12.98%, 1.74 ps)
+     - flip-flop fall, 741 um, 2.65 ns (13.00%, 1.75 ps)
 
 The out4ma bench also prints pi_delay_excess, the pi's driver delay alone,
 0.343 (driver rise, 2471 um, 0.058 ns). Both planted faults must fail it: on
-patched copies of the project the bench gave 14.10 under pi_swap and 7.51
+patched copies of the project the bench gave 14.10 under pi_swap and 7.59
 under r_times_1000 (run: ``tclsh bin/strandpi proof --pad
 sg13g2_IOPadOut4mA`` on each copy), and sign-off's faults check runs the same.
 
@@ -808,20 +949,20 @@ bin/strandpi proof --pad PAD --nets all``).
      - Worst point
    * - out4ma_c2p
      - sg13g2_dfrbp_1 D, with setup
-     - 3.37%
-     - fall, 298 um, 0.0186 ns (7.58 ps)
+     - 2.81%
+     - fall, 23.9 um, 0.0186 ns (5.78 ps)
    * - out30ma_c2p
      - sg13g2_dfrbp_1 D, with setup
-     - 3.20%
-     - rise, 72.8 um, 0.0186 ns (5.74 ps)
+     - 2.23%
+     - fall, 21.8 um, 0.0186 ns (4.17 ps)
    * - in_p2c
      - sg13g2_dfrbp_1 D, with setup
-     - 3.60%
-     - rise, 741 um, 1.99 ns (5.59 ps)
+     - 2.67%
+     - rise, 741 um, 0.36 ns (6.09 ps)
    * - in_p2c
      - sg13g2_buf_1 A, to X
-     - 5.98%
-     - rise, 741 um, 1.99 ns (9.73 ps)
+     - 4.31%
+     - rise, 207 um, 1.84 ns (7.62 ps)
 
 The setup term was checked once against OpenSTA's own setup check
 (tests/setup.test). A lone flip-flop with its data port at 300 ps and its
@@ -833,12 +974,12 @@ than 5 ps.
 The p2c paths start at the pad pin, so they are judged as p2c_path_pct, at
 10% of their own delay, at every unseen point of the written range outside
 their own left-out band (section 4). The points inside the band are listed, not
-gated: the worst is 75.2% (5.79 ps, flip-flop rise, 717 um, 1.41 ns). The
+gated: the worst is 202.2% (6.22 ps, sg13g2_buf_1 rise, 147 um, 1.14 ns). The
 wire stage, OpenSTA's delay from the p2c pin to each sink pin against
 stage.sp, is judged at every point of the written range, the band included,
 as wire_stage_excess within max(5%, 2 ps). OpenSTA's arrivals at the sink
 pins themselves, from the pad pin, are within 0.0 to 9.9 ps of stage.sp over
-path delays from -369 ps to +1469 ps at the 152 items of the written range
+path delays from -558 ps to +1828 ps at the 192 items of the written range
 (run: ``tclsh bin/strandpi proof --pad sg13g2_IOPadIn``). A second
 simulation written apart from the project's decks found OpenSTA with a 5 um
 ladder of in_p2c within 0.1 to 8.5 ps of ngspice over path delays from
@@ -848,18 +989,18 @@ under the main job.
 pad_path_pct times the whole path from the buffer's input through the written
 view and the pad to its pad pin at 0.5 pF, with the project's pad Liberty,
 against the stage.sp run of the same point, which holds the pad and its load.
-OpenSTA's pad delay is short on the rise, by up to 153 ps on out4ma_c2p,
+OpenSTA's pad delay is short on the rise, by up to 156 ps on out4ma_c2p,
 because the pad's table was made with a straight ramp and the c2p waveform
 has a slow tail (section 4). The c2p_en net is judged up to the c2p_en pin;
 its whole path through the three-state arcs has no ngspice run yet.
 
-The points outside the written range are judged and listed, not gated. For
-out4ma_c2p the worst path below the range is 12.15% (c2p rise, 24.2 um,
-0.0186 ns), and above it 11.45% (pad pin rise, 3953 um, 0.058 ns). The bench
-also runs the failing lengths beside the range again at both end slews: 10.16%
-at 210 um (c2p rise) and 10.14% at 2197 um (pad pin rise), both at 0.0186 ns.
-For out30ma_c2p they are 10.17% at 24.2 um and 9.16% at 3953 um, with the
-failing length 51 um at 10.03%. Above both ranges the flip-flop path was the
+The points outside the written range are judged and listed, not gated. Both
+c2p nets are written from 20 um, so nothing lies below them. Above the range
+the worst path of out4ma_c2p is 12.15% (pad pin rise, 3953 um, 0.058 ns), and
+the bench runs the failing length 1953 um again at both end slews, 10.30%
+(pad pin rise, 0.0186 ns). out30ma_c2p ends at the pi's reach, and above it
+the worst path is 9.77% (pad pin rise, 3953 um, 0.058 ns). Above both ranges
+the flip-flop path was the
 worst (13.49% and 19.09%) before it ran on through the setup term, which adds
 the setup requirement to both sides and so to the delay that 10% is taken of.
 For both p2c
@@ -964,66 +1105,68 @@ bin/strandpi routes --pad PAD``).
      - inout16ma_c2p_en
    * - NLDM
      - dmp_ceff_elmore
-     - 4.25
-     - 4.91
+     - 4.97
+     - 5.57
      - 5.23
      - 4.94
    * - NLDM
      - ccs_ceff, prima
-     - 4.25
-     - 4.91
+     - 4.97
+     - 5.57
      - 5.23
      - 4.94
    * - NLDM
      - dmp_ceff_two_pole
-     - 7.35
-     - 8.36
+     - 7.45
+     - 8.74
      - 8.33
-     - 8.20
+     - 8.21
    * - NLDM
      - arnoldi
-     - 7.45
-     - 9.83
+     - 6.68
+     - 9.65
      - 12.33
      - 11.99
    * - NLDM
      - lumped_cap
-     - 7.46
-     - 11.00
+     - 7.38
+     - 11.14
      - 10.79
      - 10.62
    * - CCS
      - ccs_ceff
-     - 3.04
-     - 4.38
+     - 4.91
+     - 5.57
      - 5.13
      - 4.94
    * - CCS
      - prima
-     - 12.92
-     - 32.04
-     - 13.88
-     - 11.07
+     - 14.85
+     - 33.50
+     - 15.31
+     - 12.28
 
 ccs_ceff and prima fall back to dmp_ceff_elmore without CCS tables. Under
 dmp_ceff_elmore the worst point of every net is the rising slew at the pad's
-core pin (out4ma_c2p -21.3% at 536 um and 1.57 ns), and the best point of
-each net still misses by 2.25 (inout16ma_c2p) to 2.96 (out4ma_c2p) times its
-allowance. Three causes were measured on out4ma_c2p.
+core pin (out4ma_c2p -24.8% at 77.2 um and 0.369 ns), and the best point of
+each net still misses by 2.25 (inout16ma_c2p) to 3.56 (out4ma_c2p) times its
+allowance. The c2p capacitance of section 3, smaller than the whole-swing
+charge, makes OpenSTA's c2p slew faster still, from a worst of -21.3% with
+the whole-swing value. Three causes were measured on out4ma_c2p.
 
 * OpenSTA hands a slew to a library with other thresholds as a ramp. Under
   every calculator the c2p slew is the 20/80 slew times exactly 80/60
-  (tests/sta.test, run-16), where the c2p waveform of stage.sp gives 1.415 to
-  1.553 at the same points (1.389 to 1.682 over the other three nets). That
-  alone puts the c2p slew 6% to 14% low. No calculator measures a load pin at
+  (tests/sta.test, run-16), where the c2p waveform of stage.sp gives 1.376 to
+  1.554 at the same points (1.373 to 1.697 over the other three nets). That
+  alone puts the c2p slew 3% to 14% low. No calculator measures a load pin at
   its own thresholds.
-* dmp_ceff_elmore gives the buffer's rising slew -11.0% to -4.1% off the
+* dmp_ceff_elmore gives the buffer's rising slew -12.7% to -5.5% off the
   same ladder with linear sink pin capacitors, where the falling slew holds
-  within 4.7%. Against those linear pins the route's worst is still the c2p
-  rise, -19.1%.
+  within 7.6%. Against those linear pins the route's worst is still the c2p
+  rise, -21.5%.
 * The c2p pin's late charge (section 3) makes the real rising edge slower
   than any single pin capacitance gives. Against stage.sp the driver's rising
-  slew is -12.6% to -6.0% off. OpenSTA 3.1.0 uses no receiver capacitance: the
+  slew is -20.1% to -7.5% off. OpenSTA 3.1.0 uses no receiver capacitance: the
   groups change no result of any calculator, in the pin or in the timing group
   (tests/sta.test, run-19).
 
@@ -1037,8 +1180,9 @@ the route is left as it is.
 
 signoff/pending lists every part of the specification not built yet and every
 measured miss: the other five corners, pruning, the Elmore bound row, SDF,
-strandpi net, crosstalk and the second metal stack, the short and long ends of
-the written ranges, the left-out bands of pad slews of the two p2c nets, the
-c2p_en path through the three-state arcs, the pad to p2c grids that stop just
-over the half bound, the unbounded ngspice crawl, and sign-off's logic check
-of the released bidirectional pad.
+crosstalk and the second metal stack, the long ends of the written ranges,
+the left-out bands of pad slews of the two p2c nets, the c2p_en path through
+the three-state arcs and the path through the disable arc on to p2c, the
+library characterised with the measured c2p edge, the p2c load below the pad
+index, the unbounded ngspice crawl, and sign-off's logic check of the
+released bidirectional pad.

@@ -828,3 +828,78 @@ net-command review) and what was done.
      - The views are read by the proc strand_pi::read_views, which the
        README says to call again after any other SPEF.
      - tests/net.test net-5.9.
+
+9. Review of the pad checks, the p2c grid and the c2p pin
+=========================================================
+
+Issue work on the pad Liberty changed the plan in four places: every gap
+between breakpoints of a pad deck is kept clear of whole and half steps, the
+c2p capacitance of the two output pads is written between the charge to the
+50% point and the whole-swing charge, every net's slew axis takes a point in
+its widest interval in S, and the arcs that sign-off does not simulate have
+own checks under sign-off (bench padcheck). The changes went through the
+same review, by one reviewer that had only the specification, the plan and a
+description of the changes. It ran short OpenSTA and ngspice cases on the
+built Liberty and decks. The table below lists the findings (PR for pad
+review) and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - PR-1
+     - major
+     - The pi folds the whole-swing c2p charge in as a linear load: at
+       20 um and 18.6 ps the pi's driver delay is 12.0% above the full
+       ladder on out4ma_c2p (2.39 times the allowance).
+     - No change. The pi is claimed only inside its window (1373 um up on
+       both output nets), where pi_excess judges it, and below the window
+       the coarse ladder is written (section 5). The linear pin is judged
+       by the path rows, which hold from 20 um.
+     - The pi rows of the out4ma and out30ma benches; ``strandpi grid``.
+   * - PR-2
+     - major
+     - The disable transitions are copies of the enable ones, so a path
+       from c2p_en through the disable arc to p2c (open-drain use) came out
+       2.174 ns in OpenSTA against 4.604 ns in ngspice, with a 26.4 ns pad
+       slew under the pull.
+     - The slew under the pull lies far past every slew index, so the copy
+       stays, and the path is listed as not claimed
+       (plan:path:inout16ma:disable_to_p2c) with this error.
+     - signoff/pending.
+   * - PR-3
+     - major
+     - The proof point where out30ma_c2p missed interp_excess (1544 um,
+       1.574 ns) left the unseen points when the slew axis changed.
+     - Points where a model once missed are kept in nets/ci_kept.tcl and
+       join the unseen points of every grid. The pi miss of in_p2c found
+       while building (3515 um, 1.14 ns) is kept there too.
+     - tests/refnet.test kept-1, kept-2 and frozen-1.
+   * - PR-4
+     - minor
+     - Sign-off's factor of 1.35 lets the rise and fall capacitance of
+       c2p_en change places (26.7 and 27.5 fF).
+     - A second row, padcheck_cap_pct, holds each edge within 1% of its
+       own charge.
+     - tests/padcheck.test padcheck-cap-3.
+   * - PR-5
+     - minor
+     - The plan's CI budget (section 13) counts 90 references and 48 unseen
+       points a corner, where the frozen grids now hold more.
+     - No change here. The budget is rebuilt from measured times with the
+       corners (plan section 13), and CI's own time is measured on every
+       stop.
+     - The CI run of each stop.
+
+The reviewer found no fault in the gap rule. A model of ngspice's steps
+after each breakpoint reproduced the recorded failure (a landing 2.9e-22 s
+short of the breakpoint) and predicted no landing closer than 0.015 step in
+any of the 1621 decks written under the rule. It noted that the rule's
+reasoning holds for the index's ramps, which are multiples of 1.25 ps, and
+that running the model in the deck writer would be the sounder test. The
+extra point on each ramp moved no measure by more than 2 fs.

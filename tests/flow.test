@@ -235,6 +235,6 @@ endmodule"
         }
     }
     list [expr {[llength $files] == $expected}] $expected $problems
-} -result {1 4 {}}
+} -result {1 5 {}}
 
 cleanupTests

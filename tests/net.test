@@ -112,9 +112,9 @@ test net-1.1 {the worked example is written under its own names with its report}
         [regexp {\*I u_pad_tx:c2p I \*D sg13g2_IOPadOut4mA} $spef] [regexp {\*I u_tx_reg:D I} $spef] \
         [regexp {drv|pad0|ff:|out4ma_c2p:} [regsub {^[^\n]*\n} $spef ""]] \
         [regexp {\*DESIGN_FLOW "PIN_CAP NONE"} $spef] [regexp {\*C_UNIT 1 FF} $spef] \
-        [regexp {trunk length L   812.5 um} $report] [regexp {written range    235.749 to 1953.48 um} $report] \
-        [regexp {stage_path_pct +at most 10% +9.470%} $report] [regexp {pi_delay_excess +at most 1 +all nets} $report] \
-        [regexp {sta_slew_excess of this net: 4.2501} $report]
+        [regexp {trunk length L   812.5 um} $report] [regexp {written range    20 to 1736.96 um} $report] \
+        [regexp {stage_path_pct +at most 10% +8.531%} $report] [regexp {pi_delay_excess +at most 1 +all nets} $report] \
+        [regexp {sta_slew_excess of this net: 4.9682} $report]
 } -result {ladder 812.5 1 1 1 1 0 1 1 1 1 1 1 1}
 
 test net-1.2 {the same length under the bench's names gives the same SPEF, names apart} -body {
@@ -139,7 +139,7 @@ test net-1.4 {a p2c net reports its left-out bands under the design's names} -bo
     list [dict get $result form] [format %.6g [dict get $result length]] \
         [regexp {rise path through u_rx_reg:D: slews of 0.9 to 1.5 ns at the pad pin} $report] \
         [regexp {rise path through u_rx_buf:A: slews of 0.75 to 1.5 ns at the pad pin} $report] \
-        [regexp {p2c_path_pct_in +at most 10% +5.977%} $report] [regexp {wire_stage_excess_in +at most 1 +0.8722} $report] \
+        [regexp {p2c_path_pct_in +at most 10% +4.313%} $report] [regexp {wire_stage_excess_in +at most 1 +0.8738} $report] \
         [regexp {pad-pin load} $report]
 } -result {reduced 100 1 1 1 1 0}
 
@@ -183,27 +183,32 @@ test net-1.8 {names of a flattened netlist are written escaped, a bus bit as it 
         [regexp -line {^\*I u_io\\\.u_pad\\\[3\\\]\\\.pad:c2p I } $spef] [regexp -line {^\*I gen\\\[2\\\]\\\.u_reg:D I } $spef]
 } -result {1 1 1 1}
 
+test nets-all-1 {every shipped net of a pad and none of the ci_ files} -body {
+    list [lmap file [strandpi::proof::all_nets sg13g2_IOPadInOut16mA] {file tail $file}] \
+        [lmap file [strandpi::proof::all_nets sg13g2_IOPadIn] {file tail $file}]
+} -result {{inout16ma_c2p.tcl inout16ma_c2p_en.tcl inout16ma_p2c.tcl} in_p2c.tcl}
+
 # ---------------------------------------------------------------------------
 # Written range
 # ---------------------------------------------------------------------------
 
-# out4ma_c2p is written from 235.749076168 to 1953.48464939 um; the
-# varying piece is L-10
+# out4ma_c2p is written from 20 to 1736.96074138 um; the varying piece is
+# L-10
 test net-2.1 {just inside the short end is written} -body {
-    refusal [variant short_in {"length 802.5" "length 225.76"}]
+    refusal [variant short_in {"length 802.5" "length 10"}]
 } -result written
 
 test net-2.2 {just outside the short end is refused with the range} -body {
-    refusal [variant short_out {"length 802.5" "length 225.74"}]
-} -result {pieces: piece 4 makes the trunk length L 235.74 um, outside the written range of out4ma_c2p at typ_1p2V_3p3V_25C, 235.749 to 1953.48 um}
+    refusal [variant short_out {"length 802.5" "length 9.99"}]
+} -result {pieces: piece 4 makes the trunk length L 19.99 um, outside the written range of out4ma_c2p at typ_1p2V_3p3V_25C, 20 to 1736.96 um}
 
 test net-2.3 {just inside the long end is written} -body {
-    refusal [variant long_in {"length 802.5" "length 1943.48"}]
+    refusal [variant long_in {"length 802.5" "length 1726.96"}]
 } -result written
 
 test net-2.4 {just outside the long end is refused} -body {
-    refusal [variant long_out {"length 802.5" "length 1943.49"}]
-} -match glob -result {pieces: piece 4 makes the trunk length L 1953.49 um, outside the written range*}
+    refusal [variant long_out {"length 802.5" "length 1726.97"}]
+} -match glob -result {pieces: piece 4 makes the trunk length L 1736.97 um, outside the written range*}
 
 # ---------------------------------------------------------------------------
 # Refusals
@@ -342,9 +347,9 @@ test net-4.3 {a failed verdict} -body {
 
 test net-4.4 {a run that judged another written range} -body {
     set folder [evidence_with other_range spec/out4ma/typ_1p2V_3p3V_25C/command.log {
-        "written 236 to 1953 um" "written 236 to 1737 um"}]
+        "written 20 to 1737 um" "written 20 to 1544 um"}]
     refusal [file join $cases tx_data.tcl] $folder
-} -match glob -result {follows: */command.log: sign-off judged out4ma_c2p with pi window 1373 to 3125 um and written range 236 to 1737 um, and nets/ci_grid.tcl now gives 1373 3125 and 236 1953; run sign-off again}
+} -match glob -result {follows: */command.log: sign-off judged out4ma_c2p with pi window 1373 to 3125 um and written range 20 to 1544 um, and nets/ci_grid.tcl now gives 1373 3125 and 20 1737; run sign-off again}
 
 test net-4.5 {a bench that did not judge the net} -body {
     set folder [evidence_with other_net spec/out4ma/typ_1p2V_3p3V_25C/command.log {"net out4ma_c2p:" "net out4ma_c3p:"}]
@@ -443,13 +448,13 @@ proc largest {ours theirs pairs} {
 }
 
 test net-5.1 {new names give the arrivals of the shipped view at a reference length} -body {
-    set length 763.220455081
+    set length 536.525046458
     set file [variant reference [list "length 802.5" "length [expr {$length - 10}]"]]
     set ours [arrivals ours [design_script [dict get [net $file] spef]] \
         {u_tx_buf/X u_pad_tx/c2p u_tx_reg/D u_pad_tx/pad}]
 
     # the bench's own view of that length, under the bench's names
-    set views [glob [file join $root build views $corner out4ma_c2p_${corner}_763um_*.spef]]
+    set views [glob [file join $root build views $corner out4ma_c2p_${corner}_537um_*.spef]]
     set verilog [file join $scratch bench.v]
     set channel [open $verilog w]
     puts $channel [string map {u_tx_buf drv u_pad_tx pad0 u_tx_reg ff tx_data out4ma_c2p} [slurp [file join $cases chip.v]]]

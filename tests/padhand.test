@@ -233,7 +233,7 @@ test padhand-grid-1 {each hand point is a grid point of its tables and not a cor
         }
     }
     lsort -unique $points
-} -result {{1 7 1 7} {2 12 2 8}}
+} -result {{1 7 1 7} {2 13 2 8}}
 
 test padhand-grid-2 {a point off the grid, on a corner, or a missing table fails} -body {
     written [list $liberty]

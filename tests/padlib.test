@@ -23,10 +23,12 @@ set header [strandpi::deck::header $corner [file join $scratch header.sp]]
 set pads   {sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA}
 
 # made-up pin capacitances, pF
+# halves equal to the whole swing, so a charge share leaves the values as
+# they are (padlib-share-1 tests the share)
 set caps {
     sg13g2_IOPadIn        {pad {rise 0.21 fall 0.23}}
-    sg13g2_IOPadOut4mA    {c2p {rise 0.031 fall 0.033}}
-    sg13g2_IOPadOut30mA   {c2p {rise 0.041 fall 0.043}}
+    sg13g2_IOPadOut4mA    {c2p {rise 0.031 fall 0.033 rise_half 0.031 fall_half 0.033}}
+    sg13g2_IOPadOut30mA   {c2p {rise 0.041 fall 0.043 rise_half 0.041 fall_half 0.043}}
     sg13g2_IOPadInOut16mA {c2p {rise 0.021 fall 0.023} c2p_en {rise 0.011 fall 0.013} pad {rise 0.25 fall 0.27}}
 }
 
@@ -141,7 +143,7 @@ test padlib-lef-1 {pad size from the kit's sg13g2_io LEF} -body {
     list [strandpi::padlib::lef_size sg13g2_IOPadInOut16mA] [outcome {strandpi::padlib::lef_size nokit_pad}]
 } -match glob -result {{80.0 180.0} {1 {*sg13g2_io.lef: no MACRO nokit_pad}}}
 
-test padlib-grid-1 {recorded grids hold every kit point and the added ones, in order} -body {
+test padlib-grid-1 {recorded grids hold every kit point and the added ones, in order, at most 13 an axis} -body {
     lmap pad $pads {
         lmap arc [strandpi::padlib::arcs $pad] {
             lassign [strandpi::padlib::grid $pad $arc $corner] slews loads
@@ -149,7 +151,7 @@ test padlib-grid-1 {recorded grids hold every kit point and the added ones, in o
             expr {[llength [lmap value $kitSlews {expr {$value in $slews ? [continue] : $value}}]] == 0
                 && [llength [lmap value $kitLoads {expr {$value in $loads ? [continue] : $value}}]] == 0
                 && $slews eq [lsort -real -unique $slews] && $loads eq [lsort -real -unique $loads]
-                && [llength $slews] <= 12 && [llength $loads] <= 12}
+                && [llength $slews] <= 13 && [llength $loads] <= 13}
         }
     }
 } -result {1 1 1 {1 1 1}}
@@ -172,7 +174,16 @@ test padlib-ports-2 {a garbled subcircuit line, a missing pin or no subcircuit l
         [outcome {strandpi::padlib::ports [file join $cases no_c2p_en.sp] sg13g2_IOPadInOut16mA}] \
         [outcome {strandpi::padlib::ports [file join $cases other_pad.sp] sg13g2_IOPadOut4mA}] \
         [outcome {strandpi::padlib::ports [file join $cases none.sp] sg13g2_IOPadOut4mA}]
-} -match glob -result {{1 {*garbled.sp:6: .subckt sg13g2_IOPadOut4mA has a port that cannot be read: '(pad'}} {1 {*no_c2p_en.sp:6: .subckt sg13g2_IOPadInOut16mA has no port c2p_en}} {1 {*other_pad.sp:8: no .subckt line for sg13g2_IOPadOut4mA up to the end of the file}} {1 {*none.sp: cannot be read}}}
+} -match glob -result {{1 {*garbled.sp:6: .subckt sg13g2_IOPadOut4mA has a port that cannot be read: '(pad'}} {1 {*no_c2p_en.sp:6: .subckt sg13g2_IOPadInOut16mA has no port c2p_en}} {1 {*other_pad.sp:8: no .subckt line for sg13g2_IOPadOut4mA up to the end of the file or in the files it includes}} {1 {*none.sp: cannot be read}}}
+
+test padlib-ports-2.1 {ports are found through an include, as in sign-off's cells file; a missing include fails} -body {
+    set wrapper [spit [file join $scratch cells.spice] "* cells\n.include \"[file join $netlists sg13g2_IOPadOut4mA.sp]\"\n"]
+    set broken [spit [file join $scratch broken.spice] "* cells\n.include \"[file join $scratch missing.sp]\"\n"]
+    set looped [spit [file join $scratch looped.spice] "* cells\n.include looped.spice\n"]
+    list [strandpi::padlib::ports $wrapper sg13g2_IOPadOut4mA] \
+        [outcome {strandpi::padlib::ports $broken sg13g2_IOPadOut4mA}] \
+        [outcome {strandpi::padlib::ports $looped sg13g2_IOPadOut4mA}]
+} -match glob -result {{vss vdd iovss iovdd c2p pad} {1 {*broken.spice: included file *missing.sp cannot be read}} {1 {*looped.spice: included twice on the way to .subckt sg13g2_IOPadOut4mA}}}
 
 test padlib-ports-3 {a subcircuit line with a port no deck connects, or one named twice, fails} -body {
     set extra [spit [file join $scratch extra.sp] ".subckt sg13g2_IOPadIn vss vdd iovss iovdd p2c pad ie\n.ends\n"]
@@ -195,44 +206,96 @@ proc deckOf {pad arc args} {
 
 test padlib-deck-1 {a 10/90 slew of 0.02 ns is a 25 ps ramp on c2p, with both edges and c2p_en held high} -body {
     set text [deckOf sg13g2_IOPadInOut16mA c2p_pad 0.02 0.5 -pin_pf 0.178]
-    list [regexp -line {^vc2p c2p 0 pwl\(0 0 200p 0 225p \{vdd\} (\d+)p \{vdd\} (\d+)p 0\)$} $text -> fallStart fallEnd] \
-        [expr {$fallEnd - $fallStart}] \
+    list [regexp -line {^vc2p c2p 0 pwl\(0 0 ([0-9.]+)p 0 [0-9.]+p \{[0-9.]+\*vdd\} ([0-9.]+)p \{vdd\} ([0-9.]+)p \{vdd\} [0-9.]+p \{[0-9.]+\*vdd\} ([0-9.]+)p 0\)$} $text \
+            -> riseStart riseEnd fallStart fallEnd] \
+        [format %.6g [expr {$riseEnd - $riseStart}]] [format %.6g [expr {$fallEnd - $fallStart}]] \
         [regexp -line {^vc2p_en c2p_en 0 \{vdd\}$} $text] \
         [regexp -line {^xpad 0 vdd 0 iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut16mA$} $text] \
         [regexp -line {^cload pad 0 0.322p$} $text] [regexp -line {^cp2c p2c 0 0.02p$} $text] \
         [regexp -all -line {^\.meas tran (cell|rise|fall)_} $text] \
         [regexp -line {^\.meas tran cell_fall trig v\(c2p\) val=\{0.5\*vdd\} td=\d+p fall=1 targ v\(pad\) val=\{0.5\*iovdd\} td=\d+p fall=1$} $text]
-} -result {1 25 1 1 1 1 4 1}
+} -result {1 25 25 1 1 1 1 4 1}
 
 test padlib-deck-2 {the pad to p2c arc ramps the pad pin with the driver off, at 2.5 ps} -body {
     set text [deckOf sg13g2_IOPadInOut16mA pad_p2c 0.12 0.024]
-    list [regexp -line {^vpad pad 0 pwl\(0 0 200p 0 350p \{iovdd\} } $text] \
+    list [regexp -line {^vpad pad 0 pwl\(0 0 ([0-9.]+)p 0 [0-9.]+p \{[0-9.]+\*iovdd\} ([0-9.]+)p \{iovdd\} } $text -> start end] \
+        [format %.6g [expr {$end - $start}]] \
         [regexp -line {^vc2p_en c2p_en 0 0$} $text] [regexp -line {^vc2p c2p 0 0$} $text] \
         [regexp -line {^cload p2c 0 0.024p$} $text] [regexp -line {^\.tran 1p \S+ 0 2.5p$} $text] \
         [regexp -line {^\.meas tran rise_transition trig v\(p2c\) val=\{0.1\*vdd\} .* targ v\(p2c\) val=\{0.9\*vdd\} } $text]
-} -result {1 1 1 1 1 1}
+} -result {1 150 1 1 1 1 1}
 
 test padlib-deck-3 {three-state decks: c2p held, pull off from enable to disable, disable at a 10% move and its slew} -body {
     set high [deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.5 -side high -pin_pf 0.178]
     set low [deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.5 -side low -pin_pf 0.178]
-    regexp -line {^vc2p_en c2p_en 0 pwl\(0 0 200p 0 225p \{vdd\} (\d+)p } $high -> disable
+    regexp -line {^vc2p_en c2p_en 0 pwl\(0 0 ([0-9.]+)p 0 [0-9.]+p \{[0-9.]+\*vdd\} [0-9.]+p \{vdd\} ([0-9.]+)p } $high -> enable disable
     list [regexp -line {^vc2p c2p 0 \{vdd\}$} $high] [regexp -line {^vc2p c2p 0 0$} $low] \
-        [regexp -line "^vgpull gpull 0 pwl\\(0 0.00025 200p 0.00025 201p 0 ${disable}p 0 [expr {$disable + 1}]p 0.00025\\)$" $high] \
+        [regexp -line "^vgpull gpull 0 pwl\\(0 0.00025 ${enable}p 0.00025 [expr {$enable + 1}]p 0 ${disable}p 0 [expr {$disable + 1}]p 0.00025\\)$" $high] \
         [regexp -line {^bpull pad 0 i=v\(gpull\)\*\(v\(pad\)-0\)$} $high] \
         [regexp -line {^bpull pad 0 i=v\(gpull\)\*\(v\(pad\)-iovdd\)$} $low] \
         [regexp -line "^\\.meas tran disable_cell_fall trig v\\(c2p_en\\) val=\\{0.5\\*vdd\\} td=${disable}p fall=1 targ v\\(pad\\) val=\\{0.9\\*iovdd\\} td=${disable}p fall=1$" $high] \
         [regexp -line {^\.meas tran disable_cell_rise .* targ v\(pad\) val=\{0.1\*iovdd\} td=\d+p rise=1$} $low] \
         [regexp -line "^\\.meas tran disable_fall_transition trig v\\(pad\\) val=\\{0.9\\*iovdd\\} td=${disable}p fall=1 targ v\\(pad\\) val=\\{0.1\\*iovdd\\} td=${disable}p fall=1$" $high] \
-        [regexp -line {^\.meas tran enable_cell_fall trig v\(c2p_en\) val=\{0.5\*vdd\} td=200p rise=1 targ v\(pad\) val=\{0.5\*iovdd\} td=200p fall=1$} $low]
+        [regexp -line "^\\.meas tran enable_cell_fall trig v\\(c2p_en\\) val=\\{0.5\\*vdd\\} td=${enable}p rise=1 targ v\\(pad\\) val=\\{0.5\\*iovdd\\} td=${enable}p fall=1$" $low]
 } -result {1 1 1 1 1 1 1 1 1}
 
-test padlib-deck-4 {a disable edge settles seven pull time constants, every stop sits off the step grid} -body {
+test padlib-deck-4 {a disable edge settles seven pull time constants, and the stop is clear of the last ramp} -body {
     set text [deckOf sg13g2_IOPadInOut16mA c2p_en_pad 2.5 10 -side high -pin_pf 0.178]
-    regexp -line {^\.meas tran level_before_fall find v\(pad\) at=(\d+)p$} $text -> disable
-    regexp -line {^\.meas tran level_settled find v\(pad\) at=(\d+)p$} $text -> settled
+    regexp -line {^\.meas tran level_before_fall find v\(pad\) at=([0-9.]+)p$} $text -> disable
+    regexp -line {^\.meas tran level_settled find v\(pad\) at=([0-9.]+)p$} $text -> settled
     regexp -line {^\.tran 1p ([0-9.]+)p 0 10p$} $text -> stop
-    list [expr {$settled - $disable - 3125}] [format %.3f [expr {$stop / 10.0 - floor($stop / 10.0)}]]
-} -result {300000 0.370}
+    list [format %.6g [expr {$settled - $disable - 3125}]] [strandpi::padlib::Clear [expr {$stop - $settled + 3125}] 10]
+} -result {300000 1}
+
+# Least distance, in steps, of any gap between the PWL breakpoints of TEXT,
+# or from the last to the stop, from the whole and half steps
+proc clearance {text step} {
+    set times {0.0}
+    foreach {line points} [regexp -all -inline -line {^v\S+ \S+ 0 pwl\((.*)\)$} $text] {
+        foreach {time value} $points {
+            lappend times [string trimright $time p]
+        }
+    }
+    regexp -line {^\.tran \S+ ([0-9.]+)p } $text -> stop
+    set times [lsort -real -unique $times]
+    lappend times $stop
+    set least 1.0
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        set phase [expr {fmod(($later - $earlier) / ($step / 2.0), 1.0)}]
+        set least [expr {min($least, min($phase, 1.0 - $phase) / 2.0)}]
+    }
+    return $least
+}
+
+test padlib-deck-6 {no gap between breakpoints of any arc, nor to the stop, lies within a tenth of a step of whole or half steps} -body {
+    set least 1.0
+    set count 0
+    foreach {pad arc pin} {sg13g2_IOPadIn pad_p2c {} sg13g2_IOPadOut4mA c2p_pad {} sg13g2_IOPadOut30mA c2p_pad {}
+                           sg13g2_IOPadInOut16mA c2p_pad 0.178 sg13g2_IOPadInOut16mA c2p_en_pad 0.178
+                           sg13g2_IOPadInOut16mA pad_p2c {}} {
+        lassign [strandpi::padlib::grid $pad $arc $corner] slews loads
+        set step [dict get [strandpi::padlib::Arc $pad $arc] step_ps]
+        set pinOption [expr {$pin eq "" ? {} : [list -pin_pf $pin]}]
+        foreach slew [concat $slews {2.675 3.225 0.0573}] {
+            foreach load [list [lindex $loads 0] [lindex $loads end]] {
+                foreach side [strandpi::padlib::Sides $pad $arc] {
+                    set sideOption [expr {$side eq "" ? {} : [list -side $side]}]
+                    set text [deckOf $pad $arc $slew $load {*}$pinOption {*}$sideOption]
+                    set least [expr {min($least, [clearance $text $step])}]
+                    incr count
+                }
+            }
+        }
+    }
+    list [expr {$least >= 0.1 - 1e-9}] [expr {$count > 100}]
+} -result {1 1}
+
+test padlib-deck-7 {gaps just inside and just past a tenth of a step, the least lengthening, a ramp split} -body {
+    list [strandpi::padlib::Clear 1.0 10] [strandpi::padlib::Clear 0.99 10] [strandpi::padlib::Clear 3.99 10] \
+        [strandpi::padlib::Clear 4.01 10] [strandpi::padlib::Clear 6.01 10] [strandpi::padlib::Clear 5.99 10] [strandpi::padlib::Clear 3343.75 2.5] [strandpi::padlib::Lengthen 3343.75 2.5] \
+        [strandpi::padlib::Split 3343.75 0 2.5] [strandpi::padlib::Split 25 1 10] \
+        [outcome {strandpi::padlib::Split 0.2 0 2.5}]
+} -match glob -result {1 0 1 0 1 0 0 0.25 0.925 7.0 {1 {padlib: no point splits a ramp of 0.2 ps*}}}
 
 test padlib-deck-5 {wrong side, slew, load or option fails} -body {
     list [outcome {deckOf sg13g2_IOPadInOut16mA c2p_en_pad 0.02 0.5 -pin_pf 0.178}] \
@@ -276,6 +339,24 @@ test padlib-load-3 {the own capacitance is the mean of the pin's rise and fall, 
         [outcome {strandpi::padlib::pin_options sg13g2_IOPadInOut16mA c2p_pad [dict remove $inout pad]}] \
         [outcome {strandpi::padlib::pin_options sg13g2_IOPadInOut16mA c2p_en_pad garbled}]
 } -result {{{{}} {{}} {{}} {{-pin_pf 0.26} {-pin_pf 0.26} {}}} {1 {padlib sg13g2_IOPadInOut16mA c2p_pad: no own capacitance of the bidirectional pin pad}} {1 {padlib sg13g2_IOPadInOut16mA c2p_en_pad: no own capacitance of the bidirectional pin pad}}}
+
+test padlib-share-1 {a charge share at 0, between and at 1, a share out of range, and a missing half} -body {
+    set saved $strandpi::padlib::charge_share
+    set entry {sg13g2_IOPadOut4mA {c2p {rise 0.040 fall 0.042 rise_half 0.028 fall_half 0.030}}}
+    set result {}
+    foreach share {0 0.5 1} {
+        set strandpi::padlib::charge_share [list sg13g2_IOPadOut4mA c2p $share]
+        lappend result [lmap value [dict get [strandpi::padlib::Capacitances $entry sg13g2_IOPadOut4mA] c2p] {
+            format %.4f $value}]
+    }
+    set strandpi::padlib::charge_share {sg13g2_IOPadOut4mA c2p 1.01}
+    lappend result [outcome {strandpi::padlib::Capacitances $entry sg13g2_IOPadOut4mA}]
+    set strandpi::padlib::charge_share {sg13g2_IOPadOut4mA c2p 0.5}
+    lappend result [outcome {strandpi::padlib::Capacitances {sg13g2_IOPadOut4mA {c2p {rise 0.04 fall 0.042}}} \
+        sg13g2_IOPadOut4mA}]
+} -cleanup {
+    set strandpi::padlib::charge_share $saved
+} -result {{0.0280 0.0300} {0.0340 0.0360} {0.0400 0.0420} {1 {padlib: charge share of sg13g2_IOPadOut4mA/c2p is not between 0 and 1: '1.01'}} {1 {padlib: capacitance of sg13g2_IOPadOut4mA/c2p has no rise_half}}}
 
 # ---------------------------------------------------------------------------
 # Run checks

@@ -416,9 +416,12 @@ test frozen-1 {the frozen proof points of every net are those the generator make
             [strandpi::refnet::short_end $lengths $slews 3] [strandpi::refnet::lower_halves $lengths $slews]]
         if {[dict get $entry path_low] ne ""} {
             set known [concat $lengths [lmap point $made {lindex $point 0}]]
-            lappend made {*}[strandpi::refnet::range_ends $known $slews [dict get $entry path_low] \
-                [expr {min([dict get $entry path_high], [dict get $entry reach])}]]
+            set made [strandpi::refnet::merge_points $made [strandpi::refnet::range_ends $known $slews \
+                [dict get $entry path_low] [expr {min([dict get $entry path_high], [dict get $entry reach])}]]]
         }
+        set kept [strandpi::refnet::kept_points [file join [file dirname [info script]] .. nets ci_kept.tcl] \
+            $net typ_1p2V_3p3V_25C]
+        set made [strandpi::refnet::merge_points $made [strandpi::refnet::off_references $kept $lengths $slews]]
         set same [expr {[llength $made] == [llength [dict get $entry unseen]]}]
         foreach point $made frozen [dict get $entry unseen] {
             if {[lmap value $point {format %.6g $value}] ne [lmap value $frozen {format %.6g $value}]} {
@@ -428,7 +431,7 @@ test frozen-1 {the frozen proof points of every net are those the generator make
         lappend counts $net [llength [dict get $entry unseen]] $same
     }
     set counts
-} -result {out4ma_c2p 65 1 in_p2c 59 1 inout16ma_c2p 59 1 inout16ma_c2p_en 59 1 out30ma_c2p 65 1 inout16ma_p2c 59 1}
+} -result {out4ma_c2p 83 1 in_p2c 75 1 inout16ma_c2p 75 1 inout16ma_c2p_en 75 1 out30ma_c2p 84 1 inout16ma_p2c 75 1}
 
 # ---------------------------------------------------------------------------
 # Interpolant: ratio or difference
@@ -699,6 +702,39 @@ test freeze-1 {the frozen draws span the whole slew index} -setup {
     }
 } -match glob -output "grid chain.tcl typ_1p2V_3p3V_25C: lengths 10 1000 slews 0.1 0.9\n*" \
     -result {13 {100 0.5} {70.2131 0.507526}}
+
+test widen-1 {the interval widest in S takes the index point nearest its middle, in either order of widths} -body {
+    list [strandpi::refnet::widen_linear {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {0.0186 0.0966 0.6408 2.5074}] \
+        [strandpi::refnet::widen_linear {0.1 0.5 1.0 1.2 3.0} {0.1 1.0 3.0}] \
+        [strandpi::refnet::widen_linear {0.1 0.2 1.0 2.6 3.0} {0.1 1.0 3.0}] \
+        [strandpi::refnet::widen_linear {0.1 1.0 3.0} {0.1 1.0 3.0}] \
+        [strandpi::refnet::widen_linear {0.1 1.0 2.5 3.0} {0.1 2.5 3.0}]
+} -result {{0.0186 0.0966 0.6408 1.263 2.5074} {0.1 1.0 1.2 3.0} {0.1 1.0 2.6 3.0} {0.1 1.0 3.0} {0.1 1.0 2.5 3.0}}
+
+test kept-1 {kept points of one net and corner; a garbled line or a missing file fails} -body {
+    set file [file join [file dirname [info script]] .. build kept_test.tcl]
+    set channel [open $file w]
+    puts $channel "# kept\nnet_a typ 100 0.5 {why}\nnet_b typ 200 0.6 {why}\n\nnet_a slow 300 0.7 {why}\nnet_a typ 400 0.8 {why}"
+    close $channel
+    set bad [file join [file dirname [info script]] .. build kept_bad.tcl]
+    set channel [open $bad w]
+    puts $channel "net_a typ 100 fast {why}"
+    close $channel
+    list [strandpi::refnet::kept_points $file net_a typ] [strandpi::refnet::kept_points $file net_c typ] \
+        [catch {strandpi::refnet::kept_points $bad net_a typ} message] [string match "*kept_bad.tcl:1: not net*" $message] \
+        [catch {strandpi::refnet::kept_points [file join [file dirname [info script]] none.tcl] net_a typ}]
+} -cleanup {
+    file delete $file $bad
+} -result {{{100 0.5} {400 0.8}} {} 1 1 1}
+
+test kept-2 {a kept point on a reference point is dropped, one beside it kept} -body {
+    strandpi::refnet::off_references {{1221.04031182 1.263} {1544.44 1.5741}} {20 1221.04031182 1953.48464939} {0.0186 1.263 2.5074}
+} -result {{1544.44 1.5741}}
+
+test merge-1 {a range end on a point already drawn is kept once, in either order} -body {
+    list [strandpi::refnet::merge_points {{1373.25124778 0.0576} {42.92 0.3687}} {{1373.25 0.0576} {1500 0.0186}}] \
+        [strandpi::refnet::merge_points {{1500 0.0186}} {{1373.25 0.0576} {1500.0000001 0.0186} {1373.25124778 0.0576}}]
+} -result {{{1373.25124778 0.0576} {42.92 0.3687} {1500 0.0186}} {{1500 0.0186} {1373.25 0.0576}}}
 
 test freeze-2 {a pad-driven net writes its band at every scanned length and reads it back} -setup {
     foreach name {context pick_grid scan_pi scan_paths} {

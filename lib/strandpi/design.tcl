@@ -506,7 +506,7 @@ proc strandpi::design::evidence {shipped corner entry folders} {
         set config "signoff/[dict get $report name].toml"
         set bench ""
         foreach block [config_blocks $config bench] {
-            if {[dict exists $block cell] && [dict get $block cell] eq $pad} {
+            if {[dict exists $block command] && [regexp "proof --pad $pad\\M" [dict get $block command]]} {
                 set bench [dict get $block name]
             }
         }

@@ -19,6 +19,17 @@ namespace eval strandpi::padlib {
     # Load on the pad pin of the project's nets, below the kit's first load
     variable pad_load_pf 0.5
 
+    # Input pins whose capacitance is written between the charge to the 50%
+    # point over half the swing (0) and the charge over the whole swing (1).
+    # OpenSTA takes the c2p pin as a linear capacitor, and the whole-swing
+    # charge, most of it drawn after the 50% point, made its path to c2p
+    # slow on short nets (datasheet, section 8).
+    # pad                  pin   share
+    variable charge_share {
+        sg13g2_IOPadOut4mA    c2p   0.667
+        sg13g2_IOPadOut30mA   c2p   0.667
+    }
+
     # The pull holds the pad while the driver is off. At 0.25 mS the 16 mA
     # driver, still on when the pull returns at the disable edge, holds the
     # pad within 2.6% of its rail at slow_1p08V_3p0V_125C, a quarter of the
@@ -92,18 +103,17 @@ namespace eval strandpi::padlib {
 
     # Points added to the kit's index by refine, and the worst midpoint there
     # as a share of max(2.5 %, 1 ps), as printed by
-    #   tclsh bin/strandpi refine --corner typ_1p2V_3p3V_25C
-    # and for the two InOut16mA arcs into the pad pin by padlib::refine alone.
-    # Both pad to p2c arcs miss with the slew axis full at 12 points, at the
-    # p2c rise near zero delay (2.95 ns, the last load).
-    # pad                  arc        corner            slews ns                loads pF  worst
+    #   tclsh bin/strandpi refine --corner typ_1p2V_3p3V_25C --most 13
+    # Both pad to p2c arcs need a 13th slew point, 2.95 ns, for the p2c rise
+    # near zero delay.
+    # pad                  arc        corner            slews ns                     loads pF  worst
     variable added {
-        sg13g2_IOPadIn        pad_p2c    typ_1p2V_3p3V_25C {0.36 0.75 0.9 1.5 1.8} {0.5268}  1.038
-        sg13g2_IOPadOut4mA    c2p_pad    typ_1p2V_3p3V_25C {}                      {}        0.087
-        sg13g2_IOPadOut30mA   c2p_pad    typ_1p2V_3p3V_25C {}                      {1.25}    0.663
-        sg13g2_IOPadInOut16mA c2p_pad    typ_1p2V_3p3V_25C {}                      {}        0.498
-        sg13g2_IOPadInOut16mA c2p_en_pad typ_1p2V_3p3V_25C {}                      {}        0.371
-        sg13g2_IOPadInOut16mA pad_p2c    typ_1p2V_3p3V_25C {0.36 0.75 0.9 1.5 1.8} {0.5275}  1.050
+        sg13g2_IOPadIn        pad_p2c    typ_1p2V_3p3V_25C {0.36 0.75 0.9 1.5 1.8 2.95} {0.5268}  0.924
+        sg13g2_IOPadOut4mA    c2p_pad    typ_1p2V_3p3V_25C {}                           {}        0.087
+        sg13g2_IOPadOut30mA   c2p_pad    typ_1p2V_3p3V_25C {}                           {1.25}    0.662
+        sg13g2_IOPadInOut16mA c2p_pad    typ_1p2V_3p3V_25C {}                           {}        0.497
+        sg13g2_IOPadInOut16mA c2p_en_pad typ_1p2V_3p3V_25C {}                           {}        0.367
+        sg13g2_IOPadInOut16mA pad_p2c    typ_1p2V_3p3V_25C {0.36 0.75 0.9 1.5 1.8 2.95} {0.5275}  0.927
     }
 }
 
@@ -197,8 +207,23 @@ proc strandpi::padlib::Includes {pad corner header netlist} {
 
 # Ports of PAD's .subckt line in FILE, in their order, once that line holds
 # every port the deck connects and no other
+# Ports of PAD's subcircuit in FILE or in a file that it includes, as
+# sign-off's cells.spice includes the configured netlist
 proc strandpi::padlib::ports {file pad} {
+    lassign [FindPorts $file $pad {}] found where
+    if {$found eq ""} {
+        error "$where: no .subckt line for $pad up to the end of the file or in the files it includes"
+    }
+    return $found
+}
+
+# {ports ""} from the first .subckt of PAD, or {"" FILE:LINE} when none
+proc strandpi::padlib::FindPorts {file pad seen} {
     set wanted [dict get [Pad $pad] ports]
+    if {[file normalize $file] in $seen} {
+        error "$file: included twice on the way to .subckt $pad"
+    }
+    lappend seen [file normalize $file]
     if {[catch {open $file r} channel]} {
         error "$file: cannot be read"
     }
@@ -209,9 +234,18 @@ proc strandpi::padlib::ports {file pad} {
         incr count -1
     }
     set cards [strandpi::netlist::cards $file]
+    set included {}
     foreach card $cards {
         lassign $card number text
         set words [regexp -all -inline {\S+} $text]
+        if {[string tolower [lindex $words 0]] in {.include .inc}} {
+            set name [string trim [lindex $words 1] {"'}]
+            if {[file pathtype $name] ne "absolute"} {
+                set name [file join [file dirname $file] $name]
+            }
+            lappend included $name
+            continue
+        }
         if {[string tolower [lindex $words 0]] ne ".subckt"} continue
         if {[llength $words] < 2} {
             error "$file:$number: .subckt line without a name"
@@ -240,9 +274,18 @@ proc strandpi::padlib::ports {file pad} {
                 error "$file:$number: .subckt $pad has port $port, which no deck connects"
             }
         }
-        return $found
+        return [list $found ""]
     }
-    error "$file:$count: no .subckt line for $pad up to the end of the file"
+    foreach name $included {
+        if {![file readable $name]} {
+            error "$file: included file $name cannot be read"
+        }
+        lassign [FindPorts $name $pad $seen] found
+        if {$found ne ""} {
+            return [list $found ""]
+        }
+    }
+    return [list "" $file:$count]
 }
 
 # ---------------------------------------------------------------------------
@@ -287,6 +330,65 @@ proc strandpi::padlib::edges {ramp_ps first_ps second_ps} {
         fall_end $fallEnd settled $settled stop [expr {$settled + $start_ps}]]
 }
 
+# ngspice 45 stopped runs with "Timestep too small" at a breakpoint that
+# lay a whole number of half steps after the one before it: three p2c runs
+# at the end of a falling pad ramp of 1337.5 and 1612.5 steps, and one at
+# the start of a falling ramp shifted to 3664.5 steps after the rising one.
+# Every gap between breakpoints, and from the last one to the stop, is
+# therefore kept at least a tenth of a step from whole and half steps.
+proc strandpi::padlib::Clear {gap step} {
+    if {$gap < 0.1 * $step} {
+        return 0
+    }
+    set phase [expr {fmod($gap / ($step / 2.0), 1.0)}]
+    return [expr {$phase >= 0.2 - 1e-9 && $phase <= 0.8 + 1e-9}]
+}
+
+# Least length under one step added to GAP that clears it
+proc strandpi::padlib::Lengthen {gap step} {
+    for {set hundredth 0} {$hundredth < 100} {incr hundredth} {
+        set extra [expr {$hundredth * $step / 100.0}]
+        if {[Clear [expr {$gap + $extra}] $step]} {
+            return $extra
+        }
+    }
+    error "padlib: no length under $step ps clears a gap of $gap ps"
+}
+
+# A point inside a ramp of RAMP ps, past a breakpoint FIRST ps into it,
+# that splits it into two clear gaps; the point lies on the ramp, so the
+# stimulus is unchanged.
+proc strandpi::padlib::Split {ramp first step} {
+    for {set hundredth 37} {$hundredth < 37 + 100 * ceil($ramp / $step)} {incr hundredth} {
+        set at [expr {$first + $hundredth * $step / 100.0}]
+        if {$at >= $ramp} break
+        if {[Clear [expr {$at - $first}] $step] && [Clear [expr {$ramp - $at}] $step]} {
+            return $at
+        }
+    }
+    error "padlib: no point splits a ramp of $ramp ps into clear gaps at a $step ps step"
+}
+
+# Edge times with clear gaps, and the split point of each ramp
+proc strandpi::padlib::clear_edges {ramp_ps first_ps second_ps step_ps pulled} {
+    variable start_ps
+    variable tstep_ps
+    set inside [expr {$pulled ? $tstep_ps : 0.0}]
+    if {$pulled && ![Clear $tstep_ps $step_ps]} {
+        error "padlib: the pull's $tstep_ps ps switch is no clear gap at a $step_ps ps step"
+    }
+    set split [Split $ramp_ps $inside $step_ps]
+    set riseStart [expr {$start_ps + [Lengthen $start_ps $step_ps]}]
+    set riseEnd [expr {$riseStart + $ramp_ps}]
+    set fallStart [expr {$riseEnd + $first_ps + [Lengthen $first_ps $step_ps]}]
+    set fallEnd [expr {$fallStart + $ramp_ps}]
+    set settled [expr {$fallEnd + $second_ps}]
+    set tail [expr {$second_ps + $start_ps}]
+    return [dict create rise_start $riseStart rise_split [expr {$riseStart + $split}] rise_end $riseEnd \
+        fall_start $fallStart fall_split [expr {$fallStart + $split}] fall_end $fallEnd settled $settled \
+        stop [expr {$fallEnd + $tail + [Lengthen $tail $step_ps]}]]
+}
+
 # Settling after each edge of an arc at LOAD_PF. After a disable edge the
 # pull alone moves the pad, so seven of its time constants are allowed, with
 # 0.5 pF for the pad pin's own capacitance.
@@ -324,7 +426,6 @@ proc strandpi::padlib::deck {pad arc corner slew_ns load_pf args} {
     set slew [strandpi::charlib::Positive "input slew" $slew_ns]
     set load [strandpi::charlib::Positive "load" $load_pf]
     set external [ExternalLoad $pad $arc $load [dict get $options -pin_pf]]
-    set step [strandpi::charlib::Positive "-step_ps" [dict get $options -step_ps]]
     set side [dict get $options -side]
     set threeState [expr {[dict get $info type] eq "three_state"}]
     if {$threeState && $side ni {high low}} {
@@ -344,9 +445,14 @@ proc strandpi::padlib::deck {pad arc corner slew_ns load_pf args} {
     # a straight ramp whose 10/90 share is the Liberty slew
     lassign $slew_levels low high
     set ramp [expr {1000.0 * $slew / ($high - $low)}]
-    set times [edges $ramp {*}[Settling $info $load]]
-    set points [list 0 0 [ps [dict get $times rise_start]] 0 [ps [dict get $times rise_end]] "{$inSupply}" \
-        [ps [dict get $times fall_start]] "{$inSupply}" [ps [dict get $times fall_end]] 0]
+    set step [strandpi::charlib::Positive "-step_ps" [dict get $options -step_ps]]
+    set times [clear_edges $ramp {*}[Settling $info $load] $step $threeState]
+    set share [expr {([dict get $times rise_split] - [dict get $times rise_start]) / $ramp}]
+    set points [list 0 0 [ps [dict get $times rise_start]] 0 \
+        [ps [dict get $times rise_split]] "{[format %.10g $share]*$inSupply}" \
+        [ps [dict get $times rise_end]] "{$inSupply}" [ps [dict get $times fall_start]] "{$inSupply}" \
+        [ps [dict get $times fall_split]] "{[format %.10g [expr {1.0 - $share}]]*$inSupply}" \
+        [ps [dict get $times fall_end]] 0]
     set stimulus [list "v$input $input 0 pwl([join $points])"]
     set held [dict get $info held]
     if {$threeState} {
@@ -414,8 +520,7 @@ proc strandpi::padlib::deck {pad arc corner slew_ns load_pf args} {
         lappend measures [format {.meas tran %s find v(%s) at=%s} $name $output [ps $at]]
     }
 
-    # stop 0.37 of a step past the step grid, as charlib does and for its reason
-    set stop [expr {(floor([dict get $times stop] / $step) + 0.37) * $step}]
+    set stop [dict get $times stop]
 
     return [strandpi::deck::Template padarc.sp [list \
         @CELL@ $pad @ARC@ $arc @SIDE@ [expr {$side eq "" ? "" : " (c2p $side)"}] @CORNER@ $corner \
@@ -738,6 +843,19 @@ proc strandpi::padlib::write {pads corner file args} {
 
 # Rise and fall capacitance in pF of every input pin of PAD, as
 # {PIN {rise fall} ...}
+proc strandpi::padlib::ChargeShare {pad pin} {
+    variable charge_share
+    foreach {name where share} $charge_share {
+        if {$name eq $pad && $where eq $pin} {
+            if {![string is double -strict $share] || $share < 0 || $share > 1} {
+                error "padlib: charge share of $pad/$pin is not between 0 and 1: '$share'"
+            }
+            return $share
+        }
+    }
+    return ""
+}
+
 proc strandpi::padlib::Capacitances {capacitance pad} {
     if {[catch {dict size $capacitance}]} {
         error "padlib: the capacitance is not a dict of pads: '$capacitance'"
@@ -751,12 +869,22 @@ proc strandpi::padlib::Capacitances {capacitance pad} {
         if {[catch {dict size $entry}]} {
             error "padlib: capacitance of $pad/$pin is not {rise PF fall PF}: '$entry'"
         }
+        set share [ChargeShare $pad $pin]
         set values {}
         foreach edge {rise fall} {
             if {![dict exists $entry $edge]} {
                 error "padlib: capacitance of $pad/$pin has no $edge"
             }
-            lappend values [strandpi::charlib::Positive "capacitance of $pad/$pin $edge" [dict get $entry $edge]]
+            set whole [strandpi::charlib::Positive "capacitance of $pad/$pin $edge" [dict get $entry $edge]]
+            if {$share ne ""} {
+                if {![dict exists $entry ${edge}_half]} {
+                    error "padlib: capacitance of $pad/$pin has no ${edge}_half"
+                }
+                set half [strandpi::charlib::Positive "capacitance of $pad/$pin ${edge}_half" \
+                    [dict get $entry ${edge}_half]]
+                set whole [expr {$half + $share * ($whole - $half)}]
+            }
+            lappend values $whole
         }
         dict set answer $pin $values
     }

@@ -360,7 +360,7 @@ proc strandpi::proof::all_nets {pad} {
     variable root
     set files {}
     foreach file [lsort [glob -nocomplain -directory [file join $root nets] *.tcl]] {
-        if {[file tail $file] in {ci_grid.tcl ci_sample.tcl}} {
+        if {[string match ci_* [file tail $file]]} {
             continue
         }
         if {[dict get [strandpi::ladder::read_net $file] pad cell] eq $pad} {

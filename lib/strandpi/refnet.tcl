@@ -354,6 +354,66 @@ proc strandpi::refnet::lower_halves {lrefs srefs} {
 
 # Proof points must be distinct and none may be a reference point. The
 # grid file keeps six digits, so the check runs at that precision.
+# POINTS with each of MORE that is not among them yet; a range end that
+# falls on a midpoint already drawn is that midpoint
+proc strandpi::refnet::merge_points {points more} {
+    set seen {}
+    foreach point $points {
+        dict set seen [lmap value $point {format %.6g $value}] 1
+    }
+    foreach point $more {
+        set key [lmap value $point {format %.6g $value}]
+        if {![dict exists $seen $key]} {
+            lappend points $point
+            dict set seen $key 1
+        }
+    }
+    return $points
+}
+
+# Points of NET at CORNER in the kept list FILE: lines of net, corner, L, S
+# and the reason, # for comments
+proc strandpi::refnet::kept_points {file net corner} {
+    set who strandpi::refnet::kept_points
+    if {![file readable $file]} {
+        error "$who: $file not readable"
+    }
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    set points {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {[catch {llength $line} count] || $count != 5
+                || ![Finite [lindex $line 2]] || ![Finite [lindex $line 3]]
+                || !([lindex $line 2] > 0) || !([lindex $line 3] > 0)} {
+            error "$who: $file:$number: not net, corner, L, S and a reason: $line"
+        }
+        lassign $line name where length slew
+        if {$name eq $net && $where eq $corner} {
+            lappend points [list $length $slew]
+        }
+    }
+    return $points
+}
+
+# POINTS less those on a reference point, which the interpolant meets exactly
+proc strandpi::refnet::off_references {points lrefs srefs} {
+    set references {}
+    foreach point [cross $lrefs $srefs] {
+        dict set references [lmap value $point {format %.6g $value}] 1
+    }
+    set kept {}
+    foreach point $points {
+        if {![dict exists $references [lmap value $point {format %.6g $value}]]} {
+            lappend kept $point
+        }
+    }
+    return $kept
+}
+
 proc strandpi::refnet::check_unseen {points lrefs srefs} {
     set who strandpi::refnet::check_unseen
     set references {}
@@ -390,14 +450,9 @@ namespace eval strandpi::refnet {
 }
 
 # Header and netlist come from sign-off when it runs the bench, so every deck
-# simulates the circuit that sign-off supplies.
-proc strandpi::refnet::context {netFile corner args} {
+# simulates the circuit that sign-off supplies; otherwise the project's own.
+proc strandpi::refnet::includes {pad corner header netlist} {
     variable root
-    set options [dict merge [dict create -header "" -netlist ""] $args]
-    set net [strandpi::ladder::read_net $netFile]
-    set pad [dict get $net pad cell]
-
-    set header [dict get $options -header]
     if {$header eq "" && [info exists ::env(SIGNOFF_HEADER)]} {
         set header $::env(SIGNOFF_HEADER)
     }
@@ -405,7 +460,6 @@ proc strandpi::refnet::context {netFile corner args} {
         set header [file join $root build headers $corner.sp]
         strandpi::deck::header $corner $header
     }
-    set netlist [dict get $options -netlist]
     if {$netlist eq "" && [info exists ::env(SIGNOFF_NETLIST)]} {
         set netlist $::env(SIGNOFF_NETLIST)
     }
@@ -420,6 +474,16 @@ proc strandpi::refnet::context {netFile corner args} {
             error "$file: not readable"
         }
     }
+    return [list [file normalize $header] [file normalize $netlist]]
+}
+
+proc strandpi::refnet::context {netFile corner args} {
+    variable root
+    set options [dict merge [dict create -header "" -netlist ""] $args]
+    set net [strandpi::ladder::read_net $netFile]
+    set pad [dict get $net pad cell]
+
+    lassign [includes $pad $corner [dict get $options -header] [dict get $options -netlist]] header netlist
     set pins [lsort -unique [lmap sink [dict get $net sinks] {list [dict get $sink cell] [dict get $sink pin]}]]
     set pinCaps [strandpi::pincap::measure $pins $corner [file normalize $header] [file normalize $netlist]]
 
@@ -678,8 +742,37 @@ proc strandpi::refnet::pick_grid {ctxVar} {
         }
     }
     set lengthPicks [split_gaps $lengths [fill_axis $lengths [pick_axis $lengths $alongLength 7 -log 1] 7] 10]
-    set slewPicks [fill_axis $slews [pick_axis $slews $alongSlew 4 -log 0] 4]
+    set slewPicks [widen_linear $slews [fill_axis $slews [pick_axis $slews $alongSlew 4 -log 0] 4]]
     return [list $lengthPicks $slewPicks]
+}
+
+# The interpolant is linear in S, and with four slews out30ma_c2p missed
+# interp_excess (1.12, sink slew at 1.574 ns) in its widest interval once the
+# c2p capacitance changed. The interval widest in S therefore takes the axis
+# point nearest its middle, if it holds one.
+proc strandpi::refnet::widen_linear {xs picked} {
+    set picked [lsort -real $picked]
+    set widest {}
+    foreach a [lrange $picked 0 end-1] b [lrange $picked 1 end] {
+        if {![llength $widest] || $b - $a > [lindex $widest 1] - [lindex $widest 0]} {
+            set widest [list $a $b]
+        }
+    }
+    if {![llength $widest]} {
+        return $picked
+    }
+    lassign $widest a b
+    set middle [expr {($a + $b) / 2.0}]
+    set best {}
+    foreach x $xs {
+        if {$x > $a && $x < $b && (![llength $best] || abs($x - $middle) < abs($best - $middle))} {
+            set best $x
+        }
+    }
+    if {[llength $best]} {
+        lappend picked $best
+    }
+    return [lsort -real $picked]
 }
 
 # Adds to PICKED the axis point nearest the log middle of the widest of
@@ -763,11 +856,15 @@ proc strandpi::refnet::pi_items {stageValues piValues points} {
 # point, which no lumped capacitance holds for delay and slew at once. The
 # pi serves the longest run of passing lengths, from low to reach; the
 # lengths just outside it (last_fail below, first_fail above) bracket it.
+# The pi at both end slews of every dense length. A pad's receiver delay
+# passes zero between the end slews, where 2 ps is the whole allowance, so a
+# net driven through it is scanned at every slew of its index: in_p2c held at
+# both end slews up to 5000 um and missed (1.10) at 3515 um and 1.14 ns.
 proc strandpi::refnet::scan_pi {ctxVar} {
     upvar 1 $ctxVar ctx
     set lengths [dense_lengths $ctx]
     set index [dict get $ctx slew_index]
-    set slews [list [lindex $index 0] [lindex $index end]]
+    set slews [expr {[strandpi::proof::from_pad $ctx] ? $index : [list [lindex $index 0] [lindex $index end]]}]
     set points [cross $lengths $slews]
     set stage [simulate ctx $points stage scan]
     set pi [simulate ctx $points pi scan_pi]
@@ -1100,8 +1197,11 @@ proc strandpi::refnet::freeze {file netFile corner command} {
     if {[dict get $paths path_low] ne ""} {
         set top [expr {min([dict get $paths path_high], [dict get $scan reach])}]
         set known [concat $lengths [lmap point $unseen {lindex $point 0}]]
-        lappend unseen {*}[range_ends $known $slews [dict get $paths path_low] $top]
+        set unseen [merge_points $unseen [range_ends $known $slews [dict get $paths path_low] $top]]
     }
+    variable root
+    set kept [kept_points [file join $root nets ci_kept.tcl] [dict get $ctx net net] $corner]
+    set unseen [merge_points $unseen [off_references $kept $lengths $slews]]
     set unseen [check_unseen $unseen $lengths $slews]
 
     set grid {}

@@ -6,6 +6,6 @@ namespace eval strandpi {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach stage {kit liberty tech ladder reduce spef netlist deck pool pincap charlib kitref padlib sta interp refnet proof histogram design} {
+foreach stage {kit liberty tech ladder reduce spef netlist deck pool pincap charlib kitref padlib sta interp refnet proof histogram design padcheck} {
     source [file join $strandpi::home $stage.tcl]
 }

@@ -57,6 +57,7 @@ Other commands of `tclsh bin/strandpi` are listed in the table below.
 | `proof --pad PAD ?--nets sample\|all?` | Proves the pad's nets of the CI sample (or all of them) against ngspice, prints the figures over the pad and per net, and writes the error histograms build/report/PAD.CORNER.hist.txt and .png |
 | `refine ?--pads PADS? ?--most N?` | Adds index points to each pad arc until bilinear interpolation at every midpoint is within half of max(5%, 2 ps), and prints the rows of the record in lib/strandpi/padlib.tcl |
 | `kitref` | Compares the pad Liberty with the kit's sg13g2_io tables, arc by arc |
+| `padcheck` | Checks the sg13g2_IOPadInOut16mA tables that sign-off does not simulate (three-state disable and enable, pad to p2c with c2p_en low, the c2p_en capacitance) against the project's own ngspice decks, and times the c2p to pad to p2c chain in OpenSTA against ngspice |
 | `routes --pad sg13g2_IOPadOut4mA` | Compares OpenSTA's slews under each of its delay calculators, and with the project's CCS driver tables, against stage.sp at the unseen points of the written range |
 | `net FILE ?--out DIR? ?--signoff DIR?` | Writes the view of an integrator's own net, described in the design net file FILE, with its report, to DIR/NAME.spef and DIR/NAME.txt (default build/net), or refuses it (see below) |
 
@@ -95,6 +96,20 @@ capacitance, because OpenSTA adds the pin's own capacitance (0.178 pF, measured
 with the driver off) to the load of its own driver. Each run loads the pad
 with the index less that capacitance.
 
+OpenSTA takes the c2p pin of a pad as one linear capacitor, though the pin
+draws less than half its charge before its own 50% point. The pad Liberty
+writes the c2p capacitance of sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA two
+thirds of the way from the charge to the 50% point to the whole-swing charge
+(36.04 fF on the rise and 36.78 fF on the fall, against 40.36 fF), which
+holds the path to c2p on short nets. doc/datasheet.rst (section 3) gives the
+routes that were measured.
+
+The library has no arc from c2p to p2c of sg13g2_IOPadInOut16mA. OpenSTA
+times it as the chain c2p to pad to p2c through the bidirectional pin, and
+only once `sta::set_bidirect_inst_paths_enabled 1` is set. The chain stands
+for the arc, and chain_path_pct holds it within 10% of one ngspice run of
+the pad with its driver on.
+
 ## Written range
 
 SPEF is written only over each net's written range, where every stage and
@@ -105,8 +120,8 @@ reach. The p2c nets are scanned at every slew of the pad-slew index instead
 
 | Net | Written range | What ends it |
 |-----|---------------|--------------|
-| out4ma_c2p | 236 to 1953 um | OpenSTA's linear c2p pin below, the pad table's straight ramp above |
-| out30ma_c2p | 58 to 1737 um | OpenSTA's linear c2p pin below, the pi's reach above |
+| out4ma_c2p | 20 to 1737 um | the pad table's straight ramp above |
+| out30ma_c2p | 20 to 1737 um | the pi's reach |
 | inout16ma_c2p | 20 to 3125 um | the pi's reach |
 | inout16ma_c2p_en | 20 to 3125 um | the pi's reach |
 | in_p2c | 20 to 763 um | OpenSTA's wire stage to the flip-flop above (1.12 of max(5%, 2 ps) at 858 um) |
@@ -245,7 +260,7 @@ sign-off run, `make test`).
                               1.865   data arrival time
 ```
 
-At 763.2 um, a reference length, the same net under these names gives
+At 536.5 um, a reference length, the same net under these names gives
 exactly the arrivals of the bench's own view under the bench's names at the
 driver pin, both sink pins and the pad pin, both edges (tests/net.test,
 net-5.1).
@@ -284,36 +299,40 @@ them for one pad, and `make build` for every pad. The PNGs are not committed.
 ## Figures
 
 The table below gives the figures of each net at typ_1p2V_3p3V_25C (run:
-`tclsh bin/strandpi proof --pad PAD --nets all`; sign-off's own figures come
-from `make test` on a fresh clone, build/signoff/strand_pi/report.json).
+`signoff run signoff/strand_pi.toml`, whose benches run `tclsh bin/strandpi
+proof --pad PAD` on the CI sample, and `tclsh bin/strandpi proof --pad
+sg13g2_IOPadInOut16mA --nets all` for inout16ma_p2c).
 interp, pi, the pad pin slew and the wire stage are worst errors over
 max(5%, 2 ps), so 1 is the bound; the paths are percent of the path delay,
 bound 10%, and every path runs on through its sink's reading arc.
 
 | Net | interp_excess | pi_excess | stage_path_pct | pad_path_pct or p2c_path_pct | pad_slew_excess or wire_stage_excess | ngspice runs (dense grid) |
 |-----|---------------|-----------|----------------|------------------------------|--------------------------------------|---------------------------|
-| out4ma_c2p | 0.579 | 0.888 | 9.47% | 9.11% | 0.005 | 118 (336) |
-| out30ma_c2p | 0.976 | 0.715 | 9.93% | 6.13% | 0.864 | 109 (336) |
-| inout16ma_c2p | 0.762 | 0.691 | 8.86% | 1.74% | 0.254 | 101 (336) |
-| inout16ma_c2p_en | 0.797 | 0.744 | 5.65% | judged to the c2p_en pin | none | 109 (336) |
-| in_p2c | 0.520 | 0.711 | none | 5.98% | 0.872 | 150 (576) |
-| inout16ma_p2c | 0.520 | 0.711 | none | 5.97% | 0.872 | 150 (576) |
+| out4ma_c2p | 0.707 | 0.888 | 8.53% | 9.50% | 0.005 | 146 (336) |
+| out30ma_c2p | 0.981 | 0.715 | 7.28% | 6.64% | 0.876 | 137 (336) |
+| inout16ma_c2p | 0.729 | 0.691 | 8.86% | 1.74% | 0.254 | 127 (336) |
+| inout16ma_c2p_en | 0.769 | 0.744 | 5.65% | judged to the c2p_en pin | none | 137 (336) |
+| in_p2c | 0.564 | 0.711 | none | 4.31% | 0.874 | 181 (624) |
+| inout16ma_p2c | 0.565 | 0.711 | none | 4.31% | 0.874 | 181 (624) |
 
 Other figures are given in the table below.
 
 | Figure | Value | Bound | Run |
 |--------|-------|-------|-----|
-| pad_kit_median_pct, the kit's sg13g2_io tables against the pad Liberty | 6.94% over 1248 points, the disable arc apart | at most 25% | `signoff run signoff/strand_pi.toml`, check spec |
+| pad_kit_median_pct, the kit's sg13g2_io tables against the pad Liberty | 6.93%, the disable arc apart | at most 25% | `signoff run signoff/strand_pi.toml`, check spec |
+| padcheck_excess, the sg13g2_IOPadInOut16mA tables that sign-off does not simulate, at one grid point and one between | 0.088 (pad to p2c with c2p_en low, cell_rise between points) | at most 1 | `signoff run signoff/strand_pi.toml`, bench padcheck |
+| padcheck_cap_ratio and padcheck_cap_pct, the c2p_en capacitance | 1.0006 and 0.063% | at most 1.35 and 1% | the same |
+| chain_path_pct, c2p to pad to p2c of sg13g2_IOPadInOut16mA in OpenSTA | 3.12% (fall; 2.03% rise) at 0.25 ns and 2.5 pF | at most 10% | the same |
 | buffer and pad Liberty tables against sign-off's own runs | 54 of 54 items pass | max(5%, 2 ps) | `signoff run signoff/strand_pi.toml`, check arcs |
-| pi_swap and r_times_1000 | caught on delay by pi_delay_excess on the out4ma bench, 14.10 and 7.51 | above 1 | `signoff run signoff/strand_pi.toml`, check faults |
+| pi_swap and r_times_1000 | caught on delay by pi_delay_excess on the out4ma bench, 14.10 and 7.59 | above 1 | `signoff run signoff/strand_pi.toml`, check faults |
 | kit median error of the buffer Liberty (buf_4 and buf_8) | 5.98% over 600 entries, buf_8 furthest at 6.22% | at most 25% (plain netlists) | `make test`, check reference |
-| OpenSTA's slews at the nets' pins against ngspice, under dmp_ceff_elmore | sta_slew_excess 4.25 to 5.23 over the four written nets | not claimed | the proof |
-| c2p waveform 10/90 over 20/80 | 1.389 to 1.682 over the four written nets, where OpenSTA scales by 80/60 | | `strandpi routes` |
+| OpenSTA's slews at the nets' pins against ngspice, under dmp_ceff_elmore | sta_slew_excess 3.23 to 5.57 over the five nets of the CI sample | not claimed | the proof |
+| c2p waveform 10/90 over 20/80 | 1.373 to 1.697 over the four written nets, where OpenSTA scales by 80/60 | | `strandpi routes` |
 | CCS charge at 1.885 ns, 0.72 pF | within 0.16% (rise) and 0.08% (fall) of C times the swing | 2% | tests/charlib.test, charlib-run-1.1 |
-| worst path left out of out4ma_c2p | 12.15% at 24.2 um, 11.45% at 3953 um | listed in signoff/pending | the proof |
-| worst path inside the left-out band of the p2c nets | 75.2% (5.79 ps) at 717 um, 1.41 ns; 11.04 ps (9.9%) at the grid scan's worst point | listed in signoff/pending | the proof; `strandpi grid` |
-| worst whole path through a flip-flop's setup, c2p nets | 3.37% (out4ma_c2p) and 3.20% (out30ma_c2p) | 10% | the proof |
-| OpenSTA's arrivals at the p2c sink pins from the pad pin | 0.0 to 9.9 ps over delays from -369 to +1469 ps, in_p2c written range | printed, not gated | `strandpi proof --pad sg13g2_IOPadIn` |
+| worst path left out of out4ma_c2p | 10.30% at 1953 um (the failing length), 12.15% at 3953 um | listed in signoff/pending | the proof |
+| worst path inside the left-out band of the p2c nets | 202.2% (6.22 ps) at 147 um, 1.14 ns; 11.03 ps (9.8%) at the grid scan's worst point | listed in signoff/pending | the proof; `strandpi grid` |
+| worst whole path through a flip-flop's setup, c2p nets | 2.81% (out4ma_c2p) and 2.23% (out30ma_c2p) | 10% | the proof |
+| OpenSTA's arrivals at the p2c sink pins from the pad pin | 0.0 to 9.9 ps over delays from -558 to +1828 ps, in_p2c written range | printed, not gated | `strandpi proof --pad sg13g2_IOPadIn` |
 | setup term of the kit's sg13g2_dfrbp_1 table at a 300 ps D slew | within 0.01 ps of OpenSTA's own setup check, both edges | | tests/setup.test |
 | CI on 2 cores | 40 min 52 s, 648 passed, 0 failed, commit 0a2bc7c | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME |
 
