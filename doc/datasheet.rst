@@ -698,9 +698,10 @@ fresh clone on 2 cores the pad Liberty took 617 s and its smoke runs 62 s of
 CI's 16 min 22 s (run: ``bash .ci/run`` with ``taskset -c 0,1``, commit
 814fda7), when out4ma_c2p was the only net in the CI sample. With the five
 sample nets and sg13g2_buf_8, CI took 31 min 47 s (same run, commit fe878f7),
-with the pad pin slew rows 34 min 5 s (commit 8ffbf10), and with the whole
+with the pad pin slew rows 34 min 5 s (commit 8ffbf10), with the whole
 paths through the sinks' reading arcs and in_p2c written 40 min 52 s (commit
-0a2bc7c).
+0a2bc7c), and with the padcheck bench, 13 p2c slew points and five
+reference slews a net 40 min 12 s (commit db97c85).
 
 Sign-off's arcs check re-simulates every table it can reach at one grid point
 and one point between, and all 54 of its pad and buffer items pass (run:

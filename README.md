@@ -253,11 +253,11 @@ sign-off run, `make test`).
 ---------------------------------------------------------------------------
    0.005    0.100    0.000    0.500 ^ din (in)
             0.100    0.000    0.500 ^ u_tx_buf/A (sg13g2_buf_4)
-   0.121    0.130    0.169    0.669 ^ u_tx_buf/X (sg13g2_buf_4)
-            0.192    0.033    0.702 ^ u_pad_tx/c2p (sg13g2_IOPadOut4mA)
-   0.500    0.600    1.163    1.865 ^ u_pad_tx/pad (sg13g2_IOPadOut4mA)
-            0.450    0.000    1.865 ^ pad_tx (inout)
-                              1.865   data arrival time
+   0.117    0.125    0.167    0.667 ^ u_tx_buf/X (sg13g2_buf_4)
+            0.185    0.031    0.698 ^ u_pad_tx/c2p (sg13g2_IOPadOut4mA)
+   0.500    0.600    1.160    1.858 ^ u_pad_tx/pad (sg13g2_IOPadOut4mA)
+            0.450    0.000    1.858 ^ pad_tx (inout)
+                              1.858   data arrival time
 ```
 
 At 536.5 um, a reference length, the same net under these names gives
@@ -334,7 +334,7 @@ Other figures are given in the table below.
 | worst whole path through a flip-flop's setup, c2p nets | 2.81% (out4ma_c2p) and 2.23% (out30ma_c2p) | 10% | the proof |
 | OpenSTA's arrivals at the p2c sink pins from the pad pin | 0.0 to 9.9 ps over delays from -558 to +1828 ps, in_p2c written range | printed, not gated | `strandpi proof --pad sg13g2_IOPadIn` |
 | setup term of the kit's sg13g2_dfrbp_1 table at a 300 ps D slew | within 0.01 ps of OpenSTA's own setup check, both edges | | tests/setup.test |
-| CI on 2 cores | 40 min 52 s, 648 passed, 0 failed, commit 0a2bc7c | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME |
+| CI on 2 cores | 40 min 12 s, 735 passed, 0 failed, commit db97c85 | 60 minutes | `bash .ci/run` on a fresh clone with `taskset -c 0,1`, empty HOME |
 
 The CI sample (nets/ci_sample.tcl) holds one bench a pad, and CI proves five
 nets: out4ma_c2p, out30ma_c2p, inout16ma_c2p with inout16ma_c2p_en, and
