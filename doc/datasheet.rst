@@ -692,8 +692,9 @@ point on its own line, which leaves the stimulus unchanged
 then ran all 375 runs of its last round and every earlier one with no
 failure. The p2c rise delay is
 negative at slow pad slews, -789 ps at 3.5 ns and 0.024 pF, and is kept as
-measured. One typ grid is 444 runs and 24.4 CPU minutes of ngspice, about
-half of it in the three-state arc's settling after the disable edge. On a
+measured. With 12 p2c slew points one typ grid was 444 runs and 24.4 CPU
+minutes of ngspice, about half of it in the three-state arc's settling after
+the disable edge. The 13th adds 16 runs of the two pad to p2c arcs. On a
 fresh clone on 2 cores the pad Liberty took 617 s and its smoke runs 62 s of
 CI's 16 min 22 s (run: ``bash .ci/run`` with ``taskset -c 0,1``, commit
 814fda7), when out4ma_c2p was the only net in the CI sample. With the five

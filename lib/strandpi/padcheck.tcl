@@ -222,7 +222,6 @@ proc strandpi::padcheck::thresholds {file} {
 # Liberty, header, netlist and levels of one corner. Sign-off names its own
 # header and netlist, else the project's are used and written where missing.
 proc strandpi::padcheck::context {corner args} {
-    variable root
     variable pad
     set options [strandpi::deck::Options [dict create -liberty "" -header "" -netlist ""] $args]
     set supplies [strandpi::kit::corner $corner]
@@ -438,19 +437,25 @@ proc strandpi::padcheck::disable_deck {ctx side slew_ns load_pf} {
         $sources $circuit $measures $stop $step]
 }
 
-# Receiver path with the driver off: the pad falls first, then rises
-proc strandpi::padcheck::receiver_deck {ctx slew_ns load_pf} {
-    variable pad
+# Step, falling edge, rising edge and settled time of a run at 2.5 ps whose
+# input falls first, then rises
+proc strandpi::padcheck::FallThenRise {ramp load_pf} {
     variable start_ps
     variable settle_ps
     variable settle_ps_per_pf
     variable p2c_step_ps
-    set ramp [Ramp $ctx $slew_ns]
     set step [step_for $ramp $p2c_step_ps]
     set settle [expr {$settle_ps + $settle_ps_per_pf * $load_pf}]
     set fall [off_grid $start_ps $step]
     set rise [off_grid [expr {$fall + $ramp + $settle}] $step]
-    set settled [expr {$rise + $ramp + $settle}]
+    return [list $step $fall $rise [expr {$rise + $ramp + $settle}]]
+}
+
+# Receiver path with the driver off: the pad falls first, then rises
+proc strandpi::padcheck::receiver_deck {ctx slew_ns load_pf} {
+    variable pad
+    set ramp [Ramp $ctx $slew_ns]
+    lassign [FallThenRise $ramp $load_pf] step fall rise settled
 
     set sources [list [Source pad [list 0 iovdd $fall iovdd [expr {$fall + $ramp}] 0 \
         $rise 0 [expr {$rise + $ramp}] iovdd]]]
@@ -510,16 +515,8 @@ proc strandpi::padcheck::charge_deck {ctx} {
 # Driver and receiver in one run, c2p_en high: c2p falls first, then rises
 proc strandpi::padcheck::chain_deck {ctx slew_ns pad_pf p2c_pf} {
     variable pad
-    variable start_ps
-    variable settle_ps
-    variable settle_ps_per_pf
-    variable p2c_step_ps
     set ramp [Ramp $ctx $slew_ns]
-    set step [step_for $ramp $p2c_step_ps]
-    set settle [expr {$settle_ps + $settle_ps_per_pf * $pad_pf}]
-    set fall [off_grid $start_ps $step]
-    set rise [off_grid [expr {$fall + $ramp + $settle}] $step]
-    set settled [expr {$rise + $ramp + $settle}]
+    lassign [FallThenRise $ramp $pad_pf] step fall rise settled
 
     set sources [list [Source c2p [list 0 vdd $fall vdd [expr {$fall + $ramp}] 0 \
         $rise 0 [expr {$rise + $ramp}] vdd]]]

@@ -23,7 +23,7 @@ namespace eval strandpi::padlib {
     # point over half the swing (0) and the charge over the whole swing (1).
     # OpenSTA takes the c2p pin as a linear capacitor, and the whole-swing
     # charge, most of it drawn after the 50% point, made its path to c2p
-    # slow on short nets (datasheet, section 8).
+    # slow on short nets (datasheet, section 3).
     # pad                  pin   share
     variable charge_share {
         sg13g2_IOPadOut4mA    c2p   0.667
@@ -205,10 +205,9 @@ proc strandpi::padlib::Includes {pad corner header netlist} {
     return [strandpi::charlib::Includes $corner $header $netlist]
 }
 
-# Ports of PAD's .subckt line in FILE, in their order, once that line holds
-# every port the deck connects and no other
-# Ports of PAD's subcircuit in FILE or in a file that it includes, as
-# sign-off's cells.spice includes the configured netlist
+# Ports of PAD's .subckt line in FILE or in a file that it includes (as
+# sign-off's cells.spice includes the configured netlist), in their order,
+# once that line holds every port the deck connects and no other
 proc strandpi::padlib::ports {file pad} {
     lassign [FindPorts $file $pad {}] found where
     if {$found eq ""} {
@@ -317,17 +316,6 @@ proc strandpi::padlib::ExternalLoad {pad arc load pin_pf} {
             [format %.6g $pin_pf] pF of the bidirectional pin $output"
     }
     return [expr {$load - $pin_pf}]
-}
-
-# Edge times in ps: a rising ramp, settling, a falling ramp, settling
-proc strandpi::padlib::edges {ramp_ps first_ps second_ps} {
-    variable start_ps
-    set riseEnd [expr {$start_ps + $ramp_ps}]
-    set fallStart [expr {$riseEnd + $first_ps}]
-    set fallEnd [expr {$fallStart + $ramp_ps}]
-    set settled [expr {$fallEnd + $second_ps}]
-    return [dict create rise_start $start_ps rise_end $riseEnd fall_start $fallStart \
-        fall_end $fallEnd settled $settled stop [expr {$settled + $start_ps}]]
 }
 
 # ngspice 45 stopped runs with "Timestep too small" at a breakpoint that
@@ -841,8 +829,6 @@ proc strandpi::padlib::write {pads corner file args} {
     return $characterised
 }
 
-# Rise and fall capacitance in pF of every input pin of PAD, as
-# {PIN {rise fall} ...}
 proc strandpi::padlib::ChargeShare {pad pin} {
     variable charge_share
     foreach {name where share} $charge_share {
@@ -856,6 +842,8 @@ proc strandpi::padlib::ChargeShare {pad pin} {
     return ""
 }
 
+# Rise and fall capacitance in pF of every input pin of PAD, as
+# {PIN {rise fall} ...}
 proc strandpi::padlib::Capacitances {capacitance pad} {
     if {[catch {dict size $capacitance}]} {
         error "padlib: the capacitance is not a dict of pads: '$capacitance'"

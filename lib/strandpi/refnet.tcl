@@ -478,7 +478,6 @@ proc strandpi::refnet::includes {pad corner header netlist} {
 }
 
 proc strandpi::refnet::context {netFile corner args} {
-    variable root
     set options [dict merge [dict create -header "" -netlist ""] $args]
     set net [strandpi::ladder::read_net $netFile]
     set pad [dict get $net pad cell]
