@@ -2,9 +2,9 @@
 .. datasheet.rst  Wire models of the sg13g2_io core-side nets
 .. ---------------------------------------------------------------------------
 
-=================
+===================
 strand-pi datasheet
-=================
+===================
 
 1. Design
 =========
@@ -401,7 +401,10 @@ ladder view. Which part of OpenSTA's wire delay causes it was not isolated.
 The band also widens to the end of the index past 1737 um.
 
 The table below gives the worst path error of out4ma_c2p's scan at the
-lengths around its range.
+lengths around the range that the whole-swing c2p capacitance (40.36 fF)
+wrote, 236 to 1953 um. The adopted value of section 3 replaced that route, so
+these figures are not those of the shipped Liberty, under which the range is
+20 to 1737 um and 1953 um fails at 10.30%.
 
 .. list-table::
    :header-rows: 1
@@ -428,11 +431,12 @@ lengths around its range.
      - 11.26%
      - pad pin rise, 0.0186 ns
 
-Below the range OpenSTA takes the c2p pin as a linear capacitance (section 3).
-Above it the pad's c2p to pad table, made with a straight input ramp, meets
-the slow tail of the c2p waveform: at 1373 um and 0.0186 ns OpenSTA's pad
-delay from c2p is 127 ps short of stage.sp on the rise, and the error grows
-with length. No view is written outside the range, past the pi's reach or at
+Below 236 um the whole-swing value misses, because OpenSTA takes the c2p pin
+as a linear capacitance (section 3). At the long end the pad's c2p to pad
+table, made with a straight input ramp, meets the slow tail of the c2p
+waveform. At 1373 um and 0.0186 ns OpenSTA's pad delay from c2p is already
+127 ps short of stage.sp on the rise, and the error grows with length until
+the path misses above the written range. No view is written outside the range, past the pi's reach or at
 a corner that sign-off does not judge; signoff/pending lists both ends with
 their errors. Every D_NET omits pin capacitance (``*DESIGN_FLOW "PIN_CAP
 NONE"``). OpenSTA 3.1.0 gives the reduced and the full ladder D_NET within 1%
@@ -614,9 +618,9 @@ warns, and OpenSTA keeps the largest slew of all arcs into a pin. The pad's
 swing under the pull (10.4 ns at 1 pF, 89 ns at 10 pF) would then become the
 pad slew of every path through sg13g2_IOPadInOut16mA, so the disable group
 holds the enable transitions of the same point (tests/readers.test,
-readers-sta-2). The enable tables start from a pad settled at the pulled rail;
-in a trial of the hand deck, a pad enabled 5 ns after a disable at 1 pF, still
-43 mV off its rail, gave a fall transition 1.4% faster.
+readers-sta-2). The enable tables hold for a pad settled at the pulled rail.
+A pad enabled a few ns after a disable has not settled, and switches sooner
+than the tables give.
 Pad-pin arcs step at 10 ps and p2c arcs at 2.5 ps; halving either moved no
 measure by more than 0.51 of max(0.5%, 0.5 ps) at the smallest point of any
 arc at the three sign-off corners.
@@ -880,7 +884,8 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD --nets all``).
      - 0.874
      - 181, 624
 
-The worst points are given in the table below.
+The pad_slew_excess of inout16ma_c2p is taken with c2p_en tied high in the
+netlist (section 10). The worst points are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1026,8 +1031,11 @@ twice the bound.
 ===================================
 
 The kit claims OpenSTA's delays through its written views, and the slew at
-the pad pin where a whole path ends. The table below lists each claim and
-the row that judges it against ngspice.
+the pad pin where a whole path ends. Every claim holds for a straight ramp
+at the path's start, which is the driver's input, or the pad pin for the p2c
+paths and the wire stage, because the decks drive those pins with such ramps
+(section 5). The table below lists each claim and the row that judges it
+against ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -1054,6 +1062,17 @@ the row that judges it against ngspice.
      - wire_stage_excess
      - max(5%, 2 ps)
 
+Other input edges of the same slew are not covered. With a core cell's edge
+at the buffer's input, the rising path to the pad pin of out4ma_c2p fails the
+10% bound at the top of its written range. The receivers of sg13g2_IOPadIn
+and sg13g2_IOPadInOut16mA trip well below 50% of the pad swing, where the p2c
+arcs are timed, so a p2c path delay depends on how the pad pin approaches its
+rail. A pad edge of another shape with the same 10/90 slew, such as another
+chip's output driver or an RC edge, moves a p2c path far past 10%, and such
+paths fail the bound on both edges. The Liberty tables, made with ramps,
+cannot carry that dependence, and the benches drive the pad pin only with
+those ramps.
+
 The pad pin's slew is the pad arc's own table value at a load inside its
 index (0.5 pF external), reached through OpenSTA's c2p slew. The table below
 gives pad_slew_excess of each net that ends at a pad pin, at
@@ -1074,6 +1093,11 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi proof --pad PAD``).
    * - inout16ma_c2p
      - 0.254
      - pad pin rise, 2947 um, 0.0963 ns (1.27%, 4.5 ps)
+
+The figure of inout16ma_c2p is taken with c2p_en tied high in the netlist.
+With c2p_en driven from logic and held high by set_case_analysis, as on a
+chip, OpenSTA keeps the larger of the slews of the c2p to pad and c2p_en to
+pad arcs at the pad pin.
 
 tests/padslew.test works the figure by hand at the first unseen point of
 the inout16ma_c2p written range. There OpenSTA's pad pin slew equals the
@@ -1181,10 +1205,11 @@ the route is left as it is.
 ==============
 
 signoff/pending lists every part of the specification not built yet and every
-measured miss: the other five corners, pruning, the Elmore bound row, SDF,
+known miss: the other five corners, pruning, the Elmore bound row, SDF,
 crosstalk and the second metal stack, the long ends of the written ranges,
 the left-out bands of pad slews of the two p2c nets, the c2p_en path through
 the three-state arcs and the path through the disable arc on to p2c, the
-library characterised with the measured c2p edge, the p2c load below the pad
+library characterised with the measured c2p edge, the paths driven by input
+edges other than a straight ramp (section 10), the p2c load below the pad
 index, the unbounded ngspice crawl, and sign-off's logic check of the
 released bidirectional pad.

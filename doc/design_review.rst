@@ -2,9 +2,9 @@
 .. design_review.rst  Review findings and how each is covered
 .. ---------------------------------------------------------------------------
 
-=====================
+=======================
 strand-pi design review
-=====================
+=======================
 
 1. Plan review
 ==============
@@ -903,3 +903,24 @@ any of the 1621 decks written under the rule. It noted that the rule's
 reasoning holds for the index's ramps, which are multiples of 1.25 ps, and
 that running the model in the deck writer would be the sounder test. The
 extra point on each ramp moved no measure by more than 2 fs.
+
+10. Documents
+=============
+
+The table below holds the one finding on the documents' claims, which changed
+no model or bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - DC-1
+     - major
+     - Path claims named no input edge, and real edges of equal slew fail 10%.
+     - Claims stated for a straight ramp, failing edges listed.
+     - signoff/pending, the plan:edge rows. No bench drives other edges.

@@ -66,7 +66,10 @@ Other commands of `tclsh bin/strandpi` are listed in the table below.
 The kit's OpenSTA script, sta/stages.tcl, sets the delay calculator
 dmp_ceff_elmore and reads the project's buffer and pad Liberty beside the
 written SPEF. The table below lists what the kit claims through OpenSTA and
-the sign-off row that judges each claim against ngspice.
+the sign-off row that judges each claim against ngspice. Every claim holds for
+a straight ramp at the path's start, which is the driver's input, or the pad
+pin for the p2c paths and the wire stage, because the decks drive those pins
+with such ramps (the datasheet, section 5).
 
 | Claim | Row | Bound |
 |-------|-----|-------|
@@ -75,6 +78,15 @@ the sign-off row that judges each claim against ngspice.
 | Slew at the pad pin at the end of that path, both edges | pad_slew_excess | max(5%, 2 ps) |
 | Delay from the pad pin through the pad's receiver and the view to every sink, and on through the sink's reading arc, outside the left-out band of pad slews | p2c_path_pct | 10% of the path delay |
 | Delay from the p2c pin to every sink pin (the wire stage), at every pad slew | wire_stage_excess | max(5%, 2 ps) |
+
+Other input edges of the same slew are not covered. With a core cell's edge
+at the buffer's input, the rising path to the pad pin of out4ma_c2p fails the
+10% bound at the top of its written range. The receivers of sg13g2_IOPadIn
+and sg13g2_IOPadInOut16mA trip well below 50% of the pad swing, where the p2c
+arcs are timed, so a p2c path delay depends on how the pad pin approaches its
+rail. A pad edge of another shape with the same 10/90 slew, such as another
+chip's output driver or an RC edge, moves a p2c path far past 10%, and such
+paths fail the bound on both edges.
 
 OpenSTA's own slews at a net's driver pin and sink pins are not claimed. They
 are a property of OpenSTA 3.1.0's delay calculators, not of the kit's models:
@@ -271,7 +283,7 @@ The project needs the machine's `signoff` command, configured in
 signoff/strand_pi.toml, which includes the specification's locked bounds in
 signoff/strand_pi.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which lists
-every part of the specification not built yet and every measured miss. No
+every part of the specification not built yet and every known miss. No
 accuracy row stands there; CI fails if one does.
 
 ## Kit work-rounds
@@ -314,6 +326,11 @@ bound 10%, and every path runs on through its sink's reading arc.
 | inout16ma_c2p_en | 0.769 | 0.744 | 5.65% | judged to the c2p_en pin | none | 137 (336) |
 | in_p2c | 0.564 | 0.711 | none | 4.31% | 0.874 | 181 (624) |
 | inout16ma_p2c | 0.565 | 0.711 | none | 4.31% | 0.874 | 181 (624) |
+
+The pad pin slew of inout16ma_c2p is taken with c2p_en tied high in the
+netlist. With c2p_en driven from logic and held high by set_case_analysis, as
+on a chip, OpenSTA keeps the larger of the slews of the c2p to pad and
+c2p_en to pad arcs at the pad pin.
 
 Other figures are given in the table below.
 
