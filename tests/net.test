@@ -242,6 +242,12 @@ test net-3.7 {corner that sign-off does not judge} -body {
     refusal [variant slow {"corner   typ_1p2V_3p3V_25C" "corner   slow_1p08V_3p0V_125C"}]
 } -result {corner: sign-off does not judge slow_1p08V_3p0V_125C (it judges typ_1p2V_3p3V_25C), so no view is written}
 
+test net-3.7.1 {the judged corners and rows come from both files of the release's include list} -body {
+    set names [lmap block [strandpi::design::config_blocks signoff/strand_pi_release.toml spec] {dict get $block name}]
+    list [expr {"pad_slew_excess" in $names}] [expr {"p2c_path_pct_inout16ma" in $names}] \
+        [strandpi::design::judged_corners]
+} -result {1 1 typ_1p2V_3p3V_25C}
+
 test net-3.8 {driver cell} -body {
     refusal [variant driver {"cell sg13g2_buf_4" "cell sg13g2_buf_8"}]
 } -result {driver: cell is sg13g2_buf_8, and out4ma_c2p's driver has sg13g2_buf_4}

@@ -42,14 +42,17 @@ test pending-1.7 {the main job's release configuration and the list hold no accu
     accuracy_rows [file join $here .. signoff strand_pi_release.toml] [file join $here .. signoff pending]
 } -result {}
 
-test release-1 {the release configuration includes the CI one and adds only spec rows} -body {
+test release-1 {the release configuration includes the CI one and its locked limits, and adds no table} -body {
     set texts [configuration_texts [file join $here .. signoff strand_pi_release.toml]]
     set ci [configuration_texts [file join $here .. signoff strand_pi.toml]]
+    set limits [file join $here .. signoff strand_pi_release.limits.toml]
+    set channel [open $limits]
+    set locked [read $channel]
+    close $channel
     set own [regsub -all -line {^\s*#.*$} [lindex $texts 0] ""]
-    list [expr {[lrange $texts 1 end] eq $ci}] \
-        [lsort -unique [regexp -all -inline {\[\[[a-z]+\]\]} $own]] \
-        [regexp -all {(?n)^\s*include\s*=} $own]
-} -result {1 {{[[spec]]}} 1}
+    list [expr {[lrange $texts 1 end-1] eq $ci}] [expr {[lindex $texts end] eq $locked}] \
+        [regexp -all -inline {\[[a-z\[]+\]} $own] [regexp -all {(?n)^\s*include\s*=} $own]
+} -result {1 1 {} 1}
 
 test pending-2.1 {a spec row that stands only in the included limits file is caught} -body {
     accuracy_rows [file join $cases lock signoff strand_pi.toml] [file join $cases lock locked_row]
@@ -65,6 +68,22 @@ test pending-2.3 {a missing included file fails} -body {
 
 test pending-2.4 {an include that is not one quoted path fails} -body {
     accuracy_rows [file join $cases lock_garbled signoff strand_pi.toml] [file join $cases clean]
-} -returnCodes error -match glob -result {*strand_pi.toml:1: include is not one quoted path}
+} -returnCodes error -match glob -result {*strand_pi.toml:1: include is not a quoted path or a list of them}
+
+test pending-2.5 {a spec row of the second file of an include list is caught} -body {
+    accuracy_rows [file join $cases lock_list signoff strand_pi_release.toml] [file join $cases lock_list wire_row]
+} -match glob -result {{*wire_row:2: plan:wire_stage_excess:long}}
+
+test pending-2.6 {a spec row of the first file's own include is still caught} -body {
+    accuracy_rows [file join $cases lock_list signoff strand_pi_release.toml] [file join $cases lock locked_row]
+} -match glob -result {{*locked_row:2: plan:pi_excess:long}}
+
+test pending-2.7 {an include list with an unquoted path fails} -body {
+    accuracy_rows [file join $cases lock_list_garbled signoff strand_pi_release.toml] [file join $cases clean]
+} -returnCodes error -match glob -result {*strand_pi_release.toml:1: include is not a quoted path or a list of them}
+
+test pending-2.8 {an include key inside a table is not a configuration include} -body {
+    strandpi::kit::config_includes case "include = \"a.toml\"\n\[spice\]\ninclude = \[\"models.spice\"\]\n"
+} -result a.toml
 
 cleanupTests

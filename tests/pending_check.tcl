@@ -5,6 +5,8 @@
 # any row that names one of its [[spec]] figures, in the configuration or in
 # a file it includes.
 
+source [file join [file dirname [file normalize [info script]]] .. lib strandpi kit.tcl]
+
 # Texts of the configuration and of every file it includes, paths taken
 # from the project's root as sign-off takes them
 proc configuration_texts {toml {seen {}}} {
@@ -20,13 +22,7 @@ proc configuration_texts {toml {seen {}}} {
     close $channel
     set root [file dirname [file dirname [file normalize $toml]]]
     set texts [list $text]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![regexp {^\s*include\s*=} $line]} continue
-        if {![regexp {^\s*include\s*=\s*"([^"]+)"\s*(#.*)?$} $line -> name]} {
-            error "$toml:$number: include is not one quoted path"
-        }
+    foreach name [strandpi::kit::config_includes $toml $text] {
         lappend texts {*}[configuration_texts [file join $root $name] $seen]
     }
     return $texts

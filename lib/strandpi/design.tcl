@@ -412,7 +412,6 @@ proc strandpi::design::config_blocks {file table {seen {}}} {
     close $channel
 
     set blocks {}
-    set head {}
     set current ""
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -425,13 +424,10 @@ proc strandpi::design::config_blocks {file table {seen {}}} {
             set block {}
             continue
         }
+        if {$current eq ""} continue
         if {[regexp {^(\w+)\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> key value]
                 || [regexp {^(\w+)\s*=\s*(-?[0-9.eE+-]+)\s*(#.*)?$} $line -> key value]} {
-            if {$current eq ""} {
-                dict set head $key $value
-            } else {
-                dict set block $key $value
-            }
+            dict set block $key $value
         }
     }
     if {$current ne ""} {
@@ -439,8 +435,8 @@ proc strandpi::design::config_blocks {file table {seen {}}} {
     }
 
     set found {}
-    if {[dict exists $head include]} {
-        set found [config_blocks [dict get $head include] $table $seen]
+    foreach include [strandpi::kit::config_includes $path $text] {
+        lappend found {*}[config_blocks $include $table $seen]
     }
     foreach entry $blocks {
         if {[lindex $entry 0] eq $table} {

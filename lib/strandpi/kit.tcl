@@ -148,6 +148,28 @@ proc strandpi::kit::signoff_corners {file} {
     return $corners
 }
 
+# Paths of a sign-off configuration's include, one quoted path or a list of
+# them, from the lines above its first table
+proc strandpi::kit::config_includes {file text} {
+    set paths {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*\[} $line]} break
+        if {![regexp {^\s*include\s*=\s*(.*?)\s*(#[^"\]]*)?$} $line -> value]} continue
+        if {[regexp {^"([^"]+)"$} $value -> path]} {
+            lappend paths $path
+        } elseif {[regexp {^\[\s*"[^"]+"(\s*,\s*"[^"]+")*\s*,?\s*\]$} $value]} {
+            foreach {match path} [regexp -all -inline {"([^"]+)"} $value] {
+                lappend paths $path
+            }
+        } else {
+            error "$file:$number: include is not a quoted path or a list of them"
+        }
+    }
+    return $paths
+}
+
 # ---------------------------------------------------------------------------
 # Pin roles
 # ---------------------------------------------------------------------------
