@@ -821,8 +821,8 @@ typ_1p2V_3p3V_25C (run: ``tclsh bin/strandpi kitref``).
 Each pad has one bench, ``tclsh bin/strandpi proof --pad PAD``, which proves
 the pad's nets of the CI sample (nets/ci_sample.tcl); with ``--nets all``, and
 in the main job, it proves every net of the pad. The main job runs
-signoff/strand_pi_release.toml, which includes the CI configuration and adds
-the rows of inout16ma_p2c. The CI sample leaves that net out for its cost:
+signoff/strand_pi_release.toml, which includes the CI configuration and the
+locked rows of inout16ma_p2c. The CI sample leaves that net out for its cost:
 its unseen and pi runs alone took 106 s of wall time on 8 cores against 38 s
 for in_p2c (run: ``tclsh bin/strandpi proof --pad PAD --nets all`` with the
 references cached). Each allowance is max(5% of

@@ -281,8 +281,10 @@ net-5.1).
 
 The project needs the machine's `signoff` command, configured in
 signoff/strand_pi.toml, which includes the specification's locked bounds in
-signoff/strand_pi.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed stands in signoff/pending, which lists
+signoff/strand_pi.limits.toml. The main job's signoff/strand_pi_release.toml
+includes that configuration and the locked rows of inout16ma_p2c in
+signoff/strand_pi_release.limits.toml. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists
 every part of the specification not built yet and every known miss. No
 accuracy row stands there; CI fails if one does.
 
@@ -356,5 +358,5 @@ Other figures are given in the table below.
 The CI sample (nets/ci_sample.tcl) holds one bench a pad, and CI proves five
 nets: out4ma_c2p, out30ma_c2p, inout16ma_c2p with inout16ma_c2p_en, and
 in_p2c. inout16ma_p2c, which has the same receiver path as in_p2c, is proved
-by the main job only, whose signoff/strand_pi_release.toml adds its rows;
+by the main job only, whose signoff/strand_pi_release.toml judges its rows;
 its runs take about three times those of in_p2c.
